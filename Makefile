@@ -1,0 +1,56 @@
+CORNER ?= tt_025C_1v80
+NETLIST ?= plain
+JOBS ?= $(shell nproc)
+BUILD := build
+ICORRA := $(BUILD)/cmake/icorra
+LIBRARY := $(CORNER)-$(NETLIST)
+LIBDIR := $(BUILD)/lib/$(LIBRARY)
+MERGED := $(LIBDIR)/sky130_fd_sc_hd__$(CORNER).lib
+PACKAGES := g++ cmake make libtomlplusplus-dev libcli11-dev libssl-dev nlohmann-json3-dev catch2
+
+PENDING ?= signoff/pending
+
+.PHONY: all packages binary netlists lib check unit faults signoff gates
+
+all: lib
+
+packages:
+	@missing=""; for package in $(PACKAGES); do \
+	  dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; done; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing$$missing"; \
+	  apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; fi
+
+# a CMake cache made in another folder (a copy of the project) cannot be reused
+binary: packages
+	@if [ -f $(BUILD)/cmake/CMakeCache.txt ] && \
+	  ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(BUILD)/cmake/CMakeCache.txt; then \
+	  rm -rf $(BUILD)/cmake; fi
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(BUILD)/cmake -j $(JOBS)
+
+netlists: binary
+	$(ICORRA) netlist --corner $(CORNER) --netlist $(NETLIST)
+
+lib: netlists
+	$(ICORRA) char --corner $(CORNER) --netlist $(NETLIST) -j $(JOBS)
+	{ cat $(LIBDIR)/header.lib; for cell in $$(ls $(LIBDIR)/cells/*.lib | sort); do cat $$cell; done; echo "}"; } > $(MERGED).part
+	mv $(MERGED).part $(MERGED)
+	$(ICORRA) check $(MERGED)
+
+unit: binary
+	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
+
+faults: lib
+	tests/faults/nand2_long_series_nmos.sh
+
+signoff: lib
+	signoff run signoff/hd_tt_plain.toml
+
+# a missed delay, slew or kit median is never pending: its cell leaves the library instead
+gates:
+	@test -f $(PENDING) || { echo "$(PENDING) is missing"; exit 1; }
+	@if grep -nE '^[^#[:space:]]+:(arcs|reference)([:[:space:]]|$$)' $(PENDING); then \
+	  echo "$(PENDING) lists an accuracy gate"; exit 1; fi
+
+check: gates unit lib faults signoff

@@ -1,0 +1,28 @@
+* icorra {title}
+{models}
+.temp {temp}
+.option seed=1
+.option noinit klu gmin=1e-15
+{netlist}
+{levels}
+vsupply supply 0 {vdd}
+{inputs}
+xdut {ports} {cell}
+.control
+{vectors}
+let point = 0
+while point < {count}
+{alters}
+  reset
+  op
+  echo icorra_point $&point
+  let leakage = -{vdd} * i(vsupply)
+  print leakage
+{outputs}
+  destroy all
+  let point = point + 1
+end
+echo icorra_done
+quit
+.endc
+.end

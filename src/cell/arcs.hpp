@@ -1,0 +1,36 @@
+#pragma once
+
+#include "cell/function.hpp"
+
+#include <string>
+#include <vector>
+
+namespace icorra {
+
+struct TimingArc {
+    std::string output;
+    std::string related;
+    bool positive = false;
+    std::vector<Levels> states;
+};
+
+struct StillState {
+    std::string input;
+    Levels levels;
+    bool output = false;
+};
+
+std::vector<Levels> all_states(const std::vector<std::string>& inputs);
+
+// One arc for each related pin and sense; its states are the assignments of the other
+// inputs under which the output follows the related pin with that sense.
+std::vector<TimingArc> timing_arcs(const Function& function, const std::vector<std::string>& inputs,
+                                   const std::string& output);
+
+// Assignments of the other inputs under which the input leaves the output still.
+std::vector<StillState> still_states(const Function& function, const std::vector<std::string>& inputs,
+                                     const std::string& input);
+
+std::string when_of(const Levels& levels, const std::vector<std::string>& order);
+
+}

@@ -1,0 +1,63 @@
+#pragma once
+
+#include "cell/arcs.hpp"
+#include "cell/measure.hpp"
+#include "cell/table.hpp"
+#include "cell/view.hpp"
+#include "spice/pool.hpp"
+
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace icorra {
+
+struct Settings {
+    int refinement_passes = 2;
+    int reruns = 2;
+    double rerun_factor = 4;
+    double arc_share = 0.05;
+    double arc_floor = 2e-12;
+    int capacitance_runs = 4;
+    size_t points_per_job = 24;
+};
+
+struct ArcTables {
+    TimingArc arc;
+    Grid grid;
+    Table cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power;
+    std::vector<int> added_slews, added_loads;
+};
+
+struct InputPower {
+    Levels when;
+    std::vector<double> slews, rise, fall;
+};
+
+struct InputResult {
+    std::string pin;
+    double rise_capacitance = 0, fall_capacitance = 0;
+    std::vector<InputPower> powers;
+};
+
+struct OutputResult {
+    std::string pin;
+    double max_capacitance = 0;
+    std::vector<ArcTables> arcs;
+};
+
+struct CellResult {
+    CellView view;
+    std::vector<InputResult> inputs;
+    std::vector<OutputResult> outputs;
+    LeakageTable leakage;
+    Usage usage;
+    std::vector<std::string> notes;
+};
+
+using KitGrids = std::map<std::pair<std::string, std::string>, Grid>;
+
+CellResult characterise(const Bench& bench, Pool& pool, const KitGrids& grids, const Settings& settings);
+
+}

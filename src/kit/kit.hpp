@@ -1,0 +1,39 @@
+#pragma once
+
+#include "kit/corner.hpp"
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace icorra {
+
+namespace fs = std::filesystem;
+
+struct Kit {
+    std::string name;
+    fs::path root;
+    std::string library = "sky130_fd_sc_hd";
+
+    // $PDK_ROOT/NAME; the name defaults to $PDK, then sky130A.
+    static Kit open(const std::string& name = "");
+
+    fs::path cells() const { return root / "libs.ref" / library; }
+    fs::path liberty(const std::string& corner) const;
+    fs::path spice() const { return cells() / "spice" / (library + ".spice"); }
+    fs::path lef() const { return cells() / "lef" / (library + ".lef"); }
+    fs::path models() const { return root / "libs.tech" / "combined" / "sky130.lib.spice"; }
+};
+
+struct ShippedCorner {
+    Corner corner;
+    fs::path file;
+};
+
+// From each Liberty file's operating_conditions; ccsnoise variants are left out.
+std::vector<ShippedCorner> shipped_corners(const Kit& kit);
+
+// The shipped corner of the same process nearest in supply, then in temperature.
+ShippedCorner nearest_shipped(const std::vector<ShippedCorner>& shipped, const Corner& corner);
+
+}

@@ -1,0 +1,276 @@
+#include "cell/characterise.hpp"
+#include "config.hpp"
+#include "kit/header.hpp"
+#include "kit/kit.hpp"
+#include "kit/lef.hpp"
+#include "kit/netlist.hpp"
+#include "liberty/check.hpp"
+#include "liberty/compare.hpp"
+#include "liberty/parser.hpp"
+#include "liberty/writer.hpp"
+#include "report/summary.hpp"
+#include "spice/deck.hpp"
+#include "spice/pool.hpp"
+
+#include <CLI/CLI.hpp>
+
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <iostream>
+#include <map>
+#include <mutex>
+#include <set>
+#include <thread>
+
+using namespace icorra;
+
+namespace {
+
+struct CharOptions {
+    std::string corner, netlist = "plain", config = "config/sky130_fd_sc_hd.toml", build = "build";
+    std::string decks = "decks", header, out;
+    std::vector<std::string> cells;
+    int jobs = 0;
+};
+
+Corner resolve_corner(const std::string& name, const std::vector<ShippedCorner>& shipped) {
+    for (const auto& one : shipped)
+        if (one.corner.name == name)
+            return one.corner;
+    auto parsed = parse_corner_name(name);
+    if (!parsed)
+        throw std::runtime_error("\"" + name + "\" is no corner name such as tt_025C_1v80");
+    return *parsed;
+}
+
+std::string usage_line(const std::string& cell, const Usage& usage, double seconds) {
+    char text[240];
+    std::snprintf(text, sizeof text, "%-28s %6d %10d %7d %9.1f %10.1f %9.1f", cell.c_str(), usage.processes, usage.transients,
+                  usage.cached, usage.cpu_seconds, usage.max_rss_kb / 1024.0, seconds);
+    return text;
+}
+
+std::string cell_report(const CellResult& cell) {
+    std::string text;
+    char line[300];
+    for (const auto& output : cell.outputs) {
+        std::snprintf(line, sizeof line, "%s max_capacitance %.4g fF\n", output.pin.c_str(), output.max_capacitance * 1e15);
+        text += line;
+        for (const auto& arc : output.arcs) {
+            std::string added;
+            for (size_t pass = 0; pass < arc.added_slews.size(); ++pass)
+                added += " pass " + std::to_string(pass + 1) + " +" + std::to_string(arc.added_slews[pass]) + " slews +" +
+                         std::to_string(arc.added_loads[pass]) + " loads;";
+            std::snprintf(line, sizeof line, "%s-%s %s: %zu states, grid %zu x %zu;%s\n", arc.arc.related.c_str(),
+                          arc.arc.output.c_str(), arc.arc.positive ? "positive_unate" : "negative_unate",
+                          arc.arc.states.size(), arc.grid.slews.size(), arc.grid.loads.size(), added.c_str());
+            text += line;
+        }
+    }
+    return text;
+}
+
+int run_char(const CharOptions& options) {
+    auto started = std::chrono::steady_clock::now();
+    Config config = read_config(options.config);
+    Kit kit = Kit::open();
+    auto shipped = shipped_corners(kit);
+    Corner corner = resolve_corner(options.corner, shipped);
+    ShippedCorner nearest = nearest_shipped(shipped, corner);
+    fs::path header_file = options.header.empty() ? nearest.file : fs::path(options.header);
+    Header header = read_header_file(header_file);
+    Group kit_library = read_liberty(nearest.file);
+    Header kit_header = read_header(kit_library, nearest.file);
+
+    const LibraryEntry& entry = config.library(corner.name, options.netlist);
+    std::vector<std::string> cells = options.cells.empty() ? entry.cells : options.cells;
+    for (const auto& cell : cells)
+        if (std::find(entry.cells.begin(), entry.cells.end(), cell) == entry.cells.end())
+            throw std::runtime_error(cell + " is not in the cell list of library " + entry.folder());
+
+    fs::path build = options.build;
+    fs::path out = options.out.empty() ? build / "lib" / entry.folder() : fs::path(options.out);
+    fs::create_directories(out / "cells");
+    if (options.cells.empty())
+        for (const auto& file : fs::directory_iterator(out / "cells"))
+            if (std::find(cells.begin(), cells.end(), file.path().stem().string()) == cells.end())
+                fs::remove(file.path());
+
+    ModelSet models = model_section(kit.models(), corner.process);
+    int workers = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    Pool pool(build / "run" / out.filename(), build / "cache", workers);
+
+    std::vector<Bench> benches;
+    std::vector<KitGrids> grids;
+    for (const auto& cell : cells) {
+        fs::path netlist = netlist_path(build, options.netlist, cell);
+        if (!fs::exists(netlist))
+            throw std::runtime_error(netlist.string() + " does not exist; run icorra netlist first");
+        CellView view = read_cell_view(kit_library, cell, macro_area(kit.lef(), cell));
+        benches.push_back(make_bench(corner, header, models, read_subcircuit(netlist, cell), view, options.decks));
+        KitGrids cell_grids;
+        for (const auto& output : view.outputs)
+            for (const auto& input : view.inputs)
+                cell_grids[{output.name, input.name}] = kit_grid(kit_library, kit_header.units, cell, output.name, input.name);
+        grids.push_back(cell_grids);
+    }
+
+    std::vector<CellResult> results(cells.size());
+    std::vector<std::string> failures(cells.size());
+    std::vector<double> seconds(cells.size());
+    std::vector<std::thread> threads;
+    for (size_t k = 0; k < cells.size(); ++k)
+        threads.emplace_back([&, k] {
+            auto begun = std::chrono::steady_clock::now();
+            try {
+                results[k] = characterise(benches[k], pool, grids[k], config.settings);
+            } catch (const std::exception& error) {
+                failures[k] = error.what();
+            }
+            seconds[k] = std::chrono::duration<double>(std::chrono::steady_clock::now() - begun).count();
+        });
+    for (auto& thread : threads)
+        thread.join();
+
+    std::vector<double> slews;
+    std::string summary = "cell                         processes transients cached cpu_s  max_rss_MB  wall_s\n";
+    Usage total;
+    bool failed = false;
+    for (size_t k = 0; k < cells.size(); ++k) {
+        if (!failures[k].empty()) {
+            std::cerr << "icorra: " << cells[k] << ": " << failures[k] << "\n";
+            fs::remove(out / "cells" / (cells[k] + ".lib"));
+            failed = true;
+            continue;
+        }
+        write_text(out / "cells" / (cells[k] + ".lib"), write_cell(results[k], header));
+        write_text(out / "cells" / (cells[k] + ".report"), cell_report(results[k]));
+        for (const auto& output : results[k].outputs)
+            for (const auto& arc : output.arcs)
+                slews.insert(slews.end(), arc.grid.slews.begin(), arc.grid.slews.end());
+        summary += usage_line(cells[k], results[k].usage, seconds[k]) + "\n";
+        const Usage& usage = results[k].usage;
+        total.processes += usage.processes;
+        total.transients += usage.transients;
+        total.cached += usage.cached;
+        total.cpu_seconds += usage.cpu_seconds;
+        total.max_rss_kb = std::max(total.max_rss_kb, usage.max_rss_kb);
+    }
+    double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    summary += usage_line("all (" + std::to_string(pool.workers()) + " jobs)", total, wall) + "\n";
+    if (failed)
+        return 1;
+    LibraryNote note{options.netlist, header_file.filename().string()};
+    write_text(out / "header.lib", write_header(header, corner, slews, note));
+    write_text(out / "usage.txt", summary);
+    std::cout << summary;
+    return 0;
+}
+
+int run_netlist(const CharOptions& options) {
+    if (options.netlist != "plain")
+        throw std::runtime_error("netlist kind " + options.netlist + " is not built yet; plain is");
+    Config config = read_config(options.config);
+    Kit kit = Kit::open();
+    auto shipped = shipped_corners(kit);
+    const LibraryEntry& entry = config.library(resolve_corner(options.corner, shipped).name, options.netlist);
+    for (const auto& cell : options.cells.empty() ? entry.cells : options.cells)
+        write_text(netlist_path(options.build, options.netlist, cell), prepare_plain(kit, cell).text());
+    return 0;
+}
+
+int run_compare(const std::string& before, const std::string& after, double share, double floor,
+                const std::string& cell) {
+    auto shifts = table_shifts(read_liberty(before), read_liberty(after), share, floor, cell);
+    std::map<std::string, std::pair<int, int>> counts;
+    std::printf("%-26s %-8s %-16s %4s %4s %12s %12s %9s %s\n", "cell", "arc", "table", "row", "col", "before_ps",
+                "after_ps", "shift_%", "past");
+    for (const auto& shift : shifts) {
+        std::string arc = shift.related + "-" + shift.pin;
+        std::printf("%-26s %-8s %-16s %4zu %4zu %12.4f %12.4f %9.2f %s\n", shift.cell.c_str(), arc.c_str(),
+                    shift.table.c_str(), shift.row, shift.column, shift.before * 1e12, shift.after * 1e12,
+                    100 * (shift.after - shift.before) / std::fabs(shift.before), shift.past ? "yes" : "no");
+        auto& count = counts[shift.cell + " " + arc + " " + shift.table];
+        count.first += shift.past;
+        ++count.second;
+    }
+    for (const auto& [name, count] : counts)
+        std::printf("summary %s: %d of %d entries past the bound\n", name.c_str(), count.first, count.second);
+    return 0;
+}
+
+int run_check(const std::string& path) {
+    auto problems = library_problems(read_liberty(path));
+    for (const auto& problem : problems)
+        std::cerr << "icorra check: " << path << ": " << problem << "\n";
+    if (problems.empty())
+        std::cout << "icorra check: " << path << ": every max_capacitance lies within its tables\n";
+    return problems.empty() ? 0 : 1;
+}
+
+}
+
+int main(int argc, char** argv) {
+    CLI::App app{"icorra: sky130 cell and wire characterisation with ngspice"};
+    app.require_subcommand(1);
+
+    CharOptions options;
+    auto* characterise = app.add_subcommand("char", "characterise the cells of one library");
+    characterise->add_option("--corner", options.corner, "corner, such as tt_025C_1v80")->required();
+    characterise->add_option("--netlist", options.netlist, "netlist kind");
+    characterise->add_option("--config", options.config, "cell lists and grid policy");
+    characterise->add_option("--build", options.build, "build folder");
+    characterise->add_option("--decks", options.decks, "deck templates");
+    characterise->add_option("--header", options.header, "Liberty file whose header is used");
+    characterise->add_option("--out", options.out, "output folder");
+    characterise->add_option("--cell", options.cells, "cells, by default the library's list");
+    characterise->add_option("-j,--jobs", options.jobs, "ngspice processes at once (default: all cores)");
+
+    auto* netlist = app.add_subcommand("netlist", "prepare the cell netlists of one library");
+    netlist->add_option("--corner", options.corner, "corner, such as tt_025C_1v80")->required();
+    netlist->add_option("--netlist", options.netlist, "netlist kind");
+    netlist->add_option("--config", options.config, "cell lists");
+    netlist->add_option("--build", options.build, "build folder");
+    netlist->add_option("--cell", options.cells, "cells, by default the library's list");
+
+    std::string before, after;
+    double share = 5, floor = 2;
+    auto* compare = app.add_subcommand("compare", "table entry shifts between two libraries");
+    compare->add_option("before", before)->required();
+    compare->add_option("after", after)->required();
+    compare->add_option("--pct", share, "bound in percent");
+    compare->add_option("--ps", floor, "bound in picoseconds");
+    std::string only;
+    compare->add_option("--cell", only, "compare this cell alone");
+
+    std::string library;
+    auto* check = app.add_subcommand("check", "own checks on a written library");
+    check->add_option("library", library)->required();
+
+    std::string report, reference;
+    auto* figures = app.add_subcommand("figures", "per cell kit median and worst arc error from a signoff run");
+    figures->add_option("report", report, "signoff's report.json")->required();
+    figures->add_option("reference", reference, "signoff's models/reference.CORNER.csv")->required();
+
+    CLI11_PARSE(app, argc, argv);
+    try {
+        if (*characterise)
+            return run_char(options);
+        if (*netlist)
+            return run_netlist(options);
+        if (*compare)
+            return run_compare(before, after, share / 100, floor * 1e-12, only);
+        if (*check)
+            return run_check(library);
+        if (*figures) {
+            std::cout << figures_table(signoff_figures(report, reference));
+            return 0;
+        }
+    } catch (const std::exception& error) {
+        std::cerr << "icorra: " << error.what() << "\n";
+        return 1;
+    }
+    return 1;
+}

@@ -1,0 +1,24 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace icorra {
+
+struct CellFigures {
+    std::string cell;
+    int kit_entries = 0;
+    double kit_median_pct = 0;
+    int arc_items = 0;
+    double worst_arc_pct = 0;
+    double worst_arc_ps = 0;
+    std::string worst_item;
+};
+
+// Per cell, the median error against the kit's tables (signoff's reference CSV) and the arcs
+// item whose table lies furthest from ngspice (signoff's report.json). It judges nothing.
+std::vector<CellFigures> signoff_figures(const std::filesystem::path& report, const std::filesystem::path& reference);
+std::string figures_table(const std::vector<CellFigures>& figures);
+
+}

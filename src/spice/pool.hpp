@@ -1,0 +1,74 @@
+#pragma once
+
+#include "spice/cache.hpp"
+#include "spice/output.hpp"
+
+#include <condition_variable>
+#include <deque>
+#include <filesystem>
+#include <functional>
+#include <memory>
+#include <mutex>
+#include <string>
+#include <thread>
+#include <vector>
+
+namespace icorra {
+
+namespace fs = std::filesystem;
+
+struct Job {
+    std::string name;
+    std::string deck;
+    std::vector<std::string> names;
+    int points = 1;
+    int transients = 0;
+};
+
+struct Outcome {
+    Output output;
+    bool cached = false;
+    double cpu_seconds = 0;
+    long max_rss_kb = 0;
+    int transients = 0;
+};
+
+struct Usage {
+    int processes = 0;
+    int cached = 0;
+    int transients = 0;
+    double cpu_seconds = 0;
+    long max_rss_kb = 0;
+    void add(const Outcome& outcome);
+};
+
+std::string ngspice_version_line();
+
+class Pool {
+public:
+    Pool(fs::path run_folder, fs::path cache_folder, int workers);
+    ~Pool();
+    Pool(const Pool&) = delete;
+    Pool& operator=(const Pool&) = delete;
+
+    // Blocks until every job of the batch has finished; throws the first failure.
+    std::vector<Outcome> run(const std::vector<Job>& jobs);
+    int workers() const { return static_cast<int>(threads_.size()); }
+    // Writes a job's deck where a failed run's deck is kept, and returns its path.
+    fs::path keep(const Job& job) const;
+
+private:
+    struct Task;
+    void work(int worker);
+    Outcome execute(const Job& job, const fs::path& folder);
+
+    fs::path run_folder_;
+    Cache cache_;
+    std::vector<std::thread> threads_;
+    std::deque<std::shared_ptr<Task>> queue_;
+    std::mutex lock_;
+    std::condition_variable wake_;
+    bool stopping_ = false;
+};
+
+}

@@ -1,0 +1,2 @@
+[grid
+refinement_passes = 2

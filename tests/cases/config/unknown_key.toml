@@ -1,0 +1,8 @@
+[grid]
+refinement_passes = 2
+passes_per_row = 3
+
+[[library]]
+corner = "tt_025C_1v80"
+netlist = "plain"
+cells = ["sky130_fd_sc_hd__inv_1"]

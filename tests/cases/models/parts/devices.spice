@@ -1,0 +1,2 @@
+* devices
+.param device_scale=1

@@ -1,0 +1,2 @@
+* passives
+.param passive_scale=1

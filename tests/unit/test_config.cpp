@@ -1,0 +1,75 @@
+#include "config.hpp"
+#include "liberty/check.hpp"
+#include "liberty/compare.hpp"
+#include "liberty/parser.hpp"
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+using namespace icorra;
+using Catch::Matchers::ContainsSubstring;
+
+TEST_CASE("the configuration keys libraries by corner and netlist kind") {
+    Config config = read_config("tests/cases/config/good.toml");
+    REQUIRE(config.settings.refinement_passes == 1);
+    REQUIRE(config.settings.points_per_job == 10);
+    REQUIRE(config.settings.arc_share == 0.05);
+    REQUIRE(config.library("tt_025C_1v80", "plain").folder() == "tt_025C_1v80-plain");
+    REQUIRE_THROWS_WITH(config.library("tt_025C_1v80", "extracted"), ContainsSubstring("extracted"));
+}
+
+TEST_CASE("a bad configuration fails") {
+    REQUIRE_THROWS_WITH(read_config("tests/cases/config/unknown_key.toml"), ContainsSubstring("passes_per_row"));
+    REQUIRE_THROWS_WITH(read_config("tests/cases/config/negative_count.toml"), ContainsSubstring("reruns"));
+    REQUIRE_THROWS(read_config("tests/cases/config/garbled.toml"));
+    REQUIRE_THROWS_WITH(read_config("tests/cases/config/none.toml"), ContainsSubstring("does not exist"));
+}
+
+TEST_CASE("Liberty groups and attributes parse") {
+    Group library = parse_liberty(
+        "library (x) {\n  time_unit : \"1ns\" ;\n  capacitive_load_unit (1, \"pf\");\n"
+        "  cell (c) { area : 2; pin (Y) { values (\"1, 2\", \\\n \"3, 4\"); } }\n}\n",
+        "inline");
+    REQUIRE(library.name() == "x");
+    REQUIRE(library.text("time_unit") == "1ns");
+    REQUIRE(library.complex_attribute("capacitive_load_unit")->at(1) == "pf");
+    const Group* cell = library.find("cell", "c");
+    REQUIRE(cell);
+    REQUIRE(cell->number("area") == 2);
+    REQUIRE(numbers_of(*cell->find("pin", "Y")->complex_attribute("values"), "values") ==
+            std::vector<double>{1, 2, 3, 4});
+    REQUIRE_THROWS_WITH(parse_liberty("library (x) {\n cell (c) {\n", "inline"), ContainsSubstring("inline:"));
+    REQUIRE_THROWS(parse_liberty("library (x) { a : 1; } extra", "inline"));
+    REQUIRE_THROWS(number_of("1.5ns", "x"));
+}
+
+namespace {
+
+std::string library_with(const std::string& max_capacitance, const std::string& loads, const std::string& values) {
+    return "library (x) { time_unit : \"1ns\"; cell (c) { pin (Y) { direction : output; " + max_capacitance +
+           " timing () { related_pin : \"A\"; timing_sense : negative_unate; cell_fall (t) { index_1 (\"0.01, 0.1\"); "
+           "index_2 (\"" + loads + "\"); values (" + values + "); } } } } }";
+}
+
+}
+
+TEST_CASE("max_capacitance may not pass the last load of a table") {
+    auto problems = [](const std::string& text) { return library_problems(parse_liberty(text, "inline")); };
+    REQUIRE(problems(library_with("max_capacitance : 0.1;", "0.01, 0.1", "\"1, 2\", \"3, 4\"")).empty());
+    REQUIRE(problems(library_with("max_capacitance : 0.10001;", "0.01, 0.1", "\"1, 2\", \"3, 4\"")).size() == 1);
+    REQUIRE(problems(library_with("", "0.01, 0.1", "\"1, 2\", \"3, 4\"")).size() == 1);
+}
+
+TEST_CASE("table shifts are taken at shared grid points") {
+    Group before = parse_liberty(library_with("max_capacitance : 0.1;", "0.01, 0.1", "\"0.1, 0.2\", \"0.3, 0.4\""), "before");
+    Group after = parse_liberty(
+        library_with("max_capacitance : 0.1;", "0.01, 0.05, 0.1", "\"0.1051, 0.9, 0.2\", \"0.3, 0.9, 0.4021\""), "after");
+    auto shifts = table_shifts(before, after, 0.05, 2e-12);
+    REQUIRE(shifts.size() == 4);
+    REQUIRE(shifts[0].past);
+    REQUIRE_FALSE(shifts[1].past);
+    REQUIRE_FALSE(shifts[3].past);
+    auto reverse = table_shifts(after, before, 0.05, 2e-12);
+    REQUIRE(reverse.size() == 4);
+    REQUIRE_THROWS(table_shifts(before, after, 0.05, 2e-12, "nocell"));
+}

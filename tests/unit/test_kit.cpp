@@ -1,0 +1,136 @@
+#include "cell/view.hpp"
+#include "kit/corner.hpp"
+#include "kit/header.hpp"
+#include "kit/kit.hpp"
+#include "kit/lef.hpp"
+#include "kit/netlist.hpp"
+#include "spice/deck.hpp"
+
+#include <algorithm>
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+using namespace icorra;
+using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+const Group& kit_library() {
+    static const Group library = read_liberty(Kit::open().liberty("tt_025C_1v80"));
+    return library;
+}
+
+}
+
+TEST_CASE("corner names parse as the kit writes them") {
+    auto corner = parse_corner_name("tt_025C_1v80");
+    REQUIRE(corner);
+    REQUIRE(corner->process == "tt");
+    REQUIRE(corner->vdd == Approx(1.8));
+    REQUIRE(corner->temp == 25);
+    auto cold = parse_corner_name("ss_n40C_1v60");
+    REQUIRE(cold);
+    REQUIRE(cold->temp == -40);
+    REQUIRE(corner_name("ss", 1.6, -40) == "ss_n40C_1v60");
+    REQUIRE(corner_name("tt", 1.6, 85) == "tt_085C_1v60");
+    REQUIRE_FALSE(parse_corner_name("tt_25C_1v80x"));
+    REQUIRE_FALSE(parse_corner_name("xx_025C_1v80"));
+    REQUIRE_FALSE(parse_corner_name("typical"));
+}
+
+TEST_CASE("a kit that is not on the machine fails by name") {
+    REQUIRE_THROWS_WITH(Kit::open("nokit"), ContainsSubstring("nokit"));
+}
+
+TEST_CASE("shipped corners come from the operating conditions") {
+    auto shipped = shipped_corners(Kit::open());
+    bool found = false;
+    for (const auto& one : shipped)
+        if (one.corner.name == "tt_025C_1v80") {
+            found = true;
+            REQUIRE(one.corner.vdd == Approx(1.8));
+            REQUIRE(one.corner.temp == Approx(25));
+        }
+    REQUIRE(found);
+    Corner wanted = *parse_corner_name("tt_085C_1v60");
+    REQUIRE(nearest_shipped(shipped, wanted).corner.name == "tt_100C_1v80");
+    Corner odd{"xx", "sf", 1.8, 25};
+    REQUIRE_THROWS(nearest_shipped(shipped, odd));
+}
+
+TEST_CASE("the kit's header gives units and thresholds") {
+    Header header = read_header_file(Kit::open().liberty("tt_025C_1v80"));
+    REQUIRE(header.units.time.seconds_or_si == 1e-9);
+    REQUIRE(header.units.capacitance == 1e-12);
+    REQUIRE(header.units.leakage_power.seconds_or_si == 1e-9);
+    REQUIRE(header.thresholds.lower_rise == Approx(0.2));
+    REQUIRE(header.thresholds.upper_fall == Approx(0.8));
+    REQUIRE(header.slew_derate == 1);
+    REQUIRE(header.default_max_transition == Approx(1.5e-9));
+    REQUIRE(header.ramp_of(0.6e-9, true) == Approx(1e-9));
+    auto supplies = header.supply_names();
+    REQUIRE(std::find(supplies.begin(), supplies.end(), std::string("VPWR")) != supplies.end());
+    auto grounds = header.ground_names();
+    REQUIRE(std::find(grounds.begin(), grounds.end(), std::string("VGND")) != grounds.end());
+}
+
+TEST_CASE("a missing header file fails clearly") {
+    REQUIRE_THROWS_WITH(read_header_file("tests/cases/no_such_header.lib"), ContainsSubstring("does not exist"));
+}
+
+TEST_CASE("units that do not parse fail") {
+    REQUIRE(parse_unit("10ps", "time").seconds_or_si == Approx(1e-11));
+    REQUIRE_THROWS(parse_unit("1xs", "time"));
+    REQUIRE_THROWS(parse_unit("ns", "time"));
+}
+
+TEST_CASE("an unknown cell name fails in every view") {
+    const std::string cell = "sky130_fd_sc_hd__nocell_1";
+    REQUIRE_THROWS_WITH(read_cell_view(kit_library(), cell, 1.0), ContainsSubstring("no cell " + cell));
+    REQUIRE_THROWS_WITH(read_subcircuit(Kit::open().spice(), cell), ContainsSubstring("no subcircuit " + cell));
+    REQUIRE_THROWS_WITH(macro_area(Kit::open().lef(), cell), ContainsSubstring(cell));
+}
+
+TEST_CASE("structure of inv_1 and nand2_1 from the kit") {
+    CellView view = read_cell_view(kit_library(), "sky130_fd_sc_hd__nand2_1", 3.7536);
+    REQUIRE(view.input_names() == std::vector<std::string>{"A", "B"});
+    REQUIRE(view.outputs.size() == 1);
+    REQUIRE(view.power_pins.size() == 4);
+    REQUIRE(macro_area(Kit::open().lef(), "sky130_fd_sc_hd__inv_1") == Approx(1.38 * 2.72));
+    Header kit = read_header_file(Kit::open().liberty("tt_025C_1v80"));
+    Grid grid = kit_grid(kit_library(), kit.units, "sky130_fd_sc_hd__nand2_1", "Y", "A");
+    REQUIRE(grid.slews.size() == 7);
+    REQUIRE(grid.slews.front() == Approx(1e-11));
+    REQUIRE(grid.loads.front() == Approx(5e-16));
+}
+
+TEST_CASE("the plain netlist is the kit's subcircuit") {
+    Subcircuit nand = prepare_plain(Kit::open(), "sky130_fd_sc_hd__nand2_1");
+    REQUIRE(nand.ports == std::vector<std::string>{"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"});
+    REQUIRE(nand.elements.size() == 4);
+    REQUIRE(nand.elements[3].text() == "X3 a_113_47# A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u");
+    REQUIRE(parse_spice_value("150000u") == Approx(0.15));
+    REQUIRE(parse_spice_value("1e+06u") == Approx(1.0));
+    REQUIRE(parse_spice_value("2.5meg") == Approx(2.5e6));
+    REQUIRE(parse_spice_value("3fF") == Approx(3e-15));
+    REQUIRE_THROWS(parse_spice_value("3x"));
+    REQUIRE_THROWS(parse_spice_value("u"));
+}
+
+TEST_CASE("a model section is written out with whole paths") {
+    ModelSet set = model_section("tests/cases/models/sections.lib.spice", "tt");
+    REQUIRE(set.lines.size() == 3);
+    REQUIRE(set.lines[0] == ".param corner_factor=1");
+    REQUIRE(set.files.size() == 2);
+    REQUIRE(set.files[1].filename() == "passives.spice");
+    REQUIRE_THROWS_WITH(model_section("tests/cases/models/sections.lib.spice", "ff"), ContainsSubstring("no section ff"));
+}
+
+TEST_CASE("deck fields must all be known") {
+    REQUIRE(render("* {title}\nr1 a b 'r'\n", {{"title", "t"}}, "test") == "* t\nr1 a b 'r'\n");
+    REQUIRE_THROWS_WITH(render("* {title} {missing}\n", {{"title", "t"}}, "test"), ContainsSubstring("missing"));
+    REQUIRE_THROWS(render("* {title\n", {{"title", "t"}}, "test"));
+}

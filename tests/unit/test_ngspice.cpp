@@ -1,0 +1,137 @@
+#include "cell/characterise.hpp"
+#include "cell/view.hpp"
+#include "kit/header.hpp"
+#include "kit/kit.hpp"
+#include "kit/lef.hpp"
+#include "kit/netlist.hpp"
+#include "spice/deck.hpp"
+#include "spice/pool.hpp"
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <cmath>
+#include <thread>
+
+using namespace icorra;
+using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+const std::string cell = "sky130_fd_sc_hd__inv_1";
+
+int cores() {
+    return static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+}
+
+struct Inverter {
+    Kit kit = Kit::open();
+    Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+    Header header = read_header_file(kit.liberty(corner.name));
+    Group library = read_liberty(kit.liberty(corner.name));
+    Bench bench = make_bench(corner, header, model_section(kit.models(), "tt"), prepare_plain(kit, cell),
+                             read_cell_view(library, cell, macro_area(kit.lef(), cell)), "decks");
+    Grid grid = kit_grid(library, header.units, cell, "Y", "A");
+    Pool pool{"build/test/run", "build/cache", cores()};
+    CellResult result;
+
+    Inverter() {
+        Settings settings;
+        settings.refinement_passes = 0;
+        result = characterise(bench, pool, {{{"Y", "A"}, grid}}, settings);
+    }
+
+    std::map<std::string, std::string> fields() const {
+        std::string models;
+        for (const auto& line : bench.models.lines)
+            models += line + "\n";
+        return {{"cell", cell}, {"models", models}, {"temp", "25"}, {"netlist", bench.netlist.text()},
+                {"vdd", "1.8"}, {"side_inputs", ""}, {"input", "A"}, {"output", "Y"},
+                {"ports", "A 0 0 supply supply Y"}};
+    }
+
+    Output run(const std::string& deck, std::map<std::string, std::string> extra, const std::vector<std::string>& names,
+               int points) {
+        auto text = fields();
+        text.insert(extra.begin(), extra.end());
+        Job job{"own_check", render(read_text(deck), text, deck), names, points, 1};
+        return pool.run({job}).front().output;
+    }
+};
+
+Inverter& inverter() {
+    static Inverter once;
+    return once;
+}
+
+}
+
+TEST_CASE("a deck runs through the pool and its result is cached") {
+    std::string deck =
+        "* pool test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho icorra_point 0\nlet current = i(v1)\nprint current\n"
+        "echo icorra_done\nquit\n.endc\n.end\n";
+    Pool pool("build/test/pool", "build/test/pool_cache", 1);
+    Job job{"pool_test", deck, {"current"}, 1, 0};
+    auto first = pool.run({job}).front();
+    REQUIRE(first.output.points[0].at("current") == Approx(-1e-3));
+    auto second = pool.run({job}).front();
+    REQUIRE(second.cached);
+    REQUIRE(second.output.points == first.output.points);
+}
+
+TEST_CASE("an ngspice error fails the job and names its deck") {
+    std::string deck = "* broken\nv1 a 0 1\nx1 a nosuchcell\n.control\nop\necho icorra_done\nquit\n.endc\n.end\n";
+    Pool pool("build/test/pool", "build/test/pool_cache", 1);
+    REQUIRE_THROWS_WITH(pool.run({Job{"broken", deck, {"x"}, 1, 0}}), ContainsSubstring("failed/broken/deck.sp"));
+}
+
+TEST_CASE("inv_1 pin capacitance agrees with a small-signal integral over the swing") {
+    auto& inv = inverter();
+    const int count = 181;
+    Output output = inv.run("tests/cases/decks/input_ac.sp",
+                            {{"count", std::to_string(count)}, {"load", spice_number(inv.grid.loads.front())}},
+                            {"capacitance"}, count);
+    double charge = 0;
+    for (int k = 1; k < count; ++k)
+        charge += 0.5 * (output.points[k - 1].at("capacitance") + output.points[k].at("capacitance")) * 1.8 / (count - 1);
+    double second = charge / 1.8;
+    const auto& input = inv.result.inputs.at(0);
+    INFO("small-signal " << second * 1e15 << " fF, rise " << input.rise_capacitance * 1e15 << " fF, fall "
+                         << input.fall_capacitance * 1e15 << " fF");
+    REQUIRE(input.rise_capacitance == Approx(second).epsilon(0.03));
+    REQUIRE(input.fall_capacitance == Approx(second).epsilon(0.03));
+}
+
+TEST_CASE("inv_1 internal power at the largest load agrees with a second simulation") {
+    auto& inv = inverter();
+    const auto& arc = inv.result.outputs.at(0).arcs.at(0);
+    double slew = inv.grid.slews.front(), load = inv.grid.loads.back(), vdd = 1.8;
+    double ramp = inv.header.ramp_of(slew, true), stop = 2e-8;
+    auto edge = [&](bool input_rises) {
+        Output output = inv.run("tests/cases/decks/output_edge.sp",
+                                {{"start", input_rises ? "0" : "1.8"}, {"end", input_rises ? "1.8" : "0"},
+                                 {"ramp", spice_number(ramp)}, {"load", spice_number(load)},
+                                 {"stop", spice_number(stop)}, {"finish", spice_number(stop * 0.99999)}},
+                                {"charge", "final"}, 1);
+        REQUIRE(output.points[0].at("final") == Approx(input_rises ? 0.0 : vdd).margin(1e-3));
+        return -vdd * output.points[0].at("charge");
+    };
+    // the output rises on the input's fall: the supply gives the load C V^2 and the cell's own share
+    double rise = edge(false) - load * vdd * vdd, fall = edge(true);
+    size_t last = arc.grid.loads.size() - 1;
+    while (arc.grid.loads[last] != load)
+        --last;
+    double table_rise = arc.rise_power.at(0, last), table_fall = arc.fall_power.at(0, last);
+    INFO("second simulation: rise " << rise * 1e15 << " fJ, fall " << fall * 1e15 << " fJ; table: rise "
+                                    << table_rise * 1e15 << " fJ, fall " << table_fall * 1e15 << " fJ");
+    REQUIRE(table_rise == Approx(rise).epsilon(0.1));
+    REQUIRE(table_fall == Approx(fall).epsilon(0.1));
+
+    // hand estimate: the cell's own drain charge, sized like its gate charge, times V^2
+    double own = inv.result.inputs.at(0).rise_capacitance * vdd * vdd;
+    REQUIRE(table_rise > 0.5 * own);
+    REQUIRE(table_rise < 2.0 * own);
+    REQUIRE(std::fabs(table_fall) < std::fabs(table_rise));
+}

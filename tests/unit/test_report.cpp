@@ -1,0 +1,34 @@
+#include "report/summary.hpp"
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+using namespace icorra;
+using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
+
+TEST_CASE("per cell figures from a signoff report") {
+    auto figures = signoff_figures("tests/cases/report/report.json", "tests/cases/report/reference.csv");
+    REQUIRE(figures.size() == 2);
+    const auto& inverter = figures[0];
+    REQUIRE(inverter.cell == "sky130_fd_sc_hd__inv_1");
+    REQUIRE(inverter.kit_entries == 3);
+    REQUIRE(inverter.kit_median_pct == Approx(10));
+    REQUIRE(inverter.arc_items == 2);
+    REQUIRE(inverter.worst_arc_pct == Approx(100.0 * 2 / 48));
+    REQUIRE(inverter.worst_arc_ps == Approx(2));
+    REQUIRE(inverter.worst_item == "slew/A-Y/fall");
+    REQUIRE(figures[1].kit_median_pct == 0);
+    REQUIRE(figures[1].worst_arc_pct == Approx(100.0 / 11));
+}
+
+TEST_CASE("a report with a missing section or a garbled value fails") {
+    REQUIRE_THROWS_WITH(signoff_figures("tests/cases/report/no_arcs.json", "tests/cases/report/reference.csv"),
+                        ContainsSubstring("no arcs section"));
+    REQUIRE_THROWS_WITH(signoff_figures("tests/cases/report/garbled_value.json", "tests/cases/report/reference.csv"),
+                        ContainsSubstring("sky130_fd_sc_hd__inv_1/tt_025C_1v80/slew/A-Y/fall"));
+    REQUIRE_THROWS_WITH(signoff_figures("tests/cases/report/report.json", "tests/cases/report/garbled_reference.csv"),
+                        ContainsSubstring("row 3"));
+    REQUIRE_THROWS(signoff_figures("tests/cases/report/none.json", "tests/cases/report/reference.csv"));
+}

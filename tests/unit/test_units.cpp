@@ -1,0 +1,132 @@
+#include "cell/measure.hpp"
+#include "kit/header.hpp"
+#include "kit/kit.hpp"
+#include "liberty/parser.hpp"
+#include "liberty/writer.hpp"
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+using namespace icorra;
+using Catch::Approx;
+
+namespace {
+
+CellResult inverter() {
+    CellResult cell;
+    cell.view.name = "sky130_fd_sc_hd__inv_1";
+    cell.view.area = 3.7536;
+    cell.view.inputs = {{"A", "", "VPWR", "VGND"}};
+    cell.view.outputs = {{"Y", "(!A)", "VPWR", "VGND"}};
+    cell.view.power_pins = {{"VGND", "primary_ground", "VGND", "VNB", ""}, {"VPWR", "primary_power", "VPWR", "VPB", ""}};
+    cell.leakage.states = {{{"A", false}}, {{"A", true}}};
+    cell.leakage.watts = {2.25e-13, 2.728e-12};
+    InputResult input;
+    input.pin = "A";
+    input.rise_capacitance = 2.05e-15;
+    input.fall_capacitance = 2.07e-15;
+    cell.inputs = {input};
+    OutputResult output;
+    output.pin = "Y";
+    output.max_capacitance = 1.414e-13;
+    ArcTables arc;
+    arc.arc = {"Y", "A", false, {{}}};
+    arc.grid = {{1e-11, 1.5e-9}, {5e-16, 1.414e-13}};
+    Table table(arc.grid.slews, arc.grid.loads);
+    table.values = {1.1e-11, 2.3e-11, 3.7e-11, 4.1e-11};
+    arc.cell_rise = arc.cell_fall = arc.rise_transition = arc.fall_transition = table;
+    arc.fall_transition.values = {5e-12, 6e-12, 7e-12, 8e-12};
+    arc.rise_power = arc.fall_power = table;
+    arc.rise_power.values = {1.5e-15, 1.6e-15, 1.7e-15, 1.8e-15};
+    arc.fall_power.values = {-0.5e-15, 0.6e-15, 0.7e-15, 0.8e-15};
+    output.arcs = {arc};
+    cell.outputs = {output};
+    return cell;
+}
+
+std::vector<double> values_of(const Group& library, const std::string& kind) {
+    const Group* pin = library.find("cell", "sky130_fd_sc_hd__inv_1")->find("pin", "Y");
+    for (const auto* group : {pin->all("timing").front(), pin->all("internal_power").front()})
+        for (const auto& table : group->groups)
+            if (table.type == kind)
+                return numbers_of(*table.complex_attribute("values"), kind);
+    return {};
+}
+
+double attribute(const Group& library, const std::string& pin, const std::string& key) {
+    return library.find("cell", "sky130_fd_sc_hd__inv_1")->find("pin", pin)->number(key);
+}
+
+Group written(const Header& header, const CellResult& cell) {
+    Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+    std::string text = write_header(header, corner, {1e-11, 1.5e-9}, {"plain", "test"}) + write_cell(cell, header) + "}\n";
+    return parse_liberty(text, "written");
+}
+
+}
+
+TEST_CASE("values are written in the header's units") {
+    Header kit = read_header_file(Kit::open().liberty("tt_025C_1v80"));
+    Header other = read_header_file("tests/cases/header_ps_ff.lib");
+    CellResult cell = inverter();
+    Group first = written(kit, cell), second = written(other, cell);
+
+    for (const char* kind : {"cell_rise", "fall_transition", "rise_power", "fall_power"}) {
+        auto a = values_of(first, kind), b = values_of(second, kind);
+        REQUIRE(a.size() == 4);
+        for (size_t k = 0; k < a.size(); ++k)
+            REQUIRE(b[k] == Approx(1000 * a[k]).epsilon(1e-6));
+    }
+    REQUIRE(values_of(first, "cell_rise")[0] == Approx(0.011));
+    REQUIRE(values_of(first, "rise_power")[0] == Approx(0.0015));
+    REQUIRE(attribute(second, "A", "capacitance") == Approx(1000 * attribute(first, "A", "capacitance")));
+    REQUIRE(attribute(first, "A", "capacitance") == Approx(0.00206));
+    REQUIRE(attribute(second, "Y", "max_capacitance") == Approx(1000 * attribute(first, "Y", "max_capacitance")));
+    auto leakage = [](const Group& library) {
+        return library.find("cell", "sky130_fd_sc_hd__inv_1")->number("cell_leakage_power");
+    };
+    REQUIRE(leakage(second) == Approx(1000 * leakage(first)));
+    REQUIRE(first.number("default_max_transition") == Approx(1.5));
+    REQUIRE(second.number("default_max_transition") == Approx(1500));
+    REQUIRE(second.number("slew_derate_from_library") == Approx(0.6));
+}
+
+TEST_CASE("the derate scales the input ramp and the written transition") {
+    Header kit = read_header_file(Kit::open().liberty("tt_025C_1v80"));
+    Header other = read_header_file("tests/cases/header_ps_ff.lib");
+    REQUIRE(other.ramp_of(1e-10, true) == Approx(0.6 * kit.ramp_of(1e-10, true)));
+    REQUIRE(kit.ramp_of(1e-10, false) == Approx(1e-10 / 0.6));
+
+    Group first = written(kit, inverter()), second = written(other, inverter());
+    auto ramp = [](const Group& library) {
+        return numbers_of(*library.all("normalized_driver_waveform").front()->complex_attribute("values"), "ramp");
+    };
+    REQUIRE(ramp(first).back() == Approx(1.5 / 0.6));
+    REQUIRE(ramp(second).back() == Approx(1500.0));
+
+    Bench bench;
+    bench.corner = {"tt_025C_1v80", "tt", 1.8, 25};
+    bench.view = inverter().view;
+    Sweep sweep{"probe", "A", "Y", {}, true, false, {{1e-11, 1e-15, 1e-10}}};
+    LeakageTable leakage;
+    leakage.states = {{{"A", false}}, {{"A", true}}};
+    leakage.watts = {0, 0};
+    Output output;
+    output.points = {{{"final_first", 0.0},   {"final_second", 1.8},       {"supply_first", 0.0},
+                      {"supply_second", -1e-15}, {"load_first", -1e-15},    {"load_second", 1e-15},
+                      {"input_first", -2e-15}, {"input_second", 2e-15},     {"delay_first", 1e-11},
+                      {"transition_first", 6e-12}, {"delay_second", 2e-11}, {"transition_second", 9e-12}}};
+    output.missing = {{}};
+    std::vector<size_t> missed;
+    bench.header = kit;
+    auto plain = read_sweep(bench, sweep, output, leakage, missed);
+    bench.header = other;
+    auto derated = read_sweep(bench, sweep, output, leakage, missed);
+    REQUIRE(missed.empty());
+    REQUIRE(plain[0].first.transition == Approx(6e-12));
+    REQUIRE(derated[0].first.transition == Approx(1e-11));
+    REQUIRE(derated[0].second.transition == Approx(1.5e-11));
+    REQUIRE(derated[0].first.delay == plain[0].first.delay);
+    REQUIRE(plain[0].second.energy == Approx(1.8e-15 - 1.8e-15));
+    REQUIRE(plain[0].first.input_charge == Approx(2e-15));
+}

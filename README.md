@@ -1,0 +1,38 @@
+# icorra
+
+icorra characterises sky130_fd_sc_hd cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It renders SPICE decks from templates in `decks/`, runs whole sweeps inside single ngspice processes on a pool of workers, caches every result under the SHA-256 of its deck, and measures delays, transitions, internal energy, pin capacitance, leakage and max_capacitance on the kit's table grids, refined where bilinear interpolation falls short. A library is named by its corner and netlist kind, such as `tt_025C_1v80-plain`. The method is described in `doc/cells.rst`; wires and ring oscillators are planned in the architecture and are not built yet (see `signoff/pending`).
+
+## Set-up
+
+On a fresh machine, from the project's root:
+
+| command | what it does |
+|---|---|
+| `make` | installs the Debian packages that are missing, builds `icorra`, and writes the default library `build/lib/tt_025C_1v80-plain/sky130_fd_sc_hd__tt_025C_1v80.lib` |
+| `make check` | also runs the unit tests under ctest, the nand2_1 fault test and `signoff run signoff/hd_tt_plain.toml` |
+
+`make` takes `CORNER`, `NETLIST` and `JOBS` (ngspice processes at once, by default all cores). Installing packages needs root.
+
+## Tools
+
+| tool | source | use |
+|---|---|---|
+| g++ 12, CMake, make, toml++, CLI11, OpenSSL, nlohmann-json, Catch2 | Debian packages, installed by `make` | build and unit tests |
+| ngspice 45 | the machine | every simulation; Debian serves only ngspice 44, so the machine's release is required and icorra stops when another one answers |
+| `signoff` | the machine | sign-off of every library the project writes |
+| OpenSTA (`sta`), Yosys, Magic | the machine | read by `signoff`; checked by CI |
+| the sky130A kit under `$PDK_ROOT` | the machine | cell netlists, Liberty structure and index grids, LEF sizes, device models |
+
+`signoff run signoff/NAME.toml` ends in one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, `SIGNOFF FAIL` that something failed that is not listed, and `SIGNOFF ERROR` that the configuration could not be read.
+
+## Commands
+
+| command | result |
+|---|---|
+| `icorra netlist --corner C --netlist plain` | `build/netlists/plain/CELL.spice` for the library's cells |
+| `icorra char --corner C --netlist plain [-j N]` | `build/lib/C-plain/cells/CELL.lib`, `header.lib`, `usage.txt` |
+| `icorra check LIB` | fails when an output's max_capacitance lies past the load axis of its tables |
+| `icorra compare BEFORE AFTER [--cell CELL]` | the shift of every timing table entry at shared grid points |
+| `icorra figures REPORT REFERENCE` | per cell kit median and worst arc error from a `signoff` run |
+
+The cell lists and grid counts are in `config/sky130_fd_sc_hd.toml`. Measured results are in `doc/results/`, and the project's account of the design review is in `doc/design_review.rst`.
