@@ -1,5 +1,8 @@
 #include "spice/deck.hpp"
 
+#include <unistd.h>
+
+#include <atomic>
 #include <cctype>
 #include <cstdio>
 #include <fstream>
@@ -54,8 +57,10 @@ std::string read_text(const fs::path& path) {
 void write_text(const fs::path& path, const std::string& text) {
     if (path.has_parent_path())
         fs::create_directories(path.parent_path());
+    // several processes may write the same cache entry, so each writes its own part first
+    static std::atomic<unsigned> count{0};
     fs::path part = path;
-    part += ".part";
+    part += ".part." + std::to_string(getpid()) + "." + std::to_string(count++);
     {
         std::ofstream stream(part, std::ios::binary);
         if (!stream)

@@ -3,6 +3,7 @@
 #include "spice/deck.hpp"
 
 #include <fcntl.h>
+#include <sys/file.h>
 #include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -55,6 +56,10 @@ Pool::Pool(fs::path run_folder, fs::path cache_folder, int workers)
     : run_folder_(std::move(run_folder)), cache_(std::move(cache_folder), ngspice_version_line()) {
     if (workers < 1)
         throw std::runtime_error("the job pool needs at least one worker");
+    fs::create_directories(run_folder_);
+    lock_file_ = open((run_folder_ / "lock").c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+    if (lock_file_ < 0 || flock(lock_file_, LOCK_EX | LOCK_NB) != 0)
+        throw std::runtime_error("run folder " + run_folder_.string() + " is in use by another icorra");
     for (int worker = 0; worker < workers; ++worker) {
         fs::path folder = run_folder_ / ("w" + std::to_string(worker));
         fs::create_directories(folder);
@@ -71,6 +76,7 @@ Pool::~Pool() {
     wake_.notify_all();
     for (auto& thread : threads_)
         thread.join();
+    close(lock_file_);
 }
 
 std::vector<Outcome> Pool::run(const std::vector<Job>& jobs) {

@@ -63,6 +63,7 @@ private:
     Outcome execute(const Job& job, const fs::path& folder);
 
     fs::path run_folder_;
+    int lock_file_ = -1;
     Cache cache_;
     std::vector<std::thread> threads_;
     std::deque<std::shared_ptr<Task>> queue_;

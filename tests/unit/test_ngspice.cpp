@@ -34,10 +34,11 @@ struct Inverter {
     Bench bench = make_bench(corner, header, model_section(kit.models(), "tt"), prepare_plain(kit, cell),
                              read_cell_view(library, cell, macro_area(kit.lef(), cell)), "decks");
     Grid grid = kit_grid(library, header.units, cell, "Y", "A");
-    Pool pool{"build/test/run", "build/cache", cores()};
+    Pool pool;
     CellResult result;
 
-    Inverter() {
+    // ctest runs test cases side by side, each in a process and a run folder of its own
+    explicit Inverter(const std::string& label) : pool("build/test/" + label, "build/cache", cores()) {
         Settings settings;
         settings.refinement_passes = 0;
         result = characterise(bench, pool, {{{"Y", "A"}, grid}}, settings);
@@ -61,8 +62,8 @@ struct Inverter {
     }
 };
 
-Inverter& inverter() {
-    static Inverter once;
+Inverter& inverter(const std::string& label) {
+    static Inverter once(label);
     return once;
 }
 
@@ -72,7 +73,7 @@ TEST_CASE("a deck runs through the pool and its result is cached") {
     std::string deck =
         "* pool test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho icorra_point 0\nlet current = i(v1)\nprint current\n"
         "echo icorra_done\nquit\n.endc\n.end\n";
-    Pool pool("build/test/pool", "build/test/pool_cache", 1);
+    Pool pool("build/test/pool_cached", "build/test/pool_cache", 1);
     Job job{"pool_test", deck, {"current"}, 1, 0};
     auto first = pool.run({job}).front();
     REQUIRE(first.output.points[0].at("current") == Approx(-1e-3));
@@ -83,12 +84,13 @@ TEST_CASE("a deck runs through the pool and its result is cached") {
 
 TEST_CASE("an ngspice error fails the job and names its deck") {
     std::string deck = "* broken\nv1 a 0 1\nx1 a nosuchcell\n.control\nop\necho icorra_done\nquit\n.endc\n.end\n";
-    Pool pool("build/test/pool", "build/test/pool_cache", 1);
+    Pool pool("build/test/pool_error", "build/test/pool_cache", 1);
     REQUIRE_THROWS_WITH(pool.run({Job{"broken", deck, {"x"}, 1, 0}}), ContainsSubstring("failed/broken/deck.sp"));
+    REQUIRE_THROWS_WITH(Pool("build/test/pool_error", "build/test/pool_cache", 1), ContainsSubstring("in use"));
 }
 
 TEST_CASE("inv_1 pin capacitance agrees with a small-signal integral over the swing") {
-    auto& inv = inverter();
+    auto& inv = inverter("capacitance");
     const int count = 181;
     Output output = inv.run("tests/cases/decks/input_ac.sp",
                             {{"count", std::to_string(count)}, {"load", spice_number(inv.grid.loads.front())}},
@@ -105,7 +107,7 @@ TEST_CASE("inv_1 pin capacitance agrees with a small-signal integral over the sw
 }
 
 TEST_CASE("inv_1 internal power at the largest load agrees with a second simulation") {
-    auto& inv = inverter();
+    auto& inv = inverter("energy");
     const auto& arc = inv.result.outputs.at(0).arcs.at(0);
     double slew = inv.grid.slews.front(), load = inv.grid.loads.back(), vdd = 1.8;
     double ramp = inv.header.ramp_of(slew, true), stop = 2e-8;
