@@ -27,6 +27,14 @@ static std::vector<std::string> others_of(const std::vector<std::string>& inputs
     return others;
 }
 
+// the output with the input low and high, the other inputs at their levels
+static std::pair<bool, bool> cofactors(const Function& function, Levels levels, const std::string& input) {
+    levels[input] = false;
+    bool low = function.evaluate(levels);
+    levels[input] = true;
+    return {low, function.evaluate(levels)};
+}
+
 std::vector<TimingArc> timing_arcs(const Function& function, const std::vector<std::string>& inputs,
                                    const std::string& output) {
     for (const auto& name : function.variables())
@@ -35,12 +43,8 @@ std::vector<TimingArc> timing_arcs(const Function& function, const std::vector<s
     std::vector<TimingArc> arcs;
     for (const auto& input : inputs) {
         TimingArc negative{output, input, false, {}}, positive{output, input, true, {}};
-        for (auto levels : all_states(others_of(inputs, input))) {
-            levels[input] = false;
-            bool low = function.evaluate(levels);
-            levels[input] = true;
-            bool high = function.evaluate(levels);
-            levels.erase(input);
+        for (const auto& levels : all_states(others_of(inputs, input))) {
+            auto [low, high] = cofactors(function, levels, input);
             if (low != high)
                 (high ? positive : negative).states.push_back(levels);
         }
@@ -54,12 +58,8 @@ std::vector<TimingArc> timing_arcs(const Function& function, const std::vector<s
 std::vector<StillState> still_states(const Function& function, const std::vector<std::string>& inputs,
                                      const std::string& input) {
     std::vector<StillState> found;
-    for (auto levels : all_states(others_of(inputs, input))) {
-        levels[input] = false;
-        bool low = function.evaluate(levels);
-        levels[input] = true;
-        bool high = function.evaluate(levels);
-        levels.erase(input);
+    for (const auto& levels : all_states(others_of(inputs, input))) {
+        auto [low, high] = cofactors(function, levels, input);
         if (low == high)
             found.push_back({input, levels, low});
     }

@@ -1,5 +1,6 @@
 #include "liberty/writer.hpp"
 
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <set>
@@ -107,28 +108,22 @@ std::string write_header(const Header& header, const Corner& corner, const std::
     for (const auto& feature : header.library_features)
         out.line("library_features (\"" + feature + "\");");
 
-    out.open("lu_table_template (\"delay_template\")");
-    out.simple("variable_1", "input_net_transition");
-    out.simple("variable_2", "total_output_net_capacitance");
-    out.line("index_1 (\"1, 2\");");
-    out.line("index_2 (\"1, 2\");");
-    out.close();
-    out.open("power_lut_template (\"power_template\")");
-    out.simple("variable_1", "input_transition_time");
-    out.simple("variable_2", "total_output_net_capacitance");
-    out.line("index_1 (\"1, 2\");");
-    out.line("index_2 (\"1, 2\");");
-    out.close();
-    out.open("power_lut_template (\"input_power_template\")");
-    out.simple("variable_1", "input_transition_time");
-    out.line("index_1 (\"1, 2\");");
-    out.close();
-    out.open("lu_table_template (\"driver_waveform_template\")");
-    out.simple("variable_1", "input_net_transition");
-    out.simple("variable_2", "normalized_voltage");
-    out.line("index_1 (\"1, 2\");");
-    out.line("index_2 (\"1, 2\");");
-    out.close();
+    // tables carry their own index, so the templates hold placeholders
+    const std::vector<std::array<std::string, 3>> templates{
+        {"lu_table_template (\"delay_template\")", "input_net_transition", "total_output_net_capacitance"},
+        {"power_lut_template (\"power_template\")", "input_transition_time", "total_output_net_capacitance"},
+        {"power_lut_template (\"input_power_template\")", "input_transition_time", ""},
+        {"lu_table_template (\"driver_waveform_template\")", "input_net_transition", "normalized_voltage"}};
+    for (const auto& [group, first, second] : templates) {
+        out.open(group);
+        out.simple("variable_1", first);
+        if (!second.empty())
+            out.simple("variable_2", second);
+        out.line("index_1 (\"1, 2\");");
+        if (!second.empty())
+            out.line("index_2 (\"1, 2\");");
+        out.close();
+    }
 
     std::set<double> sorted(slews.begin(), slews.end());
     Table ramp(std::vector<double>(sorted.begin(), sorted.end()), {0, 0.5, 1});

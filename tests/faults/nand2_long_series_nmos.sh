@@ -54,8 +54,7 @@ rise=$(awk '$1 != "summary" && ($3 == "cell_rise" || $3 == "rise_transition") &&
 listed=$(grep -c "^$miss " signoff/pending || true)
 if [ "$rise" -gt 0 ]; then
     [ "$listed" = 1 ] || fail "$rise rise entries move past the bound and signoff/pending has no row $miss"
-    echo "listed miss: $rise rise entries move past the bound ($miss)"
-    awk '$1 != "summary" && ($3 == "cell_rise" || $3 == "rise_transition") && $NF == "yes"' "$work/shifts.txt"
+    echo "listed miss: $rise rise entries move past the bound ($miss); every shift is in $work/shifts.txt"
 else
     [ "$listed" = 0 ] || fail "no rise entry moves past the bound, so the row $miss must go"
 fi

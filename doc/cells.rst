@@ -1,0 +1,194 @@
+Cells
+=====
+
+icorra writes one Liberty cell group per cell from ngspice runs of the cell's netlist, and make
+merges the groups with a header into one library per corner and netlist kind. Nothing of a
+shipped library's tables is copied: the kit's Liberty gives the pins, functions and index grids,
+the kit's LEF gives the area, and every value comes from the project's own simulations.
+
+Flow
+----
+
+================================  ==================================================================
+step                              result
+================================  ==================================================================
+``icorra netlist``                ``build/netlists/KIND/CELL.spice``, the cell's subcircuit
+``icorra char``                   ``build/lib/CORNER-KIND/cells/CELL.lib``, ``header.lib``,
+                                  ``cells/CELL.report`` and ``usage.txt``
+``make lib``                      the merged ``sky130_fd_sc_hd__CORNER.lib`` and ``icorra check``
+``signoff run``                   the sign-off of the merged library
+================================  ==================================================================
+
+A library is keyed by its corner and its netlist kind, because plain and extracted netlists
+differ by more than the arc bound. ``config/sky130_fd_sc_hd.toml`` lists the cells of each library
+under ``[[library]]`` with its ``corner`` and ``netlist``, and holds the counts of the method under
+``[grid]``. A cell that misses its bounds is removed from that one list.
+
+Inputs
+------
+
+==================================  ============================================================
+input                               use
+==================================  ============================================================
+kit Liberty of the nearest shipped  header, pins, directions, functions, power pins, and the index
+corner of the same process          of each arc's timing tables (axis values only)
+kit SPICE                           plain netlists
+kit LEF                             area, from the macro's ``SIZE``
+``libs.tech/combined``              the corner's section of ``sky130.lib.spice``
+==================================  ============================================================
+
+The nearest shipped corner is the one of the same process closest in supply, then in
+temperature. The shipped corners are read from each file's ``operating_conditions``.
+
+Header
+------
+
+The units, the delay and slew thresholds, ``slew_derate_from_library``,
+``default_max_transition``, the names of ``voltage_map`` and ``library_features`` are read from
+the kit's header and written back unchanged. The operating conditions, ``nom_voltage``,
+``nom_temperature`` and the supply values of ``voltage_map`` are those of the corner. Wire-load
+tables are not written. Values are held in SI units inside icorra and converted by the header's
+units when written; internal energy is written in the voltage unit squared times the capacitance
+unit.
+
+The input edge is a linear ramp. A table slew ``s`` has a 0 to 100% time of
+``s * slew_derate_from_library / (upper - lower)``, with the slew thresholds as shares of the
+swing, and the header's ``normalized_driver_waveform`` states this ramp for every slew of the
+library's tables. A measured transition between the slew thresholds is divided by the derate
+before it is written.
+
+Arcs and side states
+--------------------
+
+For each output and input, the side states are the assignments of the other inputs under which
+the output depends on that input (the Boolean difference of the output's function). Each side
+state has a sense. One ``timing`` group is written for each related pin and sense, with
+``timing_type : combinational``.
+
+Each side state is simulated on its own. At every grid point, ``cell_rise`` is the delay of the
+side state whose rising output is slowest there, and ``rise_transition`` and the output's
+``rise_power`` are that same state's; falling outputs are treated alike. This is what ``signoff``
+holds a table without ``when`` to.
+
+Simulation
+----------
+
+A deck is rendered from a template in ``decks/`` by replacing ``{name}`` fields; SPICE
+expressions in the templates are quoted with single quotes so that braces stay free for fields.
+The corner's section of ``sky130.lib.spice`` is written into the deck as its ``.param`` lines and
+``.include`` lines with whole paths, and the cell's subcircuit is written in full, so that a deck
+reads the same wherever the project lies.
+
+================================  ==============================================================
+template                          use
+================================  ==============================================================
+``transient.sp``                  a sweep of points, each a transient in which the input rises
+                                  and then falls
+``measure_switching.sp``          delay and transition of both output edges
+``measure_energy.sp``             supply, load and input charge of both windows, and the output
+                                  at the end of each window
+``leakage.sp``                    DC operating point of every input state at gmin 1e-15
+================================  ==============================================================
+
+The supply pins of the cell share one source and the ground pins are node 0; side inputs have
+DC sources of their own, and the input is an ideal PWL source. Points run inside one ngspice
+process in a ``.control`` loop with ``alterparam`` and ``reset``. A job holds at most
+``points_per_job`` points, a fixed count, so that the decks and their cache keys do not depend
+on the number of workers.
+
+The job pool runs ``-j`` jobs at once, by default one per core. Each worker owns a run folder
+under ``build/run/CORNER-KIND/``, each ngspice process runs one thread, and every deck sets
+``.option seed=1``. A result is cached in ``build/cache/`` under the SHA-256 of the rendered
+deck, of every file that it includes, followed to the end, and of the ngspice version line. Only
+complete results are cached.
+
+Each window after an input edge lasts the ramp and a settling time. The settling time comes from
+a probe run of each arc at the smallest slew and at the smallest and largest loads, as four
+times the sum of delay and transition, taken linearly in the load, plus a quarter of the ramp.
+The largest time step is a fiftieth of the window; breakpoints at the ramp's corners and the
+truncation error keep the steps short through the edges. A point whose output misses a crossing,
+or stands more than 1% of the supply from its rail at the end of a window, is run again with a
+settling time four times longer, at most twice. A missing or non-finite measurement after that,
+an ngspice error line, a truncated output or a non-zero exit stops the cell with a message that
+names the deck, the point and the reason; the deck is kept under ``build/run/.../failed/``, and
+``icorra char`` exits non-zero. No failed run gets a value.
+
+Measurements
+------------
+
+=====================================  ===========================================================
+figure                                 definition
+=====================================  ===========================================================
+``cell_rise``, ``cell_fall``           input at ``input_threshold_pct`` to output at
+                                       ``output_threshold_pct``
+``rise_transition``,                   output between the slew thresholds, divided by the derate
+``fall_transition``
+``internal_power`` of an output        supply energy of the window, less the supply times the
+                                       charge delivered to the load on a rising output, less the
+                                       mean leakage of the two states over the window
+``internal_power`` of an input         supply energy of an input edge that leaves the output still,
+                                       less leakage, with ``when`` naming the side state; on the
+                                       smallest load and the arc's slews
+``rise_capacitance``,                  charge into the input over the swing, at the smallest slew
+``fall_capacitance``                   and load, the greatest over the input's side states
+``capacitance``                        mean of the two
+``leakage_power``                      supply power of each input state, with ``when``
+``cell_leakage_power``                 mean over the states
+``max_capacitance``                    the largest load at which the output transition of every
+                                       arc and state stays within ``default_max_transition`` at
+                                       the smallest slew
+=====================================  ===========================================================
+
+The load's charge is measured through a zero-volt source in series with the load, so that its
+integral carries the same numerical error as the supply's and the difference keeps the cell's
+own energy at heavy loads. ``max_capacitance`` starts from the grid's transitions, and direct runs
+aimed 0.25% under the limit refine it, at most ``capacitance_runs`` of them; the largest simulated
+load within the limit is written.
+
+Grids
+-----
+
+Each arc starts from the index of the same cell's kit table for that related pin. Where
+``max_capacitance`` lies past the last load, the load axis of every table of that output is
+extended to it before refinement, so that no allowed load needs extrapolation. ``icorra check``
+fails a library in which any output's ``max_capacitance`` lies past the last load of one of its
+tables.
+
+A refinement pass simulates the centre of every grid cell, at the arithmetic mean of its slews
+and of its loads, which is the point that ``signoff`` probes between grid points. Where bilinear
+interpolation of the current tables misses the simulated centre in any of the four timing tables
+by more than half of the arc bound (2.5% or 1 ps), the centre's slew row and load column are added
+to every table of the arc. The second pass repeats this on the refined grid. Each table is written
+with its own ``index_1`` and ``index_2``; the templates ``delay_template``, ``power_template`` and
+``input_power_template`` carry placeholder indexes only.
+
+Own checks
+----------
+
+``signoff`` simulates delays and slews again and compares capacitance, leakage and energy within
+a factor of 1.35. The unit tests compare these figures more tightly with second simulations of
+inv_1 at tt_025C_1v80.
+
+==========================  ===================================================================
+figure                      second calculation
+==========================  ===================================================================
+pin capacitance             the integral over the input swing of the small-signal input
+                            capacitance from AC analyses at 181 DC points, within 3%
+internal power              supply energy of one output edge at the largest kit load with
+                            reltol 1e-5, less C·V² of the load from its value, within 10%, and
+                            a hand estimate of the cell's own charge
+max_capacitance             ``icorra check`` on every written library
+interpolation               bilinear tables off the grid and in the last interval
+==========================  ===================================================================
+
+Faults
+------
+
+``tests/faults/nand2_long_series_nmos.patch`` makes the netlist preparation double ``l`` of the
+one nfet of nand2_1 with gate A and a drain or source on Y (X3 in the kit). ``signoff`` plants it
+through ``[[fault]]`` in ``signoff/hd_tt_plain.toml`` and expects the A-Y fall delay item of arcs to
+fail. ``tests/faults/nand2_long_series_nmos.sh`` applies it to a copy of the project, checks that
+exactly one device line changed, characterises the faulty nand2_1, and reports the shift of every
+timing table entry at the grid points that both libraries share. Every A-Y ``cell_fall`` entry
+must move past the arc bound. Rise entries that move past it are a measured miss of the
+expectation that only the fall arc moves, and stand in ``signoff/pending`` with their cause.

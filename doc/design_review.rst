@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed twice before it was built. The first review found nine faults, which the
+architecture took up; the second found four cases, which reached the project with the cell work.
+This page keeps the project's account of each: the failing case, how bad it is, what was done or
+why nothing was, and the test or run that covers it. A part that is not built yet stands in
+``signoff/pending`` with its reason.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Plain and extracted libraries of one corner share a folder, so each sign-off judges the
+       other kind's tables, and a cell dropped from one vanishes from both.
+     - high
+     - Libraries, cell lists and run folders are keyed by corner and netlist kind
+       (``build/lib/tt_025C_1v80-plain/``); each configuration names its own library.
+     - the unit test of the configuration keys; CI runs ``hd_tt_plain`` on its own library. The
+       extracted library is not built yet.
+   * - 2
+     - The nand2_1 fault looks for an nfet whose drain is Y and gate A, which the kit does not
+       have (X3's source is Y), and the longer channel also slows the rise arcs.
+     - high
+     - The patch picks the one nfet with gate A and a drain or source on Y. The fault test checks
+       that exactly one device line changed and reports every entry's shift; moved rise entries
+       are a listed miss.
+     - the ``[[fault]]`` of ``hd_tt_plain``; ``tests/faults/nand2_long_series_nmos.sh``
+   * - 3
+     - A negated Padé denominator or residues taken at p crash the wire bench instead of failing
+       on a value.
+     - high
+     - not built yet
+     - not built yet
+   * - 4
+     - The order rule allows about 0.5% on the total energy of Fig. 3, against a 0.1% row.
+     - high
+     - not built yet
+     - not built yet
+   * - 5
+     - Ring stages reach past the kit's grids, and OpenSTA's extrapolation there misses ngspice
+       by 15% in delay and 36% in transition.
+     - high
+     - The load axis is extended to max_capacitance before refinement, and ``icorra check``
+       fails a library whose max_capacitance passes a table's last load. The extension to the
+       rings' loads and slews is not built yet.
+     - unit tests of the extension and of ``icorra check``; ``make lib``
+   * - 6
+     - ABC cannot map onto the six named cells, which hold no inverter.
+     - high
+     - inv_1 is characterised with the first cells.
+     - the mapping step is not built yet
+   * - 7
+     - With SPEF capacitance read in pF, the closed ring never completes its periods and the
+       bench errors instead of failing on a value.
+     - high
+     - not built yet
+     - not built yet
+   * - 8
+     - A ring that needs a cell left out of the library cannot link.
+     - medium
+     - not built yet
+     - not built yet
+   * - 9
+     - Through ``.lib``, ngspice start-up alone breaks the CI budget.
+     - medium
+     - The corner's section is written into each deck as parameters and direct includes, and a
+       job runs up to 24 points in one process.
+     - the CI time on two cores, written in the closing note of each issue that adds a flow
+
+Second review
+-------------
+
+The second review worked from the plan alone. Each case was run in its shortest form; the decks
+are in ``tests/cases/review/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - failing case
+     - measured
+     - status
+   * - 1
+     - The five-section ladder puts about a tenth of the energy in a strong driver, and a bench
+       whose reference is the same ladder cannot see it.
+     - ``ladder_sections.sp`` on 5 mm of met1 (4464 Ω, 423.7 fF) with a 10 Ω driver: the driver
+       takes 10.7% with five sections and 1.70% with 1000, and the five-section wire energy is
+       9.1% low on the bench's floor. At 100 Ω and 1 kΩ it is 6.4% and 2.3% low. Fifty uniform
+       sections are within 0.6%, two hundred within 0.07%, and the delay moves by less than 0.1%.
+       A five-section ladder graded 1:2:4:8:16 toward the driver cuts the error to 1.2% but moves
+       the delay by 1.5%.
+     - The case holds. Not built yet: the wire model must refine its segments until delay and
+       split settle within 0.5%, and the bench's reference needs at least 200 sections.
+   * - 2
+     - The new-corner library and the rings use plain netlists, which lack the layout's
+       capacitance, so OpenSTA and ngspice can agree while both are wrong.
+     - ``inv1_extracted.sp`` at tt, 1.6 V, 85 °C: a Magic extraction of inv_1 is 4 to 14 ps slower
+       than the kit netlist, which is 1.6 to 1.9% at 50 fF, 8 to 14% at 5 fF and 27 to 46% at
+       0.5 fF. About half comes from the drain and source geometry, half from the wiring.
+     - The case holds, and at light loads it is larger than stated. Not built yet: the delivered
+       library at tt_085C_1v60 and the ring CSV must come from extracted netlists, with the plain
+       library kept for the locked checks.
+   * - 3
+     - A SPEF net carries no driver, so the pin becomes an ideal source and its first wire
+       resistor is reported as the driver.
+     - ``spef_root.sp`` on the same net: from an ideal source at the pin the total is 0.9·½CV²
+       and the first wire resistor takes 0.352 pJ, reported as the driver's; with a 2 kΩ driver
+       ahead of the pin that resistor takes 0.137 pJ, the driver 0.417 pJ, and the delay rises
+       from 716 ps to 1330 ps.
+     - The case holds. Not built yet: each SPEF net needs a driver resistance inserted ahead of
+       its pin, and the wire bench one SPEF net.
+   * - 4
+     - max_capacitance can allow loads past the end of the delay tables, where OpenSTA
+       extrapolates.
+     - In ``tt_025C_1v80-plain`` max_capacitance is 141.4 fF for inv_1 and 140.9 fF for nand2_1,
+       inside the kit's last loads of 181.3 fF and 166.6 fF, so this library does not show it; a
+       corner with stronger transistors would.
+     - Fixed: the load axis reaches max_capacitance before refinement, and ``icorra check``
+       fails any written library whose max_capacitance passes a table's last load.
