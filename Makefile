@@ -27,7 +27,7 @@ binary: packages
 	  ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(BUILD)/cmake/CMakeCache.txt; then \
 	  rm -rf $(BUILD)/cmake; fi
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
-	cmake --build $(BUILD)/cmake -j $(JOBS)
+	cmake --build $(BUILD)/cmake -j $(JOBS) --target icorra
 
 netlists: binary
 	$(ICORRA) netlist --corner $(CORNER) --netlist $(NETLIST)
@@ -39,6 +39,7 @@ lib: netlists
 	$(ICORRA) check $(MERGED)
 
 unit: binary
+	cmake --build $(BUILD)/cmake -j $(JOBS) --target unit_tests
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
 
 faults: lib
