@@ -96,7 +96,7 @@ process in a ``.control`` loop with ``alterparam`` and ``reset``. A job holds at
 ``points_per_job`` points, a fixed count, so that the decks and their cache keys do not depend
 on the number of workers.
 
-The job pool runs ``-j`` jobs at once, by default one per core. Each worker owns a run folder
+The job pool runs ``-j`` jobs at once, by default one for each core that the process may use. Each worker owns a run folder
 under ``build/run/CORNER-KIND/``, each ngspice process runs one thread, and every deck sets
 ``.option seed=1``. A result is cached in ``build/cache/`` under the SHA-256 of the rendered
 deck, of every file that it includes, followed to the end, and of the ngspice version line. Only
@@ -166,8 +166,8 @@ Own checks
 ----------
 
 ``signoff`` simulates delays and slews again and compares capacitance, leakage and energy within
-a factor of 1.35. The unit tests compare these figures more tightly with second simulations of
-inv_1 at tt_025C_1v80.
+a factor of 1.35. The unit tests compare pin capacitance and internal power more tightly with
+second simulations of inv_1 at tt_025C_1v80. Leakage has no second calculation yet.
 
 ==========================  ===================================================================
 figure                      second calculation

@@ -74,6 +74,8 @@ std::string cell_report(const CellResult& cell) {
 
 int run_char(const CharOptions& options) {
     auto started = std::chrono::steady_clock::now();
+
+    // corner, header and kit views
     Config config = read_config(options.config);
     Kit kit = Kit::open();
     auto shipped = shipped_corners(kit);
@@ -84,6 +86,7 @@ int run_char(const CharOptions& options) {
     Group kit_library = read_liberty(nearest.file);
     Header kit_header = read_header(kit_library, nearest.file);
 
+    // the library's cells
     const LibraryEntry& entry = config.library(corner.name, options.netlist);
     std::vector<std::string> cells = options.cells.empty() ? entry.cells : options.cells;
     for (const auto& cell : cells)
@@ -99,9 +102,9 @@ int run_char(const CharOptions& options) {
                 fs::remove(file.path());
 
     ModelSet models = model_section(kit.models(), corner.process);
-    int workers = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
-    Pool pool(build / "run" / out.filename(), build / "cache", workers);
+    Pool pool(build / "run" / out.filename(), build / "cache", options.jobs > 0 ? options.jobs : available_cores());
 
+    // benches and kit grids
     std::vector<Bench> benches;
     std::vector<KitGrids> grids;
     for (const auto& cell : cells) {
@@ -117,6 +120,7 @@ int run_char(const CharOptions& options) {
         grids.push_back(cell_grids);
     }
 
+    // one thread a cell, all sharing the pool
     std::vector<CellResult> results(cells.size());
     std::vector<std::string> failures(cells.size());
     std::vector<double> seconds(cells.size());
@@ -134,6 +138,7 @@ int run_char(const CharOptions& options) {
     for (auto& thread : threads)
         thread.join();
 
+    // cell groups, header and usage
     std::vector<double> slews;
     std::string summary = "cell                         processes transients cached cpu_s  max_rss_MB  wall_s\n";
     Usage total;

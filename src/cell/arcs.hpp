@@ -27,7 +27,6 @@ std::vector<Levels> all_states(const std::vector<std::string>& inputs);
 std::vector<TimingArc> timing_arcs(const Function& function, const std::vector<std::string>& inputs,
                                    const std::string& output);
 
-// Assignments of the other inputs under which the input leaves the output still.
 std::vector<StillState> still_states(const Function& function, const std::vector<std::string>& inputs,
                                      const std::string& input);
 

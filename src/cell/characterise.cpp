@@ -56,13 +56,14 @@ private:
 
     std::vector<std::vector<Sample>> simulate(std::vector<Sweep> sweeps, const std::string& stage);
     void fill(const std::vector<Request>& requests, const std::string& stage);
-    std::vector<Point> missing(ArcWork& work, size_t state, const std::vector<double>& slews,
+    std::vector<Point> missing(const ArcWork& work, size_t state, const std::vector<double>& slews,
                                const std::vector<double>& loads) const;
     void probe();
     void grid();
     double max_capacitance(const std::string& output);
     void refine(int pass);
     ArcTables tables(const ArcWork& work) const;
+    std::vector<Sample> samples_at(const ArcWork& work, const Key& key) const;
     std::vector<InputResult> inputs();
     std::string label(size_t arc, size_t state) const;
 
@@ -131,10 +132,15 @@ std::vector<std::vector<Sample>> Characterisation::simulate(std::vector<Sweep> s
                 }
                 if (attempt == settings_.reruns) {
                     char text[200];
-                    std::snprintf(text, sizeof text, " at slew %.4g ps, load %.4g fF",
+                    std::snprintf(text, sizeof text, " at slew %.4g ps, load %.4g fF: ",
                                   parts[j].points[p].slew * 1e12, parts[j].points[p].load * 1e15);
-                    throw std::runtime_error("deck " + pool_.keep(jobs[j]).string() + text +
-                                             ": the output misses a crossing or has not settled after " +
+                    std::string reason = "the output stands more than 1% of the supply from its rail";
+                    if (!outcomes[j].output.missing[p].empty()) {
+                        reason = "no value for";
+                        for (const auto& name : outcomes[j].output.missing[p])
+                            reason += " " + name;
+                    }
+                    throw std::runtime_error("deck " + pool_.keep(jobs[j]).string() + text + reason + " after " +
                                              std::to_string(settings_.reruns) + " reruns with a longer stop time");
                 }
                 Point longer = parts[j].points[p];
@@ -149,7 +155,7 @@ std::vector<std::vector<Sample>> Characterisation::simulate(std::vector<Sweep> s
     }
 }
 
-std::vector<Point> Characterisation::missing(ArcWork& work, size_t state, const std::vector<double>& slews,
+std::vector<Point> Characterisation::missing(const ArcWork& work, size_t state, const std::vector<double>& slews,
                                              const std::vector<double>& loads) const {
     std::vector<Point> points;
     for (double slew : slews)
@@ -310,14 +316,8 @@ void Characterisation::refine(int pass) {
     for (size_t a = 0; a < arcs_.size(); ++a) {
         auto& work = arcs_[a];
         centres[a] = {midpoints(work.grid.slews), midpoints(work.grid.loads)};
-        for (size_t s = 0; s < work.arc.states.size(); ++s) {
-            std::vector<Point> points;
-            for (double slew : centres[a].first)
-                for (double load : centres[a].second)
-                    if (!work.stores[s].count({slew, load}))
-                        points.push_back({slew, load, work.settle.at(load, bench_.header.ramp_of(slew, true))});
-            requests.push_back({a, s, points});
-        }
+        for (size_t s = 0; s < work.arc.states.size(); ++s)
+            requests.push_back({a, s, missing(work, s, centres[a].first, centres[a].second)});
     }
     fill(requests, "refine" + std::to_string(pass));
 
@@ -330,13 +330,7 @@ void Characterisation::refine(int pass) {
         for (size_t i = 0; i < centres[a].first.size(); ++i)
             for (size_t j = 0; j < centres[a].second.size(); ++j) {
                 double slew = centres[a].first[i], load = centres[a].second[j];
-                std::vector<double> first, second;
-                for (const auto& store : work.stores) {
-                    first.push_back(store.at({slew, load}).first.delay);
-                    second.push_back(store.at({slew, load}).second.delay);
-                }
-                const Edge& early = work.stores[greatest(first)].at({slew, load}).first;
-                const Edge& late = work.stores[greatest(second)].at({slew, load}).second;
+                auto [early, late] = slowest_edges(samples_at(work, {slew, load}));
                 bool rising_first = work.arc.positive;
                 const Table& first_delay = rising_first ? current.cell_rise : current.cell_fall;
                 const Table& first_slew = rising_first ? current.rise_transition : current.fall_transition;
@@ -366,6 +360,17 @@ void Characterisation::refine(int pass) {
     fill(requests, "refined" + std::to_string(pass));
 }
 
+std::vector<Sample> Characterisation::samples_at(const ArcWork& work, const Key& key) const {
+    std::vector<Sample> samples;
+    for (const auto& store : work.stores) {
+        auto found = store.find(key);
+        if (found == store.end())
+            throw std::runtime_error(bench_.view.name + ": no sample at a grid point of " + work.arc.related);
+        samples.push_back(found->second);
+    }
+    return samples;
+}
+
 ArcTables Characterisation::tables(const ArcWork& work) const {
     ArcTables out;
     out.arc = work.arc;
@@ -377,17 +382,7 @@ ArcTables Characterisation::tables(const ArcWork& work) const {
     bool rising_first = work.arc.positive;
     for (size_t i = 0; i < work.grid.slews.size(); ++i)
         for (size_t j = 0; j < work.grid.loads.size(); ++j) {
-            Key key{work.grid.slews[i], work.grid.loads[j]};
-            std::vector<double> first, second;
-            for (const auto& store : work.stores) {
-                auto found = store.find(key);
-                if (found == store.end())
-                    throw std::runtime_error(bench_.view.name + ": no sample at a grid point of " + work.arc.related);
-                first.push_back(found->second.first.delay);
-                second.push_back(found->second.second.delay);
-            }
-            const Edge& early = work.stores[greatest(first)].at(key).first;
-            const Edge& late = work.stores[greatest(second)].at(key).second;
+            auto [early, late] = slowest_edges(samples_at(work, {work.grid.slews[i], work.grid.loads[j]}));
             const Edge& rise = rising_first ? early : late;
             const Edge& fall = rising_first ? late : early;
             out.cell_rise.at(i, j) = rise.delay;
@@ -440,10 +435,12 @@ CellResult Characterisation::run() {
     result_.view = bench_.view;
     auto names = bench_.view.input_names();
 
+    // leakage first, since every energy subtracts it
     auto outcomes = pool_.run({leakage_job(bench_, bench_.view.name + ".leakage")});
     result_.usage.add(outcomes.front());
     result_.leakage = read_leakage(bench_, outcomes.front().output, bench_.view.name + ".leakage");
 
+    // arcs on the kit's grids
     for (const auto& output : bench_.view.outputs)
         for (const auto& arc : timing_arcs(Function::parse(output.function), names, output.name)) {
             auto grid = grids_.find({output.name, arc.related});
@@ -459,6 +456,7 @@ CellResult Characterisation::run() {
     probe();
     grid();
 
+    // max_capacitance, then the load axis out to it
     for (const auto& output : bench_.view.outputs) {
         OutputResult item;
         item.pin = output.name;
@@ -477,6 +475,7 @@ CellResult Characterisation::run() {
     for (int pass = 1; pass <= settings_.refinement_passes; ++pass)
         refine(pass);
 
+    // tables of the slowest states
     for (auto& output : result_.outputs)
         for (const auto& work : arcs_)
             if (work.arc.output == output.pin)
@@ -485,6 +484,15 @@ CellResult Characterisation::run() {
     return result_;
 }
 
+}
+
+std::pair<Edge, Edge> slowest_edges(const std::vector<Sample>& states) {
+    std::vector<double> first, second;
+    for (const auto& sample : states) {
+        first.push_back(sample.first.delay);
+        second.push_back(sample.second.delay);
+    }
+    return {states[greatest(first)].first, states[greatest(second)].second};
 }
 
 CellResult characterise(const Bench& bench, Pool& pool, const KitGrids& grids, const Settings& settings) {

@@ -60,4 +60,8 @@ using KitGrids = std::map<std::pair<std::string, std::string>, Grid>;
 
 CellResult characterise(const Bench& bench, Pool& pool, const KitGrids& grids, const Settings& settings);
 
+// Of the side states at one point, the first edge of the state whose first delay is greatest
+// and the second edge of the state whose second delay is greatest, each whole.
+std::pair<Edge, Edge> slowest_edges(const std::vector<Sample>& states);
+
 }

@@ -7,7 +7,6 @@ namespace icorra {
 std::vector<double> midpoints(const std::vector<double>& index);
 std::vector<double> merged(std::vector<double> index, const std::vector<double>& additions);
 
-// Whether interpolation misses a simulated value by more than the share or the floor.
 bool misses(double interpolated, double simulated, double share, double floor);
 
 // The load axis reaches max_capacitance, so that no allowed load lies past the tables.

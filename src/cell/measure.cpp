@@ -96,6 +96,7 @@ Job sweep_job(const Bench& bench, const Sweep& sweep, const std::string& name) {
     fields["input"] = bench.ports.at(sweep.related);
     fields["output"] = bench.ports.at(sweep.output);
 
+    // one entry a point in each control vector
     std::vector<double> rises, falls, settles, loads, steps, stops;
     for (const auto& point : sweep.points) {
         double rise = bench.header.ramp_of(point.slew, true), fall = bench.header.ramp_of(point.slew, false);
@@ -110,6 +111,7 @@ Job sweep_job(const Bench& bench, const Sweep& sweep, const std::string& name) {
     fields["vectors"] = vector_lines("rises", rises) + vector_lines("falls", falls) + vector_lines("settles", settles) +
                         vector_lines("loads", loads) + vector_lines("steps", steps) + vector_lines("stops", stops);
 
+    // thresholds of both output edges
     std::map<std::string, std::string> measure{{"input", fields["input"]}, {"output", fields["output"]}};
     std::string text = read_text(bench.decks / "measure_energy.sp");
     if (sweep.switching) {
@@ -171,6 +173,7 @@ std::vector<Sample> read_sweep(const Bench& bench, const Sweep& sweep, const Out
             missed.push_back(k);
             continue;
         }
+        // energy and charge of each window
         auto edge = [&](const std::string& suffix, bool output_rises, double window) {
             Edge found;
             double supplied = -vdd * values.at("supply_" + suffix);

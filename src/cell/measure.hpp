@@ -16,7 +16,6 @@ namespace icorra {
 
 namespace fs = std::filesystem;
 
-// Everything that a deck of one cell at one corner needs.
 struct Bench {
     Corner corner;
     Header header;

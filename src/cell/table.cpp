@@ -35,14 +35,6 @@ double Table::interpolate(double x, double y) const {
            u * v * at(i + 1, j + 1);
 }
 
-double interpolate_1d(const std::vector<double>& index, const std::vector<double>& values, double x) {
-    if (index.size() != values.size())
-        throw std::runtime_error("index and values differ in length");
-    size_t k = interval(index, x, "index");
-    double u = (x - index[k]) / (index[k + 1] - index[k]);
-    return (1 - u) * values[k] + u * values[k + 1];
-}
-
 size_t greatest(const std::vector<double>& values) {
     if (values.empty())
         throw std::runtime_error("no value to choose from");

@@ -21,6 +21,4 @@ struct Table {
 // The position of the greatest value; the first of equals.
 size_t greatest(const std::vector<double>& values);
 
-double interpolate_1d(const std::vector<double>& index, const std::vector<double>& values, double x);
-
 }

@@ -14,7 +14,6 @@ struct Corner {
 
 // tt_025C_1v80, ss_n40C_1v60: process, temperature (n for minus), supply.
 std::optional<Corner> parse_corner_name(const std::string& name);
-std::string corner_name(const std::string& process, double vdd, double temp);
 bool known_process(const std::string& process);
 
 }

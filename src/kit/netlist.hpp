@@ -32,7 +32,6 @@ struct Subcircuit {
 double parse_spice_value(const std::string& text);
 Subcircuit read_subcircuit(const fs::path& library, const std::string& cell);
 
-// The cell's subcircuit from the kit's SPICE, with every transistor's w and l checked.
 Subcircuit prepare_plain(const Kit& kit, const std::string& cell);
 
 fs::path netlist_path(const fs::path& build, const std::string& kind, const std::string& cell);

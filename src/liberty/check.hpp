@@ -7,8 +7,7 @@
 
 namespace icorra {
 
-// Own checks on a written library: every output's max_capacitance lies within the load
-// axis of each of its tables.
+// Every output's max_capacitance must lie within the load axis of each of its tables.
 std::vector<std::string> library_problems(const Group& library);
 
 }

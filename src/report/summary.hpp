@@ -16,8 +16,7 @@ struct CellFigures {
     std::string worst_item;
 };
 
-// Per cell, the median error against the kit's tables (signoff's reference CSV) and the arcs
-// item whose table lies furthest from ngspice (signoff's report.json). It judges nothing.
+// Reads signoff's figures and judges nothing.
 std::vector<CellFigures> signoff_figures(const std::filesystem::path& report, const std::filesystem::path& reference);
 std::string figures_table(const std::vector<CellFigures>& figures);
 

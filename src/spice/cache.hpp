@@ -13,7 +13,6 @@ namespace fs = std::filesystem;
 
 std::string sha256_hex(const std::string& data);
 
-// Files that a deck reads through .include, .inc and .lib, followed to the end.
 std::vector<fs::path> included_files(const std::string& deck, const fs::path& folder);
 
 class Cache {

@@ -3,6 +3,7 @@
 #include "spice/deck.hpp"
 
 #include <fcntl.h>
+#include <sched.h>
 #include <sys/file.h>
 #include <sys/resource.h>
 #include <sys/wait.h>
@@ -25,6 +26,14 @@ void Usage::add(const Outcome& outcome) {
     transients += outcome.transients;
     cpu_seconds += outcome.cpu_seconds;
     max_rss_kb = std::max(max_rss_kb, outcome.max_rss_kb);
+}
+
+int available_cores() {
+    cpu_set_t set;
+    CPU_ZERO(&set);
+    if (sched_getaffinity(0, sizeof set, &set) != 0)
+        return 1;
+    return std::max(1, CPU_COUNT(&set));
 }
 
 std::string ngspice_version_line() {
@@ -143,6 +152,7 @@ Outcome Pool::execute(const Job& job, const fs::path& folder) {
         return outcome;
     }
 
+    // ngspice in the worker's folder
     write_text(folder / "deck.sp", job.deck);
     fs::path out = fs::absolute(folder / "deck.log"), err = fs::absolute(folder / "deck.err");
     std::string directory = folder.string(), out_name = out.string(), err_name = err.string();

@@ -44,6 +44,9 @@ struct Usage {
 
 std::string ngspice_version_line();
 
+// The cores that this process may run on.
+int available_cores();
+
 class Pool {
 public:
     Pool(fs::path run_folder, fs::path cache_folder, int workers);
@@ -54,7 +57,6 @@ public:
     // Blocks until every job of the batch has finished; throws the first failure.
     std::vector<Outcome> run(const std::vector<Job>& jobs);
     int workers() const { return static_cast<int>(threads_.size()); }
-    // Writes a job's deck where a failed run's deck is kept, and returns its path.
     fs::path keep(const Job& job) const;
 
 private:

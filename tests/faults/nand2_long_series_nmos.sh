@@ -1,6 +1,4 @@
 #!/bin/sh
-# Plants the nand2_1 fault in a copy of the project, checks that exactly one device of the
-# netlist changed, and reports the shift of every timing table entry against the clean library.
 set -eu
 cd "$(dirname "$0")/../.."
 jobs=${JOBS:-$(nproc)}

@@ -34,8 +34,6 @@ TEST_CASE("corner names parse as the kit writes them") {
     auto cold = parse_corner_name("ss_n40C_1v60");
     REQUIRE(cold);
     REQUIRE(cold->temp == -40);
-    REQUIRE(corner_name("ss", 1.6, -40) == "ss_n40C_1v60");
-    REQUIRE(corner_name("tt", 1.6, 85) == "tt_085C_1v60");
     REQUIRE_FALSE(parse_corner_name("tt_25C_1v80x"));
     REQUIRE_FALSE(parse_corner_name("xx_025C_1v80"));
     REQUIRE_FALSE(parse_corner_name("typical"));

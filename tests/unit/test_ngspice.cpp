@@ -12,7 +12,6 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cmath>
-#include <thread>
 
 using namespace icorra;
 using Catch::Approx;
@@ -21,10 +20,6 @@ using Catch::Matchers::ContainsSubstring;
 namespace {
 
 const std::string cell = "sky130_fd_sc_hd__inv_1";
-
-int cores() {
-    return static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
-}
 
 struct Inverter {
     Kit kit = Kit::open();
@@ -38,7 +33,7 @@ struct Inverter {
     CellResult result;
 
     // ctest runs test cases side by side, each in a process and a run folder of its own
-    explicit Inverter(const std::string& label) : pool("build/test/" + label, "build/cache", cores()) {
+    explicit Inverter(const std::string& label) : pool("build/test/" + label, "build/cache", available_cores()) {
         Settings settings;
         settings.refinement_passes = 0;
         result = characterise(bench, pool, {{{"Y", "A"}, grid}}, settings);

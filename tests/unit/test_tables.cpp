@@ -1,3 +1,4 @@
+#include "cell/characterise.hpp"
 #include "cell/grid.hpp"
 #include "cell/table.hpp"
 
@@ -51,11 +52,6 @@ TEST_CASE("no extrapolation past the table") {
     REQUIRE_THROWS(table.interpolate(1.0, -0.0001));
 }
 
-TEST_CASE("one-dimensional interpolation in the last interval") {
-    REQUIRE(interpolate_1d({1, 2, 4}, {10, 20, 60}, 3.0) == Approx(40));
-    REQUIRE_THROWS(interpolate_1d({1, 2, 4}, {10, 20, 60}, 4.5));
-}
-
 TEST_CASE("the greatest value wins in either order") {
     REQUIRE(greatest({1.0, 3.0}) == 1);
     REQUIRE(greatest({3.0, 1.0}) == 0);
@@ -97,4 +93,21 @@ TEST_CASE("the load at the transition limit") {
     REQUIRE_THROWS(load_at_limit(loads, {60, 70, 80}, 50));
     REQUIRE_THROWS(load_at_limit(loads, {10, 20, 20}, 50));
     REQUIRE_THROWS(load_at_limit({1.0}, {10}, 50));
+}
+
+TEST_CASE("the slowest side state gives every figure of its edge") {
+    Sample slow_fall, slow_rise;
+    slow_fall.first = {30e-12, 10e-12, 1e-15, 2e-15};
+    slow_fall.second = {20e-12, 40e-12, 3e-15, -2e-15};
+    slow_rise.first = {25e-12, 50e-12, 5e-15, 2e-15};
+    slow_rise.second = {28e-12, 15e-12, 4e-15, -2e-15};
+    for (const auto& states : {std::vector<Sample>{slow_fall, slow_rise}, std::vector<Sample>{slow_rise, slow_fall}}) {
+        auto [early, late] = slowest_edges(states);
+        REQUIRE(early.delay == 30e-12);
+        REQUIRE(early.transition == 10e-12);
+        REQUIRE(early.energy == 1e-15);
+        REQUIRE(late.delay == 28e-12);
+        REQUIRE(late.transition == 15e-12);
+        REQUIRE(late.energy == 4e-15);
+    }
 }
