@@ -91,10 +91,10 @@ template                          use
 ================================  ==============================================================
 
 The supply pins of the cell share one source and the ground pins are node 0; side inputs have
-DC sources of their own, and the input is an ideal PWL source. Points run inside one ngspice
-process in a ``.control`` loop with ``alterparam`` and ``reset``. A job holds at most
-``points_per_job`` points, a fixed count, so that the decks and their cache keys do not depend
-on the number of workers.
+DC sources of their own, and the input is an ideal PWL source. The points of a sweep, one
+side state's share of a stage, run inside one ngspice process in a ``.control`` loop with
+``alterparam`` and ``reset``, so that the decks and their cache keys do not depend on the number of
+workers.
 
 The job pool runs ``-j`` jobs at once, by default one for each core that the process may use. Each worker owns a run folder
 under ``build/run/CORNER-KIND/``, each ngspice process runs one thread, and every deck sets

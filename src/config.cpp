@@ -49,18 +49,13 @@ Config read_config(const std::filesystem::path& path) {
         };
         for (const auto& [key, value] : *grid) {
             static const std::set<std::string> known{"refinement_passes", "reruns", "rerun_factor", "capacitance_runs",
-                                                     "points_per_job", "arc_error_pct", "arc_error_ps"};
+                                                     "arc_error_pct", "arc_error_ps"};
             if (!known.count(std::string(key.str())))
                 throw std::runtime_error(where + "unknown key grid." + std::string(key.str()));
         }
         integer("refinement_passes", config.settings.refinement_passes);
         integer("reruns", config.settings.reruns);
         integer("capacitance_runs", config.settings.capacitance_runs);
-        int points = static_cast<int>(config.settings.points_per_job);
-        integer("points_per_job", points);
-        if (points < 1)
-            throw std::runtime_error(where + "grid.points_per_job is at least 1");
-        config.settings.points_per_job = static_cast<size_t>(points);
         real("rerun_factor", config.settings.rerun_factor, 1);
         real("arc_error_pct", config.settings.arc_share, 0.01);
         real("arc_error_ps", config.settings.arc_floor, 1e-12);

@@ -14,12 +14,12 @@ A transient is one point of a sweep, in which the input rises and then falls.
 ========================  =========  ==========  ===========  ===================  ==========
 cell                      processes  transients  CPU seconds  largest ngspice RSS  wall time
 ========================  =========  ==========  ===========  ===================  ==========
-sky130_fd_sc_hd__inv_1    24         421         16.5         71.3 MB              6.1 s
-sky130_fd_sc_hd__nand2_1  39         689         31.7         71.5 MB              9.4 s
-library                   63         1110        48.3         71.5 MB              10.3 s
+sky130_fd_sc_hd__inv_1    8          421         12.4         71.2 MB              14.3 s
+sky130_fd_sc_hd__nand2_1  17         689         26.0         71.4 MB              14.8 s
+library                   25         1110        38.5         71.4 MB              15.8 s
 ========================  =========  ==========  ===========  ===================  ==========
 
-The library takes 10.3 s on eight cores with an empty cache, against a target of one minute, and
+The library takes 15.8 s on eight cores with an empty cache, against a target of one minute, and
 no ngspice process grows past 100 MB. After refinement inv_1's arc has 16 slews by 19 loads and
 nand2_1's arcs 13 by 17 (A) and 13 by 16 (B); max_capacitance is 141.4 fF and 140.9 fF.
 

@@ -93,24 +93,21 @@ std::vector<std::vector<Sample>> Characterisation::simulate(std::vector<Sweep> s
             places[k].push_back(p);
     }
     for (int attempt = 0;; ++attempt) {
-        // a fixed count of points per job, so that the cache keys do not hang on -j
+        // a whole sweep in one ngspice process
         std::vector<Sweep> parts;
         std::vector<std::vector<size_t>> part_places;
         std::vector<size_t> owners;
         std::vector<Job> jobs;
-        for (size_t k = 0; k < sweeps.size(); ++k)
-            for (size_t start = 0; start < sweeps[k].points.size(); start += settings_.points_per_job) {
-                size_t end = std::min(sweeps[k].points.size(), start + settings_.points_per_job);
-                Sweep part = sweeps[k];
-                part.points.assign(sweeps[k].points.begin() + start, sweeps[k].points.begin() + end);
-                std::string name = bench_.view.name + "." + stage + "." + sweeps[k].label + "." +
-                                   std::to_string(start / settings_.points_per_job) +
-                                   (attempt ? ".rerun" + std::to_string(attempt) : "");
-                jobs.push_back(sweep_job(bench_, part, name));
-                parts.push_back(part);
-                part_places.emplace_back(places[k].begin() + start, places[k].begin() + end);
-                owners.push_back(k);
-            }
+        for (size_t k = 0; k < sweeps.size(); ++k) {
+            if (sweeps[k].points.empty())
+                continue;
+            std::string name = bench_.view.name + "." + stage + "." + sweeps[k].label +
+                               (attempt ? ".rerun" + std::to_string(attempt) : "");
+            jobs.push_back(sweep_job(bench_, sweeps[k], name));
+            parts.push_back(sweeps[k]);
+            part_places.push_back(places[k]);
+            owners.push_back(k);
+        }
         if (jobs.empty())
             return found;
         auto outcomes = pool_.run(jobs);

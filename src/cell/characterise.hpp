@@ -20,7 +20,6 @@ struct Settings {
     double arc_share = 0.05;
     double arc_floor = 2e-12;
     int capacitance_runs = 4;
-    size_t points_per_job = 24;
 };
 
 struct ArcTables {

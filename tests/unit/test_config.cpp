@@ -12,7 +12,6 @@ using Catch::Matchers::ContainsSubstring;
 TEST_CASE("the configuration keys libraries by corner and netlist kind") {
     Config config = read_config("tests/cases/config/good.toml");
     REQUIRE(config.settings.refinement_passes == 1);
-    REQUIRE(config.settings.points_per_job == 10);
     REQUIRE(config.settings.arc_share == 0.05);
     REQUIRE(config.library("tt_025C_1v80", "plain").folder() == "tt_025C_1v80-plain");
     REQUIRE_THROWS_WITH(config.library("tt_025C_1v80", "extracted"), ContainsSubstring("extracted"));

@@ -1,6 +1,5 @@
 [grid]
 refinement_passes = 1
-points_per_job = 10
 arc_error_pct = 5
 arc_error_ps = 2
 
