@@ -74,4 +74,5 @@ CI
 --
 
 Run: ``HOME=$(mktemp -d) taskset -c 0,1 .ci/run`` on a clean clone. It ended with exit status 0
-after 370 s, of which ``signoff``'s fault took 172 s. On all eight cores the same run took 251 s.
+and ``SIGNOFF OPEN`` after 321 s, against a budget of 60 minutes; ``signoff``'s fault rebuild took
+126 s of that.
