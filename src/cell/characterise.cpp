@@ -94,43 +94,38 @@ std::vector<std::vector<Sample>> Characterisation::simulate(std::vector<Sweep> s
     }
     for (int attempt = 0;; ++attempt) {
         // a whole sweep in one ngspice process
-        std::vector<Sweep> parts;
-        std::vector<std::vector<size_t>> part_places;
         std::vector<size_t> owners;
         std::vector<Job> jobs;
-        for (size_t k = 0; k < sweeps.size(); ++k) {
-            if (sweeps[k].points.empty())
-                continue;
-            std::string name = bench_.view.name + "." + stage + "." + sweeps[k].label +
-                               (attempt ? ".rerun" + std::to_string(attempt) : "");
-            jobs.push_back(sweep_job(bench_, sweeps[k], name));
-            parts.push_back(sweeps[k]);
-            part_places.push_back(places[k]);
-            owners.push_back(k);
-        }
+        for (size_t k = 0; k < sweeps.size(); ++k)
+            if (!sweeps[k].points.empty()) {
+                jobs.push_back(sweep_job(bench_, sweeps[k], bench_.view.name + "." + stage + "." + sweeps[k].label +
+                                                             (attempt ? ".rerun" + std::to_string(attempt) : "")));
+                owners.push_back(k);
+            }
         if (jobs.empty())
             return found;
         auto outcomes = pool_.run(jobs);
-        for (auto& sweep : sweeps)
+
+        // points that missed run again with a longer stop time
+        std::vector<Sweep> again = sweeps;
+        std::vector<std::vector<size_t>> again_places(sweeps.size());
+        for (auto& sweep : again)
             sweep.points.clear();
-        for (auto& place : places)
-            place.clear();
-        bool again = false;
         for (size_t j = 0; j < jobs.size(); ++j) {
             result_.usage.add(outcomes[j]);
             size_t k = owners[j];
             std::vector<size_t> missed;
-            auto samples = read_sweep(bench_, parts[j], outcomes[j].output, result_.leakage, missed);
+            auto samples = read_sweep(bench_, sweeps[k], outcomes[j].output, result_.leakage, missed);
             std::set<size_t> lost(missed.begin(), missed.end());
             for (size_t p = 0; p < samples.size(); ++p) {
                 if (!lost.count(p)) {
-                    found[k][part_places[j][p]] = samples[p];
+                    found[k][places[k][p]] = samples[p];
                     continue;
                 }
                 if (attempt == settings_.reruns) {
                     char text[200];
                     std::snprintf(text, sizeof text, " at slew %.4g ps, load %.4g fF: ",
-                                  parts[j].points[p].slew * 1e12, parts[j].points[p].load * 1e15);
+                                  sweeps[k].points[p].slew * 1e12, sweeps[k].points[p].load * 1e15);
                     std::string reason = "the output stands more than 1% of the supply from its rail";
                     if (!outcomes[j].output.missing[p].empty()) {
                         reason = "no value for";
@@ -140,15 +135,14 @@ std::vector<std::vector<Sample>> Characterisation::simulate(std::vector<Sweep> s
                     throw std::runtime_error("deck " + pool_.keep(jobs[j]).string() + text + reason + " after " +
                                              std::to_string(settings_.reruns) + " reruns with a longer stop time");
                 }
-                Point longer = parts[j].points[p];
+                Point longer = sweeps[k].points[p];
                 longer.settle *= settings_.rerun_factor;
-                sweeps[k].points.push_back(longer);
-                places[k].push_back(part_places[j][p]);
-                again = true;
+                again[k].points.push_back(longer);
+                again_places[k].push_back(places[k][p]);
             }
         }
-        if (!again)
-            return found;
+        sweeps = std::move(again);
+        places = std::move(again_places);
     }
 }
 

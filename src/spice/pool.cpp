@@ -67,8 +67,11 @@ Pool::Pool(fs::path run_folder, fs::path cache_folder, int workers)
         throw std::runtime_error("the job pool needs at least one worker");
     fs::create_directories(run_folder_);
     lock_file_ = open((run_folder_ / "lock").c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
-    if (lock_file_ < 0 || flock(lock_file_, LOCK_EX | LOCK_NB) != 0)
+    if (lock_file_ < 0 || flock(lock_file_, LOCK_EX | LOCK_NB) != 0) {
+        if (lock_file_ >= 0)
+            close(lock_file_);
         throw std::runtime_error("run folder " + run_folder_.string() + " is in use by another icorra");
+    }
     for (int worker = 0; worker < workers; ++worker) {
         fs::path folder = run_folder_ / ("w" + std::to_string(worker));
         fs::create_directories(folder);
