@@ -6,11 +6,11 @@ ICORRA := $(BUILD)/cmake/icorra
 LIBRARY := $(CORNER)-$(NETLIST)
 LIBDIR := $(BUILD)/lib/$(LIBRARY)
 MERGED := $(LIBDIR)/sky130_fd_sc_hd__$(CORNER).lib
-PACKAGES := g++ cmake make libtomlplusplus-dev libcli11-dev libssl-dev nlohmann-json3-dev catch2
+PACKAGES := g++ cmake make libtomlplusplus-dev libcli11-dev libssl-dev nlohmann-json3-dev catch2 gnuplot-nox
 
 PENDING ?= signoff/pending
 
-.PHONY: all packages binary netlists lib check unit faults signoff gates
+.PHONY: all packages binary netlists lib check unit verify mapping faults signoff histogram gates
 
 all: lib
 
@@ -42,11 +42,20 @@ unit: binary
 	cmake --build $(BUILD)/cmake -j $(JOBS) --target unit_tests
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
 
+verify: lib
+	$(ICORRA) verify --corner $(CORNER) --netlist $(NETLIST) -j $(JOBS)
+
+mapping: lib
+	tests/mapping/run.sh $(MERGED) $(BUILD)/mapping/$(LIBRARY) tests/cases/mapping/adder4.v tests/cases/mapping/mux4.v
+
 faults: lib
 	tests/faults/nand2_long_series_nmos.sh
 
 signoff: lib
 	signoff run signoff/hd_tt_plain.toml
+
+histogram: signoff
+	$(ICORRA) histogram $(BUILD)/signoff/hd_tt_plain/report.json --out $(BUILD)/histogram/hd_tt_plain
 
 # a missed delay, slew or kit median is never pending: its cell leaves the library instead
 gates:
@@ -54,4 +63,4 @@ gates:
 	@if grep -nE '^[^#[:space:]]+:(arcs|reference)([:[:space:]]|$$)' $(PENDING); then \
 	  echo "$(PENDING) lists an accuracy gate"; exit 1; fi
 
-check: gates unit lib faults signoff
+check: gates unit lib verify mapping faults signoff histogram

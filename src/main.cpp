@@ -1,4 +1,5 @@
 #include "cell/characterise.hpp"
+#include "cell/verify.hpp"
 #include "config.hpp"
 #include "kit/header.hpp"
 #include "kit/kit.hpp"
@@ -8,6 +9,7 @@
 #include "liberty/compare.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/writer.hpp"
+#include "report/histogram.hpp"
 #include "report/summary.hpp"
 #include "spice/deck.hpp"
 #include "spice/pool.hpp"
@@ -72,6 +74,15 @@ std::string cell_report(const CellResult& cell) {
     return text;
 }
 
+Bench cell_bench(const Kit& kit, const Group& kit_library, const Corner& corner, const Header& header,
+                 const ModelSet& models, const CharOptions& options, const std::string& cell) {
+    fs::path netlist = netlist_path(options.build, options.netlist, cell);
+    if (!fs::exists(netlist))
+        throw std::runtime_error(netlist.string() + " does not exist; run icorra netlist first");
+    CellView view = read_cell_view(kit_library, cell, macro_area(kit.lef(), cell));
+    return make_bench(corner, header, models, read_subcircuit(netlist, cell), view, options.decks);
+}
+
 int run_char(const CharOptions& options) {
     auto started = std::chrono::steady_clock::now();
 
@@ -108,11 +119,8 @@ int run_char(const CharOptions& options) {
     std::vector<Bench> benches;
     std::vector<KitGrids> grids;
     for (const auto& cell : cells) {
-        fs::path netlist = netlist_path(build, options.netlist, cell);
-        if (!fs::exists(netlist))
-            throw std::runtime_error(netlist.string() + " does not exist; run icorra netlist first");
-        CellView view = read_cell_view(kit_library, cell, macro_area(kit.lef(), cell));
-        benches.push_back(make_bench(corner, header, models, read_subcircuit(netlist, cell), view, options.decks));
+        benches.push_back(cell_bench(kit, kit_library, corner, header, models, options, cell));
+        const CellView& view = benches.back().view;
         KitGrids cell_grids;
         for (const auto& output : view.outputs)
             for (const auto& input : view.inputs)
@@ -139,7 +147,6 @@ int run_char(const CharOptions& options) {
         thread.join();
 
     // cell groups, header and usage
-    std::vector<double> slews;
     std::string summary = "cell                         processes transients cached cpu_s  max_rss_MB  wall_s\n";
     Usage total;
     bool failed = false;
@@ -152,9 +159,6 @@ int run_char(const CharOptions& options) {
         }
         write_text(out / "cells" / (cells[k] + ".lib"), write_cell(results[k], header));
         write_text(out / "cells" / (cells[k] + ".report"), cell_report(results[k]));
-        for (const auto& output : results[k].outputs)
-            for (const auto& arc : output.arcs)
-                slews.insert(slews.end(), arc.grid.slews.begin(), arc.grid.slews.end());
         summary += usage_line(cells[k], results[k].usage, seconds[k]) + "\n";
         const Usage& usage = results[k].usage;
         total.processes += usage.processes;
@@ -168,10 +172,87 @@ int run_char(const CharOptions& options) {
     if (failed)
         return 1;
     LibraryNote note{options.netlist, header_file.filename().string()};
-    write_text(out / "header.lib", write_header(header, corner, slews, note));
+    write_text(out / "header.lib", write_header(header, corner, results, note));
     write_text(out / "usage.txt", summary);
     std::cout << summary;
     return 0;
+}
+
+// Second simulations of the figures that signoff compares only roughly: each leakage state and
+// each max_capacitance of the written library.
+int run_verify(const CharOptions& options) {
+    Config config = read_config(options.config);
+    Kit kit = Kit::open();
+    auto shipped = shipped_corners(kit);
+    Corner corner = resolve_corner(options.corner, shipped);
+    ShippedCorner nearest = nearest_shipped(shipped, corner);
+    Header header = read_header_file(options.header.empty() ? nearest.file : fs::path(options.header));
+    Group kit_library = read_liberty(nearest.file);
+    const LibraryEntry& entry = config.library(corner.name, options.netlist);
+    fs::path folder = fs::path(options.build) / "lib" / entry.folder();
+    fs::path path = options.out.empty() ? folder / ("sky130_fd_sc_hd__" + corner.name + ".lib") : fs::path(options.out);
+    Group library = read_liberty(path);
+    Header written = read_header(library, path);
+    ModelSet models = model_section(kit.models(), corner.process);
+    Pool pool(fs::path(options.build) / "run" / (entry.folder() + "-verify"), fs::path(options.build) / "cache",
+              options.jobs > 0 ? options.jobs : available_cores());
+
+    // one thread a cell, all sharing the pool
+    auto cells = library.all("cell");
+    if (cells.empty())
+        throw std::runtime_error(path.string() + " holds no cell");
+    std::vector<std::vector<HeldLeakage>> leakages(cells.size());
+    std::vector<std::vector<DirectCapacitance>> capacitances(cells.size());
+    std::vector<std::string> failures(cells.size());
+    std::vector<Usage> usages(cells.size());
+    std::vector<std::thread> threads;
+    for (size_t k = 0; k < cells.size(); ++k)
+        threads.emplace_back([&, k] {
+            try {
+                Bench bench = cell_bench(kit, kit_library, corner, header, models, options, cells[k]->name());
+                leakages[k] = held_leakage(bench, *cells[k], written, pool, usages[k]);
+                for (const auto& output : bench.view.outputs)
+                    capacitances[k].push_back(direct_capacitance(bench, *cells[k], written, output.name, pool, usages[k]));
+            } catch (const std::exception& error) {
+                failures[k] = error.what();
+            }
+        });
+    for (auto& thread : threads)
+        thread.join();
+
+    // one line a figure
+    VerifyBounds bounds;
+    std::string text = "cell                         figure                      written        second         agrees\n";
+    char line[400];
+    int misses = 0;
+    for (size_t k = 0; k < cells.size(); ++k) {
+        if (!failures[k].empty()) {
+            std::cerr << "icorra verify: " << cells[k]->name() << ": " << failures[k] << "\n";
+            ++misses;
+            continue;
+        }
+        for (const auto& check : leakages[k]) {
+            std::string miss = leakage_miss(check, bounds);
+            std::snprintf(line, sizeof line, "%-28s %-27s %10.4g pW  %10.4g pW  %s\n", check.cell.c_str(),
+                          ("leakage " + check.when).c_str(), check.written * 1e12, check.held * 1e12,
+                          miss.empty() ? "yes" : ("no: " + miss).c_str());
+            text += line;
+            misses += !miss.empty();
+        }
+        for (const auto& check : capacitances[k]) {
+            std::string miss = capacitance_miss(check, bounds);
+            std::snprintf(line, sizeof line, "%-28s %-27s %10.4g fF  %10.4g ps  %s (limit %.4g ps, %s)\n",
+                          check.cell.c_str(), ("max_capacitance " + check.pin).c_str(), check.max_capacitance * 1e15,
+                          check.worst * 1e12, miss.empty() ? "yes" : ("no: " + miss).c_str(), check.limit * 1e12,
+                          check.worst_case.c_str());
+            text += line;
+            misses += !miss.empty();
+        }
+    }
+    std::cout << text;
+    if (misses == 0)
+        write_text(folder / "verify.txt", text);
+    return misses == 0 ? 0 : 1;
 }
 
 int run_netlist(const CharOptions& options) {
@@ -240,6 +321,15 @@ int main(int argc, char** argv) {
     netlist->add_option("--build", options.build, "build folder");
     netlist->add_option("--cell", options.cells, "cells, by default the library's list");
 
+    auto* verify = app.add_subcommand("verify", "second simulations of leakage and max_capacitance in a written library");
+    verify->add_option("--corner", options.corner, "corner, such as tt_025C_1v80")->required();
+    verify->add_option("--netlist", options.netlist, "netlist kind");
+    verify->add_option("--config", options.config, "cell lists");
+    verify->add_option("--build", options.build, "build folder");
+    verify->add_option("--decks", options.decks, "deck templates");
+    verify->add_option("--library", options.out, "written library, by default the merged one of the corner and kind");
+    verify->add_option("-j,--jobs", options.jobs, "ngspice processes at once (default: all cores)");
+
     std::string before, after;
     double share = 5, floor = 2;
     auto* compare = app.add_subcommand("compare", "table entry shifts between two libraries");
@@ -259,18 +349,29 @@ int main(int argc, char** argv) {
     figures->add_option("report", report, "signoff's report.json")->required();
     figures->add_option("reference", reference, "signoff's models/reference.CORNER.csv")->required();
 
+    std::string folder;
+    auto* histogram = app.add_subcommand("histogram", "arc error of a signoff run by arc class, as a table and a PNG");
+    histogram->add_option("report", report, "signoff's report.json")->required();
+    histogram->add_option("--out", folder, "folder for histogram.txt, .dat, .gp and .png")->required();
+
     CLI11_PARSE(app, argc, argv);
     try {
         if (*characterise)
             return run_char(options);
         if (*netlist)
             return run_netlist(options);
+        if (*verify)
+            return run_verify(options);
         if (*compare)
             return run_compare(before, after, share / 100, floor * 1e-12, only);
         if (*check)
             return run_check(library);
         if (*figures) {
             std::cout << figures_table(signoff_figures(report, reference));
+            return 0;
+        }
+        if (*histogram) {
+            std::cout << write_histogram(report, folder);
             return 0;
         }
     } catch (const std::exception& error) {

@@ -67,13 +67,28 @@ std::vector<StillState> still_states(const Function& function, const std::vector
 }
 
 std::string when_of(const Levels& levels, const std::vector<std::string>& order) {
+    std::vector<std::string> names = order;
+    if (names.empty())
+        for (const auto& [name, level] : levels)
+            names.push_back(name);
     std::string text;
-    for (const auto& name : order) {
+    for (const auto& name : names) {
         auto found = levels.find(name);
         if (found == levels.end())
             continue;
         text += (text.empty() ? "" : "&") + std::string(found->second ? "" : "!") + name;
     }
+    return text;
+}
+
+std::string when_any(const std::vector<Levels>& states, const std::vector<std::string>& order) {
+    if (states.empty())
+        throw std::runtime_error("a condition of no state");
+    if (states.size() == 1)
+        return when_of(states.front(), order);
+    std::string text;
+    for (const auto& levels : states)
+        text += (text.empty() ? "(" : " | (") + when_of(levels, order) + ")";
     return text;
 }
 

@@ -30,6 +30,10 @@ std::vector<TimingArc> timing_arcs(const Function& function, const std::vector<s
 std::vector<StillState> still_states(const Function& function, const std::vector<std::string>& inputs,
                                      const std::string& input);
 
+// A state as a Liberty condition, its pins in the given order, or in name order when none is given.
 std::string when_of(const Levels& levels, const std::vector<std::string>& order);
+
+// Any of several states, as one condition.
+std::string when_any(const std::vector<Levels>& states, const std::vector<std::string>& order);
 
 }

@@ -244,10 +244,6 @@ void Characterisation::grid() {
     }
 }
 
-static double worst_transition(const Sample& sample) {
-    return std::max(sample.first.transition, sample.second.transition);
-}
-
 double Characterisation::max_capacitance(const std::string& output) {
     double limit = bench_.header.default_max_transition;
     std::vector<size_t> mine;
@@ -261,11 +257,11 @@ double Characterisation::max_capacitance(const std::string& output) {
             throw std::runtime_error(bench_.view.name + ": the arcs of " + output + " start from different grids");
 
     auto worst_at = [&](double load) {
-        double worst = 0;
+        std::vector<Sample> samples;
         for (size_t a : mine)
             for (const auto& store : arcs_[a].stores)
-                worst = std::max(worst, worst_transition(store.at({slew, load})));
-        return worst;
+                samples.push_back(store.at({slew, load}));
+        return worst_transition(samples);
     };
     std::vector<double> loads = grid.loads, transitions;
     for (double load : loads)
@@ -484,6 +480,17 @@ std::pair<Edge, Edge> slowest_edges(const std::vector<Sample>& states) {
         second.push_back(sample.second.delay);
     }
     return {states[greatest(first)].first, states[greatest(second)].second};
+}
+
+double worst_transition(const std::vector<Sample>& samples) {
+    std::vector<double> transitions;
+    for (const auto& sample : samples) {
+        transitions.push_back(sample.first.transition);
+        transitions.push_back(sample.second.transition);
+    }
+    if (transitions.empty())
+        throw std::runtime_error("no transition to take the worst of");
+    return transitions[greatest(transitions)];
 }
 
 CellResult characterise(const Bench& bench, Pool& pool, const KitGrids& grids, const Settings& settings) {

@@ -63,4 +63,7 @@ CellResult characterise(const Bench& bench, Pool& pool, const KitGrids& grids, c
 // and the second edge of the state whose second delay is greatest, each whole.
 std::pair<Edge, Edge> slowest_edges(const std::vector<Sample>& states);
 
+// The longest output transition of either edge over the side states at one point.
+double worst_transition(const std::vector<Sample>& samples);
+
 }

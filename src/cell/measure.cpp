@@ -54,7 +54,7 @@ static std::string common_lines(const Bench& bench, std::map<std::string, std::s
 
 // ngspice takes a vector of one value for a scalar and refuses to index it, so such a
 // vector repeats its value.
-static std::string vector_lines(const std::string& name, std::vector<double> values) {
+std::string vector_lines(const std::string& name, std::vector<double> values) {
     if (values.size() == 1)
         values.push_back(values.front());
     std::string text = "let " + name + " = vector(" + std::to_string(values.size()) + ")\n";
@@ -192,15 +192,15 @@ std::vector<Sample> read_sweep(const Bench& bench, const Sweep& sweep, const Out
     return samples;
 }
 
-Job leakage_job(const Bench& bench, const std::string& name) {
-    std::map<std::string, std::string> fields;
+void state_fields(const Bench& bench, const std::vector<Levels>& states, std::map<std::string, std::string>& fields,
+                  const std::string& switching) {
     common_lines(bench, fields);
     auto inputs = bench.view.input_names();
-    auto states = all_states(inputs);
-    fields["title"] = name + ": supply power of every input state";
     fields["count"] = std::to_string(states.size());
-    std::string levels, sources, vectors, alters, outputs;
+    std::string levels, sources, vectors, alters;
     for (const auto& pin : inputs) {
+        if (pin == switching)
+            continue;
         std::string parameter = "level_" + pin;
         levels += ".param " + parameter + "=0\n";
         sources += "v_" + pin + " " + bench.ports.at(pin) + " 0 '" + parameter + "'\n";
@@ -210,15 +210,25 @@ Job leakage_job(const Bench& bench, const std::string& name) {
         vectors += vector_lines("levels_" + pin, values);
         alters += "  let value = levels_" + pin + "[point]\n  alterparam " + parameter + " = $&value\n";
     }
-    for (const auto& pin : bench.view.outputs)
-        outputs += "  let output_" + pin.name + " = v(" + bench.ports.at(pin.name) + ")\n  print output_" + pin.name + "\n";
-    for (auto* text : {&levels, &sources, &vectors, &alters, &outputs})
+    for (auto* text : {&levels, &sources, &vectors, &alters})
         if (!text->empty())
             text->pop_back();
     fields["levels"] = levels;
     fields["inputs"] = sources;
     fields["vectors"] = vectors;
     fields["alters"] = alters;
+}
+
+Job leakage_job(const Bench& bench, const std::string& name) {
+    std::map<std::string, std::string> fields;
+    auto states = all_states(bench.view.input_names());
+    state_fields(bench, states, fields);
+    fields["title"] = name + ": supply power of every input state";
+    std::string outputs;
+    for (const auto& pin : bench.view.outputs)
+        outputs += "  let output_" + pin.name + " = v(" + bench.ports.at(pin.name) + ")\n  print output_" + pin.name + "\n";
+    if (!outputs.empty())
+        outputs.pop_back();
     fields["outputs"] = outputs;
 
     Job job;

@@ -73,6 +73,13 @@ std::vector<Sample> read_sweep(const Bench& bench, const Sweep& sweep, const Out
                                const LeakageTable& leakage, std::vector<size_t>& missed);
 
 Job leakage_job(const Bench& bench, const std::string& name);
+
+// Models, netlist and a DC source on each input but the switching one, whose levels a control
+// loop sets state by state.
+void state_fields(const Bench& bench, const std::vector<Levels>& states, std::map<std::string, std::string>& fields,
+                  const std::string& switching = "");
+
+std::string vector_lines(const std::string& name, std::vector<double> values);
 LeakageTable read_leakage(const Bench& bench, const Output& output, const std::string& name);
 
 }

@@ -1,8 +1,8 @@
 #include "liberty/writer.hpp"
 
-#include <array>
 #include <cmath>
 #include <cstdio>
+#include <map>
 #include <set>
 #include <stdexcept>
 
@@ -64,7 +64,14 @@ private:
 
 }
 
-std::string write_header(const Header& header, const Corner& corner, const std::vector<double>& slews,
+// ABC reads a table's own index only where it has as many points as its template's, so each
+// table size gets a template of its own.
+static std::string sized(const std::string& base, const Table& table) {
+    return base + "_" + std::to_string(table.index_1.size()) +
+           (table.index_2.empty() ? "" : "x" + std::to_string(table.index_2.size()));
+}
+
+std::string write_header(const Header& header, const Corner& corner, const std::vector<CellResult>& cells,
                          const LibraryNote& note) {
     const auto& units = header.units;
     const auto& limits = header.thresholds;
@@ -108,30 +115,51 @@ std::string write_header(const Header& header, const Corner& corner, const std::
     for (const auto& feature : header.library_features)
         out.line("library_features (\"" + feature + "\");");
 
-    // tables carry their own index, so the templates hold placeholders
-    const std::vector<std::array<std::string, 3>> templates{
-        {"lu_table_template (\"delay_template\")", "input_net_transition", "total_output_net_capacitance"},
-        {"power_lut_template (\"power_template\")", "input_transition_time", "total_output_net_capacitance"},
-        {"power_lut_template (\"input_power_template\")", "input_transition_time", ""},
-        {"lu_table_template (\"driver_waveform_template\")", "input_net_transition", "normalized_voltage"}};
-    for (const auto& [group, first, second] : templates) {
-        out.open(group);
-        out.simple("variable_1", first);
-        if (!second.empty())
-            out.simple("variable_2", second);
-        out.line("index_1 (\"1, 2\");");
-        if (!second.empty())
-            out.line("index_2 (\"1, 2\");");
-        out.close();
+    // one template a table size, whose index is that of the first table of that size
+    struct Template {
+        std::string group, variable_1, variable_2;
+        std::vector<double> index_1, index_2;
+    };
+    std::map<std::string, Template> templates;
+    std::set<double> sorted;
+    for (const auto& cell : cells) {
+        for (const auto& output : cell.outputs)
+            for (const auto& arc : output.arcs) {
+                templates.insert({sized("delay_template", arc.cell_rise),
+                                  {"lu_table_template", "input_net_transition", "total_output_net_capacitance",
+                                   arc.cell_rise.index_1, arc.cell_rise.index_2}});
+                templates.insert({sized("power_template", arc.rise_power),
+                                  {"power_lut_template", "input_transition_time", "total_output_net_capacitance",
+                                   arc.rise_power.index_1, arc.rise_power.index_2}});
+                sorted.insert(arc.grid.slews.begin(), arc.grid.slews.end());
+            }
+        for (const auto& input : cell.inputs)
+            for (const auto& power : input.powers)
+                templates.insert({sized("input_power_template", Table(power.slews, {})),
+                                  {"power_lut_template", "input_transition_time", "", power.slews, {}}});
     }
-
-    std::set<double> sorted(slews.begin(), slews.end());
     Table ramp(std::vector<double>(sorted.begin(), sorted.end()), {0, 0.5, 1});
     for (size_t i = 0; i < ramp.index_1.size(); ++i)
         for (size_t j = 0; j < 3; ++j)
             ramp.at(i, j) = ramp.index_2[j] * header.ramp_of(ramp.index_1[i], true);
+    std::string ramp_template = sized("driver_waveform_template", ramp);
+    templates.insert({ramp_template, {"lu_table_template", "input_net_transition", "normalized_voltage", ramp.index_1,
+                                      ramp.index_2}});
+
     double time = units.time.seconds_or_si;
-    out.open("normalized_driver_waveform (\"driver_waveform_template\")");
+    for (const auto& [name, entry] : templates) {
+        out.open(entry.group + " (\"" + name + "\")");
+        out.simple("variable_1", entry.variable_1);
+        if (!entry.variable_2.empty())
+            out.simple("variable_2", entry.variable_2);
+        out.line("index_1 (" + list(entry.index_1, time) + ");");
+        if (!entry.variable_2.empty())
+            out.line("index_2 (" + list(entry.index_2, entry.variable_2 == "normalized_voltage" ? 1 : units.capacitance) +
+                     ");");
+        out.close();
+    }
+
+    out.open("normalized_driver_waveform (\"" + ramp_template + "\")");
     out.line("index_1 (" + list(ramp.index_1, time) + ");");
     out.line("index_2 (" + list(ramp.index_2, 1) + ");");
     std::string rows;
@@ -190,8 +218,8 @@ std::string write_cell(const CellResult& cell, const Header& header) {
             Table rise(power.slews, {}), fall(power.slews, {});
             rise.values = power.rise;
             fall.values = power.fall;
-            out.table("rise_power", "input_power_template", rise, units.energy(), time, load);
-            out.table("fall_power", "input_power_template", fall, units.energy(), time, load);
+            out.table("rise_power", sized("input_power_template", rise), rise, units.energy(), time, load);
+            out.table("fall_power", sized("input_power_template", fall), fall, units.energy(), time, load);
             out.close();
         }
         out.close();
@@ -204,27 +232,29 @@ std::string write_cell(const CellResult& cell, const Header& header) {
         out.quoted("function", view.function);
         related(view);
         out.simple("max_capacitance", format_number(output.max_capacitance / load));
-        std::set<std::string> related_pins;
+        std::set<std::string> related_pins, both_senses;
         for (const auto& arc : output.arcs)
             if (!related_pins.insert(arc.arc.related).second)
-                throw std::runtime_error(cell.view.name + ": " + arc.arc.related +
-                                         " has arcs of both senses, whose internal power needs when conditions");
+                both_senses.insert(arc.arc.related);
         for (const auto& arc : output.arcs) {
             out.open("timing ()");
             out.quoted("related_pin", arc.arc.related);
             out.simple("timing_sense", arc.arc.positive ? "positive_unate" : "negative_unate");
             out.simple("timing_type", "combinational");
-            out.table("cell_rise", "delay_template", arc.cell_rise, time, time, load);
-            out.table("rise_transition", "delay_template", arc.rise_transition, time, time, load);
-            out.table("cell_fall", "delay_template", arc.cell_fall, time, time, load);
-            out.table("fall_transition", "delay_template", arc.fall_transition, time, time, load);
+            out.table("cell_rise", sized("delay_template", arc.cell_rise), arc.cell_rise, time, time, load);
+            out.table("rise_transition", sized("delay_template", arc.rise_transition), arc.rise_transition, time, time, load);
+            out.table("cell_fall", sized("delay_template", arc.cell_fall), arc.cell_fall, time, time, load);
+            out.table("fall_transition", sized("delay_template", arc.fall_transition), arc.fall_transition, time, time, load);
             out.close();
         }
         for (const auto& arc : output.arcs) {
+            // a pin with arcs of both senses gets one group a sense, told apart by its side states
             out.open("internal_power ()");
             out.quoted("related_pin", arc.arc.related);
-            out.table("rise_power", "power_template", arc.rise_power, units.energy(), time, load);
-            out.table("fall_power", "power_template", arc.fall_power, units.energy(), time, load);
+            if (both_senses.count(arc.arc.related))
+                out.quoted("when", when_any(arc.arc.states, names));
+            out.table("rise_power", sized("power_template", arc.rise_power), arc.rise_power, units.energy(), time, load);
+            out.table("fall_power", sized("power_template", arc.fall_power), arc.fall_power, units.energy(), time, load);
             out.close();
         }
         out.close();

@@ -1,19 +1,24 @@
 #include "report/summary.hpp"
 
+#include "kit/corner.hpp"
 #include "spice/deck.hpp"
 
 #include <nlohmann/json.hpp>
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <cstring>
 #include <map>
+#include <regex>
 #include <sstream>
 #include <stdexcept>
 
 namespace icorra {
 
-static double median(std::vector<double> values) {
+double median(std::vector<double> values) {
     std::sort(values.begin(), values.end());
     size_t middle = values.size() / 2;
     return values.size() % 2 ? values[middle] : 0.5 * (values[middle - 1] + values[middle]);
@@ -30,6 +35,138 @@ static double finite(const std::string& text, const std::string& where) {
     if (used != text.size() || text.empty() || !std::isfinite(value))
         throw std::runtime_error(where + ": \"" + text + "\" is not a number");
     return value;
+}
+
+static std::vector<std::string> split(const std::string& text, char separator) {
+    std::vector<std::string> parts;
+    size_t begin = 0;
+    for (size_t end; (end = text.find(separator, begin)) != std::string::npos; begin = end + 1)
+        parts.push_back(text.substr(begin, end - begin));
+    parts.push_back(text.substr(begin));
+    return parts;
+}
+
+static bool parse_arc_name(ArcItem& item) {
+    static const std::string prefix = "sky130_fd_sc_hd__";
+    static const std::regex arc("^[A-Za-z0-9_]+-[A-Za-z0-9_]+(~pos|~neg)?$");
+    auto parts = split(item.name, '/');
+    if (parts.size() != 5 && parts.size() != 6)
+        return false;
+    if (parts[0].rfind(prefix, 0) != 0 || parts[0].size() == prefix.size() || !parse_corner_name(parts[1]))
+        return false;
+    if ((parts[2] != "delay" && parts[2] != "slew") || !std::regex_match(parts[3], arc))
+        return false;
+    if ((parts[4] != "rise" && parts[4] != "fall") || (parts.size() == 6 && parts[5] != "between"))
+        return false;
+    item.cell = parts[0];
+    item.cell_kind = parts[0].substr(prefix.size());
+    item.corner = parts[1];
+    item.measure = parts[2];
+    item.arc = parts[3];
+    item.edge = parts[4];
+    item.between = parts.size() == 6;
+    return true;
+}
+
+// signoff writes its report with Python's json module, which writes NaN and Infinity bare.
+// nlohmann::json refuses these, and numbers past the double range, without naming the item,
+// so they are quoted here and the item check names it.
+static std::string quote_non_finite(const std::string& text) {
+    std::string quoted;
+    quoted.reserve(text.size());
+    bool inside = false;
+    for (size_t k = 0; k < text.size();) {
+        char c = text[k];
+        if (inside) {
+            size_t length = c == '\\' && k + 1 < text.size() ? 2 : 1;
+            quoted.append(text, k, length);
+            inside = c != '"';
+            k += length;
+            continue;
+        }
+        if (c == '"') {
+            inside = true;
+            quoted += c;
+            ++k;
+            continue;
+        }
+        size_t length = 0;
+        for (const char* word : {"-Infinity", "Infinity", "NaN"})
+            if (text.compare(k, std::strlen(word), word) == 0) {
+                length = std::strlen(word);
+                break;
+            }
+        if (!length && (c == '-' || std::isdigit(static_cast<unsigned char>(c)))) {
+            length = std::min(text.find_first_not_of("0123456789+-.eE", k), text.size()) - k;
+            if (std::isfinite(std::strtod(text.substr(k, length).c_str(), nullptr))) {
+                quoted.append(text, k, length);
+                k += length;
+                continue;
+            }
+        }
+        if (length) {
+            quoted += '"' + text.substr(k, length) + '"';
+            k += length;
+        } else {
+            quoted += c;
+            ++k;
+        }
+    }
+    return quoted;
+}
+
+static double finite_value(const nlohmann::json& value, const std::string& where) {
+    if (!value.is_number() || !std::isfinite(value.get<double>()))
+        throw std::runtime_error(where + " is " + value.dump() + ", not a finite number");
+    return value.get<double>();
+}
+
+std::vector<ArcItem> arc_items(const std::filesystem::path& report) {
+    nlohmann::json json;
+    try {
+        json = nlohmann::json::parse(quote_non_finite(read_text(report)));
+    } catch (const nlohmann::json::exception& error) {
+        throw std::runtime_error(report.string() + ": " + error.what());
+    }
+    if (!json.is_object() || !json.contains("checks") || !json["checks"].is_object() || !json["checks"].contains("arcs") ||
+        !json["checks"]["arcs"].is_object() || !json["checks"]["arcs"].contains("items"))
+        throw std::runtime_error(report.string() + " has no arcs section");
+    const auto& listed = json["checks"]["arcs"]["items"];
+    if (!listed.is_array())
+        throw std::runtime_error(report.string() + ": the arcs section's items are not a list");
+
+    std::vector<ArcItem> items;
+    for (size_t k = 0; k < listed.size(); ++k) {
+        const auto& entry = listed[k];
+        if (!entry.is_object() || !entry.contains("name") || !entry["name"].is_string())
+            throw std::runtime_error(report.string() + ": arcs item " + std::to_string(k + 1) + " has no name");
+        if (!entry.contains("table_ps"))
+            continue;
+        ArcItem item;
+        item.name = entry["name"].get<std::string>();
+        std::string where = report.string() + ": item " + item.name;
+        if (!parse_arc_name(item))
+            throw std::runtime_error(where + " is not named CELL/CORNER/(delay|slew)/RELATED-OUTPUT/(rise|fall)[/between]");
+        item.table_ps = finite_value(entry["table_ps"], where + " table_ps");
+        if (!entry.contains("ngspice_ps") || !entry["ngspice_ps"].is_array() || entry["ngspice_ps"].empty())
+            throw std::runtime_error(where + " has no ngspice values");
+        for (const auto& value : entry["ngspice_ps"])
+            item.ngspice_ps.push_back(finite_value(value, where + " ngspice_ps"));
+
+        // the closest ngspice value sets the error
+        item.error_ps = INFINITY;
+        for (double value : item.ngspice_ps) {
+            double gap = std::fabs(item.table_ps - value);
+            if (gap < item.error_ps) {
+                item.error_ps = gap;
+                item.error_pct = 100 * gap / std::max(std::fabs(value), 1e-3);
+            }
+        }
+        items.push_back(item);
+    }
+    if (items.empty())
+        throw std::runtime_error(report.string() + ": the arcs section has no timing item");
+    return items;
 }
 
 std::vector<CellFigures> signoff_figures(const std::filesystem::path& report, const std::filesystem::path& reference) {
@@ -64,40 +201,14 @@ std::vector<CellFigures> signoff_figures(const std::filesystem::path& report, co
         cells[cell].kit_median_pct = median(values);
     }
 
-    nlohmann::json json;
-    try {
-        json = nlohmann::json::parse(read_text(report));
-    } catch (const nlohmann::json::exception& error) {
-        throw std::runtime_error(report.string() + ": " + error.what());
-    }
-    if (!json.contains("checks") || !json["checks"].contains("arcs") || !json["checks"]["arcs"].contains("items"))
-        throw std::runtime_error(report.string() + " has no arcs section");
-    for (const auto& item : json["checks"]["arcs"]["items"]) {
-        if (!item.contains("table_ps"))
-            continue;
-        std::string name = item.at("name").get<std::string>();
-        const auto& table = item.at("table_ps");
-        const auto& simulated = item.at("ngspice_ps");
-        if (!table.is_number() || !simulated.is_array() || simulated.empty())
-            throw std::runtime_error(report.string() + ": item " + name + " has no table and ngspice values");
-        double best_ps = INFINITY, best_pct = INFINITY;
-        for (const auto& value : simulated) {
-            if (!value.is_number())
-                throw std::runtime_error(report.string() + ": item " + name + " has a value that is not a number");
-            double gap = std::fabs(table.get<double>() - value.get<double>());
-            if (gap < best_ps) {
-                best_ps = gap;
-                best_pct = 100 * gap / std::max(std::fabs(value.get<double>()), 1e-3);
-            }
-        }
-        std::string cell = name.substr(0, name.find('/'));
-        auto& figures = cells[cell];
-        figures.cell = cell;
+    for (const auto& item : arc_items(report)) {
+        auto& figures = cells[item.cell];
+        figures.cell = item.cell;
         ++figures.arc_items;
-        if (best_pct > figures.worst_arc_pct) {
-            figures.worst_arc_pct = best_pct;
-            figures.worst_arc_ps = best_ps;
-            figures.worst_item = name.substr(name.find('/', name.find('/') + 1) + 1);
+        if (item.error_pct > figures.worst_arc_pct) {
+            figures.worst_arc_pct = item.error_pct;
+            figures.worst_arc_ps = item.error_ps;
+            figures.worst_item = item.name.substr(item.cell.size() + item.corner.size() + 2);
         }
     }
     std::vector<CellFigures> found;

@@ -6,6 +6,27 @@
 
 namespace icorra {
 
+// One timing item of signoff's arcs check, named
+// CELL/CORNER/(delay|slew)/RELATED-OUTPUT[~pos|~neg]/(rise|fall)[/between].
+struct ArcItem {
+    std::string name;
+    std::string cell;
+    std::string cell_kind;
+    std::string corner;
+    std::string measure;
+    std::string arc;
+    std::string edge;
+    bool between = false;
+    double table_ps = 0;
+    std::vector<double> ngspice_ps;
+    double error_ps = 0;
+    double error_pct = 0;
+};
+
+// The error is the gap to the closest ngspice value, in percent of that value.
+std::vector<ArcItem> arc_items(const std::filesystem::path& report);
+double median(std::vector<double> values);
+
 struct CellFigures {
     std::string cell;
     int kit_entries = 0;

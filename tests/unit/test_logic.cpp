@@ -63,3 +63,32 @@ TEST_CASE("still states are where the input leaves the output") {
 TEST_CASE("a function that names no input fails") {
     REQUIRE_THROWS(timing_arcs(Function::parse("!C"), {"A"}, "Y"));
 }
+
+TEST_CASE("mux2i has two side states on each data input and both senses on its select") {
+    auto arcs = timing_arcs(Function::parse("(!A0&!S) | (!A1&S)"), {"A0", "A1", "S"}, "Y");
+    REQUIRE(arcs.size() == 4);
+    REQUIRE(arcs[0].related == "A0");
+    REQUIRE_FALSE(arcs[0].positive);
+    REQUIRE(arcs[0].states == std::vector<Levels>{{{"A1", false}, {"S", false}}, {{"A1", true}, {"S", false}}});
+    REQUIRE(arcs[1].states == std::vector<Levels>{{{"A0", false}, {"S", true}}, {{"A0", true}, {"S", true}}});
+    REQUIRE(arcs[2].related == "S");
+    REQUIRE(arcs[2].positive);
+    REQUIRE(arcs[2].states == std::vector<Levels>{{{"A0", true}, {"A1", false}}});
+    REQUIRE_FALSE(arcs[3].positive);
+    REQUIRE(arcs[3].states == std::vector<Levels>{{{"A0", false}, {"A1", true}}});
+    REQUIRE(when_any(arcs[0].states, {"A0", "A1", "S"}) == "(!A1&!S) | (A1&!S)");
+    REQUIRE(when_any(arcs[2].states, {"A0", "A1", "S"}) == "A0&!A1");
+    REQUIRE_THROWS(when_any({}, {"A0"}));
+}
+
+TEST_CASE("nor3 has one side state on each of three inputs") {
+    auto arcs = timing_arcs(Function::parse("(!A&!B&!C)"), {"A", "B", "C"}, "Y");
+    REQUIRE(arcs.size() == 3);
+    for (const auto& arc : arcs) {
+        REQUIRE_FALSE(arc.positive);
+        REQUIRE(arc.states.size() == 1);
+        for (const auto& [pin, level] : arc.states.front())
+            REQUIRE_FALSE(level);
+    }
+    REQUIRE(still_states(Function::parse("(!A&!B&!C)"), {"A", "B", "C"}, "A").size() == 3);
+}

@@ -111,3 +111,17 @@ TEST_CASE("the slowest side state gives every figure of its edge") {
         REQUIRE(late.energy == 4e-15);
     }
 }
+
+TEST_CASE("max_capacitance follows the longest transition of any state and edge") {
+    Sample slow_rise, slow_fall;
+    slow_rise.first.transition = 1.4e-9;
+    slow_rise.second.transition = 0.9e-9;
+    slow_fall.first.transition = 1.1e-9;
+    slow_fall.second.transition = 1.45e-9;
+    REQUIRE(worst_transition({slow_rise, slow_fall}) == 1.45e-9);
+    REQUIRE(worst_transition({slow_fall, slow_rise}) == 1.45e-9);
+    slow_fall.second.transition = 0.5e-9;
+    REQUIRE(worst_transition({slow_rise, slow_fall}) == 1.4e-9);
+    REQUIRE(worst_transition({slow_fall, slow_rise}) == 1.4e-9);
+    REQUIRE_THROWS(worst_transition({}));
+}

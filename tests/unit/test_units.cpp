@@ -7,6 +7,9 @@
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 
+#include <functional>
+#include <map>
+
 using namespace icorra;
 using Catch::Approx;
 
@@ -59,7 +62,7 @@ double attribute(const Group& library, const std::string& pin, const std::string
 
 Group written(const Header& header, const CellResult& cell) {
     Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
-    std::string text = write_header(header, corner, {1e-11, 1.5e-9}, {"plain", "test"}) + write_cell(cell, header) + "}\n";
+    std::string text = write_header(header, corner, {cell}, {"plain", "test"}) + write_cell(cell, header) + "}\n";
     return parse_liberty(text, "written");
 }
 
@@ -129,4 +132,92 @@ TEST_CASE("the derate scales the input ramp and the written transition") {
     REQUIRE(derated[0].first.delay == plain[0].first.delay);
     REQUIRE(plain[0].second.energy == Approx(1.8e-15 - 1.8e-15));
     REQUIRE(plain[0].first.input_charge == Approx(2e-15));
+}
+
+TEST_CASE("an input with arcs of both senses gets one internal_power group a sense, told apart by when") {
+    Header kit = read_header_file(Kit::open().liberty("tt_025C_1v80"));
+    CellResult cell = inverter();
+    cell.view.name = "sky130_fd_sc_hd__xnor2_1";
+    cell.view.inputs = {{"A", "", "VPWR", "VGND"}, {"B", "", "VPWR", "VGND"}};
+    cell.view.outputs = {{"Y", "(!A&!B) | (A&B)", "VPWR", "VGND"}};
+    cell.leakage.states = all_states({"A", "B"});
+    cell.leakage.watts = {1e-12, 2e-12, 3e-12, 4e-12};
+    InputResult second = cell.inputs.front();
+    second.pin = "B";
+    cell.inputs.push_back(second);
+    ArcTables positive = cell.outputs.front().arcs.front(), negative = positive;
+    positive.arc = {"Y", "A", true, {{{"B", true}}}};
+    negative.arc = {"Y", "A", false, {{{"B", false}}}};
+    positive.rise_power.values = {9e-15, 9e-15, 9e-15, 9e-15};
+    cell.outputs.front().arcs = {positive, negative};
+
+    Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+    Group library = parse_liberty(write_header(kit, corner, {cell}, {"plain", "test"}) + write_cell(cell, kit) + "}\n",
+                                  "written");
+    const Group* pin = library.find("cell", "sky130_fd_sc_hd__xnor2_1")->find("pin", "Y");
+    auto timings = pin->all("timing");
+    REQUIRE(timings.size() == 2);
+    REQUIRE(timings[0]->text("timing_sense") == "positive_unate");
+    REQUIRE_FALSE(timings[0]->attribute("when"));
+    auto powers = pin->all("internal_power");
+    REQUIRE(powers.size() == 2);
+    REQUIRE(powers[0]->text("when") == "B");
+    REQUIRE(powers[1]->text("when") == "!B");
+    auto rise = [](const Group* group) {
+        for (const auto& table : group->groups)
+            if (table.type == "rise_power")
+                return numbers_of(*table.complex_attribute("values"), "rise_power");
+        return std::vector<double>{};
+    };
+    REQUIRE(rise(powers[0]).front() == Approx(0.009));
+    REQUIRE(rise(powers[1]).front() == Approx(0.0015));
+
+    // a unate input keeps one group with no when
+    Group unate = written(kit, inverter());
+    REQUIRE_FALSE(unate.find("cell", "sky130_fd_sc_hd__inv_1")->find("pin", "Y")->all("internal_power").front()->attribute("when"));
+}
+
+TEST_CASE("every table has as many index points as its template, as ABC requires") {
+    Header kit = read_header_file(Kit::open().liberty("tt_025C_1v80"));
+    CellResult cell = inverter();
+    ArcTables wider = cell.outputs.front().arcs.front();
+    wider.arc.related = "B";
+    wider.grid = {{1e-11, 1e-10, 1.5e-9}, {5e-16, 1.414e-13}};
+    Table table(wider.grid.slews, wider.grid.loads);
+    table.values = {1e-11, 2e-11, 3e-11, 4e-11, 5e-11, 6e-11};
+    wider.cell_rise = wider.cell_fall = wider.rise_transition = wider.fall_transition = wider.rise_power =
+        wider.fall_power = table;
+    cell.outputs.front().arcs.push_back(wider);
+    InputPower still;
+    still.when = {{"B", true}};
+    still.slews = {1e-11, 1e-10, 1.5e-9};
+    still.rise = still.fall = {1e-15, 2e-15, 3e-15};
+    cell.inputs.front().powers = {still};
+
+    Group library = written(kit, cell);
+    std::map<std::string, std::pair<size_t, size_t>> sizes;
+    for (const auto& group : library.groups)
+        if (group.type == "lu_table_template" || group.type == "power_lut_template") {
+            auto second = group.complex_attribute("index_2");
+            sizes[group.name()] = {numbers_of(*group.complex_attribute("index_1"), group.name()).size(),
+                                   second ? numbers_of(*second, group.name()).size() : 0};
+        }
+    REQUIRE(sizes.count("delay_template_2x2"));
+    REQUIRE(sizes.count("delay_template_3x2"));
+    REQUIRE(sizes.count("input_power_template_3"));
+    int tables = 0;
+    std::function<void(const Group&)> visit = [&](const Group& group) {
+        if (const auto* first = group.complex_attribute("index_1"); first && group.type != "lu_table_template" &&
+                                                                    group.type != "power_lut_template") {
+            REQUIRE(sizes.count(group.name()));
+            auto second = group.complex_attribute("index_2");
+            REQUIRE(sizes.at(group.name()).first == numbers_of(*first, group.type).size());
+            REQUIRE(sizes.at(group.name()).second == (second ? numbers_of(*second, group.type).size() : 0));
+            ++tables;
+        }
+        for (const auto& child : group.groups)
+            visit(child);
+    };
+    visit(library);
+    REQUIRE(tables == 1 + 2 + 8 + 4);
 }
