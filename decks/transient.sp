@@ -8,7 +8,7 @@
 .param t1=2e-11 t2='t1+rise+settle'
 vsupply supply 0 {vdd}
 {side_inputs}
-vin {input} 0 pwl(0 0 't1' 0 't1+rise' {vdd} 't2' {vdd} 't2+fall' 0)
+vin {input} 0 pwl({wave})
 xdut {ports} {cell}
 vload {output} load 0
 cload load 0 'cload'
@@ -24,11 +24,13 @@ while point < {count}
   alterparam settle = $&value
   let value = loads[point]
   alterparam cload = $&value
+  let value = starts[point]
+  alterparam t1 = $&value
   reset
   let step = steps[point]
   let stop = stops[point]
   tran $&step $&stop 0 $&step
-  let t1 = 2e-11
+  let t1 = starts[point]
   let t2 = t1 + rises[point] + settles[point]
   let finish = stop * 0.99999
   echo icorra_point $&point

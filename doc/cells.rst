@@ -63,12 +63,31 @@ Arcs and side states
 For each output and input, the side states are the assignments of the other inputs under which
 the output depends on that input (the Boolean difference of the output's function). Each side
 state has a sense. One ``timing`` group is written for each related pin and sense, with
-``timing_type : combinational``.
+``timing_type : combinational`` and no ``when``, as the kit writes them.
+
+==========  ========================================================  ==============
+cell        related pins, senses and side states                      timing groups
+==========  ========================================================  ==============
+inv_1       A negative                                                1
+nand2_1     A and B negative, one state each                          2
+nor3_1      A, B and C negative, one state each                       3
+a21oi_2     A1 and A2 negative with one state each, B1 negative       3
+            with three (``A1&!A2``, ``!A1&A2``, ``!A1&!A2``)
+xnor2_1     A and B each positive with the other high and negative    4
+            with it low
+mux2i_1     A0 and A1 negative with two states each, S positive       4
+            with ``A0&!A1`` and negative with ``!A0&A1``
+buf_8       A positive                                                1
+==========  ========================================================  ==============
 
 Each side state is simulated on its own. At every grid point, ``cell_rise`` is the delay of the
 side state whose rising output is slowest there, and ``rise_transition`` and the output's
 ``rise_power`` are that same state's; falling outputs are treated alike. This is what ``signoff``
 holds a table without ``when`` to.
+
+An output's ``internal_power`` is written once for each related pin. Where a pin has arcs of both
+senses (xnor2_1's A and B, mux2i_1's S), it is written once for each sense, and its ``when`` names
+that sense's side states, so that the two groups never apply together.
 
 Simulation
 ----------
@@ -128,7 +147,8 @@ figure                                 definition
                                        mean leakage of the two states over the window
 ``internal_power`` of an input         supply energy of an input edge that leaves the output still,
                                        less leakage, with ``when`` naming the side state; on the
-                                       smallest load and the arc's slews
+                                       smallest load and the arc's slews, in the second of two
+                                       whole input cycles
 ``rise_capacitance``,                  charge into the input over the swing, at the smallest slew
 ``fall_capacitance``                   and load, the greatest over the input's side states
 ``capacitance``                        mean of the two
@@ -138,6 +158,12 @@ figure                                 definition
                                        arc and state stays within ``default_max_transition`` at
                                        the smallest slew
 =====================================  ===========================================================
+
+An input that leaves the output still can charge a floating inner node on its first edge, and the
+node keeps that charge while the input goes on toggling. In mux2i_1 with A0 and S low, A1's first
+cycle draws 0.63 fJ beyond leakage and its third 0.01 fJ. Each still sweep therefore toggles the
+input through one whole cycle before the measured one, so that the written energy is that of a
+steadily toggling input.
 
 The load's charge is measured through a zero-volt source in series with the load, so that its
 integral carries the same numerical error as the supply's and the difference keeps the cell's
@@ -159,27 +185,83 @@ and of its loads, which is the point that ``signoff`` probes between grid points
 interpolation of the current tables misses the simulated centre in any of the four timing tables
 by more than half of the arc bound (2.5% or 1 ps), the centre's slew row and load column are added
 to every table of the arc. The second pass repeats this on the refined grid. Each table is written
-with its own ``index_1`` and ``index_2``; the templates ``delay_template``, ``power_template`` and
-``input_power_template`` carry placeholder indexes only.
+with its own ``index_1`` and ``index_2``.
+
+ABC reads a table's own index only where it has as many points as its template's, and aborts
+otherwise. The header therefore holds one template for each table size, named by that size
+(``delay_template_11x14``, ``power_template_11x14``, ``input_power_template_7``), whose index is
+that of the first table of the size in cell order.
 
 Own checks
 ----------
 
 ``signoff`` simulates delays and slews again and compares capacitance, leakage and energy within
-a factor of 1.35. The unit tests compare pin capacitance and internal power more tightly with
-second simulations of inv_1 at tt_025C_1v80. Leakage has no second calculation yet.
+a factor of 1.35. icorra compares the figures that it reports with second calculations of its own,
+tightly enough to catch a factor of two, a swapped state or a swapped edge.
 
 ==========================  ===================================================================
 figure                      second calculation
 ==========================  ===================================================================
 pin capacitance             the integral over the input swing of the small-signal input
-                            capacitance from AC analyses at 181 DC points, within 3%
+                            capacitance from AC analyses at 181 DC points, within 3% (unit test
+                            on inv_1)
 internal power              supply energy of one output edge at the largest kit load with
                             reltol 1e-5, less C·V² of the load from its value, within 10%, and
-                            a hand estimate of the cell's own charge
-max_capacitance             ``icorra check`` on every written library
+                            a hand estimate of the cell's own charge (unit test on inv_1)
+input internal power        the third of three whole cycles of a toggling input at reltol 1e-5,
+                            less leakage: within 0.05 fJ for mux2i_1's A1 with A0 and S low,
+                            whose first cycle draws 0.63 fJ, and within 10% for its S with A0
+                            and A1 low (unit test, ``tests/cases/decks/input_cycles.sp``)
+leakage                     each ``leakage_power`` of the written library against a transient
+                            held for 100 ns in the state that its ``when`` names, averaged over
+                            the last 10 ns, within 5% (``icorra verify``, every cell)
+max_capacitance             every arc and side state of the output driving the written
+                            ``max_capacitance`` at the smallest slew of its tables; the longest
+                            transition of either edge must lie within 2% under
+                            ``default_max_transition`` and at most 0.5% over it
+                            (``icorra verify``, every cell), and ``icorra check`` on every
+                            written library
 interpolation               bilinear tables off the grid and in the last interval
 ==========================  ===================================================================
+
+``icorra verify`` reads the written library, not icorra's own results, with the project's
+Liberty parser: the state of each leakage value comes from its ``when``, the load from
+``max_capacitance`` and the limit, thresholds and derate from the written header. Its decks,
+``leakage_held.sp`` and ``max_capacitance.sp``, are separate from those of the characterisation
+and run at a tighter tolerance. Its unit tests plant a doubled leakage, leakages of two states
+swapped, and a max_capacitance doubled and halved, and each must miss.
+
+The held transient starts at the state's own operating point. A transient that enters the state
+from the complementary input state is no second calculation of leakage: between 90 and 100 ns
+after the switch, mux2i_1 still draws 9 to 660 times its DC leakage while its internal nodes
+settle through subthreshold conduction (``tests/cases/decks/leakage_entered.sp``).
+
+Mapping
+-------
+
+``make mapping`` maps ``tests/cases/mapping/adder4.v`` (a 4-bit adder with carry in and out) and
+``mux4.v`` (a 4-to-1 multiplexer of 4-bit words) with Yosys, ``synth -flatten`` and ``abc
+-liberty`` on the written library (``tcl/map.tcl``), and reads each mapped netlist with the same
+library in OpenSTA, which times every input to every output against a virtual clock
+(``tcl/read_mapped.tcl``). ``tests/mapping/run.sh`` fails when a tool exits non-zero, when a log
+holds a line with "warning" or "error", when the mapped netlist holds a cell that the library
+lacks or a constant, or when OpenSTA prints no arrival. The one line that it passes over is ABC's
+note that a network without flip-flops is combinational. A library that lacks inv_1 cannot be
+mapped: ABC aborts, and a unit test holds that this fails.
+
+Error histograms
+----------------
+
+``icorra histogram REPORT --out DIR`` reads the arcs items of a ``signoff`` report and groups
+them by arc class: cell kind, delay or slew, output edge, and on a grid point or between points.
+An item's error is the gap from its table value to the closest ngspice value that ``signoff``
+gives, in percent of that value, the same rule as ``icorra figures``. For each class it writes the
+item count, the median and largest error in percent, the largest in picoseconds, and the counts
+in the bins 0 to 0.5, 0.5 to 1, 1 to 2, 2 to 3, 3 to 4 and 4 to 5%, with items over 5% split at
+2 ps. The table goes to ``DIR/histogram.txt`` and a stacked bar chart through gnuplot to
+``DIR/histogram.png``. It judges nothing, and a report with no arcs section, no timing item, an
+item name that does not parse or a value that is not a finite number fails, as does a missing
+gnuplot.
 
 Faults
 ------

@@ -58,7 +58,8 @@ First review
      - ABC cannot map onto the six named cells, which hold no inverter.
      - high
      - inv_1 is characterised with the first cells.
-     - the mapping step is not built yet
+     - ``make mapping`` in CI maps two designs with ``abc -liberty`` onto the seven-cell library;
+       the unit test on a library without inv_1 holds that ABC aborts
    * - 7
      - With SPEF capacitance read in pF, the closed ring never completes its periods and the
        bench errors instead of failing on a value.
@@ -74,7 +75,7 @@ First review
      - Through ``.lib``, ngspice start-up alone breaks the CI budget.
      - medium
      - The corner's section is written into each deck as parameters and direct includes, and a
-       job runs up to 24 points in one process.
+       whole sweep runs in one process.
      - the CI time on two cores, written in the closing note of each issue that adds a flow
 
 Second review

@@ -303,11 +303,14 @@ int main(int argc, char** argv) {
     app.require_subcommand(1);
 
     CharOptions options;
+    auto library_options = [&](CLI::App* command) {
+        command->add_option("--corner", options.corner, "corner, such as tt_025C_1v80")->required();
+        command->add_option("--netlist", options.netlist, "netlist kind");
+        command->add_option("--config", options.config, "cell lists and grid policy");
+        command->add_option("--build", options.build, "build folder");
+    };
     auto* characterise = app.add_subcommand("char", "characterise the cells of one library");
-    characterise->add_option("--corner", options.corner, "corner, such as tt_025C_1v80")->required();
-    characterise->add_option("--netlist", options.netlist, "netlist kind");
-    characterise->add_option("--config", options.config, "cell lists and grid policy");
-    characterise->add_option("--build", options.build, "build folder");
+    library_options(characterise);
     characterise->add_option("--decks", options.decks, "deck templates");
     characterise->add_option("--header", options.header, "Liberty file whose header is used");
     characterise->add_option("--out", options.out, "output folder");
@@ -315,17 +318,11 @@ int main(int argc, char** argv) {
     characterise->add_option("-j,--jobs", options.jobs, "ngspice processes at once (default: all cores)");
 
     auto* netlist = app.add_subcommand("netlist", "prepare the cell netlists of one library");
-    netlist->add_option("--corner", options.corner, "corner, such as tt_025C_1v80")->required();
-    netlist->add_option("--netlist", options.netlist, "netlist kind");
-    netlist->add_option("--config", options.config, "cell lists");
-    netlist->add_option("--build", options.build, "build folder");
+    library_options(netlist);
     netlist->add_option("--cell", options.cells, "cells, by default the library's list");
 
     auto* verify = app.add_subcommand("verify", "second simulations of leakage and max_capacitance in a written library");
-    verify->add_option("--corner", options.corner, "corner, such as tt_025C_1v80")->required();
-    verify->add_option("--netlist", options.netlist, "netlist kind");
-    verify->add_option("--config", options.config, "cell lists");
-    verify->add_option("--build", options.build, "build folder");
+    library_options(verify);
     verify->add_option("--decks", options.decks, "deck templates");
     verify->add_option("--library", options.out, "written library, by default the merged one of the corner and kind");
     verify->add_option("-j,--jobs", options.jobs, "ngspice processes at once (default: all cores)");

@@ -96,20 +96,31 @@ Job sweep_job(const Bench& bench, const Sweep& sweep, const std::string& name) {
     fields["input"] = bench.ports.at(sweep.related);
     fields["output"] = bench.ports.at(sweep.output);
 
+    // An input that leaves the output still can charge a floating inner node once and never
+    // again, so such a sweep toggles the input one whole cycle before the measured one.
+    std::string vdd_text = spice_number(vdd);
+    std::string measured = "'t1' 0 't1+rise' " + vdd_text + " 't2' " + vdd_text + " 't2+fall' 0";
+    fields["wave"] = sweep.switching ? "0 0 " + measured
+                                     : "0 0 2e-11 0 '2e-11+rise' " + vdd_text + " '2e-11+rise+settle' " + vdd_text +
+                                           " '2e-11+rise+settle+fall' 0 " + measured;
+
     // one entry a point in each control vector
-    std::vector<double> rises, falls, settles, loads, steps, stops;
+    std::vector<double> rises, falls, settles, loads, steps, starts, stops;
     for (const auto& point : sweep.points) {
         double rise = bench.header.ramp_of(point.slew, true), fall = bench.header.ramp_of(point.slew, false);
+        double cycle = rise + fall + 2 * point.settle;
         rises.push_back(rise);
         falls.push_back(fall);
         settles.push_back(point.settle);
         loads.push_back(point.load);
         steps.push_back(window_step(std::min(rise, fall), point.settle));
-        stops.push_back(2e-11 + rise + fall + 2 * point.settle);
+        starts.push_back(2e-11 + (sweep.switching ? 0 : cycle));
+        stops.push_back(starts.back() + cycle);
     }
     fields["count"] = std::to_string(sweep.points.size());
     fields["vectors"] = vector_lines("rises", rises) + vector_lines("falls", falls) + vector_lines("settles", settles) +
-                        vector_lines("loads", loads) + vector_lines("steps", steps) + vector_lines("stops", stops);
+                        vector_lines("loads", loads) + vector_lines("steps", steps) + vector_lines("starts", starts) +
+                        vector_lines("stops", stops);
 
     // thresholds of both output edges
     std::map<std::string, std::string> measure{{"input", fields["input"]}, {"output", fields["output"]}};

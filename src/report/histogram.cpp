@@ -99,7 +99,7 @@ std::string histogram_table(const std::vector<ArcClass>& classes, const std::str
         item_width = std::max(item_width, static_cast<int>(worst.back().first.size()));
     }
 
-    std::string text = "Timing arc items of " + source + " by class.\n"
+    std::string text = "Written by icorra histogram: the timing arc items of " + source + " by class.\n"
                        "The error is the gap from the table value to the closest ngspice value, in percent of that value.\n"
                        "Bins count items by error in percent, each bin holding its upper edge. Items over 5 % are split at 2 ps.\n\n";
     char field[200];

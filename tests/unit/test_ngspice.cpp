@@ -1,16 +1,10 @@
-#include "cell/characterise.hpp"
-#include "cell/view.hpp"
-#include "kit/header.hpp"
-#include "kit/kit.hpp"
-#include "kit/lef.hpp"
-#include "kit/netlist.hpp"
-#include "spice/deck.hpp"
-#include "spice/pool.hpp"
+#include "inverter_bench.hpp"
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <array>
 #include <cmath>
 
 using namespace icorra;
@@ -19,25 +13,8 @@ using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
-const std::string cell = "sky130_fd_sc_hd__inv_1";
-
-struct Inverter {
-    Kit kit = Kit::open();
-    Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
-    Header header = read_header_file(kit.liberty(corner.name));
-    Group library = read_liberty(kit.liberty(corner.name));
-    Bench bench = make_bench(corner, header, model_section(kit.models(), "tt"), prepare_plain(kit, cell),
-                             read_cell_view(library, cell, macro_area(kit.lef(), cell)), "decks");
-    Grid grid = kit_grid(library, header.units, cell, "Y", "A");
-    Pool pool;
-    CellResult result;
-
-    // ctest runs test cases side by side, each in a process and a run folder of its own
-    explicit Inverter(const std::string& label) : pool("build/test/" + label, "build/cache", available_cores()) {
-        Settings settings;
-        settings.refinement_passes = 0;
-        result = characterise(bench, pool, {{{"Y", "A"}, grid}}, settings);
-    }
+struct Inverter : InverterBench {
+    using InverterBench::InverterBench;
 
     std::map<std::string, std::string> fields() const {
         std::string models;
@@ -131,4 +108,62 @@ TEST_CASE("inv_1 internal power at the largest load agrees with a second simulat
     REQUIRE(table_rise > 0.5 * own);
     REQUIRE(table_rise < 2.0 * own);
     REQUIRE(std::fabs(table_fall) < std::fabs(table_rise));
+}
+
+TEST_CASE("mux2i_1 input power of still transitions is that of a steadily toggling input") {
+    Kit kit = Kit::open();
+    Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+    Header header = read_header_file(kit.liberty(corner.name));
+    Group library = read_liberty(kit.liberty(corner.name));
+    std::string cell = "sky130_fd_sc_hd__mux2i_1";
+    Bench bench = make_bench(corner, header, model_section(kit.models(), "tt"), prepare_plain(kit, cell),
+                             read_cell_view(library, cell, macro_area(kit.lef(), cell)), "decks");
+    Pool pool("build/test/input_power", "build/cache", available_cores());
+    std::string name = "mux2i_1.leakage";
+    LeakageTable leakage = read_leakage(bench, pool.run({leakage_job(bench, name)}).front().output, name);
+    std::string models, ports;
+    for (const auto& line : bench.models.lines)
+        models += line + "\n";
+    for (const auto& port : bench.netlist.ports)
+        ports += (ports.empty() ? "" : " ") + bench.ports.at(port);
+    double slew = 1e-11, load = 5e-16, settle = 2e-9;
+
+    // rise plus fall energy from icorra's sweep, and the first and third of three cycles
+    auto energies = [&](const std::string& input, const Levels& side) {
+        Sweep sweep{input + ".still", input, "Y", side, false, false, {{slew, load, settle}}};
+        std::vector<size_t> missed;
+        auto samples = read_sweep(bench, sweep, pool.run({sweep_job(bench, sweep, "mux2i_1." + input)}).front().output,
+                                  leakage, missed);
+        REQUIRE(missed.empty());
+        std::string sources;
+        for (const auto& [pin, high] : side)
+            sources += (sources.empty() ? "" : "\n") + ("vside_" + pin + " " + pin + " 0 " + (high ? "1.8" : "0"));
+        std::map<std::string, std::string> fields{
+            {"cell", cell}, {"models", models}, {"temp", "25"}, {"netlist", bench.netlist.text()}, {"vdd", "1.8"},
+            {"side_inputs", sources}, {"input", input}, {"output", "Y"}, {"ports", ports},
+            {"ramp", spice_number(header.ramp_of(slew, true))}, {"load", spice_number(load)}};
+        std::string deck = "tests/cases/decks/input_cycles.sp";
+        Output output = pool.run({Job{"input_cycles." + input, render(read_text(deck), fields, deck), {"first", "third"}, 1, 1}})
+                            .front()
+                            .output;
+        Levels low = side, high = side;
+        low[input] = false;
+        high[input] = true;
+        double leak = 0.5 * (leakage.of(low) + leakage.of(high)) * 2e-8;
+        return std::array<double, 3>{samples[0].first.energy + samples[0].second.energy,
+                                     -1.8 * output.points[0].at("first") - leak, -1.8 * output.points[0].at("third") - leak};
+    };
+
+    // A1 with S low charges a floating inner node in the first cycle only
+    auto [table, first, third] = energies("A1", {{"A0", false}, {"S", false}});
+    INFO("A1: table " << table * 1e15 << " fJ, first cycle " << first * 1e15 << " fJ, third cycle " << third * 1e15 << " fJ");
+    REQUIRE(first > 0.3e-15);
+    REQUIRE(std::fabs(table - third) < 0.05e-15);
+
+    // S with both data inputs low switches the select inverter every cycle
+    auto [select, select_first, select_third] = energies("S", {{"A0", false}, {"A1", false}});
+    INFO("S: table " << select * 1e15 << " fJ, first cycle " << select_first * 1e15 << " fJ, third cycle "
+                     << select_third * 1e15 << " fJ");
+    REQUIRE(select_third > 1e-15);
+    REQUIRE(select == Approx(select_third).epsilon(0.1));
 }

@@ -1,8 +1,5 @@
-#include "cell/characterise.hpp"
 #include "cell/verify.hpp"
-#include "kit/kit.hpp"
-#include "kit/lef.hpp"
-#include "kit/netlist.hpp"
+#include "inverter_bench.hpp"
 #include "liberty/writer.hpp"
 
 #include <catch2/catch_approx.hpp>
@@ -18,37 +15,22 @@ using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
-const std::string cell = "sky130_fd_sc_hd__inv_1";
-
-// inv_1 characterised on the kit's grid, written, and read back as the library holds it
-struct Written {
-    Kit kit = Kit::open();
-    Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
-    Header header = read_header_file(kit.liberty(corner.name));
-    Group kit_library = read_liberty(kit.liberty(corner.name));
-    Bench bench = make_bench(corner, header, model_section(kit.models(), "tt"), prepare_plain(kit, cell),
-                             read_cell_view(kit_library, cell, macro_area(kit.lef(), cell)), "decks");
-    Pool pool;
-    Group library;
+// inv_1 written, and read back as the library holds it
+struct Written : InverterBench {
+    Group written_library;
     Header written;
     Usage usage;
 
-    // ctest runs test cases side by side, each in a process and a run folder of its own
-    explicit Written(const std::string& label) : pool("build/test/" + label, "build/cache", available_cores()) {
-        Settings settings;
-        settings.refinement_passes = 0;
-        Grid grid = kit_grid(kit_library, header.units, cell, "Y", "A");
-        CellResult result = characterise(bench, pool, {{{"Y", "A"}, grid}}, settings);
+    explicit Written(const std::string& label) : InverterBench(label) {
         std::string text = write_header(header, corner, {result}, {"plain", "test"}) + write_cell(result, header) + "}\n";
-        library = parse_liberty(text, "written inv_1");
-        written = read_header(library, "written inv_1");
+        written_library = parse_liberty(text, "written inv_1");
+        written = read_header(written_library, "written inv_1");
     }
-    Group& cell_group() { return library.groups.at(cell_index()); }
-    size_t cell_index() const {
-        for (size_t k = 0; k < library.groups.size(); ++k)
-            if (library.groups[k].type == "cell")
-                return k;
-        throw std::runtime_error("no cell");
+    Group& cell_group() {
+        for (auto& group : written_library.groups)
+            if (group.type == "cell")
+                return group;
+        throw std::runtime_error("no cell in the written library");
     }
 };
 

@@ -1,0 +1,37 @@
+#pragma once
+
+#include "cell/characterise.hpp"
+#include "cell/view.hpp"
+#include "kit/header.hpp"
+#include "kit/kit.hpp"
+#include "kit/lef.hpp"
+#include "kit/netlist.hpp"
+#include "spice/deck.hpp"
+#include "spice/pool.hpp"
+
+#include <string>
+
+namespace icorra {
+
+// inv_1 at tt_025C_1v80 from the kit's SPICE, characterised on the kit's grid without refinement
+struct InverterBench {
+    std::string cell = "sky130_fd_sc_hd__inv_1";
+    Kit kit = Kit::open();
+    Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+    Header header = read_header_file(kit.liberty(corner.name));
+    Group library = read_liberty(kit.liberty(corner.name));
+    Bench bench = make_bench(corner, header, model_section(kit.models(), "tt"), prepare_plain(kit, cell),
+                             read_cell_view(library, cell, macro_area(kit.lef(), cell)), "decks");
+    Grid grid = kit_grid(library, header.units, cell, "Y", "A");
+    Pool pool;
+    CellResult result;
+
+    // ctest runs test cases side by side, each in a process and a run folder of its own
+    explicit InverterBench(const std::string& label) : pool("build/test/" + label, "build/cache", available_cores()) {
+        Settings settings;
+        settings.refinement_passes = 0;
+        result = characterise(bench, pool, {{{"Y", "A"}, grid}}, settings);
+    }
+};
+
+}

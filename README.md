@@ -1,6 +1,6 @@
 # icorra
 
-icorra characterises sky130_fd_sc_hd cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It renders SPICE decks from templates in `decks/`, runs whole sweeps inside single ngspice processes on a pool of workers, caches every result under the SHA-256 of its deck, and measures delays, transitions, internal energy, pin capacitance, leakage and max_capacitance on the kit's table grids, refined where bilinear interpolation falls short. A library is named by its corner and netlist kind, such as `tt_025C_1v80-plain`. The method is described in `doc/cells.rst`; wires and ring oscillators are planned in the architecture and are not built yet (see `signoff/pending`).
+icorra characterises sky130_fd_sc_hd cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It renders SPICE decks from templates in `decks/`, runs whole sweeps inside single ngspice processes on a pool of workers, caches every result under the SHA-256 of its deck, and measures delays, transitions, internal energy, pin capacitance, leakage and max_capacitance on the kit's table grids, refined where bilinear interpolation falls short. A library is named by its corner and netlist kind, such as `tt_025C_1v80-plain`, and holds inv_1, nand2_1, nor3_1, a21oi_2, xnor2_1, mux2i_1 and buf_8. The method is described in `doc/cells.rst`; wires and ring oscillators are planned in the architecture and are not built yet (see `signoff/pending`).
 
 ## Set-up
 
@@ -9,7 +9,7 @@ On a fresh machine, from the project's root:
 | command | what it does |
 |---|---|
 | `make` | installs the Debian packages that are missing, builds `icorra`, and writes the default library `build/lib/tt_025C_1v80-plain/sky130_fd_sc_hd__tt_025C_1v80.lib` |
-| `make check` | also runs the unit tests under ctest, the nand2_1 fault test and `signoff run signoff/hd_tt_plain.toml` |
+| `make check` | also runs the unit tests under ctest, the second simulations of `icorra verify`, the mapping of `tests/cases/mapping/`, the nand2_1 fault test, `signoff run signoff/hd_tt_plain.toml` and the error histogram of that run |
 
 `make` takes `CORNER`, `NETLIST` and `JOBS` (ngspice processes at once, by default all cores). Installing packages needs root.
 
@@ -18,9 +18,11 @@ On a fresh machine, from the project's root:
 | tool | source | use |
 |---|---|---|
 | g++ 12, CMake, make, toml++, CLI11, OpenSSL, nlohmann-json, Catch2 | Debian packages, installed by `make` | build and unit tests |
+| gnuplot | Debian package `gnuplot-nox`, installed by `make` | histogram pictures |
 | ngspice 45 | the machine | every simulation; Debian serves only ngspice 44, so the machine's release is required and icorra stops when another one answers |
 | `signoff` | the machine | sign-off of every library the project writes |
-| OpenSTA (`sta`), Yosys, Magic | the machine | read by `signoff`; checked by CI |
+| OpenSTA (`sta`), Yosys | the machine | read by `signoff`; the mapping step maps with Yosys and ABC and times with OpenSTA |
+| Magic | the machine | checked by CI for the extraction flow to come |
 | the sky130A kit under `$PDK_ROOT` | the machine | cell netlists, Liberty structure and index grids, LEF sizes, device models |
 
 `signoff run signoff/NAME.toml` ends in one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, `SIGNOFF FAIL` that something failed that is not listed, and `SIGNOFF ERROR` that the configuration could not be read.
@@ -32,7 +34,10 @@ On a fresh machine, from the project's root:
 | `icorra netlist --corner C --netlist plain` | `build/netlists/plain/CELL.spice` for the library's cells |
 | `icorra char --corner C --netlist plain [-j N]` | `build/lib/C-plain/cells/CELL.lib`, `header.lib`, `usage.txt` |
 | `icorra check LIB` | fails when an output's max_capacitance lies past the load axis of its tables |
+| `icorra verify --corner C --netlist plain` | second simulations of every leakage state and max_capacitance of the written library, in `build/lib/C-plain/verify.txt`; fails on a miss |
+| `make mapping` | maps `tests/cases/mapping/adder4.v` and `mux4.v` with `abc -liberty` onto the library and times them in OpenSTA; fails on any warning, error or foreign cell |
 | `icorra compare BEFORE AFTER [--cell CELL]` | the shift of every timing table entry at shared grid points |
 | `icorra figures REPORT REFERENCE` | per cell kit median and worst arc error from a `signoff` run |
+| `icorra histogram REPORT --out DIR` | the arcs items of a `signoff` run by arc class, as `DIR/histogram.txt` and `DIR/histogram.png` |
 
 The cell lists and grid counts are in `config/sky130_fd_sc_hd.toml`. Measured results are in `doc/results/`, and the project's account of the design review is in `doc/design_review.rst`.
