@@ -46,7 +46,8 @@ verify: lib
 	$(ICORRA) verify --corner $(CORNER) --netlist $(NETLIST) -j $(JOBS)
 
 mapping: lib
-	tests/mapping/run.sh $(MERGED) $(BUILD)/mapping/$(LIBRARY) tests/cases/mapping/adder4.v tests/cases/mapping/mux4.v
+	ICORRA=$(ICORRA) tests/mapping/run.sh --corner $(CORNER) --netlist $(NETLIST) $(MERGED) $(BUILD)/mapping/$(LIBRARY) \
+	  tests/cases/mapping/adder4.v tests/cases/mapping/mux4.v
 
 faults: lib
 	tests/faults/nand2_long_series_nmos.sh

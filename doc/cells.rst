@@ -242,12 +242,23 @@ Mapping
 ``make mapping`` maps ``tests/cases/mapping/adder4.v`` (a 4-bit adder with carry in and out) and
 ``mux4.v`` (a 4-to-1 multiplexer of 4-bit words) with Yosys, ``synth -flatten`` and ``abc
 -liberty`` on the written library (``tcl/map.tcl``), and reads each mapped netlist with the same
-library in OpenSTA, which times every input to every output against a virtual clock
-(``tcl/read_mapped.tcl``). ``tests/mapping/run.sh`` fails when a tool exits non-zero, when a log
-holds a line with "warning" or "error", when the mapped netlist holds a cell that the library
-lacks or a constant, or when OpenSTA prints no arrival. The one line that it passes over is ABC's
-note that a network without flip-flops is combinational. A library that lacks inv_1 cannot be
-mapped: ABC aborts, and a unit test holds that this fails.
+library in OpenSTA (``tcl/read_mapped.tcl``). OpenSTA times every input to every output against a
+virtual clock, with a 20 ps input transition and a 5 fF load on each output, so that no port lies
+below the tables' smallest slew and load. ``tests/mapping/run.sh`` fails when a tool exits
+non-zero, when a log holds a line with "warning" or "error", when the mapped netlist holds a cell
+that the library lacks or a constant, or when OpenSTA prints no arrival. The one line that it
+passes over is ABC's note that a network without flip-flops is combinational. A library that
+lacks inv_1 cannot be mapped: ABC aborts, and a unit test holds that this fails.
+
+The worst path of each design is then simulated. ``read_mapped.tcl`` writes the path's pins with
+their edges and arrivals, for the reported start edge and for the opposite one through the same
+pins. ``icorra path`` reads the mapped netlist strictly as ``write_verilog -noattr`` writes it,
+builds one ngspice deck of the kit's subcircuits of every cell, holds the other inputs at the
+levels of ``tests/cases/mapping/TOP.vector``, drives the startpoint with the same ramp, rising and
+then falling, and loads the outputs as OpenSTA did. It measures every path pin's crossing of the
+library's thresholds after the start, and fails where a pin does not switch (the vector does not
+sensitise the path) or where the endpoint arrival lies more than 10% from ngspice, which catches
+a factor of two or a swapped edge.
 
 Error histograms
 ----------------

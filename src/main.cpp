@@ -1,4 +1,5 @@
 #include "cell/characterise.hpp"
+#include "cell/path.hpp"
 #include "cell/verify.hpp"
 #include "config.hpp"
 #include "kit/header.hpp"
@@ -74,31 +75,59 @@ std::string cell_report(const CellResult& cell) {
     return text;
 }
 
-Bench cell_bench(const Kit& kit, const Group& kit_library, const Corner& corner, const Header& header,
-                 const ModelSet& models, const CharOptions& options, const std::string& cell) {
+// the corner, the library of that corner and kind, and the kit's views of its nearest shipped corner
+struct Setup {
+    Config config;
+    Kit kit;
+    Corner corner;
+    ShippedCorner nearest;
+    fs::path header_file;
+    Header header;
+    Group kit_library;
+    LibraryEntry entry;
+};
+
+Setup open_setup(const CharOptions& options) {
+    Setup setup{read_config(options.config), Kit::open(), {}, {}, {}, {}, {}, {}};
+    auto shipped = shipped_corners(setup.kit);
+    setup.corner = resolve_corner(options.corner, shipped);
+    setup.nearest = nearest_shipped(shipped, setup.corner);
+    setup.header_file = options.header.empty() ? setup.nearest.file : fs::path(options.header);
+    setup.header = read_header_file(setup.header_file);
+    setup.kit_library = read_liberty(setup.nearest.file);
+    setup.entry = setup.config.library(setup.corner.name, options.netlist);
+    return setup;
+}
+
+// the merged library of the corner and kind, unless --library names another
+fs::path written_library(const Setup& setup, const CharOptions& options) {
+    if (!options.out.empty())
+        return options.out;
+    return fs::path(options.build) / "lib" / setup.entry.folder() / ("sky130_fd_sc_hd__" + setup.corner.name + ".lib");
+}
+
+Bench cell_bench(const Setup& setup, const ModelSet& models, const CharOptions& options, const std::string& cell) {
     fs::path netlist = netlist_path(options.build, options.netlist, cell);
     if (!fs::exists(netlist))
         throw std::runtime_error(netlist.string() + " does not exist; run icorra netlist first");
-    CellView view = read_cell_view(kit_library, cell, macro_area(kit.lef(), cell));
-    return make_bench(corner, header, models, read_subcircuit(netlist, cell), view, options.decks);
+    CellView view = read_cell_view(setup.kit_library, cell, macro_area(setup.kit.lef(), cell));
+    return make_bench(setup.corner, setup.header, models, read_subcircuit(netlist, cell), view, options.decks);
 }
 
 int run_char(const CharOptions& options) {
     auto started = std::chrono::steady_clock::now();
 
     // corner, header and kit views
-    Config config = read_config(options.config);
-    Kit kit = Kit::open();
-    auto shipped = shipped_corners(kit);
-    Corner corner = resolve_corner(options.corner, shipped);
-    ShippedCorner nearest = nearest_shipped(shipped, corner);
-    fs::path header_file = options.header.empty() ? nearest.file : fs::path(options.header);
-    Header header = read_header_file(header_file);
-    Group kit_library = read_liberty(nearest.file);
-    Header kit_header = read_header(kit_library, nearest.file);
+    Setup setup = open_setup(options);
+    const Kit& kit = setup.kit;
+    const Corner& corner = setup.corner;
+    const Header& header = setup.header;
+    const Group& kit_library = setup.kit_library;
+    const Config& config = setup.config;
+    Header kit_header = read_header(kit_library, setup.nearest.file);
 
     // the library's cells
-    const LibraryEntry& entry = config.library(corner.name, options.netlist);
+    const LibraryEntry& entry = setup.entry;
     std::vector<std::string> cells = options.cells.empty() ? entry.cells : options.cells;
     for (const auto& cell : cells)
         if (std::find(entry.cells.begin(), entry.cells.end(), cell) == entry.cells.end())
@@ -119,7 +148,7 @@ int run_char(const CharOptions& options) {
     std::vector<Bench> benches;
     std::vector<KitGrids> grids;
     for (const auto& cell : cells) {
-        benches.push_back(cell_bench(kit, kit_library, corner, header, models, options, cell));
+        benches.push_back(cell_bench(setup, models, options, cell));
         const CellView& view = benches.back().view;
         KitGrids cell_grids;
         for (const auto& output : view.outputs)
@@ -171,7 +200,7 @@ int run_char(const CharOptions& options) {
     summary += usage_line("all (" + std::to_string(pool.workers()) + " jobs)", total, wall) + "\n";
     if (failed)
         return 1;
-    LibraryNote note{options.netlist, header_file.filename().string()};
+    LibraryNote note{options.netlist, setup.header_file.filename().string()};
     write_text(out / "header.lib", write_header(header, corner, results, note));
     write_text(out / "usage.txt", summary);
     std::cout << summary;
@@ -181,20 +210,13 @@ int run_char(const CharOptions& options) {
 // Second simulations of the figures that signoff compares only roughly: each leakage state and
 // each max_capacitance of the written library.
 int run_verify(const CharOptions& options) {
-    Config config = read_config(options.config);
-    Kit kit = Kit::open();
-    auto shipped = shipped_corners(kit);
-    Corner corner = resolve_corner(options.corner, shipped);
-    ShippedCorner nearest = nearest_shipped(shipped, corner);
-    Header header = read_header_file(options.header.empty() ? nearest.file : fs::path(options.header));
-    Group kit_library = read_liberty(nearest.file);
-    const LibraryEntry& entry = config.library(corner.name, options.netlist);
-    fs::path folder = fs::path(options.build) / "lib" / entry.folder();
-    fs::path path = options.out.empty() ? folder / ("sky130_fd_sc_hd__" + corner.name + ".lib") : fs::path(options.out);
+    Setup setup = open_setup(options);
+    fs::path folder = fs::path(options.build) / "lib" / setup.entry.folder();
+    fs::path path = written_library(setup, options);
     Group library = read_liberty(path);
     Header written = read_header(library, path);
-    ModelSet models = model_section(kit.models(), corner.process);
-    Pool pool(fs::path(options.build) / "run" / (entry.folder() + "-verify"), fs::path(options.build) / "cache",
+    ModelSet models = model_section(setup.kit.models(), setup.corner.process);
+    Pool pool(fs::path(options.build) / "run" / (setup.entry.folder() + "-verify"), fs::path(options.build) / "cache",
               options.jobs > 0 ? options.jobs : available_cores());
 
     // one thread a cell, all sharing the pool
@@ -209,7 +231,7 @@ int run_verify(const CharOptions& options) {
     for (size_t k = 0; k < cells.size(); ++k)
         threads.emplace_back([&, k] {
             try {
-                Bench bench = cell_bench(kit, kit_library, corner, header, models, options, cells[k]->name());
+                Bench bench = cell_bench(setup, models, options, cells[k]->name());
                 leakages[k] = held_leakage(bench, *cells[k], written, pool, usages[k]);
                 for (const auto& output : bench.view.outputs)
                     capacitances[k].push_back(direct_capacitance(bench, *cells[k], written, output.name, pool, usages[k]));
@@ -253,6 +275,54 @@ int run_verify(const CharOptions& options) {
     if (misses == 0)
         write_text(folder / "verify.txt", text);
     return misses == 0 ? 0 : 1;
+}
+
+struct PathOptions {
+    std::string verilog, paths, vector;
+    double bound = 10;
+};
+
+// The worst path of a mapped netlist as OpenSTA timed it, against one ngspice run of the
+// netlist's cells with the path sensitised by a vector.
+int run_path(const CharOptions& options, const PathOptions& path) {
+    auto started = std::chrono::steady_clock::now();
+    Setup setup = open_setup(options);
+    const LibraryEntry& entry = setup.entry;
+    fs::path build = options.build;
+    fs::path file = written_library(setup, options);
+    Group library = read_liberty(file);
+    Header written = read_header(library, file);
+
+    // netlist, path and vector
+    std::set<std::string> cells;
+    for (const Group* cell : library.all("cell"))
+        cells.insert(cell->name());
+    Netlist netlist = read_mapped(path.verilog, cells);
+    PathFile paths = read_path_file(path.paths);
+    Levels levels = read_vector(path.vector, netlist, paths.paths.front().pins.front().name);
+
+    // one bench a cell of the netlist
+    ModelSet models = model_section(setup.kit.models(), setup.corner.process);
+    std::map<std::string, Bench> benches;
+    for (const auto& instance : netlist.instances)
+        if (!benches.count(instance.cell))
+            benches.emplace(instance.cell, cell_bench(setup, models, options, instance.cell));
+
+    Pool pool(build / "run" / (entry.folder() + "-path-" + netlist.module), build / "cache", 1);
+    Usage usage;
+    PathRun run{netlist, paths, levels, benches, written};
+    auto checks = check_paths(run, pool, usage, netlist.module + ".path");
+    bool within = true;
+    for (const auto& check : checks) {
+        std::cout << path_table(check, path.bound);
+        within = within && within_bound(check, path.bound);
+    }
+    double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    if (usage.cached)
+        std::printf("ngspice cached; icorra path %.1f s\n", wall);
+    else
+        std::printf("ngspice %d transient, %.1f s CPU; icorra path %.1f s\n", usage.transients, usage.cpu_seconds, wall);
+    return within ? 0 : 1;
 }
 
 int run_netlist(const CharOptions& options) {
@@ -327,6 +397,16 @@ int main(int argc, char** argv) {
     verify->add_option("--library", options.out, "written library, by default the merged one of the corner and kind");
     verify->add_option("-j,--jobs", options.jobs, "ngspice processes at once (default: all cores)");
 
+    PathOptions path_options;
+    auto* path = app.add_subcommand("path", "the worst path of a mapped netlist against one ngspice run");
+    library_options(path);
+    path->add_option("verilog", path_options.verilog, "netlist from write_verilog -noattr")->required();
+    path->add_option("paths", path_options.paths, "path file of tcl/read_mapped.tcl")->required();
+    path->add_option("vector", path_options.vector, "levels of the inputs other than the startpoint")->required();
+    path->add_option("--library", options.out, "written library, by default the merged one of the corner and kind");
+    path->add_option("--pct", path_options.bound, "bound on the endpoint arrival error in percent")
+        ->check(CLI::PositiveNumber);
+
     std::string before, after;
     double share = 5, floor = 2;
     auto* compare = app.add_subcommand("compare", "table entry shifts between two libraries");
@@ -357,6 +437,8 @@ int main(int argc, char** argv) {
             return run_char(options);
         if (*netlist)
             return run_netlist(options);
+        if (*path)
+            return run_path(options, path_options);
         if (*verify)
             return run_verify(options);
         if (*compare)

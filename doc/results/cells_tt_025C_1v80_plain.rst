@@ -119,17 +119,21 @@ load that meets it.
 Mapping
 -------
 
-Run: ``make mapping`` on the library above.
+Run: ``make mapping`` on the library above. The arrivals are OpenSTA's at the endpoint of each
+design's worst path, for the reported start edge and for the opposite one through the same pins,
+against ``icorra path``'s ngspice run of the mapped netlist.
 
-==========  ==========================================  ======================
-design      cells                                       worst arrival
-==========  ==========================================  ======================
-adder4      5 inv_1, 12 nand2_1, 11 xnor2_1             0.623 ns at ``cout``
-mux4        19 inv_1, 7 nand2_1, 18 nor3_1              0.321 ns at ``y[0]``
-==========  ==========================================  ======================
+==========  =====================================  ==========================  =========  =========  =====
+design      cells                                  path                        OpenSTA    ngspice    error
+==========  =====================================  ==========================  =========  =========  =====
+adder4      5 inv_1, 12 nand2_1, 11 xnor2_1        a[0] rise to cout rise      0.6694 ns  0.6756 ns  0.92%
+                                                   a[0] fall to cout fall      0.5472 ns  0.5513 ns  0.75%
+mux4        19 inv_1, 7 nand2_1, 18 nor3_1         s[0] fall to y[0] fall      0.3704 ns  0.3629 ns  2.08%
+                                                   s[0] rise to y[0] rise      0.3144 ns  0.3138 ns  0.19%
+==========  =====================================  ==========================  =========  =========  =====
 
-Yosys, ABC and OpenSTA printed no warning or error but ABC's note that a network is
-combinational.
+Along adder4's path of ten stages, no pin's arrival lies more than 6.2 ps from ngspice. Yosys, ABC
+and OpenSTA printed no warning or error but ABC's note that a network is combinational.
 
 Fault
 -----

@@ -14,7 +14,8 @@ fail() {
 }
 
 usage() {
-    echo "usage: $0 LIBRARY OUT DESIGN.v..." >&2
+    echo "usage: $0 --corner CORNER [--netlist KIND] LIBRARY OUT DESIGN.v..." >&2
+    echo "       $0 --no-path LIBRARY OUT DESIGN.v..." >&2
     echo "       $0 --cells LIBRARY NETLIST.v" >&2
     exit 2
 }
@@ -65,7 +66,21 @@ if [ "${1:-}" = --cells ]; then
     check_cells "$2" "$3"
     exit 0
 fi
+# the path check runs unless --no-path is given, and then needs the library's corner
+check_path=yes
+corner=
+kind=plain
+while [ $# -gt 0 ]; do
+    case $1 in
+        --no-path) check_path=no; shift ;;
+        --corner) [ $# -ge 2 ] || usage; corner=$2; shift 2 ;;
+        --netlist) [ $# -ge 2 ] || usage; kind=$2; shift 2 ;;
+        -*) usage ;;
+        *) break ;;
+    esac
+done
 [ $# -ge 3 ] || usage
+[ $check_path = no ] || [ -n "$corner" ] || usage
 library=$1
 out=$2
 shift 2
@@ -73,6 +88,10 @@ shift 2
 for tool in yosys sta; do
     command -v $tool >/dev/null || fail "$tool is not on PATH"
 done
+icorra=${ICORRA:-$root/build/cmake/icorra}
+if [ $check_path = yes ]; then
+    [ -x "$icorra" ] || fail "$icorra is missing; make binary builds it"
+fi
 [ -s "$library" ] || fail "library $library is missing or empty"
 mkdir -p "$out"
 
@@ -82,7 +101,9 @@ for design in "$@"; do
     netlist=$out/$top.mapped.v
     yosys_log=$out/$top.yosys.log
     sta_log=$out/$top.sta.log
-    rm -f "$netlist" "$yosys_log" "$sta_log" "$out/$top.cells"
+    sta_path=$out/$top.sta.path
+    report=$out/$top.path.txt
+    rm -f "$netlist" "$yosys_log" "$sta_log" "$sta_path" "$report" "$out/$top.cells"
 
     # map
     DESIGN=$design TOP=$top LIB=$library NETLIST=$netlist \
@@ -92,12 +113,30 @@ for design in "$@"; do
     check_cells "$library" "$netlist" > "$out/$top.cells"
 
     # time
-    LIB=$library NETLIST=$netlist TOP=$top \
+    LIB=$library NETLIST=$netlist TOP=$top PATH_OUT=$sta_path \
         sta -no_init -no_splash -exit "$root/tcl/read_mapped.tcl" > "$sta_log" 2>&1 || fail "sta exits with $? on $netlist, see $sta_log"
     check_log "$sta_log"
     arrival=$(sed -n 's/^worst arrival //p' "$sta_log")
     [ -n "$arrival" ] || fail "$sta_log gives no worst arrival"
+    [ -s "$sta_path" ] || fail "sta wrote no path file $sta_path"
 
     echo "$top: worst arrival $arrival"
+
+    # the worst path again in ngspice, its side inputs held at the design's vector
+    if [ $check_path = yes ]; then
+        vector=$(dirname "$design")/$top.vector
+        [ -s "$vector" ] || fail "vector $vector is missing or empty"
+        status=0
+        "$icorra" path --corner "$corner" --netlist "$kind" --build "$root/build" \
+            --config "$root/config/sky130_fd_sc_hd.toml" --library "$library" \
+            "$netlist" "$sta_path" "$vector" > "$report" 2>&1 || status=$?
+        endpoints=$(grep '^endpoint ' "$report" || true)
+        [ -z "$endpoints" ] || printf '%s\n' "$endpoints" | sed "s/^/$top: /"
+        if [ $status -ne 0 ]; then
+            reason=$(grep -m1 -e '^icorra: ' -e ' past ' "$report" || true)
+            fail "icorra path exits with $status on $netlist: $reason, see $report"
+        fi
+        [ -n "$endpoints" ] || fail "$report gives no endpoint error"
+    fi
     cat "$out/$top.cells"
 done

@@ -35,7 +35,8 @@ On a fresh machine, from the project's root:
 | `icorra char --corner C --netlist plain [-j N]` | `build/lib/C-plain/cells/CELL.lib`, `header.lib`, `usage.txt` |
 | `icorra check LIB` | fails when an output's max_capacitance lies past the load axis of its tables |
 | `icorra verify --corner C --netlist plain` | second simulations of every leakage state and max_capacitance of the written library, in `build/lib/C-plain/verify.txt`; fails on a miss |
-| `make mapping` | maps `tests/cases/mapping/adder4.v` and `mux4.v` with `abc -liberty` onto the library and times them in OpenSTA; fails on any warning, error or foreign cell |
+| `make mapping` | maps `tests/cases/mapping/adder4.v` and `mux4.v` with `abc -liberty` onto the library, times them in OpenSTA and runs `icorra path` on each worst path; fails on any warning, error or foreign cell, or a path that misses ngspice |
+| `icorra path NETLIST PATH VECTOR --corner C` | the arrival at every pin of an OpenSTA path of a mapped netlist against one ngspice run of the netlist with the path sensitised by the vector; fails past `--pct` (10%) at the endpoint |
 | `icorra compare BEFORE AFTER [--cell CELL]` | the shift of every timing table entry at shared grid points |
 | `icorra figures REPORT REFERENCE` | per cell kit median and worst arc error from a `signoff` run |
 | `icorra histogram REPORT --out DIR` | the arcs items of a `signoff` run by arc class, as `DIR/histogram.txt` and `DIR/histogram.png` |
