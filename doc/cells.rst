@@ -107,6 +107,11 @@ template                          use
 ``measure_energy.sp``             supply, load and input charge of both windows, and the output
                                   at the end of each window
 ``leakage.sp``                    DC operating point of every input state at gmin 1e-15
+``leakage_held.sp``               a transient of every input state held for 100 ns, for
+                                  ``icorra verify``
+``max_capacitance.sp``            an arc's side states switching into max_capacitance, for
+                                  ``icorra verify``
+``path.sp``                       a mapped netlist with one path sensitised, for ``icorra path``
 ================================  ==============================================================
 
 The supply pins of the cell share one source and the ground pins are node 0; side inputs have

@@ -688,33 +688,44 @@ Job path_job(const PathRun& run, const std::string& name) {
     auto elements = spice_names(instance_names, "x_");
 
     // models and the cells' subcircuits
-    std::string deck = "* icorra " + name + ": " + netlist.module + " from " + path.pins.front().name + " to " +
-                       path.pins.back().name + ", rising then falling\n";
+    std::map<std::string, std::string> fields;
+    fields["title"] = name + ": " + netlist.module + " from " + path.pins.front().name + " to " + path.pins.back().name +
+                      ", rising then falling";
+    std::string models, subcircuits;
     for (const auto& line : any.models.lines)
-        deck += line + "\n";
-    deck += ".temp " + spice_number(any.corner.temp) + "\n.option seed=1\n";
-    deck += ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15\n";
+        models += line + "\n";
     for (const auto& [cell, bench] : run.cells)
-        deck += bench.netlist.text();
+        subcircuits += bench.netlist.text();
+    for (auto* text : {&models, &subcircuits})
+        if (!text->empty() && text->back() == '\n')
+            text->pop_back();
+    fields["models"] = models;
+    fields["subcircuits"] = subcircuits;
+    fields["temp"] = spice_number(any.corner.temp);
 
-    // supply, side inputs, the startpoint's ramp and the output loads
+    // side inputs, the startpoint's ramp and the output loads
     std::string v = spice_number(vdd);
-    deck += "vsupply supply 0 " + v + "\n";
+    fields["vdd"] = v;
+    std::string inputs, loads;
     for (const auto& input : netlist.inputs) {
         if (input == path.pins.front().name)
             continue;
         auto level = run.levels.find(input);
         if (level == run.levels.end())
             throw std::runtime_error(name + ": the vector gives no level for " + input);
-        deck += "v" + nodes.at(input) + " " + nodes.at(input) + " 0 " + (level->second ? v : "0") + "\n";
+        inputs += "v" + nodes.at(input) + " " + nodes.at(input) + " 0 " + (level->second ? v : "0") + "\n";
     }
-    deck += "vstart " + nodes.at(path.pins.front().name) + " 0 pwl(0 0 " + spice_number(timing.start) + " 0 " +
-            spice_number(timing.start + timing.ramp_rise) + " " + v + " " + spice_number(timing.second) + " " + v + " " +
-            spice_number(timing.second + timing.ramp_fall) + " 0)\n";
+    inputs += "vstart " + nodes.at(path.pins.front().name) + " 0 pwl(0 0 " + spice_number(timing.start) + " 0 " +
+              spice_number(timing.start + timing.ramp_rise) + " " + v + " " + spice_number(timing.second) + " " + v + " " +
+              spice_number(timing.second + timing.ramp_fall) + " 0)";
     for (const auto& output : netlist.outputs)
-        deck += "c" + nodes.at(output) + " " + nodes.at(output) + " 0 " + spice_number(run.paths.load) + "\n";
+        loads += (loads.empty() ? "" : "\n") + ("c" + nodes.at(output) + " " + nodes.at(output) + " 0 " +
+                                                spice_number(run.paths.load));
+    fields["inputs"] = inputs;
+    fields["loads"] = loads;
 
     // one instance a cell, supply pins to vsupply and ground pins to 0
+    std::string instances;
     for (const auto& instance : netlist.instances) {
         const Bench& bench = bench_of(run, instance);
         std::string line = elements.at(instance.name);
@@ -732,13 +743,14 @@ Job path_job(const PathRun& run, const std::string& name) {
             if (std::find(bench.netlist.ports.begin(), bench.netlist.ports.end(), pin) == bench.netlist.ports.end())
                 throw std::runtime_error(instance.name + " connects " + pin + ", which the subcircuit " + instance.cell +
                                          " lacks");
-        deck += line + " " + instance.cell + "\n";
+        instances += (instances.empty() ? "" : "\n") + line + " " + instance.cell;
     }
+    fields["instances"] = instances;
 
     // each path pin from the startpoint's crossing, and its level at the window's end
-    std::string start = nodes.at(path.pins.front().name);
-    deck += ".control\ntran " + spice_number(timing.step) + " " + spice_number(timing.end + timing.step) + " 0 " +
-            spice_number(timing.step) + "\n";
+    fields["step"] = spice_number(timing.step);
+    fields["stop"] = spice_number(timing.end + timing.step);
+    std::string start = nodes.at(path.pins.front().name), measure;
     for (int window = 0; window < 2; ++window) {
         auto edges = window_edges(run, window);
         std::string from = spice_number(window == 0 ? timing.start : timing.second);
@@ -747,22 +759,23 @@ Job path_job(const PathRun& run, const std::string& name) {
         std::string trigger = "trig v(" + start + ") val=" +
                               spice_number(vdd * (rise ? limits.input_rise : limits.input_fall)) + " " +
                               edge_word(rise) + "=1 td=" + from;
-        deck += "echo icorra_point " + std::to_string(window) + "\n";
+        measure += (measure.empty() ? "" : "\n") + ("echo icorra_point " + std::to_string(window));
         for (size_t k = 1; k < resolved.size(); ++k) {
             bool pin_rise = edges[k];
             double share = resolved[k].input ? (pin_rise ? limits.input_rise : limits.input_fall)
                                              : (pin_rise ? limits.output_rise : limits.output_fall);
             std::string node = nodes.at(resolved[k].net), index = std::to_string(k);
-            deck += "meas tran arrival_" + index + " " + trigger + " targ v(" + node + ") val=" +
-                    spice_number(vdd * share) + " " + edge_word(pin_rise) + "=1 td=" + from + "\n";
-            deck += "meas tran final_" + index + " find v(" + node + ") at=" + end + "\n";
+            measure += "\nmeas tran arrival_" + index + " " + trigger + " targ v(" + node + ") val=" +
+                       spice_number(vdd * share) + " " + edge_word(pin_rise) + "=1 td=" + from;
+            measure += "\nmeas tran final_" + index + " find v(" + node + ") at=" + end;
         }
     }
-    deck += "echo icorra_done\nquit\n.endc\n.end\n";
+    fields["measure"] = measure;
+    fs::path deck = any.decks / "path.sp";
 
     Job job;
     job.name = name;
-    job.deck = deck;
+    job.deck = render(read_text(deck), fields, deck.string());
     job.names = measure_names(path.pins.size());
     job.points = 2;
     job.transients = 1;
