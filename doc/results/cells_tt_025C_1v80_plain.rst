@@ -162,6 +162,7 @@ move are the listed miss ``icorra:faults:nand2_long_series_nmos/rise``.
 CI
 --
 
-Run: ``HOME=$(mktemp -d) taskset -c 0,1 .ci/run`` on a clean clone of commit 5b4b02e. It ended
-with exit status 0 and ``SIGNOFF PASS`` after 640 s, against a budget of 60 minutes. Of that, the
-library took 251 s (489 CPU s on two workers) and ``signoff``'s fault rebuild 168 s.
+Run: ``HOME=$(mktemp -d) taskset -c 0,1 .ci/run`` on a clean clone of commit daefab3. It ended
+with exit status 0 and ``SIGNOFF PASS`` after 904 s, against a budget of 60 minutes. Of that, the
+library took 344 s (668 CPU s on two workers) and ``signoff``'s fault rebuild 244 s. The same run on
+three earlier commits of this work took 640 to 863 s on this host.
