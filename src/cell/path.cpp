@@ -1,10 +1,11 @@
 #include "cell/path.hpp"
 
+#include "liberty/parser.hpp"
+
 #include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <sstream>
 #include <stdexcept>
 
@@ -391,14 +392,6 @@ Netlist read_mapped(const fs::path& file, const std::set<std::string>& cells) {
 
 namespace {
 
-double finite_number(const std::string& word, const std::string& where) {
-    char* end = nullptr;
-    double value = std::strtod(word.c_str(), &end);
-    if (word.empty() || *end != '\0' || !std::isfinite(value))
-        throw std::runtime_error(where + ": \"" + word + "\" is no number");
-    return value;
-}
-
 bool edge_of(const std::string& word, const std::string& where) {
     if (word == "rise")
         return true;
@@ -429,7 +422,7 @@ PathFile parse_path_file(const std::string& text, const std::string& source) {
             if (seen)
                 throw fail(words[0] + " is given twice");
             seen = true;
-            double value = finite_number(words[1], where);
+            double value = number_of(words[1], where);
             if (!(value > 0))
                 throw fail(words[0] + " must be positive");
             (words[0] == "load" ? file.load : file.input_transition) = value * (words[0] == "load" ? 1e-12 : 1e-9);
@@ -437,8 +430,8 @@ PathFile parse_path_file(const std::string& text, const std::string& source) {
         }
         if (words.size() != 5 || (words[0] != "startpoint" && words[0] != "pin"))
             throw fail("a line the path reader does not read");
-        PathPin pin{words[1], edge_of(words[2], where), finite_number(words[3], where) * 1e-9,
-                    finite_number(words[4], where) * 1e-9};
+        PathPin pin{words[1], edge_of(words[2], where), number_of(words[3], where) * 1e-9,
+                    number_of(words[4], where) * 1e-9};
         if (pin.slew < 0)
             throw fail("a negative slew");
         if (words[0] == "startpoint")

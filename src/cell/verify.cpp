@@ -25,10 +25,7 @@ Levels state_of(const std::string& when, const std::vector<std::string>& inputs)
 static double written_number(const Group& group, const std::string& key, const std::string& where) {
     if (!group.attribute(key))
         throw std::runtime_error(where + " has no " + key);
-    double value = group.number(key);
-    if (!std::isfinite(value))
-        throw std::runtime_error(where + " " + key + " is not finite");
-    return value;
+    return group.number(key);
 }
 
 std::vector<HeldLeakage> held_leakage(const Bench& bench, const Group& cell, const Header& written, Pool& pool,

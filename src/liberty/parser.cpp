@@ -3,6 +3,7 @@
 #include "spice/deck.hpp"
 
 #include <cctype>
+#include <cmath>
 #include <cstdlib>
 #include <stdexcept>
 
@@ -56,8 +57,8 @@ double number_of(const std::string& text, const std::string& where) {
     double value = std::strtod(start, &end);
     while (end && std::isspace(static_cast<unsigned char>(*end)))
         ++end;
-    if (end == start || !end || *end != '\0')
-        throw std::runtime_error(where + ": \"" + text + "\" is not a number");
+    if (end == start || !end || *end != '\0' || !std::isfinite(value))
+        throw std::runtime_error(where + ": \"" + text + "\" is no number");
     return value;
 }
 

@@ -33,6 +33,7 @@ Group read_liberty(const fs::path& path);
 Group read_liberty_head(const fs::path& path);
 
 std::vector<double> numbers_of(const std::vector<std::string>& args, const std::string& where);
+// A finite number with nothing but blanks around it; anything else throws naming where.
 double number_of(const std::string& text, const std::string& where);
 
 }

@@ -1,13 +1,11 @@
 #include "report/histogram.hpp"
 
 #include "spice/deck.hpp"
+#include "spice/process.hpp"
 
-#include <fcntl.h>
 #include <sys/wait.h>
-#include <unistd.h>
 
 #include <algorithm>
-#include <cerrno>
 #include <cstdio>
 #include <cstring>
 #include <fstream>
@@ -217,48 +215,15 @@ static std::string histogram_script(const std::vector<ArcClass>& classes, const 
 }
 
 static void run_gnuplot(const fs::path& folder) {
-    int ends[2];
-    if (pipe(ends) != 0)
-        throw std::runtime_error("cannot start gnuplot for " + folder.string());
-    std::string directory = folder.string();
-    pid_t child = fork();
-    if (child < 0)
-        throw std::runtime_error("cannot start gnuplot for " + folder.string());
-    if (child == 0) {
-        close(ends[0]);
-        int nothing = open("/dev/null", O_RDONLY);
-        if (nothing < 0 || chdir(directory.c_str()) != 0)
-            _exit(126);
-        dup2(nothing, 0);
-        dup2(ends[1], 1);
-        dup2(ends[1], 2);
-        execlp("gnuplot", "gnuplot", "histogram.gp", static_cast<char*>(nullptr));
-        _exit(127);
-    }
-    close(ends[1]);
-    std::string said;
-    char buffer[4096];
-    for (ssize_t got; (got = read(ends[0], buffer, sizeof buffer)) != 0;) {
-        if (got < 0 && errno == EINTR)
-            continue;
-        if (got < 0)
-            break;
-        said.append(buffer, static_cast<size_t>(got));
-    }
-    close(ends[0]);
-    int status = 0;
-    while (waitpid(child, &status, 0) < 0)
-        if (errno != EINTR)
-            throw std::runtime_error("lost the gnuplot process for " + folder.string());
-
-    fs::path script = folder / "histogram.gp";
-    if (WIFEXITED(status) && WEXITSTATUS(status) == 127)
+    fs::path script = folder / "histogram.gp", log = folder / "histogram.log";
+    Finished finished = run_program(folder, {"gnuplot", "histogram.gp"}, log);
+    if (WIFEXITED(finished.status) && WEXITSTATUS(finished.status) == 127)
         throw std::runtime_error("gnuplot did not start for " + script.string() + "; it is not on PATH");
-    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
-        throw std::runtime_error("gnuplot exited with " +
-                                 (WIFEXITED(status) ? "status " + std::to_string(WEXITSTATUS(status))
-                                                    : "signal " + std::to_string(WTERMSIG(status))) +
-                                 " on " + script.string() + (said.empty() ? "" : ":\n" + said));
+    if (!exited_cleanly(finished)) {
+        std::string said = read_text(log);
+        throw std::runtime_error("gnuplot exited with " + exit_text(finished) + " on " + script.string() +
+                                 (said.empty() ? "" : ":\n" + said));
+    }
 }
 
 static bool has_png_signature(const fs::path& path) {

@@ -1,6 +1,7 @@
 #include "report/summary.hpp"
 
 #include "kit/corner.hpp"
+#include "liberty/parser.hpp"
 #include "spice/deck.hpp"
 
 #include <nlohmann/json.hpp>
@@ -22,19 +23,6 @@ double median(std::vector<double> values) {
     std::sort(values.begin(), values.end());
     size_t middle = values.size() / 2;
     return values.size() % 2 ? values[middle] : 0.5 * (values[middle - 1] + values[middle]);
-}
-
-static double finite(const std::string& text, const std::string& where) {
-    size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != text.size() || text.empty() || !std::isfinite(value))
-        throw std::runtime_error(where + ": \"" + text + "\" is not a number");
-    return value;
 }
 
 static std::vector<std::string> split(const std::string& text, char separator) {
@@ -192,7 +180,7 @@ std::vector<CellFigures> signoff_figures(const std::filesystem::path& report, co
         std::string where = reference.string() + " row " + std::to_string(row);
         if (fields.size() != 7)
             throw std::runtime_error(where + " has " + std::to_string(fields.size()) + " fields, not 7");
-        double own = finite(fields[5], where), kit = finite(fields[6], where);
+        double own = number_of(fields[5], where), kit = number_of(fields[6], where);
         errors[fields[0]].push_back(100 * std::fabs(own - kit) / std::max(std::fabs(kit), 1e-3));
     }
     for (auto& [cell, values] : errors) {

@@ -1,12 +1,11 @@
 #include "spice/pool.hpp"
 
 #include "spice/deck.hpp"
+#include "spice/process.hpp"
 
 #include <fcntl.h>
 #include <sched.h>
 #include <sys/file.h>
-#include <sys/resource.h>
-#include <sys/wait.h>
 #include <unistd.h>
 
 #include <array>
@@ -157,28 +156,9 @@ Outcome Pool::execute(const Job& job, const fs::path& folder) {
 
     // ngspice in the worker's folder
     write_text(folder / "deck.sp", job.deck);
-    fs::path out = fs::absolute(folder / "deck.log"), err = fs::absolute(folder / "deck.err");
-    std::string directory = folder.string(), out_name = out.string(), err_name = err.string();
-    pid_t child = fork();
-    if (child < 0)
-        throw std::runtime_error(job.name + ": cannot start ngspice");
-    if (child == 0) {
-        if (chdir(directory.c_str()) != 0)
-            _exit(126);
-        int output = open(out_name.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        int errors = open(err_name.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        if (output < 0 || errors < 0)
-            _exit(126);
-        dup2(output, 1);
-        dup2(errors, 2);
-        setenv("OMP_NUM_THREADS", "1", 1);
-        execlp("ngspice", "ngspice", "-b", "deck.sp", static_cast<char*>(nullptr));
-        _exit(127);
-    }
-    int status = 0;
-    struct rusage usage {};
-    if (wait4(child, &status, 0, &usage) < 0)
-        throw std::runtime_error(job.name + ": lost the ngspice process");
+    fs::path out = folder / "deck.log", err = folder / "deck.err";
+    Finished finished = run_program(folder, {"ngspice", "-b", "deck.sp"}, out, err);
+    const struct rusage& usage = finished.usage;
     outcome.cpu_seconds = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
                           usage.ru_stime.tv_usec * 1e-6;
     outcome.max_rss_kb = usage.ru_maxrss;
@@ -186,10 +166,8 @@ Outcome Pool::execute(const Job& job, const fs::path& folder) {
     fs::path kept = run_folder_ / "failed" / job.name;
     std::string where = job.name + " (deck " + (kept / "deck.sp").string() + ")";
     try {
-        if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
-            throw std::runtime_error(where + ": ngspice exited with " +
-                                     (WIFEXITED(status) ? "status " + std::to_string(WEXITSTATUS(status))
-                                                        : "signal " + std::to_string(WTERMSIG(status))));
+        if (!exited_cleanly(finished))
+            throw std::runtime_error(where + ": ngspice exited with " + exit_text(finished));
         outcome.output = parse_output(read_text(out), read_text(err), job.names, job.points, where);
     } catch (...) {
         std::error_code ignored;

@@ -42,6 +42,14 @@ TEST_CASE("Liberty groups and attributes parse") {
     REQUIRE_THROWS(number_of("1.5ns", "x"));
 }
 
+TEST_CASE("a number that is not finite fails wherever it is read") {
+    REQUIRE(number_of(" 1e-3 ", "x") == 1e-3);
+    for (const char* text : {"nan", "inf", "-inf", "1e999", ""})
+        REQUIRE_THROWS_WITH(number_of(text, "where"), ContainsSubstring("where: \"" + std::string(text) + "\" is no number"));
+    Group library = parse_liberty("library (x) { cell (c) { area : nan; } }", "inline");
+    REQUIRE_THROWS(library.find("cell", "c")->number("area"));
+}
+
 namespace {
 
 std::string library_with(const std::string& max_capacitance, const std::string& loads, const std::string& values) {
