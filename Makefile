@@ -10,7 +10,12 @@ PACKAGES := g++ cmake make libtomlplusplus-dev libcli11-dev libssl-dev nlohmann-
 
 PENDING ?= signoff/pending
 
-.PHONY: all packages binary netlists lib check unit verify mapping faults signoff histogram gates
+# the sign-off configuration that judges each library
+CONFIGURATION_tt_025C_1v80-plain := hd_tt_plain
+CONFIGURATION_tt_025C_1v80-extracted := hd_tt_extracted
+CONFIGURATION = $(or $(CONFIGURATION_$(LIBRARY)),$(error no sign-off configuration judges $(LIBRARY)))
+
+.PHONY: all packages binary netlists lib check library unit verify mapping faults signoff histogram gates
 
 all: lib
 
@@ -30,7 +35,7 @@ binary: packages
 	cmake --build $(BUILD)/cmake -j $(JOBS) --target icorra
 
 netlists: binary
-	$(ICORRA) netlist --corner $(CORNER) --netlist $(NETLIST)
+	$(ICORRA) netlist --corner $(CORNER) --netlist $(NETLIST) -j $(JOBS)
 
 lib: netlists
 	$(ICORRA) char --corner $(CORNER) --netlist $(NETLIST) -j $(JOBS)
@@ -53,15 +58,21 @@ faults: lib
 	tests/faults/nand2_long_series_nmos.sh
 
 signoff: lib
-	signoff run signoff/hd_tt_plain.toml
+	signoff run signoff/$(CONFIGURATION).toml
 
 histogram: signoff
-	$(ICORRA) histogram $(BUILD)/signoff/hd_tt_plain/report.json --out $(BUILD)/histogram/hd_tt_plain
+	$(ICORRA) histogram $(BUILD)/signoff/$(CONFIGURATION)/report.json --out $(BUILD)/histogram/$(CONFIGURATION)
 
-# a missed delay, slew or kit median is never pending: its cell leaves the library instead
+# A missed delay, slew or kit median is never pending: its cell leaves the library instead.
+# signoff compares energy, capacitance and leakage only roughly, so those items may stand.
 gates:
 	@test -f $(PENDING) || { echo "$(PENDING) is missing"; exit 1; }
-	@if grep -nE '^[^#[:space:]]+:(arcs|reference)([:[:space:]]|$$)' $(PENDING); then \
+	@if grep -nE '^[^#[:space:]]+:(reference([:[:space:]]|$$)|arcs([[:space:]]|$$)|arcs:[^[:space:]]*(\*|/delay/|/slew/))' $(PENDING); then \
 	  echo "$(PENDING) lists an accuracy gate"; exit 1; fi
 
-check: gates unit lib verify mapping faults signoff histogram
+library: lib verify mapping signoff histogram
+
+check: gates unit
+	$(MAKE) library NETLIST=plain
+	$(MAKE) faults NETLIST=plain
+	$(MAKE) library NETLIST=extracted

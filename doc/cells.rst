@@ -32,13 +32,47 @@ input                               use
 ==================================  ============================================================
 kit Liberty of the nearest shipped  header, pins, directions, functions, power pins, and the index
 corner of the same process          of each arc's timing tables (axis values only)
-kit SPICE                           plain netlists
+kit SPICE                           plain netlists, and the port order of extracted ones
+kit layout (``mag/CELL.mag``)       extracted netlists, through Magic and ``sky130A.magicrc``
+kit CDL                             Netgen's reference for each extraction, with the kit's
+                                    ``sky130A_setup.tcl``
 kit LEF                             area, from the macro's ``SIZE``
 ``libs.tech/combined``              the corner's section of ``sky130.lib.spice``
 ==================================  ============================================================
 
 The nearest shipped corner is the one of the same process closest in supply, then in
 temperature. The shipped corners are read from each file's ``operating_conditions``.
+
+Netlists
+--------
+
+A plain netlist is the cell's subcircuit as the kit's SPICE library writes it. An extracted
+netlist comes from the cell's layout. ``icorra netlist --netlist extracted`` runs Magic with the
+kit's ``sky130A.magicrc`` on the cell's ``.mag`` in a run folder of its own,
+``build/extract/CELL/``, through ``tcl/extract.tcl``: ``extract all``, then ``ext2spice lvs`` and
+``ext2spice cthresh 0``, which writes every coupling capacitance and no resistor. This is the
+extraction that ``signoff`` calls ``parasitics = "c"``. The extracted devices carry their
+junction areas and perimeters (``ad``, ``as``, ``pd``, ``ps``), which the kit's SPICE leaves out.
+
+icorra then prepares the netlist.
+
+* The ports are put in the order of the kit's subcircuit. A port that is missing on either side or
+  named twice fails the cell.
+* ``#`` is removed from every node name (``a_27_297#`` becomes ``a_27_297``). Two nodes that
+  would become one fail the cell.
+* Each capacitor's nodes are put in order, the capacitors are sorted by their nodes and numbered
+  again, and those of zero value are dropped. Magic writes them in an order that changes from run
+  to run, which would change the hash of every deck.
+
+Netgen compares the prepared netlist with the cell's subcircuit in the kit's CDL, with the kit's
+setup and ``tcl/compare.tcl``, which leaves out the layout's capacitors. The CDL names its devices
+``M`` with the model's short name, so icorra writes them as calls of ``sky130_fd_pr__MODEL``, as
+Magic names them. Only a unique match with no property error passes. Netgen merges parallel
+devices but not split stacks, and the CDL writes a21oi_2's A1 and A2 pull-down as one stack of
+``m=2`` where the layout draws two stacks with a midpoint each. Where the first comparison fails,
+a second one takes a schematic in which each series stack whose devices all carry ``m=N`` is
+drawn as N stacks of ``m=1``. A cell passes when either matches, and a cell that matches neither
+fails. Six cells match the CDL as written, and a21oi_2 matches it with its stacks split.
 
 Header
 ------
@@ -216,7 +250,9 @@ internal power              supply energy of one output edge at the largest kit 
 input internal power        the third of three whole cycles of a toggling input at reltol 1e-5,
                             less leakage: within 0.05 fJ for mux2i_1's A1 with A0 and S low,
                             whose first cycle draws 0.63 fJ, and within 10% for its S with A0
-                            and A1 low (unit test, ``tests/cases/decks/input_cycles.sp``)
+                            and A1 low, both from kit SPICE; within 0.05 fJ for the extracted
+                            a21oi_2's B1 with A1 and A2 high and nor3_1's C with A high and B
+                            low (unit tests, ``tests/cases/decks/input_cycles.sp``)
 leakage                     each ``leakage_power`` of the written library against a transient
                             held for 100 ns in the state that its ``when`` names, averaged over
                             the last 10 ns, within 5% (``icorra verify``, every cell)
@@ -228,6 +264,16 @@ max_capacitance             every arc and side state of the output driving the w
                             written library
 interpolation               bilinear tables off the grid and in the last interval
 ==========================  ===================================================================
+
+``signoff`` starts each edge of a still input from the DC operating point. Where an inner node
+floats in one input state, leakage carries it to a rail over milliseconds, and the first edge from
+that point moves the node's whole charge once, which a steadily toggling input never does. In the
+extracted library at tt_025C_1v80 this puts two items past ``signoff``'s rough comparison:
+a21oi_2's B1 with A1 and A2 high and nor3_1's C with A high and B low. Their unit test gives 4.67
+and 2.71 fJ in a first cycle from the high DC point, against 0.0008 and 0.0005 fJ in the third
+cycle, with the tables at 0.0017 and 0.0009 fJ. The kit's own B1 table of a21oi_2 at that corner
+nearly cancels as well, with ``rise_power`` at -3.54 fJ and ``fall_power`` at 3.92 fJ. The two
+items stand in ``signoff/pending`` as tool rows with this measurement.
 
 ``icorra verify`` reads the written library, not icorra's own results, with the project's
 Liberty parser: the state of each leakage value comes from its ``when``, the load from
@@ -258,9 +304,13 @@ lacks inv_1 cannot be mapped: ABC aborts, and a unit test holds that this fails.
 The worst path of each design is then simulated. ``read_mapped.tcl`` writes the path's pins with
 their edges and arrivals, for the reported start edge and for the opposite one through the same
 pins. ``icorra path`` reads the mapped netlist strictly as ``write_verilog -noattr`` writes it,
-builds one ngspice deck of the kit's subcircuits of every cell, holds the other inputs at the
+builds one ngspice deck of the library's netlists of every cell, holds the other inputs at the
 levels of ``tests/cases/mapping/TOP.vector``, drives the startpoint with the same ramp, rising and
-then falling, and loads the outputs as OpenSTA did. It measures every path pin's crossing of the
+then falling, and loads the outputs as OpenSTA did. The vector file holds one section for each
+startpoint, under a line ``from STARTPOINT``, since the worst path of a design starts elsewhere
+in another library: in ``tt_025C_1v80-plain`` mux4's starts at ``s[0]`` and in
+``tt_025C_1v80-extracted`` at ``s[1]``. Each section sets every other input, and a path whose
+startpoint has no section fails. It measures every path pin's crossing of the
 library's thresholds after the start, and fails where a pin does not switch (the vector does not
 sensitise the path) or where the endpoint arrival lies more than 10% from ngspice, which catches
 a factor of two or a swapped edge.

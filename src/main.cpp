@@ -3,6 +3,7 @@
 #include "cell/verify.hpp"
 #include "config.hpp"
 #include "kit/header.hpp"
+#include "kit/extract.hpp"
 #include "kit/kit.hpp"
 #include "kit/lef.hpp"
 #include "kit/netlist.hpp"
@@ -17,6 +18,7 @@
 
 #include <CLI/CLI.hpp>
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -33,7 +35,7 @@ namespace {
 
 struct CharOptions {
     std::string corner, netlist = "plain", config = "config/sky130_fd_sc_hd.toml", build = "build";
-    std::string decks = "decks", header, out;
+    std::string decks = "decks", scripts = "tcl", header, out;
     std::vector<std::string> cells;
     int jobs = 0;
 };
@@ -326,15 +328,52 @@ int run_path(const CharOptions& options, const PathOptions& path) {
 }
 
 int run_netlist(const CharOptions& options) {
-    if (options.netlist != "plain")
-        throw std::runtime_error("netlist kind " + options.netlist + " is not built yet; plain is");
     Config config = read_config(options.config);
     Kit kit = Kit::open();
     auto shipped = shipped_corners(kit);
     const LibraryEntry& entry = config.library(resolve_corner(options.corner, shipped).name, options.netlist);
-    for (const auto& cell : options.cells.empty() ? entry.cells : options.cells)
-        write_text(netlist_path(options.build, options.netlist, cell), prepare_plain(kit, cell).text());
-    return 0;
+    const auto& cells = options.cells.empty() ? entry.cells : options.cells;
+    if (options.netlist == "plain") {
+        for (const auto& cell : cells)
+            write_text(netlist_path(options.build, options.netlist, cell), prepare_plain(kit, cell).text());
+        return 0;
+    }
+
+    // one Magic and Netgen run folder a worker
+    std::mutex lock;
+    size_t next = 0;
+    std::vector<std::string> failures;
+    auto work = [&] {
+        for (;;) {
+            std::string cell;
+            {
+                std::lock_guard<std::mutex> guard(lock);
+                if (next == cells.size())
+                    return;
+                cell = cells[next++];
+            }
+            try {
+                Extraction extraction =
+                    extract_cell(kit, cell, fs::path(options.build) / "extract" / cell, options.scripts);
+                write_text(netlist_path(options.build, options.netlist, cell), extraction.netlist.text());
+                std::lock_guard<std::mutex> guard(lock);
+                std::printf("%-28s %3zu elements, Netgen matches the %s\n", cell.c_str(),
+                            extraction.netlist.elements.size(), extraction.schematic.c_str());
+            } catch (const std::exception& error) {
+                std::lock_guard<std::mutex> guard(lock);
+                failures.push_back(error.what());
+            }
+        }
+    };
+    unsigned jobs = options.jobs > 0 ? options.jobs : std::max(1u, std::thread::hardware_concurrency());
+    std::vector<std::thread> workers;
+    for (unsigned i = 0; i < std::min<size_t>(jobs, cells.size()); ++i)
+        workers.emplace_back(work);
+    for (auto& worker : workers)
+        worker.join();
+    for (const auto& failure : failures)
+        std::cerr << "icorra netlist: " << failure << "\n";
+    return failures.empty() ? 0 : 1;
 }
 
 int run_compare(const std::string& before, const std::string& after, double share, double floor,
@@ -390,6 +429,8 @@ int main(int argc, char** argv) {
     auto* netlist = app.add_subcommand("netlist", "prepare the cell netlists of one library");
     library_options(netlist);
     netlist->add_option("--cell", options.cells, "cells, by default the library's list");
+    netlist->add_option("--tcl", options.scripts, "Magic and Netgen scripts");
+    netlist->add_option("-j,--jobs", options.jobs, "Magic runs at once (default: all cores)");
 
     auto* verify = app.add_subcommand("verify", "second simulations of leakage and max_capacitance in a written library");
     library_options(verify);

@@ -470,7 +470,10 @@ Levels parse_vector(const std::string& text, const std::string& source, const Ne
                     const std::string& startpoint) {
     if (!netlist.input(startpoint))
         throw std::runtime_error(source + ": startpoint " + startpoint + " is no input of " + netlist.module);
-    Levels levels;
+
+    // one section of levels for each startpoint, each read whole
+    std::map<std::string, Levels> sections;
+    std::string from;
     std::istringstream lines(text);
     std::string raw;
     int number = 0;
@@ -480,22 +483,37 @@ Levels parse_vector(const std::string& text, const std::string& source, const Ne
         auto fail = [&](const std::string& what) {
             return std::runtime_error(source + ":" + std::to_string(number) + ": " + what + ": \"" + raw + "\"");
         };
+        if (words.size() == 2 && words[0] == "from") {
+            from = words[1];
+            if (!netlist.input(from))
+                throw fail(from + " is no input of " + netlist.module);
+            if (!sections.emplace(from, Levels{}).second)
+                throw fail("a second section from " + from);
+            continue;
+        }
         if (words.size() != 2 || (words[1] != "0" && words[1] != "1"))
             throw fail("a line the vector reader does not read");
-        if (words[0] == startpoint)
+        if (from.empty())
+            throw fail("a level before the first from line");
+        if (words[0] == from)
             throw fail("a level for the startpoint");
         if (!netlist.input(words[0]))
             throw fail(words[0] + " is no input of " + netlist.module);
-        if (!levels.emplace(words[0], words[1] == "1").second)
+        if (!sections[from].emplace(words[0], words[1] == "1").second)
             throw fail(words[0] + " is given twice");
     }
-    std::string missing;
-    for (const auto& input : netlist.inputs)
-        if (input != startpoint && !levels.count(input))
-            missing += " " + input;
-    if (!missing.empty())
-        throw std::runtime_error(source + ": no level for" + missing);
-    return levels;
+    for (const auto& [start, levels] : sections) {
+        std::string missing;
+        for (const auto& input : netlist.inputs)
+            if (input != start && !levels.count(input))
+                missing += " " + input;
+        if (!missing.empty())
+            throw std::runtime_error(source + ": from " + start + ", no level for" + missing);
+    }
+    auto found = sections.find(startpoint);
+    if (found == sections.end())
+        throw std::runtime_error(source + ": no section from " + startpoint + ", where the path starts");
+    return found->second;
 }
 
 Levels read_vector(const fs::path& file, const Netlist& netlist, const std::string& startpoint) {

@@ -56,7 +56,8 @@ struct PathFile {
 PathFile parse_path_file(const std::string& text, const std::string& source);
 PathFile read_path_file(const fs::path& file);
 
-// The level of every input port but the startpoint.
+// The levels of the section under "from STARTPOINT": every input port but the startpoint. Every
+// section of the file must be whole.
 Levels parse_vector(const std::string& text, const std::string& source, const Netlist& netlist,
                     const std::string& startpoint);
 Levels read_vector(const fs::path& file, const Netlist& netlist, const std::string& startpoint);

@@ -23,6 +23,10 @@ struct Kit {
     fs::path spice() const { return cells() / "spice" / (library + ".spice"); }
     fs::path lef() const { return cells() / "lef" / (library + ".lef"); }
     fs::path models() const { return root / "libs.tech" / "combined" / "sky130.lib.spice"; }
+    fs::path mag(const std::string& cell) const { return cells() / "mag" / (cell + ".mag"); }
+    fs::path cdl() const { return cells() / "cdl" / (library + ".cdl"); }
+    fs::path magicrc() const { return root / "libs.tech" / "magic" / (name + ".magicrc"); }
+    fs::path netgen_setup() const { return root / "libs.tech" / "netgen" / (name + "_setup.tcl"); }
 };
 
 struct ShippedCorner {

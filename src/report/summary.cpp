@@ -160,6 +160,7 @@ std::vector<ArcItem> arc_items(const std::filesystem::path& report) {
 std::vector<CellFigures> signoff_figures(const std::filesystem::path& report, const std::filesystem::path& reference) {
     std::map<std::string, CellFigures> cells;
     std::map<std::string, std::vector<double>> errors;
+    std::map<std::string, std::map<std::string, std::vector<double>>> table_errors;
 
     std::istringstream lines(read_text(reference));
     std::string line;
@@ -181,12 +182,16 @@ std::vector<CellFigures> signoff_figures(const std::filesystem::path& report, co
         if (fields.size() != 7)
             throw std::runtime_error(where + " has " + std::to_string(fields.size()) + " fields, not 7");
         double own = number_of(fields[5], where), kit = number_of(fields[6], where);
-        errors[fields[0]].push_back(100 * std::fabs(own - kit) / std::max(std::fabs(kit), 1e-3));
+        double error = 100 * std::fabs(own - kit) / std::max(std::fabs(kit), 1e-3);
+        errors[fields[0]].push_back(error);
+        table_errors[fields[0]][fields[3]].push_back(error);
     }
     for (auto& [cell, values] : errors) {
         cells[cell].cell = cell;
         cells[cell].kit_entries = static_cast<int>(values.size());
         cells[cell].kit_median_pct = median(values);
+        for (const auto& [table, some] : table_errors[cell])
+            cells[cell].table_median_pct[table] = median(some);
     }
 
     for (const auto& item : arc_items(report)) {
@@ -206,11 +211,23 @@ std::vector<CellFigures> signoff_figures(const std::filesystem::path& report, co
 }
 
 std::string figures_table(const std::vector<CellFigures>& figures) {
-    std::string text = "cell                         kit_entries kit_median_% arc_items worst_arc_% worst_arc_ps worst_item\n";
-    char line[300];
+    static const std::vector<std::string> tables{"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+    std::string text = "cell                         kit_entries kit_median_% cell_rise_% cell_fall_% rise_tran_% fall_tran_%"
+                       " arc_items worst_arc_% worst_arc_ps worst_item\n";
+    char line[400];
     for (const auto& one : figures) {
-        std::snprintf(line, sizeof line, "%-28s %11d %12.2f %9d %11.2f %12.2f %s\n", one.cell.c_str(), one.kit_entries,
-                      one.kit_median_pct, one.arc_items, one.worst_arc_pct, one.worst_arc_ps, one.worst_item.c_str());
+        std::snprintf(line, sizeof line, "%-28s %11d %12.2f", one.cell.c_str(), one.kit_entries, one.kit_median_pct);
+        text += line;
+        for (const auto& table : tables) {
+            auto found = one.table_median_pct.find(table);
+            if (found == one.table_median_pct.end())
+                std::snprintf(line, sizeof line, " %11s", "-");
+            else
+                std::snprintf(line, sizeof line, " %11.2f", found->second);
+            text += line;
+        }
+        std::snprintf(line, sizeof line, " %9d %11.2f %12.2f %s\n", one.arc_items, one.worst_arc_pct, one.worst_arc_ps,
+                      one.worst_item.c_str());
         text += line;
     }
     return text;

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -31,6 +32,7 @@ struct CellFigures {
     std::string cell;
     int kit_entries = 0;
     double kit_median_pct = 0;
+    std::map<std::string, double> table_median_pct;    // by timing table, such as cell_rise
     int arc_items = 0;
     double worst_arc_pct = 0;
     double worst_arc_ps = 0;

@@ -1,4 +1,5 @@
 #include "inverter_bench.hpp"
+#include "kit/extract.hpp"
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
@@ -110,17 +111,19 @@ TEST_CASE("inv_1 internal power at the largest load agrees with a second simulat
     REQUIRE(std::fabs(table_fall) < std::fabs(table_rise));
 }
 
-TEST_CASE("mux2i_1 input power of still transitions is that of a steadily toggling input") {
-    Kit kit = Kit::open();
-    Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
-    Header header = read_header_file(kit.liberty(corner.name));
-    Group library = read_liberty(kit.liberty(corner.name));
-    std::string cell = "sky130_fd_sc_hd__mux2i_1";
-    Bench bench = make_bench(corner, header, model_section(kit.models(), "tt"), prepare_plain(kit, cell),
-                             read_cell_view(library, cell, macro_area(kit.lef(), cell)), "decks");
-    Pool pool("build/test/input_power", "build/cache", available_cores());
-    std::string name = "mux2i_1.leakage";
-    LeakageTable leakage = read_leakage(bench, pool.run({leakage_job(bench, name)}).front().output, name);
+namespace {
+
+// rise plus fall energy of a still input from icorra's sweep, and the first and third of three
+// whole cycles of a separate deck that starts from either level
+struct StillEnergies {
+    double table = 0, first_from_low = 0, first_from_high = 0, third = 0;
+};
+
+StillEnergies still_energies(const Bench& bench, const Header& header, Pool& pool, const std::string& input,
+                             const Levels& side) {
+    const std::string& cell = bench.view.name;
+    LeakageTable leakage =
+        read_leakage(bench, pool.run({leakage_job(bench, cell + ".leakage")}).front().output, cell + ".leakage");
     std::string models, ports;
     for (const auto& line : bench.models.lines)
         models += line + "\n";
@@ -128,42 +131,86 @@ TEST_CASE("mux2i_1 input power of still transitions is that of a steadily toggli
         ports += (ports.empty() ? "" : " ") + bench.ports.at(port);
     double slew = 1e-11, load = 5e-16, settle = 2e-9;
 
-    // rise plus fall energy from icorra's sweep, and the first and third of three cycles
-    auto energies = [&](const std::string& input, const Levels& side) {
-        Sweep sweep{input + ".still", input, "Y", side, false, false, {{slew, load, settle}}};
-        std::vector<size_t> missed;
-        auto samples = read_sweep(bench, sweep, pool.run({sweep_job(bench, sweep, "mux2i_1." + input)}).front().output,
-                                  leakage, missed);
-        REQUIRE(missed.empty());
-        std::string sources;
-        for (const auto& [pin, high] : side)
-            sources += (sources.empty() ? "" : "\n") + ("vside_" + pin + " " + pin + " 0 " + (high ? "1.8" : "0"));
+    Sweep sweep{input + ".still", input, "Y", side, false, false, {{slew, load, settle}}};
+    std::vector<size_t> missed;
+    auto samples =
+        read_sweep(bench, sweep, pool.run({sweep_job(bench, sweep, cell + "." + input)}).front().output, leakage, missed);
+    REQUIRE(missed.empty());
+
+    std::string sources;
+    for (const auto& [pin, high] : side)
+        sources += (sources.empty() ? "" : "\n") + ("vside_" + pin + " " + pin + " 0 " + (high ? "1.8" : "0"));
+    Levels low = side, high = side;
+    low[input] = false;
+    high[input] = true;
+    double leak = 0.5 * (leakage.of(low) + leakage.of(high)) * 2e-8;
+    auto cycles = [&](bool from_high) {
         std::map<std::string, std::string> fields{
             {"cell", cell}, {"models", models}, {"temp", "25"}, {"netlist", bench.netlist.text()}, {"vdd", "1.8"},
             {"side_inputs", sources}, {"input", input}, {"output", "Y"}, {"ports", ports},
-            {"ramp", spice_number(header.ramp_of(slew, true))}, {"load", spice_number(load)}};
+            {"ramp", spice_number(header.ramp_of(slew, true))}, {"load", spice_number(load)},
+            {"start", from_high ? "1.8" : "0"}, {"other", from_high ? "0" : "1.8"}};
         std::string deck = "tests/cases/decks/input_cycles.sp";
-        Output output = pool.run({Job{"input_cycles." + input, render(read_text(deck), fields, deck), {"first", "third"}, 1, 1}})
-                            .front()
-                            .output;
-        Levels low = side, high = side;
-        low[input] = false;
-        high[input] = true;
-        double leak = 0.5 * (leakage.of(low) + leakage.of(high)) * 2e-8;
-        return std::array<double, 3>{samples[0].first.energy + samples[0].second.energy,
-                                     -1.8 * output.points[0].at("first") - leak, -1.8 * output.points[0].at("third") - leak};
+        std::string name = cell + ".cycles." + input + (from_high ? ".high" : ".low");
+        return pool.run({Job{name, render(read_text(deck), fields, deck), {"first", "third"}, 1, 1}}).front().output.points[0];
     };
+    auto from_low = cycles(false), from_high = cycles(true);
+    return {samples[0].first.energy + samples[0].second.energy, -1.8 * from_low.at("first") - leak,
+            -1.8 * from_high.at("first") - leak, -1.8 * from_low.at("third") - leak};
+}
+
+Bench kit_bench(const Kit& kit, const Subcircuit& netlist) {
+    Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+    Header header = read_header_file(kit.liberty(corner.name));
+    static const Group library = read_liberty(kit.liberty(corner.name));
+    return make_bench(corner, header, model_section(kit.models(), "tt"), netlist,
+                      read_cell_view(library, netlist.name, macro_area(kit.lef(), netlist.name)), "decks");
+}
+
+}
+
+TEST_CASE("mux2i_1 input power of still transitions is that of a steadily toggling input") {
+    Kit kit = Kit::open();
+    Header header = read_header_file(kit.liberty("tt_025C_1v80"));
+    Bench bench = kit_bench(kit, prepare_plain(kit, "sky130_fd_sc_hd__mux2i_1"));
+    Pool pool("build/test/input_power", "build/cache", available_cores());
 
     // A1 with S low charges a floating inner node in the first cycle only
-    auto [table, first, third] = energies("A1", {{"A0", false}, {"S", false}});
-    INFO("A1: table " << table * 1e15 << " fJ, first cycle " << first * 1e15 << " fJ, third cycle " << third * 1e15 << " fJ");
-    REQUIRE(first > 0.3e-15);
-    REQUIRE(std::fabs(table - third) < 0.05e-15);
+    auto data = still_energies(bench, header, pool, "A1", {{"A0", false}, {"S", false}});
+    INFO("A1: table " << data.table * 1e15 << " fJ, first cycle " << data.first_from_low * 1e15 << " fJ, third cycle "
+                      << data.third * 1e15 << " fJ");
+    REQUIRE(data.first_from_low > 0.3e-15);
+    REQUIRE(std::fabs(data.table - data.third) < 0.05e-15);
 
     // S with both data inputs low switches the select inverter every cycle
-    auto [select, select_first, select_third] = energies("S", {{"A0", false}, {"A1", false}});
-    INFO("S: table " << select * 1e15 << " fJ, first cycle " << select_first * 1e15 << " fJ, third cycle "
-                     << select_third * 1e15 << " fJ");
-    REQUIRE(select_third > 1e-15);
-    REQUIRE(select == Approx(select_third).epsilon(0.1));
+    auto select = still_energies(bench, header, pool, "S", {{"A0", false}, {"A1", false}});
+    INFO("S: table " << select.table * 1e15 << " fJ, first cycle " << select.first_from_low * 1e15
+                     << " fJ, third cycle " << select.third * 1e15 << " fJ");
+    REQUIRE(select.third > 1e-15);
+    REQUIRE(select.table == Approx(select.third).epsilon(0.1));
+}
+
+// signoff starts each edge from the DC point, where a floating node of these stacks has leaked
+// to a rail; these are the stand-in checks for its energy items of the extracted library
+TEST_CASE("extracted a21oi_2 B1 and nor3_1 C still energies are those of a steadily toggling input") {
+    Kit kit = Kit::open();
+    Header header = read_header_file(kit.liberty("tt_025C_1v80"));
+    Pool pool("build/test/input_power_extracted", "build/cache", available_cores());
+    struct Case {
+        std::string cell, input;
+        Levels side;
+    };
+    for (const auto& one : {Case{"sky130_fd_sc_hd__a21oi_2", "B1", {{"A1", true}, {"A2", true}}},
+                            Case{"sky130_fd_sc_hd__nor3_1", "C", {{"A", true}, {"B", false}}}}) {
+        Extraction extraction = extract_cell(kit, one.cell, fs::path("build/test/extract/energy") / one.cell, "tcl");
+        auto data = still_energies(kit_bench(kit, extraction.netlist), header, pool, one.input, one.side);
+        INFO(one.cell << " " << one.input << ": table " << data.table * 1e15 << " fJ, third cycle " << data.third * 1e15
+                      << " fJ, first cycle from low " << data.first_from_low * 1e15 << " fJ, from high "
+                      << data.first_from_high * 1e15 << " fJ");
+        REQUIRE(std::fabs(data.table - data.third) < 0.05e-15);
+
+        // from the high DC point the first fall discharges the node that leakage charged
+        REQUIRE(data.first_from_high > 2e-15);
+        REQUIRE(std::fabs(data.first_from_low) < 0.05e-15);
+    }
 }

@@ -180,7 +180,7 @@ TEST_CASE("a vector sets every input but the startpoint, once") {
     REQUIRE(levels == Levels{{"a[1]", false}, {"b[1]", false}, {"b[2]", false}});
     std::string text = read_text("tests/cases/mapping/chain.vector");
     REQUIRE_THROWS_WITH(parse_vector(replaced(text, "b[2] 0\n", ""), "chain.vector", netlist, "a[0]"),
-                        ContainsSubstring("no level for b[2]"));
+                        ContainsSubstring("from a[0], no level for b[2]"));
     REQUIRE_THROWS_WITH(parse_vector(text + "b[2] 1\n", "chain.vector", netlist, "a[0]"),
                         ContainsSubstring("b[2] is given twice"));
     REQUIRE_THROWS_WITH(parse_vector(text + "a[0] 1\n", "chain.vector", netlist, "a[0]"),
@@ -188,9 +188,32 @@ TEST_CASE("a vector sets every input but the startpoint, once") {
     REQUIRE_THROWS_WITH(parse_vector(text + "y 1\n", "chain.vector", netlist, "a[0]"),
                         ContainsSubstring("y is no input of chain"));
     REQUIRE_THROWS_WITH(parse_vector(replaced(text, "b[1] 0", "b[1] x"), "chain.vector", netlist, "a[0]"),
-                        ContainsSubstring("chain.vector:2: a line the vector reader does not read"));
+                        ContainsSubstring("chain.vector:3: a line the vector reader does not read"));
     REQUIRE_THROWS_WITH(parse_vector(text, "chain.vector", netlist, "y"), ContainsSubstring("startpoint y is no input"));
     REQUIRE_THROWS_WITH(read_vector("tests/cases/mapping/nosuch.vector", netlist, "a[0]"), ContainsSubstring("cannot read"));
+}
+
+TEST_CASE("a vector takes the section of the path's startpoint") {
+    Netlist netlist = read_mapped("tests/cases/mapping/chain.v", chain_cells);
+    std::string text = read_text("tests/cases/mapping/chain.vector");
+    std::string second = "from b[1]\na[0] 1\na[1] 0\nb[2] 1\n";
+    REQUIRE(parse_vector(text + second, "chain.vector", netlist, "b[1]") ==
+            Levels{{"a[0]", true}, {"a[1]", false}, {"b[2]", true}});
+    REQUIRE(parse_vector(second + text, "chain.vector", netlist, "a[0]") ==
+            Levels{{"a[1]", false}, {"b[1]", false}, {"b[2]", false}});
+
+    // no section for the startpoint, a level outside any section, a section twice, and an
+    // incomplete section that the path does not use
+    REQUIRE_THROWS_WITH(parse_vector(text, "chain.vector", netlist, "b[1]"),
+                        ContainsSubstring("no section from b[1], where the path starts"));
+    REQUIRE_THROWS_WITH(parse_vector("a[1] 0\n" + text, "chain.vector", netlist, "a[0]"),
+                        ContainsSubstring("chain.vector:1: a level before the first from line"));
+    REQUIRE_THROWS_WITH(parse_vector(text + text, "chain.vector", netlist, "a[0]"),
+                        ContainsSubstring("a second section from a[0]"));
+    REQUIRE_THROWS_WITH(parse_vector(text + "from b[1]\na[0] 1\n", "chain.vector", netlist, "a[0]"),
+                        ContainsSubstring("from b[1], no level for a[1] b[2]"));
+    REQUIRE_THROWS_WITH(parse_vector(text + "from z\n", "chain.vector", netlist, "a[0]"),
+                        ContainsSubstring("z is no input of chain"));
 }
 
 TEST_CASE("the endpoint error passes up to its bound and fails just past it") {

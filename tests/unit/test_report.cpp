@@ -21,6 +21,14 @@ TEST_CASE("per cell figures from a signoff report") {
     REQUIRE(inverter.worst_item == "slew/A-Y/fall");
     REQUIRE(figures[1].kit_median_pct == 0);
     REQUIRE(figures[1].worst_arc_pct == Approx(100.0 / 11));
+
+    // medians by timing table: 10% and 10% fall, 50% rise
+    REQUIRE(inverter.table_median_pct.at("cell_fall") == Approx(10));
+    REQUIRE(inverter.table_median_pct.at("cell_rise") == Approx(50));
+    REQUIRE(inverter.table_median_pct.count("rise_transition") == 0);
+    std::string table = figures_table(figures);
+    REQUIRE_THAT(table, ContainsSubstring("cell_rise_% cell_fall_% rise_tran_% fall_tran_%"));
+    REQUIRE_THAT(table, ContainsSubstring("       50.00       10.00           -           -"));
 }
 
 TEST_CASE("a report with a missing section or a garbled value fails") {

@@ -1,4 +1,4 @@
-* supply energy of {cell} as {input} toggles three whole cycles with its side inputs held
+* supply energy of {cell} as {input} toggles three whole cycles from {start} with its side inputs held
 {models}
 .temp {temp}
 .option seed=1
@@ -6,7 +6,7 @@
 {netlist}
 vsupply supply 0 {vdd}
 {side_inputs}
-vin {input} 0 pwl(0 0 1n 0 '1n+{ramp}' {vdd} 11n {vdd} '11n+{ramp}' 0 21n 0 '21n+{ramp}' {vdd} 31n {vdd} '31n+{ramp}' 0 41n 0 '41n+{ramp}' {vdd} 51n {vdd} '51n+{ramp}' 0)
+vin {input} 0 pwl(0 {start} 1n {start} '1n+{ramp}' {other} 11n {other} '11n+{ramp}' {start} 21n {start} '21n+{ramp}' {other} 31n {other} '31n+{ramp}' {start} 41n {start} '41n+{ramp}' {other} 51n {other} '51n+{ramp}' {start})
 xdut {ports} {cell}
 cload {output} 0 {load}
 .control

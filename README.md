@@ -1,6 +1,6 @@
 # icorra
 
-icorra characterises sky130_fd_sc_hd cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It renders SPICE decks from templates in `decks/`, runs whole sweeps inside single ngspice processes on a pool of workers, caches every result under the SHA-256 of its deck, and measures delays, transitions, internal energy, pin capacitance, leakage and max_capacitance on the kit's table grids, refined where bilinear interpolation falls short. A library is named by its corner and netlist kind, such as `tt_025C_1v80-plain`, and holds inv_1, nand2_1, nor3_1, a21oi_2, xnor2_1, mux2i_1 and buf_8. The method is described in `doc/cells.rst`; wires and ring oscillators are planned in the architecture and are not built yet (see `signoff/pending`).
+icorra characterises sky130_fd_sc_hd cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It renders SPICE decks from templates in `decks/`, runs whole sweeps inside single ngspice processes on a pool of workers, caches every result under the SHA-256 of its deck, and measures delays, transitions, internal energy, pin capacitance, leakage and max_capacitance on the kit's table grids, refined where bilinear interpolation falls short. A library is named by its corner and netlist kind, `plain` for the kit's SPICE netlists or `extracted` for netlists that Magic extracts from the kit's layouts, such as `tt_025C_1v80-extracted`, and holds inv_1, nand2_1, nor3_1, a21oi_2, xnor2_1, mux2i_1 and buf_8. The method is described in `doc/cells.rst`; wires and ring oscillators are planned in the architecture and are not built yet (see `signoff/pending`).
 
 ## Set-up
 
@@ -9,9 +9,9 @@ On a fresh machine, from the project's root:
 | command | what it does |
 |---|---|
 | `make` | installs the Debian packages that are missing, builds `icorra`, and writes the default library `build/lib/tt_025C_1v80-plain/sky130_fd_sc_hd__tt_025C_1v80.lib` |
-| `make check` | also runs the unit tests under ctest, the second simulations of `icorra verify`, the mapping of `tests/cases/mapping/`, the nand2_1 fault test, `signoff run signoff/hd_tt_plain.toml` and the error histogram of that run |
+| `make check` | also runs the unit tests under ctest, and for each of the libraries `tt_025C_1v80-plain` and `tt_025C_1v80-extracted` the second simulations of `icorra verify`, the mapping of `tests/cases/mapping/`, `signoff run` on its configuration (`signoff/hd_tt_plain.toml`, `signoff/hd_tt_extracted.toml`) and the error histogram of that run, and the nand2_1 fault test on the plain library |
 
-`make` takes `CORNER`, `NETLIST` and `JOBS` (ngspice processes at once, by default all cores). Installing packages needs root.
+`make` takes `CORNER`, `NETLIST` (`plain` or `extracted`) and `JOBS` (ngspice processes at once, by default all cores), so `make NETLIST=extracted` writes `build/lib/tt_025C_1v80-extracted/sky130_fd_sc_hd__tt_025C_1v80.lib`. Installing packages needs root.
 
 ## Tools
 
@@ -22,8 +22,8 @@ On a fresh machine, from the project's root:
 | ngspice 45 | the machine | every simulation; Debian serves only ngspice 44, so the machine's release is required and icorra stops when another one answers |
 | `signoff` | the machine | sign-off of every library the project writes |
 | OpenSTA (`sta`), Yosys | the machine | read by `signoff`; the mapping step maps with Yosys and ABC and times with OpenSTA |
-| Magic | the machine | checked by CI for the extraction flow to come |
-| the sky130A kit under `$PDK_ROOT` | the machine | cell netlists, Liberty structure and index grids, LEF sizes, device models |
+| Magic, Netgen | the machine | extraction of the cells' layouts and its comparison with the kit's CDL |
+| the sky130A kit under `$PDK_ROOT` | the machine | cell netlists, layouts and CDL, Liberty structure and index grids, LEF sizes, device models, Magic and Netgen set-up |
 
 `signoff run signoff/NAME.toml` ends in one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, `SIGNOFF FAIL` that something failed that is not listed, and `SIGNOFF ERROR` that the configuration could not be read.
 
@@ -32,9 +32,10 @@ On a fresh machine, from the project's root:
 | command | result |
 |---|---|
 | `icorra netlist --corner C --netlist plain` | `build/netlists/plain/CELL.spice` for the library's cells |
-| `icorra char --corner C --netlist plain [-j N]` | `build/lib/C-plain/cells/CELL.lib`, `header.lib`, `usage.txt` |
+| `icorra netlist --corner C --netlist extracted [-j N]` | `build/netlists/extracted/CELL.spice` from Magic, with ports in the kit's order and no `#` in node names, each compared by Netgen with the kit's CDL in `build/extract/CELL/`; fails on a mismatch |
+| `icorra char --corner C --netlist K [-j N]` | `build/lib/C-K/cells/CELL.lib`, `header.lib`, `usage.txt` |
 | `icorra check LIB` | fails when an output's max_capacitance lies past the load axis of its tables |
-| `icorra verify --corner C --netlist plain` | second simulations of every leakage state and max_capacitance of the written library, in `build/lib/C-plain/verify.txt`; fails on a miss |
+| `icorra verify --corner C --netlist K` | second simulations of every leakage state and max_capacitance of the written library, in `build/lib/C-K/verify.txt`; fails on a miss |
 | `make mapping` | maps `tests/cases/mapping/adder4.v` and `mux4.v` with `abc -liberty` onto the library, times them in OpenSTA and runs `icorra path` on each worst path; fails on any warning, error or foreign cell, or a path that misses ngspice |
 | `icorra path NETLIST PATH VECTOR --corner C` | the arrival at every pin of an OpenSTA path of a mapped netlist against one ngspice run of the netlist with the path sensitised by the vector; fails past `--pct` (10%) at the endpoint |
 | `icorra compare BEFORE AFTER [--cell CELL]` | the shift of every timing table entry at shared grid points |
