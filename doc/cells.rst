@@ -12,7 +12,9 @@ Flow
 ================================  ==================================================================
 step                              result
 ================================  ==================================================================
-``icorra netlist``                ``build/netlists/KIND/CELL.spice``, the cell's subcircuit
+``icorra netlist``                ``build/netlists/KIND/CELL.spice``, the cell's subcircuit, and
+                                  for extracted netlists the Magic and Netgen run folder
+                                  ``build/extract/CELL/``
 ``icorra char``                   ``build/lib/CORNER-KIND/cells/CELL.lib``, ``header.lib``,
                                   ``cells/CELL.report`` and ``usage.txt``
 ``make lib``                      the merged ``sky130_fd_sc_hd__CORNER.lib`` and ``icorra check``

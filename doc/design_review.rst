@@ -25,8 +25,8 @@ First review
      - high
      - Libraries, cell lists and run folders are keyed by corner and netlist kind
        (``build/lib/tt_025C_1v80-plain/``); each configuration names its own library.
-     - the unit test of the configuration keys; CI runs ``hd_tt_plain`` on its own library. The
-       extracted library is not built yet.
+     - the unit test of the configuration keys; CI runs ``hd_tt_plain`` and ``hd_tt_extracted``,
+       each on its own library (``build/lib/tt_025C_1v80-plain/`` and ``-extracted/``).
    * - 2
      - The nand2_1 fault looks for an nfet whose drain is Y and gate A, which the kit does not
        have (X3's source is Y), and the longer channel also slows the rise arcs.

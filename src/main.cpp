@@ -352,10 +352,12 @@ int run_netlist(const CharOptions& options) {
                     return;
                 cell = cells[next++];
             }
+            fs::path written = netlist_path(options.build, options.netlist, cell);
+            fs::remove(written);
             try {
                 Extraction extraction =
                     extract_cell(kit, cell, fs::path(options.build) / "extract" / cell, options.scripts);
-                write_text(netlist_path(options.build, options.netlist, cell), extraction.netlist.text());
+                write_text(written, extraction.netlist.text());
                 std::lock_guard<std::mutex> guard(lock);
                 std::printf("%-28s %3zu elements, Netgen matches the %s\n", cell.c_str(),
                             extraction.netlist.elements.size(), extraction.schematic.c_str());
