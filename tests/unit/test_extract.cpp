@@ -162,6 +162,17 @@ TEST_CASE("a layout with a wrong gate or a missing device fails Netgen") {
                         ContainsSubstring("unlike the kit's CDL"));
 }
 
+TEST_CASE("a21oi_2 with a wrong gate fails Netgen with its stacks split too") {
+    Kit kit = Kit::open();
+    Extraction extraction = extract_cell(kit, "sky130_fd_sc_hd__a21oi_2", fresh_folder("a21oi_2_source"), "tcl");
+    for (auto& one : extraction.netlist.elements)
+        if (one.name == "X2")
+            one.words[1] = "A2";
+    fs::path folder = fresh_folder("a21oi_2_wrong_gate");
+    REQUIRE_THROWS_WITH(compare_with_cdl(kit, extraction.netlist, folder, "tcl"), ContainsSubstring("unlike the kit's CDL"));
+    REQUIRE(fs::exists(folder / "comparison_split.out"));
+}
+
 TEST_CASE("an extraction without Magic's script fails") {
     REQUIRE_THROWS_WITH(extract_cell(Kit::open(), "sky130_fd_sc_hd__inv_1", fresh_folder("no_script"), "tests/cases/extract"),
                         ContainsSubstring("magic"));
