@@ -149,3 +149,11 @@ build/histogram/hd_tt_extracted`` on the report above. Its table is committed as
 within 0.5% of ngspice, 18 within 1%, 16 within 2%, 5 within 3%, 1 within 4% and 1 within 5%.
 The largest error in percent is 4.74% (9.50 ps), nor3_1's A-Y rise delay between grid points, and
 the largest in picoseconds is 10.72 ps (2.15%), a21oi_2's A1-Y rise delay between grid points.
+
+CI
+--
+
+Run: ``HOME=$(mktemp -d) taskset -c 0,1 .ci/run`` on a clean clone of commit cfd66cb, which
+builds and signs off both tt_025C_1v80 libraries. It ended with exit status 0 after 1498 s,
+against a budget of 60 minutes, with ``SIGNOFF PASS`` for ``hd_tt_plain`` and ``SIGNOFF OPEN``
+for ``hd_tt_extracted``, whose two open items stand in ``signoff/pending``.
