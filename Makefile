@@ -6,7 +6,7 @@ ICORRA := $(BUILD)/cmake/icorra
 LIBRARY := $(CORNER)-$(NETLIST)
 LIBDIR := $(BUILD)/lib/$(LIBRARY)
 MERGED := $(LIBDIR)/sky130_fd_sc_hd__$(CORNER).lib
-PACKAGES := g++ cmake make libtomlplusplus-dev libcli11-dev libssl-dev nlohmann-json3-dev catch2 gnuplot-nox
+PACKAGES := g++ cmake make patch libtomlplusplus-dev libcli11-dev libssl-dev nlohmann-json3-dev catch2 gnuplot-nox
 
 PENDING ?= signoff/pending
 

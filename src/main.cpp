@@ -367,9 +367,9 @@ int run_netlist(const CharOptions& options) {
             }
         }
     };
-    unsigned jobs = options.jobs > 0 ? options.jobs : std::max(1u, std::thread::hardware_concurrency());
+    size_t jobs = options.jobs > 0 ? options.jobs : available_cores();
     std::vector<std::thread> workers;
-    for (unsigned i = 0; i < std::min<size_t>(jobs, cells.size()); ++i)
+    for (size_t i = 0; i < std::min(jobs, cells.size()); ++i)
         workers.emplace_back(work);
     for (auto& worker : workers)
         worker.join();

@@ -54,7 +54,7 @@ Subcircuit prepare_extracted(const Subcircuit& extracted, const std::vector<std:
             throw std::runtime_error(cell + ": the extraction has port " + port + ", which the kit's subcircuit lacks");
 
     // every node renamed, and no two made one
-    std::map<std::string, std::string> renamed, origin;
+    std::map<std::string, std::string> origin;
     auto rename = [&](const std::string& node) {
         std::string name = extracted_node(node);
         if (name.empty())
@@ -64,13 +64,10 @@ Subcircuit prepare_extracted(const Subcircuit& extracted, const std::vector<std:
             throw std::runtime_error(cell + ": nodes " + place->second + " and " + node + " both become " + name);
         return name;
     };
-    for (const auto& port : extracted.ports)
-        renamed[port] = rename(port);
-
     Subcircuit prepared;
     prepared.name = cell;
     for (const auto& port : kit_ports)
-        prepared.ports.push_back(renamed[port]);
+        prepared.ports.push_back(rename(port));
     std::vector<Element> capacitors;
     for (auto element : extracted.elements) {
         size_t nodes = node_count(element, cell);
@@ -170,13 +167,13 @@ Subcircuit split_stacks(const Subcircuit& schematic) {
     }
 
     // stacks with a midpoint, drawn m times
-    std::map<size_t, bool> has_midpoint;
+    std::set<size_t> split_roots;
     for (const auto& node : midpoints)
-        has_midpoint[root(channel[node][0])] = true;
+        split_roots.insert(root(channel[node][0]));
     Subcircuit split = schematic;
     split.elements.clear();
     for (size_t i = 0; i < elements.size(); ++i) {
-        if (!has_midpoint.count(root(i))) {
+        if (!split_roots.count(root(i))) {
             split.elements.push_back(elements[i]);
             continue;
         }
@@ -197,12 +194,10 @@ Subcircuit split_stacks(const Subcircuit& schematic) {
 }
 
 bool netgen_matched(const std::string& report) {
-    std::string last;
     size_t at = report.rfind("Final result:");
     if (at == std::string::npos)
         return false;
-    size_t end = report.find('\n', at);
-    last = report.substr(at, end == std::string::npos ? std::string::npos : end - at);
+    std::string last = report.substr(at, report.find('\n', at) - at);
     return last.find("Circuits match uniquely.") != std::string::npos &&
            report.find("Property errors were found") == std::string::npos &&
            report.find("do not match") == std::string::npos;

@@ -173,11 +173,7 @@ std::vector<CellFigures> signoff_figures(const std::filesystem::path& report, co
             line.pop_back();
         if (line.empty())
             continue;
-        std::vector<std::string> fields;
-        std::istringstream parts(line);
-        std::string field;
-        while (std::getline(parts, field, ','))
-            fields.push_back(field);
+        auto fields = split(line, ',');
         std::string where = reference.string() + " row " + std::to_string(row);
         if (fields.size() != 7)
             throw std::runtime_error(where + " has " + std::to_string(fields.size()) + " fields, not 7");

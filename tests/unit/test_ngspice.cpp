@@ -159,20 +159,12 @@ StillEnergies still_energies(const Bench& bench, const Header& header, Pool& poo
             -1.8 * from_high.at("first") - leak, -1.8 * from_low.at("third") - leak};
 }
 
-Bench kit_bench(const Kit& kit, const Subcircuit& netlist) {
-    Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
-    Header header = read_header_file(kit.liberty(corner.name));
-    static const Group library = read_liberty(kit.liberty(corner.name));
-    return make_bench(corner, header, model_section(kit.models(), "tt"), netlist,
-                      read_cell_view(library, netlist.name, macro_area(kit.lef(), netlist.name)), "decks");
-}
-
 }
 
 TEST_CASE("mux2i_1 input power of still transitions is that of a steadily toggling input") {
     Kit kit = Kit::open();
     Header header = read_header_file(kit.liberty("tt_025C_1v80"));
-    Bench bench = kit_bench(kit, prepare_plain(kit, "sky130_fd_sc_hd__mux2i_1"));
+    Bench bench = tt_bench(kit, prepare_plain(kit, "sky130_fd_sc_hd__mux2i_1"));
     Pool pool("build/test/input_power", "build/cache", available_cores());
 
     // A1 with S low charges a floating inner node in the first cycle only
@@ -203,7 +195,7 @@ TEST_CASE("extracted a21oi_2 B1 and nor3_1 C still energies are those of a stead
     for (const auto& one : {Case{"sky130_fd_sc_hd__a21oi_2", "B1", {{"A1", true}, {"A2", true}}},
                             Case{"sky130_fd_sc_hd__nor3_1", "C", {{"A", true}, {"B", false}}}}) {
         Extraction extraction = extract_cell(kit, one.cell, fs::path("build/test/extract/energy") / one.cell, "tcl");
-        auto data = still_energies(kit_bench(kit, extraction.netlist), header, pool, one.input, one.side);
+        auto data = still_energies(tt_bench(kit, extraction.netlist), header, pool, one.input, one.side);
         INFO(one.cell << " " << one.input << ": table " << data.table * 1e15 << " fJ, third cycle " << data.third * 1e15
                       << " fJ, first cycle from low " << data.first_from_low * 1e15 << " fJ, from high "
                       << data.first_from_high * 1e15 << " fJ");

@@ -1,10 +1,5 @@
 #include "cell/path.hpp"
-#include "cell/view.hpp"
-#include "kit/header.hpp"
-#include "kit/kit.hpp"
-#include "kit/lef.hpp"
-#include "kit/netlist.hpp"
-#include "spice/deck.hpp"
+#include "inverter_bench.hpp"
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
@@ -45,8 +40,6 @@ struct Chain {
     Kit kit = Kit::open();
     Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
     Header header = read_header_file(kit.liberty(corner.name));
-    Group library = read_liberty(kit.liberty(corner.name));
-    ModelSet models = model_section(kit.models(), "tt");
     Netlist netlist = read_mapped("tests/cases/mapping/chain.v", chain_cells);
     PathFile paths = read_path_file("tests/cases/mapping/chain.path");
     Levels levels = read_vector("tests/cases/mapping/chain.vector", netlist, "a[0]");
@@ -56,8 +49,7 @@ struct Chain {
 
     explicit Chain(const std::string& label) : pool("build/test/" + label, "build/cache", 1) {
         for (const auto& cell : chain_cells)
-            benches.emplace(cell, make_bench(corner, header, models, prepare_plain(kit, cell),
-                                             read_cell_view(library, cell, macro_area(kit.lef(), cell)), "decks"));
+            benches.emplace(cell, tt_bench(kit, prepare_plain(kit, cell)));
     }
 
     PathRun run_of(const PathFile& file, const Levels& side) const { return {netlist, file, side, benches, header}; }
