@@ -13,9 +13,16 @@ PENDING ?= signoff/pending
 # the sign-off configuration that judges each library
 CONFIGURATION_tt_025C_1v80-plain := hd_tt_plain
 CONFIGURATION_tt_025C_1v80-extracted := hd_tt_extracted
+CONFIGURATION_tt_085C_1v60-plain := hd_new
 CONFIGURATION = $(or $(CONFIGURATION_$(LIBRARY)),$(error no sign-off configuration judges $(LIBRARY)))
 
-.PHONY: all packages binary netlists lib check library unit verify mapping faults signoff histogram gates
+# the libraries that lib/ holds, each judged by its configuration in CI
+SAMPLES := tt_025C_1v80-plain tt_025C_1v80-extracted tt_085C_1v60-plain
+
+# a corner past the kit's temperature range, which no configuration signs off
+EXAMPLE := tt_150C_1v80
+
+.PHONY: all packages binary netlists lib check library unit verify mapping faults signoff histogram gates samples example
 
 all: lib
 
@@ -72,7 +79,18 @@ gates:
 
 library: lib verify mapping signoff histogram
 
+samples:
+	@for library in $(SAMPLES); do \
+	  corner=$${library%-*}; \
+	  test -f $(BUILD)/lib/$$library/sky130_fd_sc_hd__$$corner.lib || { echo "$$library is not built"; exit 1; }; \
+	  mkdir -p lib/$$library; \
+	  cp $(BUILD)/lib/$$library/sky130_fd_sc_hd__$$corner.lib lib/$$library/; done
+
+example:
+	$(MAKE) lib CORNER=$(EXAMPLE) NETLIST=plain
+
 check: gates unit
 	$(MAKE) library NETLIST=plain
 	$(MAKE) faults NETLIST=plain
 	$(MAKE) library NETLIST=extracted
+	$(MAKE) library CORNER=tt_085C_1v60 NETLIST=plain

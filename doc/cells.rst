@@ -26,6 +26,38 @@ differ by more than the arc bound. ``config/sky130_fd_sc_hd.toml`` lists the cel
 under ``[[library]]`` with its ``corner`` and ``netlist``, and holds the counts of the method under
 ``[grid]``. A cell that misses its bounds is removed from that one list.
 
+Corners
+-------
+
+A corner is named as the kit names its Liberty corners, ``tt_085C_1v60`` for the tt process at
+85 °C and 1.60 V, with ``n`` before a temperature below zero and ``p`` for a tenth of a degree
+(``tt_125p1C_1v80``). ``icorra corners`` lists the corners that the kit ships, with process, supply,
+temperature and file, each read from the file's ``operating_conditions``. Given ``--corner NAME``,
+or ``--process``, ``--vdd`` and ``--temp``, it also says whether the kit ships that corner and, if
+not, which shipped file gives its header. ``--kit`` names another kit under ``$PDK_ROOT``.
+
+A temperature below -40 °C or above 125 °C is flagged as extrapolated. ``icorra corners`` and ``icorra char`` print the flag on standard error,
+``icorra char`` adds it to ``usage.txt``, and the written library's ``comment`` attribute ends with
+it. The flag changes nothing in the method.
+
+==============  ==========  ========================  ========================================
+corner          netlists    header from               sign-off
+==============  ==========  ========================  ========================================
+tt_025C_1v80    plain       tt_025C_1v80 (shipped)    ``signoff/hd_tt_plain.toml``
+tt_025C_1v80    extracted   tt_025C_1v80 (shipped)    ``signoff/hd_tt_extracted.toml``
+tt_085C_1v60    plain       tt_100C_1v80              ``signoff/hd_new.toml``
+tt_150C_1v80    plain       tt_100C_1v80              none, an extrapolated worked example
+==============  ==========  ========================  ========================================
+
+``make example`` writes the last of these, ``build/lib/tt_150C_1v80-plain/``, by the same method.
+No locked configuration signs it off and CI does not build it. On the development machine it took
+109 s on eight cores with an empty cache (12812 transients, 747 CPU s), and ``icorra check``
+passed it. Its ``usage.txt`` and its ``comment`` end with the flag.
+
+.. code-block:: text
+
+   tt_150C_1v80 is extrapolated: 150 C lies outside -40 to 125 C
+
 Inputs
 ------
 
@@ -137,11 +169,14 @@ reads the same wherever the project lies.
 ================================  ==============================================================
 template                          use
 ================================  ==============================================================
-``transient.sp``                  a sweep of points, each a transient in which the input rises
-                                  and then falls
-``measure_switching.sp``          delay and transition of both output edges
-``measure_energy.sp``             supply, load and input charge of both windows, and the output
-                                  at the end of each window
+``switching.sp``                  a sweep of points of an input that switches the output, each
+                                  point two transients from the DC point of either input level
+``measure_edge.sp``               delay, transition, supply, load and input charge of one output
+                                  edge, and the output at the end of its window
+``transient.sp``                  a sweep of points of an input that leaves the output still,
+                                  each a transient of two whole input cycles
+``measure_energy.sp``             supply, load and input charge of both windows of the second
+                                  cycle, and the output at the end of each window
 ``leakage.sp``                    DC operating point of every input state at gmin 1e-15
 ``leakage_held.sp``               a transient of every input state held for 100 ns, for
                                   ``icorra verify``
@@ -199,6 +234,16 @@ figure                                 definition
                                        arc and state stays within ``default_max_transition`` at
                                        the smallest slew
 =====================================  ===========================================================
+
+Each output edge starts from the DC operating point of the input level before it: a switching
+point runs one transient in which the input rises from its DC point and another in which it falls
+from its DC point. A series stack can leave an inner node floating after an edge, and the node
+keeps the charge of that edge for microseconds. In a21oi_2 at tt_085C_1v60, with A2 high and B1
+low, the pull-up node between the A and B1 devices stands at 0.34 V at the DC point with A1 high,
+and A1's fall then raises Y in 66.7 ps at a 23 ps slew and 1.27 fF. When A1 rose 0.3 ns before,
+the node still holds 0.76 V and the same fall takes 63.1 ps. The DC point is the state after a
+long idle, the slowest, and the one that ``signoff`` simulates; a unit test holds icorra's sweep to
+it within 0.5% at this point (``tests/cases/decks/edge_after_idle.sp``).
 
 An input that leaves the output still can charge a floating inner node on its first edge, and the
 node keeps that charge while the input goes on toggling. In mux2i_1 with A0 and S low, A1's first
@@ -330,6 +375,16 @@ in the bins 0 to 0.5, 0.5 to 1, 1 to 2, 2 to 3, 3 to 4 and 4 to 5%, with items o
 ``DIR/histogram.png``. It judges nothing, and a report with no arcs section, no timing item, an
 item name that does not parse or a value that is not a finite number fails, as does a missing
 gnuplot.
+
+Samples
+-------
+
+``lib/`` holds the merged library of each configuration that CI signs off, as ``make samples``
+copies it from ``build/lib/`` after ``make check``: ``tt_025C_1v80-plain``,
+``tt_025C_1v80-extracted`` and ``tt_085C_1v60-plain``. The library's ``comment`` attribute names
+the commands that wrote it. Each configuration lists its sample under ``[[rebuilt]]``, so that
+``signoff`` compares it with the library just built and fails where a figure moves by more than 1%
+or 0.5 ps. A change of the method that moves a figure therefore takes a new ``make samples``.
 
 Faults
 ------

@@ -40,16 +40,6 @@ struct CharOptions {
     int jobs = 0;
 };
 
-Corner resolve_corner(const std::string& name, const std::vector<ShippedCorner>& shipped) {
-    for (const auto& one : shipped)
-        if (one.corner.name == name)
-            return one.corner;
-    auto parsed = parse_corner_name(name);
-    if (!parsed)
-        throw std::runtime_error("\"" + name + "\" is no corner name such as tt_025C_1v80");
-    return *parsed;
-}
-
 std::string usage_line(const std::string& cell, const Usage& usage, double seconds) {
     char text[240];
     std::snprintf(text, sizeof text, "%-28s %6d %10d %7d %9.1f %10.1f %9.1f", cell.c_str(), usage.processes, usage.transients,
@@ -144,6 +134,8 @@ int run_char(const CharOptions& options) {
                 fs::remove(file.path());
 
     ModelSet models = model_section(kit.models(), corner.process);
+    if (extrapolated(corner))
+        std::cerr << "icorra: warning: " << extrapolation_note(corner) << "\n";
     Pool pool(build / "run" / out.filename(), build / "cache", options.jobs > 0 ? options.jobs : available_cores());
 
     // benches and kit grids
@@ -200,6 +192,8 @@ int run_char(const CharOptions& options) {
     }
     double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     summary += usage_line("all (" + std::to_string(pool.workers()) + " jobs)", total, wall) + "\n";
+    if (extrapolated(corner))
+        summary += "warning: " + extrapolation_note(corner) + "\n";
     if (failed)
         return 1;
     LibraryNote note{options.netlist, setup.header_file.filename().string()};
@@ -398,6 +392,26 @@ int run_compare(const std::string& before, const std::string& after, double shar
     return 0;
 }
 
+struct CornerRequest {
+    std::string kit, name, process;
+    double vdd = 0, temp = 0;
+};
+
+int run_corners(const CornerRequest& request, bool by_figures) {
+    Kit kit = Kit::open(request.kit);
+    auto shipped = shipped_corners(kit);
+    if (request.name.empty() && !by_figures) {
+        std::cout << corner_listing(shipped);
+        return 0;
+    }
+    Corner corner = by_figures ? make_corner(request.process, request.vdd, request.temp)
+                               : resolve_corner(request.name, shipped);
+    std::cout << corner_listing(shipped) << "requested " << status_line(corner_status(shipped, corner)) << "\n";
+    if (extrapolated(corner))
+        std::cerr << "icorra: warning: " << extrapolation_note(corner) << "\n";
+    return 0;
+}
+
 int run_check(const std::string& path) {
     auto problems = library_problems(read_liberty(path));
     for (const auto& problem : problems)
@@ -460,6 +474,17 @@ int main(int argc, char** argv) {
     std::string only;
     compare->add_option("--cell", only, "compare this cell alone");
 
+    CornerRequest request;
+    auto* corners = app.add_subcommand("corners", "the kit's shipped corners, and whether it ships a requested one");
+    corners->add_option("--kit", request.kit, "kit under $PDK_ROOT (default: $PDK, then sky130A)");
+    auto* named = corners->add_option("--corner", request.name, "corner name, such as tt_085C_1v60");
+    auto* process = corners->add_option("--process", request.process, "process: tt, ss, ff, sf or fs");
+    auto* vdd = corners->add_option("--vdd", request.vdd, "supply in volts");
+    auto* temp = corners->add_option("--temp", request.temp, "temperature in degrees C");
+    process->excludes(named)->needs(vdd)->needs(temp);
+    vdd->excludes(named)->needs(process);
+    temp->excludes(named)->needs(process);
+
     std::string library;
     auto* check = app.add_subcommand("check", "own checks on a written library");
     check->add_option("library", library)->required();
@@ -467,7 +492,7 @@ int main(int argc, char** argv) {
     std::string report, reference;
     auto* figures = app.add_subcommand("figures", "per cell kit median and worst arc error from a signoff run");
     figures->add_option("report", report, "signoff's report.json")->required();
-    figures->add_option("reference", reference, "signoff's models/reference.CORNER.csv")->required();
+    figures->add_option("reference", reference, "signoff's models/reference.CORNER.csv, where the kit ships the corner");
 
     std::string folder;
     auto* histogram = app.add_subcommand("histogram", "arc error of a signoff run by arc class, as a table and a PNG");
@@ -488,6 +513,8 @@ int main(int argc, char** argv) {
             return run_compare(before, after, share / 100, floor * 1e-12, only);
         if (*check)
             return run_check(library);
+        if (*corners)
+            return run_corners(request, process->count() > 0);
         if (*figures) {
             std::cout << figures_table(signoff_figures(report, reference));
             return 0;

@@ -35,7 +35,7 @@ Bench make_bench(const Corner& corner, const Header& header, const ModelSet& mod
     return bench;
 }
 
-static std::string common_lines(const Bench& bench, std::map<std::string, std::string>& fields) {
+static void common_lines(const Bench& bench, std::map<std::string, std::string>& fields) {
     std::string models;
     for (const auto& line : bench.models.lines)
         models += line + "\n";
@@ -49,7 +49,6 @@ static std::string common_lines(const Bench& bench, std::map<std::string, std::s
     for (const auto& port : bench.netlist.ports)
         ports += (ports.empty() ? "" : " ") + bench.ports.at(port);
     fields["ports"] = ports;
-    return read_text(bench.decks / "transient.sp");
 }
 
 // ngspice takes a vector of one value for a scalar and refuses to index it, so such a
@@ -81,7 +80,7 @@ Job sweep_job(const Bench& bench, const Sweep& sweep, const std::string& name) {
     if (sweep.points.empty())
         throw std::runtime_error(name + ": a sweep with no point");
     std::map<std::string, std::string> fields;
-    std::string frame = common_lines(bench, fields);
+    common_lines(bench, fields);
     double vdd = bench.corner.vdd;
     const auto& limits = bench.header.thresholds;
     fields["title"] = name + ": " + sweep.related + " to " + sweep.output +
@@ -95,14 +94,6 @@ Job sweep_job(const Bench& bench, const Sweep& sweep, const std::string& name) {
     fields["side_inputs"] = side;
     fields["input"] = bench.ports.at(sweep.related);
     fields["output"] = bench.ports.at(sweep.output);
-
-    // An input that leaves the output still can charge a floating inner node once and never
-    // again, so such a sweep toggles the input one whole cycle before the measured one.
-    std::string vdd_text = spice_number(vdd);
-    std::string measured = "'t1' 0 't1+rise' " + vdd_text + " 't2' " + vdd_text + " 't2+fall' 0";
-    fields["wave"] = sweep.switching ? "0 0 " + measured
-                                     : "0 0 2e-11 0 '2e-11+rise' " + vdd_text + " '2e-11+rise+settle' " + vdd_text +
-                                           " '2e-11+rise+settle+fall' 0 " + measured;
 
     // one entry a point in each control vector
     std::vector<double> rises, falls, settles, loads, steps, starts, stops;
@@ -122,32 +113,48 @@ Job sweep_job(const Bench& bench, const Sweep& sweep, const std::string& name) {
                         vector_lines("loads", loads) + vector_lines("steps", steps) + vector_lines("starts", starts) +
                         vector_lines("stops", stops);
 
-    // thresholds of both output edges
-    std::map<std::string, std::string> measure{{"input", fields["input"]}, {"output", fields["output"]}};
-    std::string text = read_text(bench.decks / "measure_energy.sp");
-    if (sweep.switching) {
-        bool first_rises = sweep.positive;
-        auto edge = [&](bool rising, const std::string& suffix) {
-            measure["edge_" + suffix] = rising ? "rise" : "fall";
-            measure["output_" + suffix] = spice_number(vdd * (rising ? limits.output_rise : limits.output_fall));
-            measure["from_" + suffix] = spice_number(vdd * (rising ? limits.lower_rise : limits.upper_fall));
-            measure["to_" + suffix] = spice_number(vdd * (rising ? limits.upper_rise : limits.lower_fall));
-        };
-        edge(first_rises, "first");
-        edge(!first_rises, "second");
-        measure["input_rise"] = spice_number(vdd * limits.input_rise);
-        measure["input_fall"] = spice_number(vdd * limits.input_fall);
-        text = read_text(bench.decks / "measure_switching.sp") + text;
-    }
-    fields["measure"] = render(text, measure, "measurement block of " + name);
-    if (!fields["measure"].empty() && fields["measure"].back() == '\n')
-        fields["measure"].pop_back();
-
     Job job;
     job.name = name;
-    job.deck = render(frame, fields, (bench.decks / "transient.sp").string());
     job.names = sweep_names(sweep.switching);
     job.points = static_cast<int>(sweep.points.size());
+    auto finish = [&](const std::string& text, const std::string& key) {
+        std::string rendered = render(text, fields, "measurement block of " + name);
+        if (!rendered.empty() && rendered.back() == '\n')
+            rendered.pop_back();
+        fields[key] = rendered;
+    };
+
+    // Each output edge starts from the DC point of the input's level before it. A floating inner
+    // node keeps the charge of the last edge for microseconds, and the long-idle DC state is the
+    // slowest and the one that signoff simulates.
+    if (sweep.switching) {
+        fs::path deck = bench.decks / "switching.sp";
+        std::string block = read_text(bench.decks / "measure_edge.sp");
+        auto edge = [&](const std::string& suffix, bool input_rises, bool output_rises) {
+            fields["suffix"] = suffix;
+            fields["input_edge"] = input_rises ? "rise" : "fall";
+            fields["input_level"] = spice_number(vdd * (input_rises ? limits.input_rise : limits.input_fall));
+            fields["edge"] = output_rises ? "rise" : "fall";
+            fields["output_level"] = spice_number(vdd * (output_rises ? limits.output_rise : limits.output_fall));
+            fields["from"] = spice_number(vdd * (output_rises ? limits.lower_rise : limits.upper_fall));
+            fields["to"] = spice_number(vdd * (output_rises ? limits.upper_rise : limits.lower_fall));
+            finish(block, "measure_" + suffix);
+        };
+        edge("first", true, sweep.positive);
+        edge("second", false, !sweep.positive);
+        job.deck = render(read_text(deck), fields, deck.string());
+        job.transients = 2 * job.points;
+        return job;
+    }
+
+    // An input that leaves the output still can charge a floating inner node once and never
+    // again, so such a sweep toggles the input one whole cycle before the measured one.
+    std::string vdd_text = spice_number(vdd);
+    fields["wave"] = "0 0 2e-11 0 '2e-11+rise' " + vdd_text + " '2e-11+rise+settle' " + vdd_text +
+                     " '2e-11+rise+settle+fall' 0 't1' 0 't1+rise' " + vdd_text + " 't2' " + vdd_text + " 't2+fall' 0";
+    finish(read_text(bench.decks / "measure_energy.sp"), "measure");
+    fs::path deck = bench.decks / "transient.sp";
+    job.deck = render(read_text(deck), fields, deck.string());
     job.transients = job.points;
     return job;
 }

@@ -4,8 +4,10 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <stdexcept>
+#include <utility>
 
 namespace icorra {
 
@@ -59,20 +61,68 @@ std::vector<ShippedCorner> shipped_corners(const Kit& kit) {
     return found;
 }
 
+// supply first, then temperature
+static std::pair<double, double> distance(const Corner& one, const Corner& other) {
+    return {std::fabs(one.vdd - other.vdd), std::fabs(one.temp - other.temp)};
+}
+
 ShippedCorner nearest_shipped(const std::vector<ShippedCorner>& shipped, const Corner& corner) {
-    const ShippedCorner* best = nullptr;
-    for (const auto& candidate : shipped) {
-        if (candidate.corner.process != corner.process)
-            continue;
-        auto distance = [&](const ShippedCorner& one) {
-            return std::make_pair(std::fabs(one.corner.vdd - corner.vdd), std::fabs(one.corner.temp - corner.temp));
-        };
-        if (!best || distance(candidate) < distance(*best))
-            best = &candidate;
-    }
-    if (!best)
+    const ShippedCorner* nearest = corner_status(shipped, corner).nearest;
+    if (!nearest)
         throw std::runtime_error("the kit ships no corner of process " + corner.process);
-    return *best;
+    return *nearest;
+}
+
+Corner resolve_corner(const std::string& name, const std::vector<ShippedCorner>& shipped) {
+    for (const auto& one : shipped)
+        if (one.corner.name == name)
+            return one.corner;
+    auto parsed = parse_corner_name(name);
+    if (!parsed)
+        throw std::runtime_error("\"" + name + "\" is no corner name such as tt_025C_1v80");
+    return *parsed;
+}
+
+CornerStatus corner_status(const std::vector<ShippedCorner>& shipped, const Corner& corner) {
+    CornerStatus status{corner, nullptr, nullptr};
+    for (const auto& one : shipped) {
+        if (one.corner.process != corner.process)
+            continue;
+        auto [supply, temperature] = distance(one.corner, corner);
+        if (supply < 1e-9 && temperature < 1e-9)
+            status.shipped = &one;
+        if (!status.nearest || distance(one.corner, corner) < distance(status.nearest->corner, corner))
+            status.nearest = &one;
+    }
+    return status;
+}
+
+std::string corner_listing(const std::vector<ShippedCorner>& shipped) {
+    std::string text = "corner           process  vdd_V  temp_C  file\n";
+    char line[400];
+    for (const auto& one : shipped) {
+        std::snprintf(line, sizeof line, "%-16s %-7s %6.2f %7g  %s\n", one.corner.name.c_str(),
+                      one.corner.process.c_str(), one.corner.vdd, one.corner.temp, one.file.filename().c_str());
+        text += line;
+    }
+    return text;
+}
+
+std::string status_line(const CornerStatus& status) {
+    const Corner& corner = status.corner;
+    char figures[120];
+    std::snprintf(figures, sizeof figures, "%s (%s, %.2f V, %g C)", corner.name.c_str(), corner.process.c_str(),
+                  corner.vdd, corner.temp);
+    std::string text = figures;
+    if (status.shipped)
+        text += " is shipped in " + status.shipped->file.filename().string();
+    else if (status.nearest)
+        text += " is not shipped; its header comes from " + status.nearest->file.filename().string();
+    else
+        text += " is not shipped, nor is any corner of its process to take a header from";
+    if (extrapolated(corner))
+        text += "; " + extrapolation_note(corner);
+    return text;
 }
 
 }

@@ -40,4 +40,17 @@ std::vector<ShippedCorner> shipped_corners(const Kit& kit);
 // The shipped corner of the same process nearest in supply, then in temperature.
 ShippedCorner nearest_shipped(const std::vector<ShippedCorner>& shipped, const Corner& corner);
 
+// A corner given by name is the shipped one of that name, else the name's own figures.
+Corner resolve_corner(const std::string& name, const std::vector<ShippedCorner>& shipped);
+
+struct CornerStatus {
+    Corner corner;
+    const ShippedCorner* shipped = nullptr;
+    const ShippedCorner* nearest = nullptr;
+};
+
+CornerStatus corner_status(const std::vector<ShippedCorner>& shipped, const Corner& corner);
+std::string corner_listing(const std::vector<ShippedCorner>& shipped);
+std::string status_line(const CornerStatus& status);
+
 }

@@ -162,9 +162,11 @@ std::vector<CellFigures> signoff_figures(const std::filesystem::path& report, co
     std::map<std::string, std::vector<double>> errors;
     std::map<std::string, std::map<std::string, std::vector<double>>> table_errors;
 
-    std::istringstream lines(read_text(reference));
+    // a corner that the kit does not ship has no reference
+    std::istringstream lines(reference.empty() ? "" : read_text(reference));
     std::string line;
-    if (!std::getline(lines, line) || line.rfind("cell,arc,timing_type,table,index,own_ps,kit_ps", 0) != 0)
+    if (!reference.empty() &&
+        (!std::getline(lines, line) || line.rfind("cell,arc,timing_type,table,index,own_ps,kit_ps", 0) != 0))
         throw std::runtime_error(reference.string() + " does not start with signoff's reference columns");
     int row = 1;
     while (std::getline(lines, line)) {
@@ -212,7 +214,10 @@ std::string figures_table(const std::vector<CellFigures>& figures) {
                        " arc_items worst_arc_% worst_arc_ps worst_item\n";
     char line[400];
     for (const auto& one : figures) {
-        std::snprintf(line, sizeof line, "%-28s %11d %12.2f", one.cell.c_str(), one.kit_entries, one.kit_median_pct);
+        if (one.kit_entries)
+            std::snprintf(line, sizeof line, "%-28s %11d %12.2f", one.cell.c_str(), one.kit_entries, one.kit_median_pct);
+        else
+            std::snprintf(line, sizeof line, "%-28s %11d %12s", one.cell.c_str(), 0, "-");
         text += line;
         for (const auto& table : tables) {
             auto found = one.table_median_pct.find(table);

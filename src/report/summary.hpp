@@ -39,7 +39,7 @@ struct CellFigures {
     std::string worst_item;
 };
 
-// Reads signoff's figures and judges nothing.
+// Reads signoff's figures and judges nothing. An empty reference path leaves the kit columns empty.
 std::vector<CellFigures> signoff_figures(const std::filesystem::path& report, const std::filesystem::path& reference);
 std::string figures_table(const std::vector<CellFigures>& figures);
 

@@ -39,6 +39,61 @@ TEST_CASE("corner names parse as the kit writes them") {
     REQUIRE_FALSE(parse_corner_name("typical"));
 }
 
+TEST_CASE("a corner of process, supply and temperature is named as the kit names its corners") {
+    REQUIRE(make_corner("tt", 1.6, 85).name == "tt_085C_1v60");
+    REQUIRE(make_corner("ss", 1.6, -40).name == "ss_n40C_1v60");
+    REQUIRE(make_corner("tt", 1.8, 150).name == "tt_150C_1v80");
+    Corner tenth = make_corner("tt", 1.8, 125.1);
+    REQUIRE(tenth.name == "tt_125p1C_1v80");
+    auto parsed = parse_corner_name(tenth.name);
+    REQUIRE(parsed);
+    REQUIRE(parsed->temp == Approx(125.1));
+    REQUIRE(parse_corner_name("tt_n41C_1v80")->temp == -41);
+    REQUIRE_THROWS_WITH(make_corner("xx", 1.8, 25), ContainsSubstring("xx"));
+    REQUIRE_THROWS_WITH(make_corner("tt", 1.805, 25), ContainsSubstring("10 mV"));
+    REQUIRE_THROWS_WITH(make_corner("tt", 1.8, 25.05), ContainsSubstring("0.1 C"));
+    REQUIRE_THROWS_WITH(make_corner("tt", 0, 25), ContainsSubstring("10 mV"));
+}
+
+TEST_CASE("temperatures outside -40 to 125 C are flagged as extrapolated") {
+    REQUIRE(extrapolated(make_corner("tt", 1.8, -41)));
+    REQUIRE_FALSE(extrapolated(make_corner("tt", 1.8, -40)));
+    REQUIRE_FALSE(extrapolated(make_corner("tt", 1.8, 125)));
+    REQUIRE(extrapolated(make_corner("tt", 1.8, 125.1)));
+    REQUIRE(extrapolated(*parse_corner_name("tt_n41C_1v80")));
+    REQUIRE_FALSE(extrapolated(*parse_corner_name("tt_085C_1v60")));
+    REQUIRE_THAT(extrapolation_note(make_corner("tt", 1.8, 125.1)), ContainsSubstring("125.1 C"));
+}
+
+TEST_CASE("a requested corner is shipped or takes the header of the nearest of its process") {
+    auto shipped = shipped_corners(Kit::open());
+    auto status = corner_status(shipped, make_corner("tt", 1.8, 100));
+    REQUIRE(status.shipped);
+    REQUIRE(status.shipped->corner.name == "tt_100C_1v80");
+    REQUIRE_THAT(status_line(status), ContainsSubstring("is shipped in sky130_fd_sc_hd__tt_100C_1v80.lib"));
+
+    // nearest in supply before temperature, in both orders of the two
+    auto fresh = corner_status(shipped, resolve_corner("tt_085C_1v60", shipped));
+    REQUIRE_FALSE(fresh.shipped);
+    REQUIRE(fresh.nearest->corner.name == "tt_100C_1v80");
+    REQUIRE(corner_status(shipped, make_corner("tt", 1.6, 40)).nearest->corner.name == "tt_025C_1v80");
+    REQUIRE(corner_status(shipped, make_corner("ss", 1.5, 100)).nearest->corner.name == "ss_n40C_1v44");
+    REQUIRE(corner_status(shipped, make_corner("ss", 1.58, 100)).nearest->corner.name == "ss_100C_1v60");
+
+    auto hot = corner_status(shipped, make_corner("tt", 1.8, 150));
+    REQUIRE_THAT(status_line(hot), ContainsSubstring("not shipped") && ContainsSubstring("extrapolated"));
+    REQUIRE_THAT(status_line(corner_status(shipped, make_corner("tt", 1.8, 125))),
+                 !ContainsSubstring("extrapolated"));
+    auto foreign = corner_status(shipped, make_corner("sf", 1.8, 25));
+    REQUIRE_FALSE(foreign.nearest);
+    REQUIRE_THAT(status_line(foreign), ContainsSubstring("nor is any corner of its process"));
+}
+
+TEST_CASE("a requested corner name that does not parse fails by name") {
+    auto shipped = shipped_corners(Kit::open());
+    REQUIRE_THROWS_WITH(resolve_corner("tt_85C_1v6", shipped), ContainsSubstring("\"tt_85C_1v6\" is no corner name"));
+}
+
 TEST_CASE("a kit that is not on the machine fails by name") {
     REQUIRE_THROWS_WITH(Kit::open("nokit"), ContainsSubstring("nokit"));
 }

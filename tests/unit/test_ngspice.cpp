@@ -206,3 +206,59 @@ TEST_CASE("extracted a21oi_2 B1 and nor3_1 C still energies are those of a stead
         REQUIRE(std::fabs(data.first_from_low) < 0.05e-15);
     }
 }
+
+TEST_CASE("a21oi_2 A1-Y rise starts from the DC point, as after a long idle") {
+    Kit kit = Kit::open();
+    Corner corner = make_corner("tt", 1.6, 85);
+    Header header = read_header_file(nearest_shipped(shipped_corners(kit), corner).file);
+    Group library = read_liberty(nearest_shipped(shipped_corners(kit), corner).file);
+    std::string cell = "sky130_fd_sc_hd__a21oi_2";
+    Bench bench = make_bench(corner, header, model_section(kit.models(), "tt"), prepare_plain(kit, cell),
+                             read_cell_view(library, cell, macro_area(kit.lef(), cell)), "decks");
+    Pool pool("build/test/edge_after_idle", "build/cache", available_cores());
+    double slew = 23.05e-12, load = 1.271e-15, ramp = header.ramp_of(slew, false);
+
+    // icorra's sweep: A1 rises, then falls from its own DC point
+    Levels side{{"A2", true}, {"B1", false}};
+    Sweep sweep{"A1.fall", "A1", "Y", side, true, false, {{slew, load, 1e-9}}};
+    LeakageTable leakage = read_leakage(bench, pool.run({leakage_job(bench, cell + ".leakage")}).front().output,
+                                        cell + ".leakage");
+    std::vector<size_t> missed;
+    auto samples = read_sweep(bench, sweep, pool.run({sweep_job(bench, sweep, cell + ".A1")}).front().output, leakage,
+                              missed);
+    REQUIRE(missed.empty());
+    double table = samples[0].second.delay;
+
+    // a second deck: the same fall after a long idle, and 0.3 ns after A1 rose
+    std::string models, ports;
+    for (const auto& line : bench.models.lines)
+        models += line + "\n";
+    for (const auto& port : bench.netlist.ports)
+        ports += (ports.empty() ? "" : " ") + bench.ports.at(port);
+    struct Fall {
+        double node, delay;
+    };
+    auto fall = [&](bool recent) {
+        std::string ramp_text = spice_number(ramp);
+        std::string wave = "0 1.6 1e-9 1.6 '1e-9+" + ramp_text + "' 0";
+        if (recent)
+            wave = "0 0 '0.7e-9-" + ramp_text + "' 0 0.7e-9 1.6 1e-9 1.6 '1e-9+" + ramp_text + "' 0";
+        std::map<std::string, std::string> fields{
+            {"cell", cell}, {"models", models}, {"temp", "85"}, {"netlist", bench.netlist.text()}, {"vdd", "1.6"},
+            {"side_inputs", "vside_A2 A2 0 1.6\nvside_B1 B1 0 0"}, {"input", "A1"}, {"output", "Y"},
+            {"ports", ports}, {"wave", wave}, {"edge", "1e-9"}, {"stop", "2e-9"}, {"load", spice_number(load)},
+            {"node", "xdut.a_27_297#"}};
+        std::string deck = "tests/cases/decks/edge_after_idle.sp";
+        Job job{cell + (recent ? ".recent" : ".idle"), render(read_text(deck), fields, deck), {"node", "delay"}, 1, 1};
+        auto values = pool.run({job}).front().output.points[0];
+        return Fall{values.at("node"), values.at("delay")};
+    };
+    Fall idle = fall(false), recent = fall(true);
+    INFO("sweep " << table * 1e12 << " ps; after a long idle " << idle.delay * 1e12 << " ps with the pull-up node at "
+                  << idle.node << " V; 0.3 ns after A1 rose " << recent.delay * 1e12 << " ps with the node at "
+                  << recent.node << " V");
+    REQUIRE(table == Approx(idle.delay).epsilon(0.005));
+    REQUIRE(recent.delay < 0.97 * idle.delay);
+    REQUIRE(recent.node > idle.node + 0.2);
+}
+

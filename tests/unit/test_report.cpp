@@ -31,6 +31,18 @@ TEST_CASE("per cell figures from a signoff report") {
     REQUIRE_THAT(table, ContainsSubstring("       50.00       10.00           -           -"));
 }
 
+TEST_CASE("figures of a corner that the kit does not ship leave the kit columns empty") {
+    auto figures = signoff_figures("tests/cases/report/report.json", "");
+    REQUIRE(figures.size() == 2);
+    REQUIRE(figures[0].kit_entries == 0);
+    REQUIRE(figures[0].table_median_pct.empty());
+    REQUIRE(figures[0].worst_arc_pct == Approx(100.0 * 2 / 48));
+    REQUIRE(figures[1].worst_arc_pct == Approx(100.0 / 11));
+    REQUIRE_THAT(figures_table(figures), ContainsSubstring("sky130_fd_sc_hd__inv_1                 0            -           -"));
+    REQUIRE_THROWS_WITH(signoff_figures("tests/cases/report/report.json", "tests/cases/report/none.csv"),
+                        ContainsSubstring("none.csv"));
+}
+
 TEST_CASE("a report with a missing section or a garbled value fails") {
     REQUIRE_THROWS_WITH(signoff_figures("tests/cases/report/no_arcs.json", "tests/cases/report/reference.csv"),
                         ContainsSubstring("no arcs section"));

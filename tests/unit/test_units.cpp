@@ -6,12 +6,14 @@
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <functional>
 #include <map>
 
 using namespace icorra;
 using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
@@ -220,4 +222,50 @@ TEST_CASE("every table has as many index points as its template, as ABC requires
     };
     visit(library);
     REQUIRE(tables == 1 + 2 + 8 + 4);
+}
+
+TEST_CASE("an absent corner takes the nearest shipped header and writes its own conditions") {
+    auto shipped = shipped_corners(Kit::open());
+    Corner corner = resolve_corner("tt_085C_1v60", shipped);
+    fs::path source = nearest_shipped(shipped, corner).file;
+    Header header = read_header_file(source);
+    Group library = parse_liberty(write_header(header, corner, {inverter()}, {"plain", source.filename().string()}) +
+                                      write_cell(inverter(), header) + "}\n",
+                                  "written");
+    REQUIRE(library.name() == "sky130_fd_sc_hd__tt_085C_1v60");
+    REQUIRE(library.number("nom_voltage") == Approx(1.6));
+    REQUIRE(library.number("nom_temperature") == Approx(85));
+    const Group* conditions = library.find("operating_conditions", "tt_085C_1v60");
+    REQUIRE(conditions);
+    REQUIRE(conditions->number("voltage") == Approx(1.6));
+    REQUIRE(conditions->number("temperature") == Approx(85));
+    REQUIRE(library.text("default_operating_conditions") == "tt_085C_1v60");
+    REQUIRE_THAT(library.text("comment"), ContainsSubstring("sky130_fd_sc_hd__tt_100C_1v80.lib") &&
+                                              ContainsSubstring("make lib CORNER=tt_085C_1v60 NETLIST=plain") &&
+                                              !ContainsSubstring("extrapolated"));
+
+    // supplies take the new corner's voltage, grounds stay at zero
+    Header reread = read_header(library, "written");
+    REQUIRE(reread.units.time.seconds_or_si == header.units.time.seconds_or_si);
+    REQUIRE(reread.default_max_transition == Approx(header.default_max_transition));
+    REQUIRE(reread.thresholds.upper_rise == Approx(header.thresholds.upper_rise));
+    int supplies = 0;
+    for (const auto& [key, values] : library.complex) {
+        if (key != "voltage_map")
+            continue;
+        bool ground = values.front() == "VGND" || values.front() == "VNB" || values.front() == "VSS";
+        REQUIRE(std::stod(values.back()) == Approx(ground ? 0.0 : 1.6));
+        supplies += values.front() == "VPWR";
+    }
+    REQUIRE(supplies == 1);
+}
+
+TEST_CASE("an extrapolated corner says so in the library's comment") {
+    Header header = read_header_file(Kit::open().liberty("tt_100C_1v80"));
+    Corner hot = make_corner("tt", 1.8, 150);
+    Group library = parse_liberty(write_header(header, hot, {inverter()}, {"plain", "test"}) + "}\n", "written");
+    REQUIRE_THAT(library.text("comment"), ContainsSubstring("tt_150C_1v80 is extrapolated: 150 C lies outside -40 to 125 C"));
+    Corner edge = make_corner("tt", 1.8, 125);
+    Group inside = parse_liberty(write_header(header, edge, {inverter()}, {"plain", "test"}) + "}\n", "written");
+    REQUIRE_THAT(inside.text("comment"), !ContainsSubstring("extrapolated"));
 }

@@ -1,0 +1,163 @@
+Cells at tt_085C_1v60 from kit SPICE
+====================================
+
+These figures describe the library ``tt_085C_1v60-plain`` of the seven cells inv_1, nand2_1,
+nor3_1, a21oi_2, xnor2_1, mux2i_1 and buf_8 at a corner that the kit does not ship, as the commit
+that adds this page builds it. They were measured on the development machine, an 8-core Intel
+Xeon host at 2.0 GHz, and on the same host restricted to two cores.
+
+Corner
+------
+
+Run: ``icorra corners --corner tt_085C_1v60``, which lists the 16 shipped corners and ends with
+this line.
+
+.. code-block:: text
+
+   requested tt_085C_1v60 (tt, 1.60 V, 85 C) is not shipped; its header comes from sky130_fd_sc_hd__tt_100C_1v80.lib
+
+Both shipped tt corners lie 0.20 V from the new supply, and tt_100C_1v80 lies nearer in
+temperature. The units, thresholds, ``default_max_transition`` of 1.5 ns and the index grids come
+from that file, and the operating conditions, ``nom_voltage``, ``nom_temperature`` and supply
+values are those of tt_085C_1v60. 85 °C lies within -40 to 125 °C, so nothing is flagged.
+
+Cost
+----
+
+Run: ``icorra char --corner tt_085C_1v60 --netlist plain --build /tmp/fresh/tt_085C_1v60-plain -j 8``
+with a fresh build folder that holds only a copy of the netlists, so that the cache starts empty.
+The figures are its ``usage.txt``. A transient is one output edge of a switching point, from its DC
+point, or one still-input point of two whole input cycles.
+
+========================  =========  ==========  ===========  ===================  ==========
+cell                      processes  transients  CPU seconds  largest ngspice RSS  wall time
+========================  =========  ==========  ===========  ===================  ==========
+sky130_fd_sc_hd__inv_1    8          648         21.1         74.4 MB              66.5 s
+sky130_fd_sc_hd__nand2_1  15         1088        38.7         73.9 MB              50.3 s
+sky130_fd_sc_hd__nor3_1   28         1731        80.2         74.0 MB              56.4 s
+sky130_fd_sc_hd__a21oi_2  39         2889        187.5        76.5 MB              80.1 s
+sky130_fd_sc_hd__xnor2_1  25         1616        96.8         74.2 MB              63.2 s
+sky130_fd_sc_hd__mux2i_1  39         2876        160.2        74.6 MB              84.7 s
+sky130_fd_sc_hd__buf_8    8          586         53.5         76.5 MB              86.1 s
+library                   162        11434       638.0        76.5 MB              87.2 s
+========================  =========  ==========  ===========  ===================  ==========
+
+The cells share one pool of eight workers, so a cell's wall time includes waiting for the others.
+
+Grids
+-----
+
+From ``build/lib/tt_085C_1v60-plain/cells/CELL.report`` of the same run. Each arc starts from the
+kit's grid of that cell at tt_100C_1v80, and the two refinement passes add slews and loads where
+interpolation missed.
+
+========  ==========================================  ==================================  ===============
+cell      arcs                                        final grids                         max_capacitance
+========  ==========================================  ==================================  ===============
+inv_1     A-Y                                         12 x 16                             123.7 fF
+nand2_1   A-Y, B-Y                                    11 x 13, 11 x 12                    123.2 fF
+nor3_1    A-Y, B-Y, C-Y                               11 x 13 each                        39.03 fF
+a21oi_2   A1-Y, A2-Y, B1-Y                            11 x 13, 9 x 13, 12 x 14            119.4 fF
+xnor2_1   A-Y positive and negative, B-Y positive     8 x 10, 9 x 12, 8 x 10, 11 x 12     59.55 fF
+          and negative
+mux2i_1   A0-Y, A1-Y, S-Y positive and negative       11 x 13, 11 x 13, 7 x 7, 9 x 12     58.81 fF
+buf_8     A-X                                         12 x 14                             990 fF
+========  ==========================================  ==================================  ===============
+
+Accuracy
+--------
+
+Run: ``make check``, whose ``signoff run signoff/hd_new.toml`` ended ``SIGNOFF OPEN``, then
+``icorra figures build/signoff/hd_new/report.json``. The kit ships no table at this corner, so the
+reference check does not apply and the figures hold no kit median. The worst arc is the arcs item
+of ``signoff`` whose table lies furthest from its fresh ngspice run.
+
+========================  =========  =====================================================
+cell                      arc items  worst arc
+========================  =========  =====================================================
+sky130_fd_sc_hd__inv_1    8          1.31% (0.42 ps), slew A-Y fall between grid points
+sky130_fd_sc_hd__nand2_1  16         0.86% (0.82 ps), delay B-Y rise between grid points
+sky130_fd_sc_hd__nor3_1   24         1.28% (2.62 ps), delay A-Y fall between grid points
+sky130_fd_sc_hd__a21oi_2  24         0.69% (0.60 ps), slew B1-Y fall between grid points
+sky130_fd_sc_hd__xnor2_1  32         1.73% (1.73 ps), delay B-Y negative fall between
+                                     grid points
+sky130_fd_sc_hd__mux2i_1  32         0.77% (0.29 ps), slew A1-Y fall between grid points
+sky130_fd_sc_hd__buf_8    8          1.19% (3.06 ps), delay A-X fall between grid points
+========================  =========  =====================================================
+
+The locked bound is 5% or 2 ps for each arc, on a grid point and between points. No cell missed,
+so all seven are in the library and none stands in ``signoff/pending``.
+
+Error histogram
+---------------
+
+Run: ``icorra histogram build/signoff/hd_new/report.json --out build/histogram/hd_new`` on the
+report above. Its table is committed as ``histogram_tt_085C_1v60_plain.txt`` beside this page,
+with one row per arc class: cell kind, delay or slew, output edge, and grid point or between
+points. Of the 144 timing items, 119 lie within 0.5% of ngspice, 16 within 1% and 9 within 2%,
+and none further. On grid points no item lies more than 0.24% from ngspice.
+
+Between grid points, the points that the tables never simulated, the worst error of each arc
+class is the following, in percent and with its arc.
+
+========  ======================  ======================  ======================  ======================
+cell      delay rise              delay fall              slew rise               slew fall
+========  ======================  ======================  ======================  ======================
+inv_1     0.84 A-Y                1.05 A-Y                1.07 A-Y                1.31 A-Y
+nand2_1   0.86 B-Y                0.58 B-Y                0.81 B-Y                0.32 B-Y
+nor3_1    0.13 C-Y                1.28 A-Y                0.88 B-Y                0.70 A-Y
+a21oi_2   0.35 A2-Y               0.54 A2-Y               0.33 A2-Y               0.69 B1-Y
+xnor2_1   0.81 B-Y negative       1.73 B-Y negative       0.48 B-Y negative       0.74 B-Y positive
+mux2i_1   0.64 S-Y negative       0.43 A1-Y               0.25 A1-Y               0.77 A1-Y
+buf_8     0.69 A-X                1.19 A-X                0.48 A-X                0.03 A-X
+========  ======================  ======================  ======================  ======================
+
+The largest in picoseconds is 3.06 ps (1.19%), buf_8's A-X fall delay between grid points.
+
+Own checks
+----------
+
+Run: ``make check``, whose ``icorra verify --corner tt_085C_1v60 --netlist plain`` wrote
+``build/lib/tt_085C_1v60-plain/verify.txt``.
+
+The 36 leakage states of the seven cells agree with their held transients within 0.02% as
+printed; the largest difference is nor3_1's ``A&B&!C`` (0.4821 pW written, 0.482 pW held).
+
+========  ===============  ========================  ======================================
+cell      max_capacitance  longest transition there  arc, side state and edge
+========  ===============  ========================  ======================================
+inv_1     123.7 fF         1490 ps                   A, output rise
+nand2_1   123.2 fF         1495 ps                   B when A, output rise
+nor3_1    39.03 fF         1494 ps                   B when !A&!C, output rise
+a21oi_2   119.4 fF         1495 ps                   A2 when A1&!B1, output rise
+xnor2_1   59.55 fF         1494 ps                   B when !A, output rise
+mux2i_1   58.81 fF         1492 ps                   A1 when !A0&S, output rise
+buf_8     990 fF           1493 ps                   A, output rise
+========  ===============  ========================  ======================================
+
+Mapping
+-------
+
+Run: ``make check``, whose ``make mapping CORNER=tt_085C_1v60`` mapped both designs on the
+library above and ran ``icorra path`` on each worst path.
+
+==========  ==========================  =========  =========  =====
+design      path                        OpenSTA    ngspice    error
+==========  ==========================  =========  =========  =====
+adder4      a[0] rise to cout rise      0.8153 ns  0.8265 ns  1.36%
+            a[0] fall to cout fall      0.6958 ns  0.7029 ns  1.01%
+mux4        s[0] fall to y[0] fall      0.4620 ns  0.4468 ns  3.41%
+            s[0] rise to y[0] rise      0.3936 ns  0.3879 ns  1.47%
+==========  ==========================  =========  =========  =====
+
+Verdict
+-------
+
+``SIGNOFF OPEN``: lock, liberty (25 of 25), logic (7 of 7), arcs (200 of 200) and rebuilt pass,
+and the reference check does not apply. The one open item is the ``ring_period`` row of the
+specification, which waits for the ring flow and stands in ``signoff/pending`` as not built.
+
+CI
+--
+
+CI

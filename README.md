@@ -1,6 +1,6 @@
 # icorra
 
-icorra characterises sky130_fd_sc_hd cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It renders SPICE decks from templates in `decks/`, runs whole sweeps inside single ngspice processes on a pool of workers, caches every result under the SHA-256 of its deck, and measures delays, transitions, internal energy, pin capacitance, leakage and max_capacitance on the kit's table grids, refined where bilinear interpolation falls short. A library is named by its corner and netlist kind, `plain` for the kit's SPICE netlists or `extracted` for netlists that Magic extracts from the kit's layouts, such as `tt_025C_1v80-extracted`, and holds inv_1, nand2_1, nor3_1, a21oi_2, xnor2_1, mux2i_1 and buf_8. The method is described in `doc/cells.rst`; wires and ring oscillators are planned in the architecture and are not built yet (see `signoff/pending`).
+icorra characterises sky130_fd_sc_hd cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It renders SPICE decks from templates in `decks/`, runs whole sweeps inside single ngspice processes on a pool of workers, caches every result under the SHA-256 of its deck, and measures delays, transitions, internal energy, pin capacitance, leakage and max_capacitance on the kit's table grids, refined where bilinear interpolation falls short. A library is named by its corner and netlist kind, `plain` for the kit's SPICE netlists or `extracted` for netlists that Magic extracts from the kit's layouts, such as `tt_025C_1v80-extracted`, at a corner that the kit ships or one that it does not, such as `tt_085C_1v60`, and holds inv_1, nand2_1, nor3_1, a21oi_2, xnor2_1, mux2i_1 and buf_8. The method is described in `doc/cells.rst`; wires and ring oscillators are planned in the architecture and are not built yet (see `signoff/pending`).
 
 ## Set-up
 
@@ -9,9 +9,13 @@ On a fresh machine, from the project's root:
 | command | what it does |
 |---|---|
 | `make` | installs the Debian packages that are missing, builds `icorra`, and writes the default library `build/lib/tt_025C_1v80-plain/sky130_fd_sc_hd__tt_025C_1v80.lib` |
-| `make check` | also runs the unit tests under ctest, and for each of the libraries `tt_025C_1v80-plain` and `tt_025C_1v80-extracted` the second simulations of `icorra verify`, the mapping of `tests/cases/mapping/`, `signoff run` on its configuration (`signoff/hd_tt_plain.toml`, `signoff/hd_tt_extracted.toml`) and the error histogram of that run, and the nand2_1 fault test on the plain library |
+| `make check` | also runs the unit tests under ctest, and for each of the libraries `tt_025C_1v80-plain`, `tt_025C_1v80-extracted` and `tt_085C_1v60-plain` the second simulations of `icorra verify`, the mapping of `tests/cases/mapping/`, `signoff run` on its configuration (`signoff/hd_tt_plain.toml`, `signoff/hd_tt_extracted.toml`, `signoff/hd_new.toml`) and the error histogram of that run, and the nand2_1 fault test on the plain tt_025C_1v80 library |
 
-`make` takes `CORNER`, `NETLIST` (`plain` or `extracted`) and `JOBS` (ngspice processes at once, by default all cores), so `make NETLIST=extracted` writes `build/lib/tt_025C_1v80-extracted/sky130_fd_sc_hd__tt_025C_1v80.lib`. Installing packages needs root.
+`make` takes `CORNER`, `NETLIST` (`plain` or `extracted`) and `JOBS` (ngspice processes at once, by default all cores), so `make CORNER=tt_085C_1v60` writes `build/lib/tt_085C_1v60-plain/sky130_fd_sc_hd__tt_085C_1v60.lib`, a corner that the kit does not ship. A corner needs a `[[library]]` list in `config/sky130_fd_sc_hd.toml`, and `make signoff` needs a configuration for it. Installing packages needs root.
+
+`make example` writes `build/lib/tt_150C_1v80-plain/`, a worked example at 150 °C, outside -40 to 125 °C and therefore flagged as extrapolated. No locked configuration signs it off, and CI does not build it.
+
+`lib/` holds the merged library of each configuration that CI signs off, as `make samples` copies it from `build/lib/`. Each file's `comment` names the commands that wrote it, and the `[[rebuilt]]` entry of its configuration compares it with the library just built.
 
 ## Tools
 
@@ -31,6 +35,7 @@ On a fresh machine, from the project's root:
 
 | command | result |
 |---|---|
+| `icorra corners [--corner C \| --process P --vdd V --temp T]` | the kit's shipped corners, and whether it ships the requested one or which shipped file gives its header; a temperature outside -40 to 125 °C is flagged as extrapolated on standard error |
 | `icorra netlist --corner C --netlist plain` | `build/netlists/plain/CELL.spice` for the library's cells |
 | `icorra netlist --corner C --netlist extracted [-j N]` | `build/netlists/extracted/CELL.spice` from Magic, with ports in the kit's order and no `#` in node names, each compared by Netgen with the kit's CDL in `build/extract/CELL/`; fails on a mismatch |
 | `icorra char --corner C --netlist K [-j N]` | `build/lib/C-K/cells/CELL.lib`, `header.lib`, `usage.txt` |
@@ -39,7 +44,7 @@ On a fresh machine, from the project's root:
 | `make mapping` | maps `tests/cases/mapping/adder4.v` and `mux4.v` with `abc -liberty` onto the library, times them in OpenSTA and runs `icorra path` on each worst path; fails on any warning, error or foreign cell, or a path that misses ngspice |
 | `icorra path NETLIST PATH VECTOR --corner C` | the arrival at every pin of an OpenSTA path of a mapped netlist against one ngspice run of the netlist with the path sensitised by the vector; fails past `--pct` (10%) at the endpoint |
 | `icorra compare BEFORE AFTER [--cell CELL]` | the shift of every timing table entry at shared grid points |
-| `icorra figures REPORT REFERENCE` | per cell kit median and worst arc error from a `signoff` run |
+| `icorra figures REPORT [REFERENCE]` | per cell kit median and worst arc error from a `signoff` run; without signoff's reference CSV, as for a corner that the kit does not ship, the worst arc error alone |
 | `icorra histogram REPORT --out DIR` | the arcs items of a `signoff` run by arc class, as `DIR/histogram.txt` and `DIR/histogram.png` |
 
 The cell lists and grid counts are in `config/sky130_fd_sc_hd.toml`. Measured results are in `doc/results/`, and the project's account of the design review is in `doc/design_review.rst`.
