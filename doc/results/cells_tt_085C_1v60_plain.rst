@@ -160,4 +160,12 @@ specification, which waits for the ring flow and stands in ``signoff/pending`` a
 CI
 --
 
-CI
+Run: ``HOME=$(mktemp -d) taskset -c 0,1 .ci/run`` on a clean clone of commit 7945849 in
+``/tmp``, which builds and signs off the three libraries ``tt_025C_1v80-plain``,
+``tt_025C_1v80-extracted`` and ``tt_085C_1v60-plain``. It ended with exit status 0 after 1639 s,
+against a budget of 60 minutes. The characterisation took 335 s, 365 s and 336 s of wall time for
+the three libraries on two workers, and ``signoff``'s nand2_1 fault rebuild 213 s. The verdicts were
+``SIGNOFF PASS`` for ``hd_tt_plain`` and ``SIGNOFF OPEN`` for ``hd_tt_extracted`` and ``hd_new``,
+with every open item in ``signoff/pending``, and each ``[[rebuilt]]`` sample equal to the library
+just built. The clone has no ``../shared/lock`` beside it, so its lock check had nothing to compare
+and ended not applicable; in the project's own folder it passes.
