@@ -26,6 +26,7 @@
 #include <iostream>
 #include <map>
 #include <mutex>
+#include <optional>
 #include <set>
 #include <thread>
 
@@ -400,15 +401,18 @@ struct CornerRequest {
 int run_corners(const CornerRequest& request, bool by_figures) {
     Kit kit = Kit::open(request.kit);
     auto shipped = shipped_corners(kit);
-    if (request.name.empty() && !by_figures) {
-        std::cout << corner_listing(shipped);
+    std::optional<Corner> corner;
+    if (by_figures)
+        corner = make_corner(request.process, request.vdd, request.temp);
+    else if (!request.name.empty())
+        corner = resolve_corner(request.name, shipped);
+
+    std::cout << corner_listing(shipped);
+    if (!corner)
         return 0;
-    }
-    Corner corner = by_figures ? make_corner(request.process, request.vdd, request.temp)
-                               : resolve_corner(request.name, shipped);
-    std::cout << corner_listing(shipped) << "requested " << status_line(corner_status(shipped, corner)) << "\n";
-    if (extrapolated(corner))
-        std::cerr << "icorra: warning: " << extrapolation_note(corner) << "\n";
+    std::cout << "requested " << status_line(corner_status(shipped, *corner)) << "\n";
+    if (extrapolated(*corner))
+        std::cerr << "icorra: warning: " << extrapolation_note(*corner) << "\n";
     return 0;
 }
 

@@ -35,7 +35,7 @@ Bench make_bench(const Corner& corner, const Header& header, const ModelSet& mod
     return bench;
 }
 
-static void common_lines(const Bench& bench, std::map<std::string, std::string>& fields) {
+void bench_fields(const Bench& bench, std::map<std::string, std::string>& fields) {
     std::string models;
     for (const auto& line : bench.models.lines)
         models += line + "\n";
@@ -80,7 +80,7 @@ Job sweep_job(const Bench& bench, const Sweep& sweep, const std::string& name) {
     if (sweep.points.empty())
         throw std::runtime_error(name + ": a sweep with no point");
     std::map<std::string, std::string> fields;
-    common_lines(bench, fields);
+    bench_fields(bench, fields);
     double vdd = bench.corner.vdd;
     const auto& limits = bench.header.thresholds;
     fields["title"] = name + ": " + sweep.related + " to " + sweep.output +
@@ -109,9 +109,10 @@ Job sweep_job(const Bench& bench, const Sweep& sweep, const std::string& name) {
         stops.push_back(starts.back() + cycle);
     }
     fields["count"] = std::to_string(sweep.points.size());
+    // a switching deck ends each of its two transients by the edge's own ramp and settling time
     fields["vectors"] = vector_lines("rises", rises) + vector_lines("falls", falls) + vector_lines("settles", settles) +
                         vector_lines("loads", loads) + vector_lines("steps", steps) + vector_lines("starts", starts) +
-                        vector_lines("stops", stops);
+                        (sweep.switching ? "" : vector_lines("stops", stops));
 
     Job job;
     job.name = name;
@@ -212,7 +213,7 @@ std::vector<Sample> read_sweep(const Bench& bench, const Sweep& sweep, const Out
 
 void state_fields(const Bench& bench, const std::vector<Levels>& states, std::map<std::string, std::string>& fields,
                   const std::string& switching) {
-    common_lines(bench, fields);
+    bench_fields(bench, fields);
     auto inputs = bench.view.input_names();
     fields["count"] = std::to_string(states.size());
     std::string levels, sources, vectors, alters;

@@ -74,6 +74,9 @@ std::vector<Sample> read_sweep(const Bench& bench, const Sweep& sweep, const Out
 
 Job leakage_job(const Bench& bench, const std::string& name);
 
+// The fields that every deck of a bench shares: models, temp, netlist, vdd, cell and ports.
+void bench_fields(const Bench& bench, std::map<std::string, std::string>& fields);
+
 // Models, netlist and a DC source on each input but the switching one, whose levels a control
 // loop sets state by state.
 void state_fields(const Bench& bench, const std::vector<Levels>& states, std::map<std::string, std::string>& fields,

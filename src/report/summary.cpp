@@ -157,16 +157,13 @@ std::vector<ArcItem> arc_items(const std::filesystem::path& report) {
     return items;
 }
 
-std::vector<CellFigures> signoff_figures(const std::filesystem::path& report, const std::filesystem::path& reference) {
-    std::map<std::string, CellFigures> cells;
+// kit medians of each cell, in all and by timing table, from signoff's reference CSV
+static void add_kit_medians(const std::filesystem::path& reference, std::map<std::string, CellFigures>& cells) {
     std::map<std::string, std::vector<double>> errors;
     std::map<std::string, std::map<std::string, std::vector<double>>> table_errors;
-
-    // a corner that the kit does not ship has no reference
-    std::istringstream lines(reference.empty() ? "" : read_text(reference));
+    std::istringstream lines(read_text(reference));
     std::string line;
-    if (!reference.empty() &&
-        (!std::getline(lines, line) || line.rfind("cell,arc,timing_type,table,index,own_ps,kit_ps", 0) != 0))
+    if (!std::getline(lines, line) || line.rfind("cell,arc,timing_type,table,index,own_ps,kit_ps", 0) != 0)
         throw std::runtime_error(reference.string() + " does not start with signoff's reference columns");
     int row = 1;
     while (std::getline(lines, line)) {
@@ -191,6 +188,14 @@ std::vector<CellFigures> signoff_figures(const std::filesystem::path& report, co
         for (const auto& [table, some] : table_errors[cell])
             cells[cell].table_median_pct[table] = median(some);
     }
+}
+
+std::vector<CellFigures> signoff_figures(const std::filesystem::path& report, const std::filesystem::path& reference) {
+    std::map<std::string, CellFigures> cells;
+
+    // a corner that the kit does not ship has no reference
+    if (!reference.empty())
+        add_kit_medians(reference, cells);
 
     for (const auto& item : arc_items(report)) {
         auto& figures = cells[item.cell];

@@ -18,12 +18,9 @@ struct Inverter : InverterBench {
     using InverterBench::InverterBench;
 
     std::map<std::string, std::string> fields() const {
-        std::string models;
-        for (const auto& line : bench.models.lines)
-            models += line + "\n";
-        return {{"cell", cell}, {"models", models}, {"temp", "25"}, {"netlist", bench.netlist.text()},
-                {"vdd", "1.8"}, {"side_inputs", ""}, {"input", "A"}, {"output", "Y"},
-                {"ports", "A 0 0 supply supply Y"}};
+        std::map<std::string, std::string> text{{"side_inputs", ""}, {"input", "A"}, {"output", "Y"}};
+        bench_fields(bench, text);
+        return text;
     }
 
     Output run(const std::string& deck, std::map<std::string, std::string> extra, const std::vector<std::string>& names,
@@ -124,11 +121,6 @@ StillEnergies still_energies(const Bench& bench, const Header& header, Pool& poo
     const std::string& cell = bench.view.name;
     LeakageTable leakage =
         read_leakage(bench, pool.run({leakage_job(bench, cell + ".leakage")}).front().output, cell + ".leakage");
-    std::string models, ports;
-    for (const auto& line : bench.models.lines)
-        models += line + "\n";
-    for (const auto& port : bench.netlist.ports)
-        ports += (ports.empty() ? "" : " ") + bench.ports.at(port);
     double slew = 1e-11, load = 5e-16, settle = 2e-9;
 
     Sweep sweep{input + ".still", input, "Y", side, false, false, {{slew, load, settle}}};
@@ -146,10 +138,10 @@ StillEnergies still_energies(const Bench& bench, const Header& header, Pool& poo
     double leak = 0.5 * (leakage.of(low) + leakage.of(high)) * 2e-8;
     auto cycles = [&](bool from_high) {
         std::map<std::string, std::string> fields{
-            {"cell", cell}, {"models", models}, {"temp", "25"}, {"netlist", bench.netlist.text()}, {"vdd", "1.8"},
-            {"side_inputs", sources}, {"input", input}, {"output", "Y"}, {"ports", ports},
+            {"side_inputs", sources}, {"input", input}, {"output", "Y"},
             {"ramp", spice_number(header.ramp_of(slew, true))}, {"load", spice_number(load)},
             {"start", from_high ? "1.8" : "0"}, {"other", from_high ? "0" : "1.8"}};
+        bench_fields(bench, fields);
         std::string deck = "tests/cases/decks/input_cycles.sp";
         std::string name = cell + ".cycles." + input + (from_high ? ".high" : ".low");
         return pool.run({Job{name, render(read_text(deck), fields, deck), {"first", "third"}, 1, 1}}).front().output.points[0];
@@ -210,8 +202,9 @@ TEST_CASE("extracted a21oi_2 B1 and nor3_1 C still energies are those of a stead
 TEST_CASE("a21oi_2 A1-Y rise starts from the DC point, as after a long idle") {
     Kit kit = Kit::open();
     Corner corner = make_corner("tt", 1.6, 85);
-    Header header = read_header_file(nearest_shipped(shipped_corners(kit), corner).file);
-    Group library = read_liberty(nearest_shipped(shipped_corners(kit), corner).file);
+    fs::path source = nearest_shipped(shipped_corners(kit), corner).file;
+    Header header = read_header_file(source);
+    Group library = read_liberty(source);
     std::string cell = "sky130_fd_sc_hd__a21oi_2";
     Bench bench = make_bench(corner, header, model_section(kit.models(), "tt"), prepare_plain(kit, cell),
                              read_cell_view(library, cell, macro_area(kit.lef(), cell)), "decks");
@@ -230,11 +223,6 @@ TEST_CASE("a21oi_2 A1-Y rise starts from the DC point, as after a long idle") {
     double table = samples[0].second.delay;
 
     // a second deck: the same fall after a long idle, and 0.3 ns after A1 rose
-    std::string models, ports;
-    for (const auto& line : bench.models.lines)
-        models += line + "\n";
-    for (const auto& port : bench.netlist.ports)
-        ports += (ports.empty() ? "" : " ") + bench.ports.at(port);
     struct Fall {
         double node, delay;
     };
@@ -244,10 +232,10 @@ TEST_CASE("a21oi_2 A1-Y rise starts from the DC point, as after a long idle") {
         if (recent)
             wave = "0 0 '0.7e-9-" + ramp_text + "' 0 0.7e-9 1.6 1e-9 1.6 '1e-9+" + ramp_text + "' 0";
         std::map<std::string, std::string> fields{
-            {"cell", cell}, {"models", models}, {"temp", "85"}, {"netlist", bench.netlist.text()}, {"vdd", "1.6"},
             {"side_inputs", "vside_A2 A2 0 1.6\nvside_B1 B1 0 0"}, {"input", "A1"}, {"output", "Y"},
-            {"ports", ports}, {"wave", wave}, {"edge", "1e-9"}, {"stop", "2e-9"}, {"load", spice_number(load)},
+            {"wave", wave}, {"edge", "1e-9"}, {"stop", "2e-9"}, {"load", spice_number(load)},
             {"node", "xdut.a_27_297#"}};
+        bench_fields(bench, fields);
         std::string deck = "tests/cases/decks/edge_after_idle.sp";
         Job job{cell + (recent ? ".recent" : ".idle"), render(read_text(deck), fields, deck), {"node", "delay"}, 1, 1};
         auto values = pool.run({job}).front().output.points[0];
