@@ -380,7 +380,7 @@ int run_compare(const std::string& before, const std::string& after, double shar
     std::printf("%-26s %-8s %-16s %4s %4s %12s %12s %9s %s\n", "cell", "arc", "table", "row", "col", "before_ps",
                 "after_ps", "shift_%", "past");
     for (const auto& shift : shifts) {
-        std::string arc = shift.related + "-" + shift.pin;
+        std::string arc = shift.related + "-" + shift.pin + (shift.when.empty() ? "" : "@" + shift.when);
         std::printf("%-26s %-8s %-16s %4zu %4zu %12.4f %12.4f %9.2f %s\n", shift.cell.c_str(), arc.c_str(),
                     shift.table.c_str(), shift.row, shift.column, shift.before * 1e12, shift.after * 1e12,
                     100 * (shift.after - shift.before) / std::fabs(shift.before), shift.past ? "yes" : "no");

@@ -1,8 +1,7 @@
 #include "liberty/compare.hpp"
 
 #include "kit/header.hpp"
-
-#include "cell/table.hpp"
+#include "liberty/lookup.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -14,10 +13,15 @@ static double time_unit(const Group& library) {
     return parse_unit(library.text("time_unit"), "time").seconds_or_si;
 }
 
+static std::string condition_of(const Group& timing) {
+    const std::string* when = timing.attribute("when");
+    return when ? *when : "";
+}
+
 static const Group* twin(const Group& pin, const Group& timing) {
     for (const Group* other : pin.all("timing"))
         if (other->text("related_pin") == timing.text("related_pin") &&
-            other->text("timing_sense") == timing.text("timing_sense"))
+            other->text("timing_sense") == timing.text("timing_sense") && condition_of(*other) == condition_of(timing))
             return other;
     return nullptr;
 }
@@ -40,25 +44,14 @@ std::vector<Shift> table_shifts(const Group& before, const Group& after, double 
                 const Group* other_timing = twin(*other_pin, *timing);
                 if (!other_timing)
                     throw std::runtime_error(cell->name() + " " + pin->name() + ": the second library lacks the arc from " +
-                                             timing->text("related_pin"));
+                                             timing->text("related_pin") +
+                                             (condition_of(*timing).empty() ? "" : " when " + condition_of(*timing)));
                 for (const auto& table : timing->groups) {
                     auto found = other_timing->all(table.type);
                     if (found.size() != 1)
                         throw std::runtime_error(cell->name() + ": the second library has no single " + table.type);
                     std::string where = cell->name() + " " + table.type;
-                    auto read = [&](const Group& group) {
-                        const auto* first = group.complex_attribute("index_1");
-                        const auto* second = group.complex_attribute("index_2");
-                        const auto* values = group.complex_attribute("values");
-                        if (!first || !second || !values)
-                            throw std::runtime_error(where + " lacks an index or its values");
-                        Table found(numbers_of(*first, where), numbers_of(*second, where));
-                        found.values = numbers_of(*values, where);
-                        if (found.values.size() != found.index_1.size() * found.index_2.size())
-                            throw std::runtime_error(where + ": the values do not fill the index");
-                        return found;
-                    };
-                    Table mine = read(table), theirs = read(*found.front());
+                    Table mine = liberty_table(table, where), theirs = liberty_table(*found.front(), where);
                     // points of both grids, since refinement may add rows to one only
                     for (size_t i = 0; i < mine.index_1.size(); ++i)
                         for (size_t j = 0; j < mine.index_2.size(); ++j) {
@@ -67,7 +60,7 @@ std::vector<Shift> table_shifts(const Group& before, const Group& after, double 
                             if (row == theirs.index_1.end() || column == theirs.index_2.end())
                                 continue;
                             Shift shift{cell->name(), pin->name(), timing->text("related_pin"),
-                                        timing->text("timing_sense"), table.type, i, j,
+                                        timing->text("timing_sense"), condition_of(*timing), table.type, i, j,
                                         mine.at(i, j) * first_unit,
                                         theirs.at(row - theirs.index_1.begin(), column - theirs.index_2.begin()) * second_unit,
                                         false};

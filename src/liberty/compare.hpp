@@ -8,7 +8,7 @@
 namespace icorra {
 
 struct Shift {
-    std::string cell, pin, related, sense, table;
+    std::string cell, pin, related, sense, when, table;
     size_t row = 0, column = 0;
     double before = 0, after = 0;
     bool past = false;

@@ -1,0 +1,56 @@
+#include "liberty/lookup.hpp"
+
+#include "cell/function.hpp"
+
+#include <stdexcept>
+
+namespace icorra {
+
+Table liberty_table(const Group& table, const std::string& where) {
+    const auto* first = table.complex_attribute("index_1");
+    const auto* second = table.complex_attribute("index_2");
+    const auto* values = table.complex_attribute("values");
+    if (!first || !second || !values)
+        throw std::runtime_error(where + " lacks an index or its values");
+    Table found(numbers_of(*first, where), numbers_of(*second, where));
+    found.values = numbers_of(*values, where);
+    if (found.values.size() != found.index_1.size() * found.index_2.size())
+        throw std::runtime_error(where + ": the values do not fill the index");
+    return found;
+}
+
+const Group* timing_group(const Group& pin, const std::string& related, const std::string& when) {
+    const Group* found = nullptr;
+    for (const Group* timing : pin.all("timing")) {
+        const std::string* condition = timing->attribute("when");
+        if (timing->text("related_pin") != related || (condition ? *condition : "") != when)
+            continue;
+        if (found)
+            throw std::runtime_error("pin " + pin.name() + " has two timing groups from " + related +
+                                     (when.empty() ? " without when" : " when " + when));
+        found = timing;
+    }
+    return found;
+}
+
+const Group& timing_group_of_state(const Group& pin, const std::string& related, const Levels& state) {
+    const Group* chosen = nullptr;
+    for (const Group* timing : pin.all("timing")) {
+        const std::string* condition = timing->attribute("when");
+        if (timing->text("related_pin") != related || !condition)
+            continue;
+        if (!Function::parse(*condition).evaluate(state))
+            continue;
+        if (chosen)
+            throw std::runtime_error("pin " + pin.name() + ": two conditional groups from " + related +
+                                     " hold one side state");
+        chosen = timing;
+    }
+    if (chosen)
+        return *chosen;
+    if (const Group* fallback = timing_group(pin, related, ""))
+        return *fallback;
+    throw std::runtime_error("pin " + pin.name() + " has no timing group from " + related + " for its side state");
+}
+
+}
