@@ -130,32 +130,50 @@ Arcs and side states
 
 For each output and input, the side states are the assignments of the other inputs under which
 the output depends on that input (the Boolean difference of the output's function). Each side
-state has a sense. One ``timing`` group is written for each related pin and sense, with
-``timing_type : combinational`` and no ``when``, as the kit writes them.
+state has a sense. For each related pin and sense a default ``timing`` group is written, with
+``timing_type : combinational`` and no ``when``, as the kit writes them. Where that arc has more
+than one side state, one conditional group for each state comes before the default group, with
+``when`` and ``sdf_cond`` naming the state (``when : "!A0&S"`` and
+``sdf_cond : "A0 == 1'b0 && S == 1'b1"``).
 
-==========  ========================================================  ==============
-cell        related pins, senses and side states                      timing groups
-==========  ========================================================  ==============
-inv_1       A negative                                                1
-nand2_1     A and B negative, one state each                          2
-nor3_1      A, B and C negative, one state each                       3
-a21oi_2     A1 and A2 negative with one state each, B1 negative       3
+==========  ========================================================  ==============  ===========
+cell        related pins, senses and side states                      default groups  conditional
+==========  ========================================================  ==============  ===========
+inv_1       A negative                                                1               0
+nand2_1     A and B negative, one state each                          2               0
+nor3_1      A, B and C negative, one state each                       3               0
+a21oi_2     A1 and A2 negative with one state each, B1 negative       3               3
             with three (``A1&!A2``, ``!A1&A2``, ``!A1&!A2``)
-xnor2_1     A and B each positive with the other high and negative    4
+xnor2_1     A and B each positive with the other high and negative    4               0
             with it low
-mux2i_1     A0 and A1 negative with two states each, S positive       4
+mux2i_1     A0 and A1 negative with two states each, S positive       4               4
             with ``A0&!A1`` and negative with ``!A0&A1``
-buf_8       A positive                                                1
-==========  ========================================================  ==============
+buf_8       A positive                                                1               0
+==========  ========================================================  ==============  ===========
 
-Each side state is simulated on its own. At every grid point, ``cell_rise`` is the delay of the
-side state whose rising output is slowest there, and ``rise_transition`` and the output's
-``rise_power`` are that same state's; falling outputs are treated alike. This is what ``signoff``
-holds a table without ``when`` to.
+Each side state is simulated on its own. At every grid point of the default group,
+``cell_rise`` is the delay of the side state whose rising output is slowest there, and
+``rise_transition`` and the output's ``rise_power`` are that same state's; falling outputs are
+treated alike. This is what ``signoff`` holds a table without ``when`` to. The slowest state's
+transition is not the longest one: with S high, extracted mux2i_1's rising output at 13.4 ps and
+1.07 fF takes 94.0 ps with a 87.2 ps transition when A0 is high and 64.7 ps with 114.4 ps when A0
+is low (the unit test "extracted mux2i_1 A1-Y rise holds both A0 states in the written
+library"), so the default group alone is 24% short in transition for the second state. A
+conditional group holds its own state's samples on a grid of its own, which starts from the
+extended grid and is refined on that state's samples alone, so ``signoff`` judges each group at
+its own ``when`` and OpenSTA times a stage whose side inputs are tied by the group of that
+state.
 
-An output's ``internal_power`` is written once for each related pin. Where a pin has arcs of both
-senses (xnor2_1's A and B, mux2i_1's S), it is written once for each sense, and its ``when`` names
-that sense's side states, so that the two groups never apply together.
+The conditional groups come before the default group because of how OpenSTA writes and reads
+SDF. ``write_sdf`` writes a pin pair's ``IOPATH`` entries so that the unconditional one comes
+first only when the default group is last, and ``read_sdf`` lets an unconditional ``IOPATH`` set
+every arc of its pin pair, the conditional ones included. With the default group first, the
+conditional arcs of a tied chain would take the default's delays after an SDF round trip.
+
+An output's ``internal_power`` is written once for each related pin, from the default group.
+Where a pin has arcs of both senses (xnor2_1's A and B, mux2i_1's S), it is written once for
+each sense, and its ``when`` names that sense's side states, so that the two groups never apply
+together.
 
 Simulation
 ----------
@@ -270,8 +288,10 @@ A refinement pass simulates the centre of every grid cell, at the arithmetic mea
 and of its loads, which is the point that ``signoff`` probes between grid points. Where bilinear
 interpolation of the current tables misses the simulated centre in any of the four timing tables
 by more than half of the arc bound (2.5% or 1 ps), the centre's slew row and load column are added
-to every table of the arc. The second pass repeats this on the refined grid. Each table is written
-with its own ``index_1`` and ``index_2``.
+to every table of the arc. The second pass repeats this on the refined grid. A conditional group
+is refined the same way on its own grid, against its own state's samples, while the default
+group's grid is judged against the slowest state at each centre. Each table is written with its
+own ``index_1`` and ``index_2``.
 
 ABC reads a table's own index only where it has as many points as its template's, and aborts
 otherwise. The header therefore holds one template for each table size, named by that size

@@ -59,9 +59,11 @@ std::string cell_report(const CellResult& cell) {
             for (size_t pass = 0; pass < arc.added_slews.size(); ++pass)
                 added += " pass " + std::to_string(pass + 1) + " +" + std::to_string(arc.added_slews[pass]) + " slews +" +
                          std::to_string(arc.added_loads[pass]) + " loads;";
-            std::snprintf(line, sizeof line, "%s-%s %s: %zu states, grid %zu x %zu;%s\n", arc.arc.related.c_str(),
+            std::string group = arc.when.empty() ? std::to_string(arc.arc.states.size()) + " states"
+                                                 : "when " + when_of(arc.when, cell.view.input_names());
+            std::snprintf(line, sizeof line, "%s-%s %s: %s, grid %zu x %zu;%s\n", arc.arc.related.c_str(),
                           arc.arc.output.c_str(), arc.arc.positive ? "positive_unate" : "negative_unate",
-                          arc.arc.states.size(), arc.grid.slews.size(), arc.grid.loads.size(), added.c_str());
+                          group.c_str(), arc.grid.slews.size(), arc.grid.loads.size(), added.c_str());
             text += line;
         }
     }
@@ -157,6 +159,8 @@ int run_char(const CharOptions& options) {
     std::vector<std::string> failures(cells.size());
     std::vector<double> seconds(cells.size());
     std::vector<std::thread> threads;
+    std::mutex progress;
+    size_t done = 0;
     for (size_t k = 0; k < cells.size(); ++k)
         threads.emplace_back([&, k] {
             auto begun = std::chrono::steady_clock::now();
@@ -166,6 +170,9 @@ int run_char(const CharOptions& options) {
                 failures[k] = error.what();
             }
             seconds[k] = std::chrono::duration<double>(std::chrono::steady_clock::now() - begun).count();
+            std::lock_guard<std::mutex> lock(progress);
+            std::fprintf(stderr, "icorra char: %zu of %zu cells done (%s, %.0f s%s)\n", ++done, cells.size(),
+                         cells[k].c_str(), seconds[k], failures[k].empty() ? "" : ", failed");
         });
     for (auto& thread : threads)
         thread.join();
@@ -520,7 +527,8 @@ int main(int argc, char** argv) {
         if (*corners)
             return run_corners(request, process->count() > 0);
         if (*figures) {
-            std::cout << figures_table(signoff_figures(report, reference));
+            std::cout << figures_table(signoff_figures(report, reference)) << "\n"
+                      << conditional_table(conditional_figures(arc_items(report)));
             return 0;
         }
         if (*histogram) {

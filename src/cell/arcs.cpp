@@ -81,6 +81,19 @@ std::string when_of(const Levels& levels, const std::vector<std::string>& order)
     return text;
 }
 
+std::string sdf_condition(const Levels& levels, const std::vector<std::string>& order) {
+    std::string text;
+    for (const auto& name : order) {
+        auto found = levels.find(name);
+        if (found == levels.end())
+            continue;
+        text += (text.empty() ? "" : " && ") + name + " == 1'b" + (found->second ? "1" : "0");
+    }
+    if (text.empty())
+        throw std::runtime_error("an SDF condition of no pin");
+    return text;
+}
+
 std::string when_any(const std::vector<Levels>& states, const std::vector<std::string>& order) {
     if (states.empty())
         throw std::runtime_error("a condition of no state");

@@ -33,6 +33,9 @@ std::vector<StillState> still_states(const Function& function, const std::vector
 // A state as a Liberty condition, its pins in the given order, or in name order when none is given.
 std::string when_of(const Levels& levels, const std::vector<std::string>& order);
 
+// A state as an SDF condition, such as A0 == 1'b0 && S == 1'b1, for sdf_cond.
+std::string sdf_condition(const Levels& levels, const std::vector<std::string>& order);
+
 // Any of several states, as one condition.
 std::string when_any(const std::vector<Levels>& states, const std::vector<std::string>& order);
 

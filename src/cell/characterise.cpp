@@ -32,12 +32,18 @@ std::string readable(std::string text) {
     return text;
 }
 
+// The default group's grid holds every state; where an arc has more than one state, each
+// state also has a grid of its own, refined on that state's samples alone.
 struct ArcWork {
     TimingArc arc;
     Grid grid;
     std::vector<Store> stores;
     Settle settle;
     std::vector<int> added_slews, added_loads;
+    std::vector<Grid> own;
+    std::vector<std::vector<int>> own_added_slews, own_added_loads;
+
+    bool conditional() const { return arc.states.size() > 1; }
 };
 
 class Characterisation {
@@ -58,11 +64,13 @@ private:
     void fill(const std::vector<Request>& requests, const std::string& stage);
     std::vector<Point> missing(const ArcWork& work, size_t state, const std::vector<double>& slews,
                                const std::vector<double>& loads) const;
+    std::vector<Point> missing(const ArcWork& work, size_t state, const std::vector<Grid>& grids) const;
     void probe();
     void grid();
     double max_capacitance(const std::string& output);
     void refine(int pass);
     ArcTables tables(const ArcWork& work) const;
+    ArcTables state_tables(const ArcWork& work, size_t state) const;
     std::vector<Sample> samples_at(const ArcWork& work, const Key& key) const;
     std::vector<InputResult> inputs();
     std::string label(size_t arc, size_t state) const;
@@ -153,6 +161,16 @@ std::vector<Point> Characterisation::missing(const ArcWork& work, size_t state, 
         for (double load : loads)
             if (!work.stores[state].count({slew, load}))
                 points.push_back({slew, load, work.settle.at(load, bench_.header.ramp_of(slew, true))});
+    return points;
+}
+
+std::vector<Point> Characterisation::missing(const ArcWork& work, size_t state, const std::vector<Grid>& grids) const {
+    std::set<Key> seen;
+    std::vector<Point> points;
+    for (const auto& grid : grids)
+        for (const auto& point : missing(work, state, grid.slews, grid.loads))
+            if (seen.insert({point.slew, point.load}).second)
+                points.push_back(point);
     return points;
 }
 
@@ -297,14 +315,55 @@ double Characterisation::max_capacitance(const std::string& output) {
     return best;
 }
 
+namespace {
+
+// Rows and columns of a grid whose centre misses interpolation by more than half the arc bound.
+struct Misses {
+    std::set<size_t> rows, columns;
+};
+
+bool edges_miss(const ArcTables& current, bool rising_first, double slew, double load, const Edge& first,
+                const Edge& second, double share, double floor) {
+    const Table& first_delay = rising_first ? current.cell_rise : current.cell_fall;
+    const Table& first_slew = rising_first ? current.rise_transition : current.fall_transition;
+    const Table& second_delay = rising_first ? current.cell_fall : current.cell_rise;
+    const Table& second_slew = rising_first ? current.fall_transition : current.rise_transition;
+    return misses(first_delay.interpolate(slew, load), first.delay, share, floor) ||
+           misses(first_slew.interpolate(slew, load), first.transition, share, floor) ||
+           misses(second_delay.interpolate(slew, load), second.delay, share, floor) ||
+           misses(second_slew.interpolate(slew, load), second.transition, share, floor);
+}
+
+Grid refined(const Grid& grid, const std::vector<double>& slews, const std::vector<double>& loads, const Misses& found,
+             std::vector<int>& added_slews, std::vector<int>& added_loads) {
+    std::vector<double> rows, columns;
+    for (size_t i : found.rows)
+        rows.push_back(slews[i]);
+    for (size_t j : found.columns)
+        columns.push_back(loads[j]);
+    added_slews.push_back(static_cast<int>(rows.size()));
+    added_loads.push_back(static_cast<int>(columns.size()));
+    return {merged(grid.slews, rows), merged(grid.loads, columns)};
+}
+
+}
+
 void Characterisation::refine(int pass) {
+    // centres of the default grid for every state, and of each state's own grid for that state
     std::vector<Request> requests;
-    std::vector<std::pair<std::vector<double>, std::vector<double>>> centres(arcs_.size());
+    std::vector<Grid> centres(arcs_.size());
+    std::vector<std::vector<Grid>> own_centres(arcs_.size());
     for (size_t a = 0; a < arcs_.size(); ++a) {
         auto& work = arcs_[a];
         centres[a] = {midpoints(work.grid.slews), midpoints(work.grid.loads)};
-        for (size_t s = 0; s < work.arc.states.size(); ++s)
-            requests.push_back({a, s, missing(work, s, centres[a].first, centres[a].second)});
+        for (size_t s = 0; s < work.arc.states.size(); ++s) {
+            std::vector<Grid> grids{centres[a]};
+            if (work.conditional()) {
+                own_centres[a].push_back({midpoints(work.own[s].slews), midpoints(work.own[s].loads)});
+                grids.push_back(own_centres[a].back());
+            }
+            requests.push_back({a, s, missing(work, s, grids)});
+        }
     }
     fill(requests, "refine" + std::to_string(pass));
 
@@ -312,37 +371,46 @@ void Characterisation::refine(int pass) {
     requests.clear();
     for (size_t a = 0; a < arcs_.size(); ++a) {
         auto& work = arcs_[a];
+        bool rising_first = work.arc.positive;
+
+        // the default group against the slowest state at each centre
         ArcTables current = tables(work);
-        std::set<size_t> rows, columns;
-        for (size_t i = 0; i < centres[a].first.size(); ++i)
-            for (size_t j = 0; j < centres[a].second.size(); ++j) {
-                double slew = centres[a].first[i], load = centres[a].second[j];
+        Misses found;
+        for (size_t i = 0; i < centres[a].slews.size(); ++i)
+            for (size_t j = 0; j < centres[a].loads.size(); ++j) {
+                double slew = centres[a].slews[i], load = centres[a].loads[j];
                 auto [early, late] = slowest_edges(samples_at(work, {slew, load}));
-                bool rising_first = work.arc.positive;
-                const Table& first_delay = rising_first ? current.cell_rise : current.cell_fall;
-                const Table& first_slew = rising_first ? current.rise_transition : current.fall_transition;
-                const Table& second_delay = rising_first ? current.cell_fall : current.cell_rise;
-                const Table& second_slew = rising_first ? current.fall_transition : current.rise_transition;
-                bool miss = misses(first_delay.interpolate(slew, load), early.delay, share, floor) ||
-                            misses(first_slew.interpolate(slew, load), early.transition, share, floor) ||
-                            misses(second_delay.interpolate(slew, load), late.delay, share, floor) ||
-                            misses(second_slew.interpolate(slew, load), late.transition, share, floor);
-                if (miss) {
-                    rows.insert(i);
-                    columns.insert(j);
+                if (edges_miss(current, rising_first, slew, load, early, late, share, floor)) {
+                    found.rows.insert(i);
+                    found.columns.insert(j);
                 }
             }
-        std::vector<double> slews, loads;
-        for (size_t i : rows)
-            slews.push_back(centres[a].first[i]);
-        for (size_t j : columns)
-            loads.push_back(centres[a].second[j]);
-        work.added_slews.push_back(static_cast<int>(slews.size()));
-        work.added_loads.push_back(static_cast<int>(loads.size()));
-        work.grid.slews = merged(work.grid.slews, slews);
-        work.grid.loads = merged(work.grid.loads, loads);
-        for (size_t s = 0; s < work.arc.states.size(); ++s)
-            requests.push_back({a, s, missing(work, s, work.grid.slews, work.grid.loads)});
+        work.grid = refined(work.grid, centres[a].slews, centres[a].loads, found, work.added_slews, work.added_loads);
+
+        // each state's own group against its own samples
+        for (size_t s = 0; work.conditional() && s < work.arc.states.size(); ++s) {
+            ArcTables own = state_tables(work, s);
+            const Grid& middle = own_centres[a][s];
+            Misses state_found;
+            for (size_t i = 0; i < middle.slews.size(); ++i)
+                for (size_t j = 0; j < middle.loads.size(); ++j) {
+                    double slew = middle.slews[i], load = middle.loads[j];
+                    const Sample& sample = work.stores[s].at({slew, load});
+                    if (edges_miss(own, rising_first, slew, load, sample.first, sample.second, share, floor)) {
+                        state_found.rows.insert(i);
+                        state_found.columns.insert(j);
+                    }
+                }
+            work.own[s] = refined(work.own[s], middle.slews, middle.loads, state_found, work.own_added_slews[s],
+                                  work.own_added_loads[s]);
+        }
+
+        for (size_t s = 0; s < work.arc.states.size(); ++s) {
+            std::vector<Grid> grids{work.grid};
+            if (work.conditional())
+                grids.push_back(work.own[s]);
+            requests.push_back({a, s, missing(work, s, grids)});
+        }
     }
     fill(requests, "refined" + std::to_string(pass));
 }
@@ -358,26 +426,57 @@ std::vector<Sample> Characterisation::samples_at(const ArcWork& work, const Key&
     return samples;
 }
 
-ArcTables Characterisation::tables(const ArcWork& work) const {
+namespace {
+
+ArcTables blank_tables(const TimingArc& arc, const Grid& grid) {
     ArcTables out;
-    out.arc = work.arc;
-    out.grid = work.grid;
+    out.arc = arc;
+    out.grid = grid;
+    Table blank(grid.slews, grid.loads);
+    out.cell_rise = out.cell_fall = out.rise_transition = out.fall_transition = out.rise_power = out.fall_power = blank;
+    return out;
+}
+
+void put(ArcTables& out, size_t i, size_t j, const Edge& first, const Edge& second) {
+    const Edge& rise = out.arc.positive ? first : second;
+    const Edge& fall = out.arc.positive ? second : first;
+    out.cell_rise.at(i, j) = rise.delay;
+    out.rise_transition.at(i, j) = rise.transition;
+    out.rise_power.at(i, j) = rise.energy;
+    out.cell_fall.at(i, j) = fall.delay;
+    out.fall_transition.at(i, j) = fall.transition;
+    out.fall_power.at(i, j) = fall.energy;
+}
+
+}
+
+ArcTables Characterisation::tables(const ArcWork& work) const {
+    ArcTables out = blank_tables(work.arc, work.grid);
     out.added_slews = work.added_slews;
     out.added_loads = work.added_loads;
-    Table blank(work.grid.slews, work.grid.loads);
-    out.cell_rise = out.cell_fall = out.rise_transition = out.fall_transition = out.rise_power = out.fall_power = blank;
-    bool rising_first = work.arc.positive;
     for (size_t i = 0; i < work.grid.slews.size(); ++i)
         for (size_t j = 0; j < work.grid.loads.size(); ++j) {
             auto [early, late] = slowest_edges(samples_at(work, {work.grid.slews[i], work.grid.loads[j]}));
-            const Edge& rise = rising_first ? early : late;
-            const Edge& fall = rising_first ? late : early;
-            out.cell_rise.at(i, j) = rise.delay;
-            out.rise_transition.at(i, j) = rise.transition;
-            out.rise_power.at(i, j) = rise.energy;
-            out.cell_fall.at(i, j) = fall.delay;
-            out.fall_transition.at(i, j) = fall.transition;
-            out.fall_power.at(i, j) = fall.energy;
+            put(out, i, j, early, late);
+        }
+    return out;
+}
+
+ArcTables Characterisation::state_tables(const ArcWork& work, size_t state) const {
+    TimingArc arc = work.arc;
+    arc.states = {work.arc.states[state]};
+    ArcTables out = blank_tables(arc, work.own[state]);
+    out.when = work.arc.states[state];
+    out.added_slews = work.own_added_slews[state];
+    out.added_loads = work.own_added_loads[state];
+    const Store& store = work.stores[state];
+    for (size_t i = 0; i < out.grid.slews.size(); ++i)
+        for (size_t j = 0; j < out.grid.loads.size(); ++j) {
+            auto found = store.find({out.grid.slews[i], out.grid.loads[j]});
+            if (found == store.end())
+                throw std::runtime_error(bench_.view.name + ": no sample at a grid point of " + work.arc.related +
+                                         " when " + when_of(out.when, bench_.view.input_names()));
+            put(out, i, j, found->second.first, found->second.second);
         }
     return out;
 }
@@ -459,14 +558,25 @@ CellResult Characterisation::run() {
             requests.push_back({a, s, missing(arcs_[a], s, arcs_[a].grid.slews, arcs_[a].grid.loads)});
     fill(requests, "extended");
 
+    // each state's own grid starts from the extended grid
+    for (auto& work : arcs_)
+        if (work.conditional()) {
+            work.own.assign(work.arc.states.size(), work.grid);
+            work.own_added_slews.assign(work.arc.states.size(), {});
+            work.own_added_loads.assign(work.arc.states.size(), {});
+        }
     for (int pass = 1; pass <= settings_.refinement_passes; ++pass)
         refine(pass);
 
-    // tables of the slowest states
+    // conditional groups before the default group of their arc
     for (auto& output : result_.outputs)
-        for (const auto& work : arcs_)
-            if (work.arc.output == output.pin)
-                output.arcs.push_back(tables(work));
+        for (const auto& work : arcs_) {
+            if (work.arc.output != output.pin)
+                continue;
+            for (size_t s = 0; work.conditional() && s < work.arc.states.size(); ++s)
+                output.arcs.push_back(state_tables(work, s));
+            output.arcs.push_back(tables(work));
+        }
     result_.inputs = inputs();
     return result_;
 }

@@ -22,8 +22,11 @@ struct Settings {
     int capacitance_runs = 4;
 };
 
+// A timing group: with an empty when, the default group, whose entries are those of the
+// slowest state at each point; otherwise the group of the one state that when names.
 struct ArcTables {
     TimingArc arc;
+    Levels when;
     Grid grid;
     Table cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power;
     std::vector<int> added_slews, added_loads;

@@ -237,11 +237,15 @@ std::string write_cell(const CellResult& cell, const Header& header) {
         out.simple("max_capacitance", format_number(output.max_capacitance / load));
         std::set<std::string> related_pins, both_senses;
         for (const auto& arc : output.arcs)
-            if (!related_pins.insert(arc.arc.related).second)
+            if (arc.when.empty() && !related_pins.insert(arc.arc.related).second)
                 both_senses.insert(arc.arc.related);
         for (const auto& arc : output.arcs) {
             out.open("timing ()");
             out.quoted("related_pin", arc.arc.related);
+            if (!arc.when.empty()) {
+                out.quoted("when", when_of(arc.when, names));
+                out.quoted("sdf_cond", sdf_condition(arc.when, names));
+            }
             out.simple("timing_sense", arc.arc.positive ? "positive_unate" : "negative_unate");
             out.simple("timing_type", "combinational");
             out.table("cell_rise", sized("delay_template", arc.cell_rise), arc.cell_rise, time, time, load);
@@ -251,6 +255,9 @@ std::string write_cell(const CellResult& cell, const Header& header) {
             out.close();
         }
         for (const auto& arc : output.arcs) {
+            if (!arc.when.empty())
+                continue;
+
             // a pin with arcs of both senses gets one group a sense, told apart by its side states
             out.open("internal_power ()");
             out.quoted("related_pin", arc.arc.related);

@@ -36,7 +36,7 @@ static std::vector<std::string> split(const std::string& text, char separator) {
 
 static bool parse_arc_name(ArcItem& item) {
     static const std::string prefix = "sky130_fd_sc_hd__";
-    static const std::regex arc("^[A-Za-z0-9_]+-[A-Za-z0-9_]+(~pos|~neg)?$");
+    static const std::regex arc("^[A-Za-z0-9_]+-[A-Za-z0-9_]+(~pos|~neg)?(@!?[A-Za-z0-9_]+(&!?[A-Za-z0-9_]+)*)?$");
     auto parts = split(item.name, '/');
     if (parts.size() != 5 && parts.size() != 6)
         return false;
@@ -134,7 +134,7 @@ std::vector<ArcItem> arc_items(const std::filesystem::path& report) {
         item.name = entry["name"].get<std::string>();
         std::string where = report.string() + ": item " + item.name;
         if (!parse_arc_name(item))
-            throw std::runtime_error(where + " is not named CELL/CORNER/(delay|slew)/RELATED-OUTPUT/(rise|fall)[/between]");
+            throw std::runtime_error(where + " is not named CELL/CORNER/(delay|slew)/RELATED-OUTPUT[~SENSE][@WHEN]/(rise|fall)[/between]");
         item.table_ps = finite_value(entry["table_ps"], where + " table_ps");
         if (!entry.contains("ngspice_ps") || !entry["ngspice_ps"].is_array() || entry["ngspice_ps"].empty())
             throw std::runtime_error(where + " has no ngspice values");
@@ -190,6 +190,15 @@ static void add_kit_medians(const std::filesystem::path& reference, std::map<std
     }
 }
 
+static void take_worst(CellFigures& figures, const ArcItem& item) {
+    ++figures.arc_items;
+    if (item.error_pct > figures.worst_arc_pct) {
+        figures.worst_arc_pct = item.error_pct;
+        figures.worst_arc_ps = item.error_ps;
+        figures.worst_item = item.name.substr(item.cell.size() + item.corner.size() + 2);
+    }
+}
+
 std::vector<CellFigures> signoff_figures(const std::filesystem::path& report, const std::filesystem::path& reference) {
     std::map<std::string, CellFigures> cells;
 
@@ -200,17 +209,44 @@ std::vector<CellFigures> signoff_figures(const std::filesystem::path& report, co
     for (const auto& item : arc_items(report)) {
         auto& figures = cells[item.cell];
         figures.cell = item.cell;
-        ++figures.arc_items;
-        if (item.error_pct > figures.worst_arc_pct) {
-            figures.worst_arc_pct = item.error_pct;
-            figures.worst_arc_ps = item.error_ps;
-            figures.worst_item = item.name.substr(item.cell.size() + item.corner.size() + 2);
-        }
+        take_worst(figures, item);
     }
     std::vector<CellFigures> found;
     for (auto& [cell, figures] : cells)
         found.push_back(figures);
     return found;
+}
+
+std::vector<CellFigures> conditional_figures(const std::vector<ArcItem>& items) {
+    std::vector<CellFigures> groups;
+    for (const auto& item : items) {
+        if (item.arc.find('@') == std::string::npos)
+            continue;
+        auto found = std::find_if(groups.begin(), groups.end(), [&](const CellFigures& group) {
+            return group.cell == item.cell && group.group == item.arc;
+        });
+        if (found == groups.end()) {
+            groups.push_back({});
+            groups.back().cell = item.cell;
+            groups.back().group = item.arc;
+            found = groups.end() - 1;
+        }
+        take_worst(*found, item);
+    }
+    return groups;
+}
+
+std::string conditional_table(const std::vector<CellFigures>& groups) {
+    if (groups.empty())
+        return "no conditional timing group was judged\n";
+    std::string text = "cell                         group                  arc_items worst_arc_% worst_arc_ps worst_item\n";
+    char line[400];
+    for (const auto& one : groups) {
+        std::snprintf(line, sizeof line, "%-28s %-22s %9d %11.2f %12.2f %s\n", one.cell.c_str(), one.group.c_str(),
+                      one.arc_items, one.worst_arc_pct, one.worst_arc_ps, one.worst_item.c_str());
+        text += line;
+    }
+    return text;
 }
 
 std::string figures_table(const std::vector<CellFigures>& figures) {

@@ -8,7 +8,8 @@
 namespace icorra {
 
 // One timing item of signoff's arcs check, named
-// CELL/CORNER/(delay|slew)/RELATED-OUTPUT[~pos|~neg]/(rise|fall)[/between].
+// CELL/CORNER/(delay|slew)/RELATED-OUTPUT[~pos|~neg][@WHEN]/(rise|fall)[/between], where WHEN
+// is the when of a conditional group, such as !A0&S.
 struct ArcItem {
     std::string name;
     std::string cell;
@@ -28,8 +29,10 @@ struct ArcItem {
 std::vector<ArcItem> arc_items(const std::filesystem::path& report);
 double median(std::vector<double> values);
 
+// A cell's figures, or with group set, those of one conditional timing group of the cell.
 struct CellFigures {
     std::string cell;
+    std::string group;
     int kit_entries = 0;
     double kit_median_pct = 0;
     std::map<std::string, double> table_median_pct;    // by timing table, such as cell_rise
@@ -42,5 +45,9 @@ struct CellFigures {
 // Reads signoff's figures and judges nothing. An empty reference path leaves the kit columns empty.
 std::vector<CellFigures> signoff_figures(const std::filesystem::path& report, const std::filesystem::path& reference);
 std::string figures_table(const std::vector<CellFigures>& figures);
+
+// The worst item of each conditional timing group, named RELATED-OUTPUT@WHEN, in report order.
+std::vector<CellFigures> conditional_figures(const std::vector<ArcItem>& items);
+std::string conditional_table(const std::vector<CellFigures>& groups);
 
 }

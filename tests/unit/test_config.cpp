@@ -1,12 +1,15 @@
 #include "config.hpp"
 #include "liberty/check.hpp"
 #include "liberty/compare.hpp"
+#include "liberty/lookup.hpp"
 #include "liberty/parser.hpp"
 
+#include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 using namespace icorra;
+using Catch::Approx;
 using Catch::Matchers::ContainsSubstring;
 
 TEST_CASE("the configuration keys libraries by corner and netlist kind") {
@@ -79,4 +82,28 @@ TEST_CASE("table shifts are taken at shared grid points") {
     auto reverse = table_shifts(after, before, 0.05, 2e-12);
     REQUIRE(reverse.size() == 4);
     REQUIRE_THROWS(table_shifts(before, after, 0.05, 2e-12, "nocell"));
+}
+
+TEST_CASE("a side state selects its own timing group, or the default where none names it") {
+    Group cell = parse_liberty(R"(cell (x) { pin (Y) {
+        timing () { related_pin : "A1"; when : "!A0&S"; cell_rise (t) { index_1 ("1, 2"); index_2 ("1, 2"); values ("1, 2", "3, 4"); } }
+        timing () { related_pin : "A1"; when : "A0&S"; }
+        timing () { related_pin : "A1"; }
+        timing () { related_pin : "S"; }
+    } })", "groups");
+    const Group& pin = *cell.find("pin", "Y");
+    REQUIRE(timing_group_of_state(pin, "A1", {{"A0", false}, {"S", true}}).text("when") == "!A0&S");
+    REQUIRE(timing_group_of_state(pin, "A1", {{"A0", true}, {"S", true}}).text("when") == "A0&S");
+    REQUIRE_FALSE(timing_group_of_state(pin, "A1", {{"A0", true}, {"S", false}}).attribute("when"));
+    REQUIRE(timing_group(pin, "A1", "") == &timing_group_of_state(pin, "A1", {{"A0", false}, {"S", false}}));
+    REQUIRE(timing_group(pin, "B", "") == nullptr);
+    REQUIRE_THROWS_WITH(timing_group_of_state(pin, "B", {}), ContainsSubstring("no timing group from B"));
+
+    Table table = liberty_table(*timing_group(pin, "A1", "!A0&S")->all("cell_rise").front(), "cell_rise");
+    REQUIRE(table.interpolate(1.5, 1.5) == Approx(2.5));
+
+    Group twice = parse_liberty(R"(pin (Y) { timing () { related_pin : "A"; } timing () { related_pin : "A"; } })", "twice");
+    REQUIRE_THROWS_WITH(timing_group(twice, "A", ""), ContainsSubstring("two timing groups from A"));
+    Group short_values = parse_liberty(R"(cell_rise (t) { index_1 ("1, 2"); index_2 ("1, 2"); values ("1, 2", "3"); })", "short");
+    REQUIRE_THROWS_WITH(liberty_table(short_values, "short"), ContainsSubstring("do not fill the index"));
 }

@@ -54,6 +54,25 @@ TEST_CASE("arc items carry their name parts and the closest ngspice value") {
     REQUIRE(mux.error_pct == Approx(100.0 / 13));
 }
 
+TEST_CASE("items of conditional groups keep their when in the arc and join their cell's classes") {
+    auto items = arc_items(cases + "conditional_arcs.json");
+    REQUIRE(items.size() == 3);
+    REQUIRE(items[0].arc == "A1-Y@!A0&S");
+    REQUIRE(items[0].edge == "rise");
+    REQUIRE(items[0].error_pct == Approx(100 * 0.4 / 114));
+    REQUIRE(items[1].arc == "A1-Y@A0&S");
+    REQUIRE(items[1].between);
+    REQUIRE(items[2].arc == "A1-Y");
+    auto classes = arc_classes(items);
+    REQUIRE(classes.size() == 3);
+    REQUIRE(classes[0].items == 2);
+    REQUIRE(classes[0].worst_pct.arc == "A1-Y@!A0&S");
+    REQUIRE(classes[1].items == 1);
+    REQUIRE(classes[1].between);
+    REQUIRE_THROWS_WITH(arc_items(cases + "unparsed_condition.json"),
+                        ContainsSubstring("A1-Y@A0|S/rise is not named"));
+}
+
 TEST_CASE("arc classes count, bin and take the worst in either order") {
     auto classes = arc_classes(arc_items(cases + "arcs_by_class.json"));
     REQUIRE(classes.size() == 6);

@@ -92,3 +92,9 @@ TEST_CASE("nor3 has one side state on each of three inputs") {
     }
     REQUIRE(still_states(Function::parse("(!A&!B&!C)"), {"A", "B", "C"}, "A").size() == 3);
 }
+
+TEST_CASE("a side state as an SDF condition, in pin order") {
+    REQUIRE(sdf_condition({{"S", true}, {"A0", false}}, {"A0", "A1", "S"}) == "A0 == 1'b0 && S == 1'b1");
+    REQUIRE(sdf_condition({{"A1", true}}, {"A0", "A1", "S"}) == "A1 == 1'b1");
+    REQUIRE_THROWS(sdf_condition({{"B", true}}, {"A0", "A1", "S"}));
+}

@@ -4,6 +4,8 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
+
 using namespace icorra;
 using Catch::Approx;
 using Catch::Matchers::ContainsSubstring;
@@ -51,4 +53,36 @@ TEST_CASE("a report with a missing section or a garbled value fails") {
     REQUIRE_THROWS_WITH(signoff_figures("tests/cases/report/report.json", "tests/cases/report/garbled_reference.csv"),
                         ContainsSubstring("row 3"));
     REQUIRE_THROWS(signoff_figures("tests/cases/report/none.json", "tests/cases/report/reference.csv"));
+}
+
+TEST_CASE("each conditional group keeps its worst item in either order, and default groups are left out") {
+    auto item = [](const std::string& arc, const std::string& measure, double pct) {
+        ArcItem one;
+        one.cell = "sky130_fd_sc_hd__mux2i_1";
+        one.corner = "tt_025C_1v80";
+        one.arc = arc;
+        one.measure = measure;
+        one.name = one.cell + "/" + one.corner + "/" + measure + "/" + arc + "/rise";
+        one.error_pct = pct;
+        one.error_ps = pct / 2;
+        return one;
+    };
+    std::vector<ArcItem> items{item("A1-Y@!A0&S", "delay", 0.4), item("A1-Y", "slew", 9), item("A1-Y@!A0&S", "slew", 1.3),
+                               item("A1-Y@A0&S", "delay", 0.2)};
+    for (bool reversed : {false, true}) {
+        auto ordered = items;
+        if (reversed)
+            std::reverse(ordered.begin(), ordered.end());
+        auto groups = conditional_figures(ordered);
+        REQUIRE(groups.size() == 2);
+        const auto& low = groups[reversed ? 1 : 0];
+        REQUIRE(low.group == "A1-Y@!A0&S");
+        REQUIRE(low.arc_items == 2);
+        REQUIRE(low.worst_arc_pct == Approx(1.3));
+        REQUIRE(low.worst_arc_ps == Approx(0.65));
+        REQUIRE(low.worst_item == "slew/A1-Y@!A0&S/rise");
+        REQUIRE(groups[reversed ? 0 : 1].worst_arc_pct == Approx(0.2));
+    }
+    REQUIRE_THAT(conditional_table(conditional_figures(items)), ContainsSubstring("A1-Y@!A0&S"));
+    REQUIRE(conditional_table({}) == "no conditional timing group was judged\n");
 }

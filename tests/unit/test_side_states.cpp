@@ -18,7 +18,7 @@ bool within_arc_bound(double table, double simulated) {
 }
 
 // The review point: A1 falls with S high, so Y rises, and A0 alone sets which edge Y takes.
-TEST_CASE("extracted mux2i_1 A1-Y rise holds both A0 states in the written library", "[side_state][!mayfail]") {
+TEST_CASE("extracted mux2i_1 A1-Y rise holds both A0 states in the written library", "[side_state]") {
     Kit kit = Kit::open();
     std::string cell = "sky130_fd_sc_hd__mux2i_1";
     Extraction extraction = extract_cell(kit, cell, "build/test/extract/side_state/" + cell, "tcl");

@@ -179,6 +179,66 @@ TEST_CASE("an input with arcs of both senses gets one internal_power group a sen
     REQUIRE_FALSE(unate.find("cell", "sky130_fd_sc_hd__inv_1")->find("pin", "Y")->all("internal_power").front()->attribute("when"));
 }
 
+// finding 19: OpenSTA writes the SDF's IOPATH entries in the order of the groups, and an
+// unconditional entry read after the COND entries overwrites them
+TEST_CASE("conditional groups come before the default group, each with its own when, sdf_cond and tables") {
+    Header kit = read_header_file(Kit::open().liberty("tt_025C_1v80"));
+    CellResult cell = inverter();
+    cell.view.name = "sky130_fd_sc_hd__mux2i_1";
+    cell.view.inputs = {{"A0", "", "VPWR", "VGND"}, {"A1", "", "VPWR", "VGND"}, {"S", "", "VPWR", "VGND"}};
+    cell.view.outputs = {{"Y", "(!A0&!S) | (!A1&S)", "VPWR", "VGND"}};
+    cell.leakage.states = all_states({"A0", "A1", "S"});
+    cell.leakage.watts.assign(8, 1e-12);
+    for (const char* name : {"A1", "S"}) {
+        InputResult input = cell.inputs.front();
+        input.pin = name;
+        cell.inputs.push_back(input);
+    }
+    cell.inputs.front().pin = "A0";
+    Levels low{{"A0", false}, {"S", true}}, high{{"A0", true}, {"S", true}};
+    ArcTables whole = cell.outputs.front().arcs.front();
+    whole.arc = {"Y", "A1", false, {low, high}};
+    ArcTables first = whole, second = whole;
+    first.arc.states = {low};
+    first.when = low;
+    first.cell_rise.values = {2e-11, 3e-11, 4e-11, 5e-11};
+    second.arc.states = {high};
+    second.when = high;
+    second.grid = {{1e-11, 2e-10, 1.5e-9}, whole.grid.loads};
+    second.cell_rise = second.cell_fall = second.rise_transition = second.fall_transition = Table(second.grid.slews, second.grid.loads);
+    second.cell_rise.values = {6e-11, 7e-11, 8e-11, 9e-11, 1e-10, 1.1e-10};
+    cell.outputs.front().arcs = {first, second, whole};
+
+    Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
+    Group library = parse_liberty(write_header(kit, corner, {cell}, {"plain", "test"}) + write_cell(cell, kit) + "}\n",
+                                  "written");
+    const Group* pin = library.find("cell", "sky130_fd_sc_hd__mux2i_1")->find("pin", "Y");
+    auto timings = pin->all("timing");
+    REQUIRE(timings.size() == 3);
+    REQUIRE(timings[0]->text("when") == "!A0&S");
+    REQUIRE(timings[0]->text("sdf_cond") == "A0 == 1'b0 && S == 1'b1");
+    REQUIRE(timings[1]->text("when") == "A0&S");
+    REQUIRE(timings[1]->text("sdf_cond") == "A0 == 1'b1 && S == 1'b1");
+    REQUIRE_FALSE(timings[2]->attribute("when"));
+    REQUIRE_FALSE(timings[2]->attribute("sdf_cond"));
+    auto table = [](const Group* timing, const std::string& kind) {
+        for (const auto& group : timing->groups)
+            if (group.type == kind)
+                return numbers_of(*group.complex_attribute("values"), kind);
+        return std::vector<double>{};
+    };
+    REQUIRE(table(timings[0], "cell_rise") == std::vector<double>{0.02, 0.03, 0.04, 0.05});
+    REQUIRE(table(timings[1], "cell_rise").size() == 6);
+    REQUIRE(table(timings[1], "cell_rise").back() == Approx(0.11));
+    REQUIRE(table(timings[2], "cell_rise") == std::vector<double>{0.011, 0.023, 0.037, 0.041});
+
+    // energy stays with the default group: one internal_power group for A1, without when
+    auto powers = pin->all("internal_power");
+    REQUIRE(powers.size() == 1);
+    REQUIRE(powers.front()->text("related_pin") == "A1");
+    REQUIRE_FALSE(powers.front()->attribute("when"));
+}
+
 TEST_CASE("every table has as many index points as its template, as ABC requires") {
     Header kit = read_header_file(Kit::open().liberty("tt_025C_1v80"));
     CellResult cell = inverter();
