@@ -116,6 +116,13 @@ struct StillEnergies {
     double table = 0, first_from_low = 0, first_from_high = 0, third = 0;
 };
 
+std::string side_sources(const Levels& side) {
+    std::string sources;
+    for (const auto& [pin, high] : side)
+        sources += (sources.empty() ? "" : "\n") + ("vside_" + pin + " " + pin + " 0 " + (high ? "1.8" : "0"));
+    return sources;
+}
+
 StillEnergies still_energies(const Bench& bench, const Header& header, Pool& pool, const std::string& input,
                              const Levels& side) {
     const std::string& cell = bench.view.name;
@@ -129,9 +136,7 @@ StillEnergies still_energies(const Bench& bench, const Header& header, Pool& poo
         read_sweep(bench, sweep, pool.run({sweep_job(bench, sweep, cell + "." + input)}).front().output, leakage, missed);
     REQUIRE(missed.empty());
 
-    std::string sources;
-    for (const auto& [pin, high] : side)
-        sources += (sources.empty() ? "" : "\n") + ("vside_" + pin + " " + pin + " 0 " + (high ? "1.8" : "0"));
+    std::string sources = side_sources(side);
     Levels low = side, high = side;
     low[input] = false;
     high[input] = true;
@@ -149,6 +154,37 @@ StillEnergies still_energies(const Bench& bench, const Header& header, Pool& poo
     auto from_low = cycles(false), from_high = cycles(true);
     return {samples[0].first.energy + samples[0].second.energy, -1.8 * from_low.at("first") - leak,
             -1.8 * from_high.at("first") - leak, -1.8 * from_low.at("third") - leak};
+}
+
+// the floating node at the DC points of a still input high and low, and the last of sixteen
+// whole cycles of the input toggling from low with a long half-period, less the leakage of the
+// two DC points of the same deck
+struct SlowCycles {
+    double node_high = 0, node_low = 0, last = 0;
+};
+
+SlowCycles slow_cycles(const Bench& bench, const Header& header, Pool& pool, const std::string& input,
+                       const Levels& side, const std::string& node, double half) {
+    const int cycles = 16;
+    double slew = 1e-11, load = 5e-16, ramp = header.ramp_of(slew, true), period = 2 * half;
+
+    // ngspice refines the step at each edge of the pulse. A step limit of a fiftieth of the
+    // half-period with reltol 1e-5 moves a cycle's energy by 0.04 fJ, and a limit ten times
+    // finer than this one moves it by less than 0.001 fJ
+    std::map<std::string, std::string> fields{
+        {"side_inputs", side_sources(side)}, {"input", input}, {"output", "Y"}, {"node", "xdut." + node},
+        {"ramp", spice_number(ramp)}, {"load", spice_number(load)}, {"cycles", std::to_string(cycles)},
+        {"half", spice_number(half)}, {"high_width", spice_number(half - ramp)}, {"period", spice_number(period)},
+        {"maximum", spice_number(half / 1000)}, {"stop", spice_number(1e-9 + cycles * period)},
+        {"last_start", spice_number(5e-10 + (cycles - 1) * period)},
+        {"last_end", spice_number(5e-10 + cycles * period)}};
+    bench_fields(bench, fields);
+    std::string deck = "tests/cases/decks/input_slow_cycles.sp";
+    Job job{bench.view.name + ".slow_cycles." + input, render(read_text(deck), fields, deck),
+            {"node_high", "node_low", "leakage_high", "leakage_low", "last"}, 1, 1};
+    auto values = pool.run({job}).front().output.points[0];
+    double leak = (values.at("leakage_high") + values.at("leakage_low")) * half;
+    return {values.at("node_high"), values.at("node_low"), -1.8 * values.at("last") - leak};
 }
 
 }
@@ -183,11 +219,13 @@ TEST_CASE("extracted a21oi_2 B1 and nor3_1 C still energies are those of a stead
     struct Case {
         std::string cell, input;
         Levels side;
+        std::string node;
     };
-    for (const auto& one : {Case{"sky130_fd_sc_hd__a21oi_2", "B1", {{"A1", true}, {"A2", true}}},
-                            Case{"sky130_fd_sc_hd__nor3_1", "C", {{"A", true}, {"B", false}}}}) {
+    for (const auto& one : {Case{"sky130_fd_sc_hd__a21oi_2", "B1", {{"A1", true}, {"A2", true}}, "a_27_297#"},
+                            Case{"sky130_fd_sc_hd__nor3_1", "C", {{"A", true}, {"B", false}}, "a_109_297#"}}) {
         Extraction extraction = extract_cell(kit, one.cell, fs::path("build/test/extract/energy") / one.cell, "tcl");
-        auto data = still_energies(tt_bench(kit, extraction.netlist), header, pool, one.input, one.side);
+        Bench bench = tt_bench(kit, extraction.netlist);
+        auto data = still_energies(bench, header, pool, one.input, one.side);
         INFO(one.cell << " " << one.input << ": table " << data.table * 1e15 << " fJ, third cycle " << data.third * 1e15
                       << " fJ, first cycle from low " << data.first_from_low * 1e15 << " fJ, from high "
                       << data.first_from_high * 1e15 << " fJ");
@@ -196,6 +234,17 @@ TEST_CASE("extracted a21oi_2 B1 and nor3_1 C still energies are those of a stead
         // from the high DC point the first fall discharges the node that leakage charged
         REQUIRE(data.first_from_high > 2e-15);
         REQUIRE(std::fabs(data.first_from_low) < 0.05e-15);
+
+        // the node sits at VPWR at the DC point, yet toggling with 1 us half-periods never lets it
+        // fill. From low the cycles reach their steady energy by about the twelfth
+        std::string node = extracted_node(one.node);
+        auto slow = slow_cycles(bench, header, pool, one.input, one.side, node, 1e-6);
+        INFO("DC point: " << node << " at " << slow.node_high << " V with " << one.input << " high and "
+                          << slow.node_low << " V with it low; 1 us half-periods: sixteenth cycle "
+                          << slow.last * 1e15 << " fJ");
+        REQUIRE(std::fabs(slow.node_high - 1.8) < 0.01);
+        REQUIRE(std::fabs(slow.last) < 0.02e-15);
+        REQUIRE(std::fabs(data.table - slow.last) < 0.05e-15);
     }
 }
 

@@ -1,0 +1,9 @@
+module mux2i_a0_free (in, a0, out);
+  input in;
+  input a0;
+  output out;
+  wire middle;
+
+  sky130_fd_sc_hd__mux2i_1 first (.A0(a0), .A1(in), .S(1'b1), .Y(middle));
+  sky130_fd_sc_hd__mux2i_1 second (.A0(a0), .A1(middle), .S(1'b1), .Y(out));
+endmodule
