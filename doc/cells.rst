@@ -170,6 +170,40 @@ first only when the default group is last, and ``read_sdf`` lets an unconditiona
 every arc of its pin pair, the conditional ones included. With the default group first, the
 conditional arcs of a tied chain would take the default's delays after an SDF round trip.
 
+``tcl/time_chain.tcl`` times a chain of stages from one input port to one output port in OpenSTA,
+with an input transition and an output load, and optionally reads or writes the chain's SDF.
+OpenSTA 3.1.0 takes a stage's delay from the groups that its tied inputs leave enabled, but
+merges into the output's slew the slew of every group from the switching input, those that the
+constants disable included. In a two-stage mux2i_1 chain of the extracted tt_025C_1v80 library
+with A0 tied high, a falling input then leaves the first stage with A0 low's rising slew of
+149.5 ps instead of its own 121.0 ps, and the second stage's delay is looked up at that slew. The
+script therefore switches off with ``set_disable_timing`` every edge that the constants disable.
+``write_sdf`` then writes zero delays for those groups, the unconditional ``IOPATH`` among them,
+and the conditional entry of the tied state after it.
+
+==========================  ===================================================================
+variable                    meaning
+==========================  ===================================================================
+``LIB``, ``NETLIST``        the Liberty and the Verilog of the chain
+``TOP``                     the chain's module
+``INPUT``, ``OUTPUT``       the input port where the edge starts and the output port it reaches
+``INPUT_TRANSITION``        the input's slew in ns, set on every input port
+``LOAD``                    the output port's load in pF
+``PATH_OUT``                the file of arrivals and slews at the input, each stage's output and
+                            the output port, for a rising and a falling input, in the format that
+                            ``icorra path`` reads
+``READ_SDF``, ``WRITE_SDF``  optional: an SDF to read before timing, which must give no warning,
+                            and one to write with six digits after timing
+==========================  ===================================================================
+
+The unit tests of ``tests/unit/test_chain.cpp`` time the chains of ``tests/cases/chain/`` with it
+and hold each arrival and slew to a calculation from the tables in ``src/ring/chain.cpp`` within
+0.1 ps. Tying A0 low and high gives each state's own group, a free A0 gives the greatest delay and
+the greatest slew of the groups, and a fresh session that reads the written SDF gives the same
+arrivals. Two more cases keep the reasons for the design. The same library with its default
+group first loses the tied state's delays in the SDF round trip, and a copy of the script without
+``set_disable_timing`` passes on the other state's slew.
+
 An output's ``internal_power`` is written once for each related pin, from the default group.
 Where a pin has arcs of both senses (xnor2_1's A and B, mux2i_1's S), it is written once for
 each sense, and its ``when`` names that sense's side states, so that the two groups never apply
@@ -319,7 +353,9 @@ input internal power        the third of three whole cycles of a toggling input 
                             whose first cycle draws 0.63 fJ, and within 10% for its S with A0
                             and A1 low, both from kit SPICE; within 0.05 fJ for the extracted
                             a21oi_2's B1 with A1 and A2 high and nor3_1's C with A high and B
-                            low (unit tests, ``tests/cases/decks/input_cycles.sp``)
+                            low, both in the third cycle with 10 ns half-periods and in the
+                            sixteenth with 1 µs half-periods (unit tests,
+                            ``tests/cases/decks/input_cycles.sp``, ``input_slow_cycles.sp``)
 leakage                     each ``leakage_power`` of the written library against a transient
                             held for 100 ns in the state that its ``when`` names, averaged over
                             the last 10 ns, within 5% (``icorra verify``, every cell)
@@ -338,9 +374,16 @@ that point moves the node's whole charge once, which a steadily toggling input n
 extracted library at tt_025C_1v80 this puts two items past ``signoff``'s rough comparison:
 a21oi_2's B1 with A1 and A2 high and nor3_1's C with A high and B low. Their unit test gives 4.67
 and 2.71 fJ in a first cycle from the high DC point, against 0.0008 and 0.0005 fJ in the third
-cycle, with the tables at 0.0017 and 0.0009 fJ. The kit's own B1 table of a21oi_2 at that corner
-nearly cancels as well, with ``rise_power`` at -3.54 fJ and ``fall_power`` at 3.92 fJ. The two
-items stand in ``signoff/pending`` as tool rows with this measurement.
+cycle, with the tables at 0.0017 and 0.0009 fJ. At the DC point with the input high the floating
+node (``a_27_297`` of a21oi_2, ``a_109_297`` of nor3_1) sits at 1.799 V. Toggling with 1 µs
+half-periods the sixteenth cycle still draws only 0.012 fJ for a21oi_2 and 0.008 fJ for nor3_1,
+since the node has no time to fill. ``signoff``'s figure is thus that of the first fall after a
+long idle, which happens once an idle period and not once a cycle. The kit's tables of these
+inputs have no ``when`` and give 0.38 and 0.87 fJ rise plus fall, between the two.
+
+The two items stand in ``signoff/pending`` as tool rows, and icorra's tables stay as they are,
+because a Liberty ``internal_power`` table gives the energy that an input's edges draw in a
+running circuit, where the input toggles.
 
 ``icorra verify`` reads the written library, not icorra's own results, with the project's
 Liberty parser: the state of each leakage value comes from its ``when``, the load from
