@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed twice before it was built. The first review found nine faults, which the
 architecture took up; the second found four cases, which reached the project with the cell work.
-This page keeps the project's account of each: the failing case, how bad it is, what was done or
-why nothing was, and the test or run that covers it. A part that is not built yet stands in
-``signoff/pending`` with its reason.
+Two later reviews, of the revised wire and ring design and of the per-state tables and the ring
+flow, numbered their findings 14 to 23. This page keeps the project's account of each finding as
+its part is built: the failing case, how bad it is, what was done or why nothing was, and the
+test or run that covers it. A part that is not built yet stands in ``signoff/pending`` with its
+reason.
 
 First review
 ------------
@@ -129,3 +131,41 @@ are in ``tests/cases/review/``.
        corner with stronger transistors would.
      - Fixed: the load axis reaches max_capacitance before refinement, and ``icorra check``
        fails any written library whose max_capacitance passes a table's last load.
+
+Review of the per-state tables
+------------------------------
+
+Findings 19 and 23 of the review of the per-state tables and the ring flow concern the cell
+libraries and are built. Findings 20 to 22 concern the ring flow and come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 19
+     - After ``write_sdf`` and ``read_sdf`` a tied mux2i_1 chain takes the default group's delays,
+       because the unconditional ``IOPATH`` comes after the COND entries when the default group
+       comes first, and overwrites them with no warning.
+     - high
+     - Every cell lists its conditional groups before the default group. OpenSTA 3.1.0 also
+       merges the slews of the groups that constants disable into a tied stage's output, so
+       ``tcl/time_chain.tcl`` switches those edges off with ``set_disable_timing``.
+     - the unit test of the group order in ``tests/unit/test_units.cpp``; the chain tests of
+       ``tests/unit/test_chain.cpp``, which hold a tied chain to the tables and to a fresh
+       session that reads the written SDF within 0.1 ps, and show the round trip failing with the
+       default group first and the slew of the other state without ``set_disable_timing``
+   * - 23
+     - A cell whose side states miss would stay in the library with its misses pending, and with
+       every mixed ring holding all seven cells no ring would be left to test a conditional group.
+     - medium
+     - A cell whose groups still miss leaves the library and stands in ``signoff/pending`` by name
+       with its measured error. Every group of the three libraries passes ``signoff``'s arcs
+       check, so no cell has left it. The ring list, in which each cell appears in at least two rings
+       and none needs all seven, comes with the ring flow.
+     - the unit test "extracted mux2i_1 A1-Y rise holds both A0 states in the written library";
+       ``signoff``'s arcs items of every conditional group in CI

@@ -21,7 +21,8 @@ using Catch::Matchers::ContainsSubstring;
 namespace {
 
 const fs::path library_path = "lib/tt_025C_1v80-extracted/sky130_fd_sc_hd__tt_025C_1v80.lib";
-const fs::path out = "build/test/chain";
+// ctest runs the cases side by side, so each writes into a folder of its own
+const fs::path chain_folder = "build/test/chain";
 const double bound = 0.1e-12;
 
 // the review's draw, 13.4 ps and 1.07 fF, in the script's ns and pF
@@ -46,6 +47,7 @@ std::string top_of(std::optional<bool> a0) {
 }
 
 struct Session {
+    fs::path folder;
     fs::path library;
     std::string top, label;
     fs::path read_sdf, write_sdf;
@@ -55,8 +57,8 @@ struct Session {
 // tcl/time_chain.tcl on a chain of tests/cases/chain/, failing with its log on a non-zero exit
 // or on any warning or error
 PathFile time_with_sta(const Session& session) {
-    fs::create_directories(out);
-    fs::path log = out / (session.label + ".log"), path = out / (session.label + ".path");
+    fs::create_directories(session.folder);
+    fs::path log = session.folder / (session.label + ".log"), path = session.folder / (session.label + ".path");
     fs::remove(path);
     std::vector<std::string> arguments{"env",
                                        "LIB=" + fs::absolute(session.library).string(),
@@ -77,7 +79,7 @@ PathFile time_with_sta(const Session& session) {
         arguments.emplace_back(word);
     arguments.push_back(fs::absolute(session.script).string());
 
-    Finished finished = run_program(out, arguments, log);
+    Finished finished = run_program(session.folder, arguments, log);
     std::string text = read_text(log);
     INFO(log.string() << ":\n" << text);
     REQUIRE(exited_cleanly(finished));
@@ -89,8 +91,8 @@ PathFile time_with_sta(const Session& session) {
     return read_path_file(path);
 }
 
-Session session_of(std::optional<bool> a0, const fs::path& library = library_path) {
-    return {library, top_of(a0), top_of(a0), {}, {}, "tcl/time_chain.tcl"};
+Session session_of(const std::string& folder, std::optional<bool> a0, const fs::path& library = library_path) {
+    return {chain_folder / folder, library, top_of(a0), top_of(a0), {}, {}, "tcl/time_chain.tcl"};
 }
 
 double end_arrival(const PathFile& file, bool rise) {
@@ -205,8 +207,8 @@ TEST_CASE("tying A0 low or high times the mux2i_1 chain from that state's group"
     Group library = read_liberty(library_path);
     Header header = read_header(library, library_path);
 
-    PathFile low = time_with_sta(session_of(false));
-    PathFile high = time_with_sta(session_of(true));
+    PathFile low = time_with_sta(session_of("tied", false));
+    PathFile high = time_with_sta(session_of("tied", true));
     check_against_tables(low, library, header, mux2i_chain(false));
     check_against_tables(high, library, header, mux2i_chain(true));
 
@@ -221,11 +223,11 @@ TEST_CASE("a free A0 times the mux2i_1 chain with the greatest delay and slew of
     Group library = read_liberty(library_path);
     Header header = read_header(library, library_path);
 
-    PathFile free = time_with_sta(session_of(std::nullopt));
+    PathFile free = time_with_sta(session_of("free", std::nullopt));
     check_against_tables(free, library, header, mux2i_chain(std::nullopt));
 
-    PathFile low = time_with_sta(session_of(false));
-    PathFile high = time_with_sta(session_of(true));
+    PathFile low = time_with_sta(session_of("free", false));
+    PathFile high = time_with_sta(session_of("free", true));
     for (bool rise : {true, false}) {
         INFO((rise ? "rising" : "falling") << " input: A0 free " << end_arrival(free, rise) * 1e12 << " ps, low "
                                            << end_arrival(low, rise) * 1e12 << " ps, high "
@@ -236,11 +238,11 @@ TEST_CASE("a free A0 times the mux2i_1 chain with the greatest delay and slew of
 
 TEST_CASE("a fresh session times a tied mux2i_1 chain from the Liberty and the written SDF alike", "[chain]") {
     for (bool a0 : {false, true}) {
-        Session first = session_of(a0);
-        first.write_sdf = out / (first.label + ".sdf");
+        Session first = session_of("sdf", a0);
+        first.write_sdf = first.folder / (first.label + ".sdf");
         PathFile before = time_with_sta(first);
 
-        Session again = session_of(a0);
+        Session again = session_of("sdf", a0);
         again.label += ".sdf";
         again.read_sdf = first.write_sdf;
         check_same_arrivals(before, time_with_sta(again));
@@ -249,15 +251,17 @@ TEST_CASE("a fresh session times a tied mux2i_1 chain from the Liberty and the w
 
 TEST_CASE("the SDF of a library with the default A1 group first does not time the chain again", "[chain]") {
     Group library = read_liberty(library_path);
-    fs::path moved = out / "default_first.lib";
+    fs::path folder = chain_folder / "default_first";
+    fs::create_directories(folder);
+    fs::path moved = folder / "default_first.lib";
     write_text(moved, default_group_first(read_text(library_path), library));
     Group reordered = read_liberty(moved);
     Header header = read_header(reordered, moved);
 
     // constants still choose the state's group, and only the SDF round trip loses it
-    Session first = session_of(false, moved);
+    Session first = session_of("default_first", false, moved);
     first.label = "default_first";
-    first.write_sdf = out / "default_first.sdf";
+    first.write_sdf = folder / "default_first.sdf";
     PathFile before = time_with_sta(first);
     check_against_tables(before, reordered, header, mux2i_chain(false));
 
@@ -280,11 +284,12 @@ TEST_CASE("without the disabled edges switched off, OpenSTA passes on another st
     Group library = read_liberty(library_path);
     Header header = read_header(library, library_path);
     std::string block = "if {[llength $disabled] > 0} {\n    set_disable_timing $disabled\n}\n";
-    fs::create_directories(out);
-    fs::path copy = out / "time_chain_merged.tcl";
+    fs::path folder = chain_folder / "merged";
+    fs::create_directories(folder);
+    fs::path copy = folder / "time_chain_merged.tcl";
     write_text(copy, replaced(read_text("tcl/time_chain.tcl"), block, ""));
 
-    Session session = session_of(true);
+    Session session = session_of("merged", true);
     session.label = "merged";
     session.script = copy;
     PathFile merged = time_with_sta(session);
