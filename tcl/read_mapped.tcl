@@ -1,19 +1,5 @@
-foreach name {LIB NETLIST TOP PATH_OUT} {
-    if {![info exists ::env($name)]} {
-        error "read_mapped.tcl: $name is not set"
-    }
-}
-
-read_liberty $::env(LIB)
-read_verilog $::env(NETLIST)
-link_design $::env(TOP)
-
-# the path file gives times in ns and loads in pF
-foreach {quantity scale word} {time 1e-9 ns capacitance 1e-12 pF} {
-    if {abs([sta::unit_scale $quantity] / $scale - 1) > 1e-6} {
-        error "read_mapped.tcl: the library's $quantity unit is not 1$word"
-    }
-}
+source [file join [file dirname [info script]] design.tcl]
+open_design read_mapped.tcl {PATH_OUT}
 
 # every input to every output against a virtual clock
 create_clock -name virtual -period 10

@@ -1,19 +1,5 @@
-foreach name {LIB NETLIST TOP INPUT OUTPUT INPUT_TRANSITION LOAD PATH_OUT} {
-    if {![info exists ::env($name)]} {
-        error "time_chain.tcl: $name is not set"
-    }
-}
-
-read_liberty $::env(LIB)
-read_verilog $::env(NETLIST)
-link_design $::env(TOP)
-
-# the path file gives times in ns and loads in pF
-foreach {quantity scale word} {time 1e-9 ns capacitance 1e-12 pF} {
-    if {abs([sta::unit_scale $quantity] / $scale - 1) > 1e-6} {
-        error "time_chain.tcl: the library's $quantity unit is not 1$word"
-    }
-}
+source [file join [file dirname [info script]] design.tcl]
+open_design time_chain.tcl {INPUT OUTPUT INPUT_TRANSITION LOAD PATH_OUT}
 
 proc port_of {name direction} {
     set ports [get_ports -quiet $name]

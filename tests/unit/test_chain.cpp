@@ -288,6 +288,7 @@ TEST_CASE("without the disabled edges switched off, OpenSTA passes on another st
     fs::create_directories(folder);
     fs::path copy = folder / "time_chain_merged.tcl";
     write_text(copy, replaced(read_text("tcl/time_chain.tcl"), block, ""));
+    fs::copy_file("tcl/design.tcl", folder / "design.tcl", fs::copy_options::overwrite_existing);
 
     Session session = session_of("merged", true);
     session.label = "merged";

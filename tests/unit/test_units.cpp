@@ -49,12 +49,18 @@ CellResult inverter() {
     return cell;
 }
 
+std::vector<double> table_values(const Group& group, const std::string& kind) {
+    for (const auto& table : group.groups)
+        if (table.type == kind)
+            return numbers_of(*table.complex_attribute("values"), kind);
+    return {};
+}
+
 std::vector<double> values_of(const Group& library, const std::string& kind) {
     const Group* pin = library.find("cell", "sky130_fd_sc_hd__inv_1")->find("pin", "Y");
     for (const auto* group : {pin->all("timing").front(), pin->all("internal_power").front()})
-        for (const auto& table : group->groups)
-            if (table.type == kind)
-                return numbers_of(*table.complex_attribute("values"), kind);
+        if (auto values = table_values(*group, kind); !values.empty())
+            return values;
     return {};
 }
 
@@ -165,14 +171,8 @@ TEST_CASE("an input with arcs of both senses gets one internal_power group a sen
     REQUIRE(powers.size() == 2);
     REQUIRE(powers[0]->text("when") == "B");
     REQUIRE(powers[1]->text("when") == "!B");
-    auto rise = [](const Group* group) {
-        for (const auto& table : group->groups)
-            if (table.type == "rise_power")
-                return numbers_of(*table.complex_attribute("values"), "rise_power");
-        return std::vector<double>{};
-    };
-    REQUIRE(rise(powers[0]).front() == Approx(0.009));
-    REQUIRE(rise(powers[1]).front() == Approx(0.0015));
+    REQUIRE(table_values(*powers[0], "rise_power").front() == Approx(0.009));
+    REQUIRE(table_values(*powers[1], "rise_power").front() == Approx(0.0015));
 
     // a unate input keeps one group with no when
     Group unate = written(kit, inverter());
@@ -209,9 +209,7 @@ TEST_CASE("conditional groups come before the default group, each with its own w
     second.cell_rise.values = {6e-11, 7e-11, 8e-11, 9e-11, 1e-10, 1.1e-10};
     cell.outputs.front().arcs = {first, second, whole};
 
-    Corner corner{"tt_025C_1v80", "tt", 1.8, 25};
-    Group library = parse_liberty(write_header(kit, corner, {cell}, {"plain", "test"}) + write_cell(cell, kit) + "}\n",
-                                  "written");
+    Group library = written(kit, cell);
     const Group* pin = library.find("cell", "sky130_fd_sc_hd__mux2i_1")->find("pin", "Y");
     auto timings = pin->all("timing");
     REQUIRE(timings.size() == 3);
@@ -221,16 +219,10 @@ TEST_CASE("conditional groups come before the default group, each with its own w
     REQUIRE(timings[1]->text("sdf_cond") == "A0 == 1'b1 && S == 1'b1");
     REQUIRE_FALSE(timings[2]->attribute("when"));
     REQUIRE_FALSE(timings[2]->attribute("sdf_cond"));
-    auto table = [](const Group* timing, const std::string& kind) {
-        for (const auto& group : timing->groups)
-            if (group.type == kind)
-                return numbers_of(*group.complex_attribute("values"), kind);
-        return std::vector<double>{};
-    };
-    REQUIRE(table(timings[0], "cell_rise") == std::vector<double>{0.02, 0.03, 0.04, 0.05});
-    REQUIRE(table(timings[1], "cell_rise").size() == 6);
-    REQUIRE(table(timings[1], "cell_rise").back() == Approx(0.11));
-    REQUIRE(table(timings[2], "cell_rise") == std::vector<double>{0.011, 0.023, 0.037, 0.041});
+    REQUIRE(table_values(*timings[0], "cell_rise") == std::vector<double>{0.02, 0.03, 0.04, 0.05});
+    REQUIRE(table_values(*timings[1], "cell_rise").size() == 6);
+    REQUIRE(table_values(*timings[1], "cell_rise").back() == Approx(0.11));
+    REQUIRE(table_values(*timings[2], "cell_rise") == std::vector<double>{0.011, 0.023, 0.037, 0.041});
 
     // energy stays with the default group: one internal_power group for A1, without when
     auto powers = pin->all("internal_power");

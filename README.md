@@ -1,6 +1,6 @@
 # icorra
 
-icorra characterises sky130_fd_sc_hd cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It renders SPICE decks from templates in `decks/`, runs whole sweeps inside single ngspice processes on a pool of workers, caches every result under the SHA-256 of its deck, and measures delays, transitions, internal energy, pin capacitance, leakage and max_capacitance on the kit's table grids, refined where bilinear interpolation falls short. A library is named by its corner and netlist kind, `plain` for the kit's SPICE netlists or `extracted` for netlists that Magic extracts from the kit's layouts, such as `tt_025C_1v80-extracted`, at a corner that the kit ships or one that it does not, such as `tt_085C_1v60`, and holds inv_1, nand2_1, nor3_1, a21oi_2, xnor2_1, mux2i_1 and buf_8. The method is described in `doc/cells.rst`; wires and ring oscillators are planned in the architecture and are not built yet (see `signoff/pending`).
+icorra characterises sky130_fd_sc_hd cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It renders SPICE decks from templates in `decks/`, runs whole sweeps inside single ngspice processes on a pool of workers, caches every result under the SHA-256 of its deck, and measures delays, transitions, internal energy, pin capacitance, leakage and max_capacitance on the kit's table grids, refined where bilinear interpolation falls short. An arc with more than one side state gets a conditional timing group for each state, with `when` and `sdf_cond`, before its default group. A library is named by its corner and netlist kind, `plain` for the kit's SPICE netlists or `extracted` for netlists that Magic extracts from the kit's layouts, such as `tt_025C_1v80-extracted`, at a corner that the kit ships or one that it does not, such as `tt_085C_1v60`, and holds inv_1, nand2_1, nor3_1, a21oi_2, xnor2_1, mux2i_1 and buf_8. The method is described in `doc/cells.rst`; wires and ring oscillators are planned in the architecture and are not built yet (see `signoff/pending`).
 
 ## Set-up
 
@@ -25,7 +25,7 @@ On a fresh machine, from the project's root:
 | gnuplot | Debian package `gnuplot-nox`, installed by `make` | histogram pictures |
 | ngspice 45 | the machine | every simulation; Debian serves only ngspice 44, so the machine's release is required and icorra stops when another one answers |
 | `signoff` | the machine | sign-off of every library the project writes |
-| OpenSTA (`sta`), Yosys | the machine | read by `signoff`; the mapping step maps with Yosys and ABC and times with OpenSTA |
+| OpenSTA (`sta`), Yosys | the machine | read by `signoff`; the mapping step maps with Yosys and ABC and times with OpenSTA; `tcl/time_chain.tcl` times a chain of stages with tied side inputs and its SDF round trip in OpenSTA, as the unit tests do |
 | Magic, Netgen | the machine | extraction of the cells' layouts and its comparison with the kit's CDL |
 | the sky130A kit under `$PDK_ROOT` | the machine | cell netlists, layouts and CDL, Liberty structure and index grids, LEF sizes, device models, Magic and Netgen set-up |
 
@@ -43,8 +43,8 @@ On a fresh machine, from the project's root:
 | `icorra verify --corner C --netlist K` | second simulations of every leakage state and max_capacitance of the written library, in `build/lib/C-K/verify.txt`; fails on a miss |
 | `make mapping` | maps `tests/cases/mapping/adder4.v` and `mux4.v` with `abc -liberty` onto the library, times them in OpenSTA and runs `icorra path` on each worst path; fails on any warning, error or foreign cell, or a path that misses ngspice |
 | `icorra path NETLIST PATH VECTOR --corner C` | the arrival at every pin of an OpenSTA path of a mapped netlist against one ngspice run of the netlist with the path sensitised by the vector; fails past `--pct` (10%) at the endpoint |
-| `icorra compare BEFORE AFTER [--cell CELL]` | the shift of every timing table entry at shared grid points |
-| `icorra figures REPORT [REFERENCE]` | per cell kit median and worst arc error from a `signoff` run; without signoff's reference CSV, as for a corner that the kit does not ship, the worst arc error alone |
+| `icorra compare BEFORE AFTER [--cell CELL]` | the shift of every timing table entry at shared grid points, each timing group matched by related pin, sense and `when` |
+| `icorra figures REPORT [REFERENCE]` | per cell kit median and worst arc error from a `signoff` run, then the worst item of each conditional timing group; without signoff's reference CSV, as for a corner that the kit does not ship, the worst arc error alone |
 | `icorra histogram REPORT --out DIR` | the arcs items of a `signoff` run by arc class, as `DIR/histogram.txt` and `DIR/histogram.png` |
 
 The cell lists and grid counts are in `config/sky130_fd_sc_hd.toml`. Measured results are in `doc/results/`, and the project's account of the design review is in `doc/design_review.rst`.
