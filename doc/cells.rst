@@ -181,20 +181,20 @@ script therefore switches off with ``set_disable_timing`` every edge that the co
 ``write_sdf`` then writes zero delays for those groups, the unconditional ``IOPATH`` among them,
 and the conditional entry of the tied state after it.
 
-==========================  ===================================================================
-variable                    meaning
-==========================  ===================================================================
-``LIB``, ``NETLIST``        the Liberty and the Verilog of the chain
-``TOP``                     the chain's module
-``INPUT``, ``OUTPUT``       the input port where the edge starts and the output port it reaches
-``INPUT_TRANSITION``        the input's slew in ns, set on every input port
-``LOAD``                    the output port's load in pF
-``PATH_OUT``                the file of arrivals and slews at the input, each stage's output and
-                            the output port, for a rising and a falling input, in the format that
-                            ``icorra path`` reads
-``READ_SDF``, ``WRITE_SDF``  optional: an SDF to read before timing, which must give no warning,
-                            and one to write with six digits after timing
-==========================  ===================================================================
+=============================  ===================================================================
+variable                       meaning
+=============================  ===================================================================
+``LIB``, ``NETLIST``           the Liberty and the Verilog of the chain
+``TOP``                        the chain's module
+``INPUT``, ``OUTPUT``          the input port where the edge starts and the output port it reaches
+``INPUT_TRANSITION``           the input's slew in ns, set on every input port
+``LOAD``                       the output port's load in pF
+``PATH_OUT``                   the file of arrivals and slews at the input, each stage's output and
+                               the output port, for a rising and a falling input, in the format that
+                               ``icorra path`` reads
+``READ_SDF``, ``WRITE_SDF``    optional: an SDF to read before timing, which must give no warning,
+                               and one to write with six digits after timing
+=============================  ===================================================================
 
 The unit tests of ``tests/unit/test_chain.cpp`` time the chains of ``tests/cases/chain/`` with it
 and hold each arrival and slew to a calculation from the tables in ``src/ring/chain.cpp`` within

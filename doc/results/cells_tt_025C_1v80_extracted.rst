@@ -5,8 +5,10 @@ These figures describe the library ``tt_025C_1v80-extracted`` of the seven cells
 nor3_1, a21oi_2, xnor2_1, mux2i_1 and buf_8, characterised by the same method as
 ``tt_025C_1v80-plain`` on netlists that Magic extracts from the kit's layouts, as the commit that
 carries this page builds it. Each output edge starts from the DC operating point of the input level
-before it. The figures were measured on the development machine, an 8-core Intel Xeon host at
-2.0 GHz.
+before it. The extraction figures were measured on an 8-core Intel Xeon host at 2.0 GHz. The
+others were measured on the development machine, an 8-core host that ``/proc/cpuinfo`` names AMD
+EPYC, the cost on all eight cores and the rest in the CI run of commit bbbc625 on two of them (see
+CI).
 
 Extraction
 ----------
@@ -36,38 +38,44 @@ Cost
 ----
 
 Run: ``icorra char --corner tt_025C_1v80 --netlist extracted --build
-/tmp/fresh/tt_025C_1v80-extracted -j 8``, in a fresh build folder that held only a copy of the
-netlists, so that the cache was empty and no result came from it. The table is the command's usage
-table. A transient is one output edge of a point. A point of a switching sweep runs two
-transients, each from the DC point of the input level before its edge, and a point of a
-still-input sweep runs one transient of two whole input cycles.
+/tmp/fresh/tt_025C_1v80-extracted -j 8`` under ``/usr/bin/time``, in a fresh build folder that
+held only a copy of the netlists, so that the cache was empty and no result came from it. The table
+is the command's usage table. A transient is one output edge of a point. A point of a switching
+sweep runs two transients, each from the DC point of the input level before its edge, and a point
+of a still-input sweep runs one transient of two whole input cycles.
 
 ========================  =========  ==========  ===========  ===================  ==========
 cell                      processes  transients  CPU seconds  largest ngspice RSS  wall time
 ========================  =========  ==========  ===========  ===================  ==========
-sky130_fd_sc_hd__inv_1    8          718         19.5         74.1 MB              49.0 s
-sky130_fd_sc_hd__nand2_1  15         1088        41.5         74.1 MB              51.8 s
-sky130_fd_sc_hd__nor3_1   29         1779        85.0         74.6 MB              73.2 s
-sky130_fd_sc_hd__a21oi_2  44         3515        238.9        75.1 MB              110.3 s
-sky130_fd_sc_hd__xnor2_1  25         1654        103.3        74.4 MB              65.5 s
-sky130_fd_sc_hd__mux2i_1  39         2914        172.2        74.6 MB              73.0 s
-sky130_fd_sc_hd__buf_8    8          720         77.4         75.0 MB              105.4 s
-library                   168        12388       737.8        75.1 MB              111.5 s
+sky130_fd_sc_hd__inv_1    8          718         14.9         74.5 MB              40.6 s
+sky130_fd_sc_hd__nand2_1  15         1088        23.3         73.9 MB              31.8 s
+sky130_fd_sc_hd__nor3_1   29         1779        48.4         74.7 MB              50.5 s
+sky130_fd_sc_hd__a21oi_2  44         3645        143.1        74.7 MB              57.3 s
+sky130_fd_sc_hd__xnor2_1  25         1654        60.7         74.3 MB              42.6 s
+sky130_fd_sc_hd__mux2i_1  39         2914        110.2        74.7 MB              55.6 s
+sky130_fd_sc_hd__buf_8    8          720         45.4         74.8 MB              65.7 s
+library                   168        12518       446.0        74.8 MB              66.3 s
 ========================  =========  ==========  ===========  ===================  ==========
 
-The whole command took 111.59 s by ``/usr/bin/time``. The extracted library runs fewer transients
+The whole command took 66.39 s by ``/usr/bin/time``. The extracted library runs fewer transients
 than the plain one and takes less CPU time in all, while each of its transients takes longer on
 average.
+
+Before the conditional groups, the same command ran 12388 transients on an 8-core Intel Xeon host
+at 2.0 GHz. The 130 more here are the conditional groups' own refinement, all in a21oi_2, as
+mux2i_1 ran as many transients as before. The CPU and wall times of the two hosts are not
+comparable.
 
 Accuracy
 --------
 
-Run: ``make check``, then ``signoff run signoff/hd_tt_extracted.toml`` on the library that it
-built, which ended ``SIGNOFF OPEN``, then ``icorra figures build/signoff/hd_tt_extracted/report.json
-build/signoff/hd_tt_extracted/models/reference.tt_025C_1v80.csv``. The kit median is the median
-error of every table entry against the kit's table at the same point, in all and for each timing
-table. The worst arc is the arcs item of ``signoff`` whose table lies furthest from its fresh
-ngspice run.
+Run: the CI run of commit bbbc625, whose ``signoff run signoff/hd_tt_extracted.toml`` ended
+``SIGNOFF OPEN``, then ``icorra figures`` on that run's
+``build/signoff/hd_tt_extracted/report.json`` and ``models/reference.tt_025C_1v80.csv`` beside it.
+The kit median is the median error of every table entry against the kit's table at the same point,
+in all and for each timing table, and the entries of a21oi_2 and mux2i_1 include those of their
+conditional groups. The worst arc is the arcs item of ``signoff`` whose table lies furthest from
+its fresh ngspice run, among the cell's default and conditional groups.
 
 ========  ===========  ==========  =========  =========  ==========  ==========  =================================
 cell      kit entries  kit median  cell_rise  cell_fall  rise trans  fall trans  worst arc
@@ -78,46 +86,68 @@ nand2_1   1100         9.11%       17.59%     5.12%      16.28%      6.88%      
                                                                                  between grid points
 nor3_1    1816         9.76%       16.45%     2.16%      18.39%      2.12%       1.12% (0.51 ps), slew B-Y fall
                                                                                  between grid points
-a21oi_2   2028         3.43%       1.81%      9.47%      1.22%       4.03%       0.77% (2.70 ps), delay A2-Y rise
-                                                                                 between grid points
+a21oi_2   4836         4.62%       3.40%      8.15%      2.76%       4.45%       1.25% (5.30 ps), delay B1-Y when
+                                                                                 !A1&A2 fall between grid points
 xnor2_1   1628         1.81%       1.98%      1.09%      2.60%       2.04%       0.89% (2.38 ps), delay B-Y
                                                                                  negative fall between grid points
-mux2i_1   1808         4.93%       7.30%      4.27%      5.69%       4.02%       1.63% (4.18 ps), delay S-Y
+mux2i_1   4096         5.68%       7.08%      4.93%      7.71%       4.54%       1.63% (4.18 ps), delay S-Y
                                                                                  positive fall between grid points
 buf_8     988          5.94%       9.26%      2.07%      10.40%      5.31%       0.66% (0.74 ps), delay A-X rise
                                                                                  between grid points
-library   10304        4.54%
+library   15400        5.05%
 ========  ===========  ==========  =========  =========  ==========  ==========  =================================
 
 The library's kit median is ``signoff``'s figure ``kit_median_error_tt_025C_1v80_extracted_pct``,
 against a locked bound of 10%. Every delay and slew item of arcs lies within 5% or 2 ps of
 ngspice. The same report lists fewer kit entries than the plain library's, because every table
-entry counts and refinement left each extracted arc with a grid no larger than the plain one's,
-and most of them smaller (``build/lib/tt_025C_1v80-extracted/cells/CELL.report``).
+entry counts and refinement left each extracted timing group with no more grid points than the
+plain one's, and 22 of the 25 with fewer (``cells/CELL.report`` of the two cost runs).
 
-Against the plain library, whose kit median is 9.87%, the extracted netlists bring xnor2_1,
+Against the plain library, whose kit median is 9.96%, the extracted netlists bring xnor2_1,
 a21oi_2, mux2i_1 and buf_8 much closer to the kit's tables. The rising outputs of inv_1, nand2_1
 and nor3_1 move further away. Their ``cell_rise`` medians are those above, against 20.17%, 10.35%
 and 8.55% in the plain library, and their rise transition medians also lie above the plain
 library's. Their ``cell_fall`` medians lie below the plain library's 14.49%, 8.07% and 16.10%.
 The runs behind this page do not show a cause.
 
+Conditional groups
+------------------
+
+Run: the ``icorra figures`` above, whose second table gives the worst arcs item of each
+conditional timing group. ``signoff`` judges a group at its own ``when``, with eight items, delay
+and slew of either output edge on a grid point and between points.
+
+========  ==================  =====  ==============================================
+cell      group               items  worst item
+========  ==================  =====  ==============================================
+a21oi_2   B1-Y when !A1&!A2   8      0.72% (0.77 ps), delay rise between grid points
+a21oi_2   B1-Y when !A1&A2    8      1.25% (5.30 ps), delay fall between grid points
+a21oi_2   B1-Y when A1&!A2    8      0.86% (1.36 ps), delay fall between grid points
+mux2i_1   A0-Y when !A1&!S    8      0.73% (2.24 ps), delay rise between grid points
+mux2i_1   A0-Y when A1&!S     8      0.76% (1.69 ps), slew rise between grid points
+mux2i_1   A1-Y when !A0&S     8      0.92% (5.22 ps), delay rise between grid points
+mux2i_1   A1-Y when A0&S      8      1.41% (3.08 ps), delay fall between grid points
+========  ==================  =====  ==============================================
+
+All 56 items pass.
+
 Verdict
 -------
 
-``SIGNOFF OPEN``. Rebuilt, lock, liberty (25 of 25), logic (7 of 7) and reference pass, and arcs
-passes 200 of 202 items. The two open items are the still-input energies of a21oi_2's B1 with A1
-and A2 high and nor3_1's C with A high and B low. ``signoff`` starts each edge of a still input
-from the DC point, where a floating pull-up node has leaked up to VPWR, and finds 4.076 and
-2.387 fJ beyond leakage and the load's CV2. icorra's tables hold -0.001424 and 0.002098 fJ, the
-energy of a steadily toggling input. Both items stand in ``signoff/pending`` as tool rows, with the
-unit test that stands in for them (see Own checks in the Cells manual).
+``SIGNOFF OPEN``. Rebuilt, liberty (25 of 25), logic (7 of 7) and reference pass, the lock check
+does not apply in the CI's clone, and arcs passes 256 of 258 items. The two open items are the
+still-input energies of a21oi_2's B1 with A1 and A2 high and nor3_1's C with A high and B low.
+``signoff`` starts each edge of a still input from the DC point, where a floating pull-up node has
+leaked up to VPWR, and finds 4.076 and 2.387 fJ beyond leakage and the load's CV2. icorra's tables
+hold -0.001424 and 0.002098 fJ, the energy of a steadily toggling input. Both items stand in
+``signoff/pending`` as tool rows, with the unit test that stands in for them (see Own checks in the
+Cells manual).
 
 Own checks
 ----------
 
-Run: ``make check``, whose ``icorra verify --corner tt_025C_1v80 --netlist extracted -j 8``
-checked the library above.
+Run: ``make check`` in the CI run, whose ``icorra verify --corner tt_025C_1v80 --netlist extracted
+-j 2`` checked the library above.
 
 The 36 leakage states of the seven cells agree with their held transients within 1.0% as printed.
 The largest difference is nand2_1's ``!A&!B``, with 0.02118 pW written and 0.02097 pW held.
@@ -137,8 +167,9 @@ buf_8     1130 fF          1493 ps                   A, output rise
 Mapping
 -------
 
-Run: ``make check``, whose ``make library NETLIST=extracted`` mapped both designs on the library
-above with ``tests/mapping/run.sh``. The ngspice run of each path uses the extracted netlists.
+Run: ``make check`` in the CI run, whose ``make library NETLIST=extracted`` mapped both designs on
+the library above with ``tests/mapping/run.sh``. The ngspice run of each path uses the extracted
+netlists.
 
 ==========  =====================================  ==========================  =========  =========  =====
 design      cells                                  path                        OpenSTA    ngspice    error
@@ -152,15 +183,17 @@ mux4        19 inv_1, 7 nand2_1, 18 nor3_1         s[1] fall to y[1] fall      0
 Error histogram
 ---------------
 
-Run: ``make check``, whose ``icorra histogram build/signoff/hd_tt_extracted/report.json --out
-build/histogram/hd_tt_extracted`` read the report of its own signoff run. Its table is committed as
-``histogram_tt_025C_1v80_extracted.txt`` beside this page. Of the 144 timing items, 125 lie within
-0.5% of ngspice, 16 within 1%, 2 within 2% and 1 within 3%, and none further. The largest error in
-percent is nand2_1's B-Y fall delay between grid points, given under Accuracy. The largest in
-picoseconds is 4.36 ps (0.47%), mux2i_1's S-Y negative rise slew between grid points.
+Run: ``make check`` in the CI run, whose ``icorra histogram
+build/signoff/hd_tt_extracted/report.json --out build/histogram/hd_tt_extracted`` read the report
+of its own signoff run. Its table is committed as ``histogram_tt_025C_1v80_extracted.txt`` beside
+this page, with a conditional group's items in its cell's rows. Of the 200 timing items, 166 lie
+within 0.5% of ngspice, 29 within 1%, 4 within 2% and 1 within 3%, and none further. The largest
+error in percent is nand2_1's B-Y fall delay between grid points, given under Accuracy. The largest
+in picoseconds is a21oi_2's B1-Y fall delay when !A1&A2 between grid points, given under
+Conditional groups.
 
 CI
 --
 
-The CI time of the current build, which adds the library ``tt_085C_1v60-plain``, is given in
-``doc/results/cells_tt_085C_1v60_plain.rst``.
+The CI run that gives this page's figures other than the extraction and the cost, and its time
+for the three libraries, are described in ``doc/results/cells_tt_085C_1v60_plain.rst``.

@@ -4,42 +4,49 @@ Cells at tt_025C_1v80 from kit SPICE
 These figures describe the library ``tt_025C_1v80-plain`` of the seven cells inv_1, nand2_1,
 nor3_1, a21oi_2, xnor2_1, mux2i_1 and buf_8, as the commit that carries this page builds it, with
 each output edge starting from the DC operating point of the input level before it. They were
-measured on the development machine, an 8-core Intel Xeon host at 2.0 GHz.
+measured on the development machine, an 8-core host that ``/proc/cpuinfo`` names AMD EPYC, the
+cost and the grids on all eight cores and every other figure in the CI run of commit bbbc625 on
+two of them (see CI).
 
 Cost
 ----
 
 Run: ``icorra char --corner tt_025C_1v80 --netlist plain --build /tmp/fresh/tt_025C_1v80-plain
--j 8``, in a fresh build folder that held only a copy of the netlists, so that the cache was empty
-and no result came from it. The table is the command's usage table. A transient is one output edge
-of a point. A point of a switching sweep runs two transients, each from the DC point of the input
-level before its edge, and a point of a still-input sweep runs one transient of two whole input
-cycles.
+-j 8`` under ``/usr/bin/time``, in a fresh build folder that held only a copy of the netlists, so
+that the cache was empty and no result came from it. The table is the command's usage table. A
+transient is one output edge of a point. A point of a switching sweep runs two transients, each
+from the DC point of the input level before its edge, and a point of a still-input sweep runs one
+transient of two whole input cycles.
 
 ========================  =========  ==========  ===========  ===================  ==========
 cell                      processes  transients  CPU seconds  largest ngspice RSS  wall time
 ========================  =========  ==========  ===========  ===================  ==========
-sky130_fd_sc_hd__inv_1    8          842         23.9         74.3 MB              59.5 s
-sky130_fd_sc_hd__nand2_1  17         1364        46.6         76.5 MB              70.4 s
-sky130_fd_sc_hd__nor3_1   30         1985        84.7         76.8 MB              77.4 s
-sky130_fd_sc_hd__a21oi_2  44         3665        226.8        77.0 MB              103.1 s
-sky130_fd_sc_hd__xnor2_1  30         2090        124.8        76.8 MB              78.6 s
-sky130_fd_sc_hd__mux2i_1  47         3330        185.1        76.9 MB              94.8 s
-sky130_fd_sc_hd__buf_8    8          744         72.0         76.9 MB              106.3 s
-library                   184        14020       763.9        77.0 MB              107.6 s
+sky130_fd_sc_hd__inv_1    8          842         16.6         74.3 MB              38.5 s
+sky130_fd_sc_hd__nand2_1  17         1364        31.6         74.4 MB              39.0 s
+sky130_fd_sc_hd__nor3_1   30         1985        54.0         74.6 MB              46.1 s
+sky130_fd_sc_hd__a21oi_2  44         3747        141.2        74.7 MB              58.8 s
+sky130_fd_sc_hd__xnor2_1  30         2090        73.7         74.7 MB              51.6 s
+sky130_fd_sc_hd__mux2i_1  49         3574        118.9        74.9 MB              68.8 s
+sky130_fd_sc_hd__buf_8    8          744         45.5         74.7 MB              63.3 s
+library                   186        14346       481.5        74.9 MB              69.8 s
 ========================  =========  ==========  ===========  ===================  ==========
 
 The cells share one pool of eight workers, so a cell's wall time includes waiting for the others.
-The whole command took 107.67 s by ``/usr/bin/time``, within the target of two minutes for the
+The whole command took 69.84 s by ``/usr/bin/time``, within the target of two minutes for the
 library on eight cores with an empty cache.
+
+Before the conditional groups, the same command ran 14020 transients on an 8-core Intel Xeon host
+at 2.0 GHz. The 326 more here are the conditional groups' own refinement, in a21oi_2 and mux2i_1.
+The CPU and wall times of the two hosts are not comparable.
 
 Grids
 -----
 
-From ``cells/CELL.report`` of the same run, which equal those that ``make check`` wrote in
+From ``cells/CELL.report`` of the same run, which equal those that the CI run wrote in
 ``build/lib/tt_025C_1v80-plain/``. Each arc starts from the kit's 7 by 7 grid. Its load axis gains
 max_capacitance where that lies past the kit's last load, and the two refinement passes add slews
-and loads where interpolation missed.
+and loads where interpolation missed. A conditional group starts from its arc's extended grid and
+is refined on its own state's samples.
 
 ========  ==========================================  ==================================  ===============
 cell      arcs                                        final grids                         max_capacitance
@@ -48,21 +55,25 @@ inv_1     A-Y                                         16 x 19                   
 nand2_1   A-Y, B-Y                                    13 x 17, 13 x 16                    141 fF
 nor3_1    A-Y, B-Y, C-Y                               11 x 13, 12 x 16, 13 x 18           46.37 fF
 a21oi_2   A1-Y, A2-Y, B1-Y                            11 x 14, 10 x 14, 14 x 20           140.3 fF
+          B1-Y when !A1&!A2, !A1&A2, A1&!A2           13 x 20, 14 x 20, 14 x 20
 xnor2_1   A-Y positive and negative, B-Y positive     9 x 11, 10 x 14, 9 x 11, 13 x 17    69.97 fF
           and negative
 mux2i_1   A0-Y, A1-Y, S-Y positive and negative       11 x 14, 11 x 14, 8 x 10, 10 x 14   69.38 fF
+          A0-Y when !A1&!S, A1&!S                     11 x 14, 13 x 17
+          A1-Y when !A0&S, A0&S                       11 x 14, 13 x 17
 buf_8     A-X, on the kit's grid to 5 ns and 5 pF     14 x 19                             1133 fF
 ========  ==========================================  ==================================  ===============
 
 Accuracy
 --------
 
-Run: ``make check``, then ``signoff run signoff/hd_tt_plain.toml`` on the library that it built,
-which ended ``SIGNOFF PASS`` with seven checks passed, among them rebuilt and faults, then ``icorra
-figures build/signoff/hd_tt_plain/report.json
-build/signoff/hd_tt_plain/models/reference.tt_025C_1v80.csv``. The kit median is the median error
-of every table entry against the kit's table at the same point. The worst arc is the arcs item of
-``signoff`` whose table lies furthest from its fresh ngspice run.
+Run: the CI run of commit bbbc625, whose ``signoff run signoff/hd_tt_plain.toml`` ended ``SIGNOFF
+PASS`` with six checks passed, among them rebuilt and faults, then ``icorra figures`` on that run's
+``build/signoff/hd_tt_plain/report.json`` and ``models/reference.tt_025C_1v80.csv`` beside it. The
+kit median is the median error of every table entry against the kit's table at the same point,
+and the entries of a21oi_2 and mux2i_1 include those of their conditional groups. The worst arc is
+the arcs item of ``signoff`` whose table lies furthest from its fresh ngspice run, among the
+cell's default and conditional groups.
 
 ========================  ===========  ==========  =========  =====================================
 cell                      kit entries  kit median  arc items  worst arc
@@ -73,38 +84,61 @@ sky130_fd_sc_hd__nand2_1  1716         7.05%       16         1.12% (4.14 ps), s
                                                               between grid points
 sky130_fd_sc_hd__nor3_1   2276         11.28%      24         1.21% (2.54 ps), delay C-Y fall
                                                               between grid points
-sky130_fd_sc_hd__a21oi_2  2156         7.28%       24         0.76% (3.57 ps), delay A1-Y rise
-                                                              between grid points
+sky130_fd_sc_hd__a21oi_2  5220         9.27%       48         1.46% (5.67 ps), delay B1-Y when
+                                                              !A1&A2 fall between grid points
 sky130_fd_sc_hd__xnor2_1  2236         11.30%      32         1.38% (1.59 ps), delay B-Y positive
                                                               rise between grid points
-sky130_fd_sc_hd__mux2i_1  1952         8.60%       32         1.66% (1.98 ps), delay S-Y negative
+sky130_fd_sc_hd__mux2i_1  4760         8.69%       64         1.66% (1.98 ps), delay S-Y negative
                                                               fall between grid points
 sky130_fd_sc_hd__buf_8    1064         14.72%      8          1.10% (0.95 ps), delay A-X rise
                                                               between grid points
-library                   12616        9.87%
+library                   18488        9.96%
 ========================  ===========  ==========  =========  =====================================
 
 The library's kit median is ``signoff``'s own figure ``kit_median_error_tt_025C_1v80_plain_pct``.
 The locked bounds are 25% for the kit median of plain netlists and 5% or 2 ps for each arc. All
-202 arcs items pass. No cell missed, so all seven are in the library and none stands in
+258 arcs items pass. No cell missed, so all seven are in the library and none stands in
 ``signoff/pending``.
+
+Conditional groups
+------------------
+
+Run: the ``icorra figures`` above, whose second table gives the worst arcs item of each
+conditional timing group. ``signoff`` judges a group at its own ``when``, with eight items, delay
+and slew of either output edge on a grid point and between points.
+
+========  ==================  =====  ==============================================
+cell      group               items  worst item
+========  ==================  =====  ==============================================
+a21oi_2   B1-Y when !A1&!A2   8      1.16% (0.68 ps), slew rise between grid points
+a21oi_2   B1-Y when !A1&A2    8      1.46% (5.67 ps), delay fall between grid points
+a21oi_2   B1-Y when A1&!A2    8      0.80% (0.91 ps), delay fall between grid points
+mux2i_1   A0-Y when !A1&!S    8      0.83% (1.82 ps), slew rise between grid points
+mux2i_1   A0-Y when A1&!S     8      0.59% (0.28 ps), delay fall between grid points
+mux2i_1   A1-Y when !A0&S     8      0.95% (5.23 ps), delay rise between grid points
+mux2i_1   A1-Y when A0&S      8      0.73% (0.56 ps), delay fall between grid points
+========  ==================  =====  ==============================================
+
+All 56 items pass.
 
 Error histogram
 ---------------
 
-Run: ``make check``, whose ``icorra histogram build/signoff/hd_tt_plain/report.json --out
-build/histogram/hd_tt_plain`` read the report of its own signoff run. Its table is committed as
-``histogram_tt_025C_1v80_plain.txt`` beside this page, with one row per cell kind, delay or slew,
-output edge, and grid point or between points. Of the 144 timing items, 120 lie within 0.5% of
-ngspice, 15 within 1% and 9 within 2%, and none further. The largest error in percent is mux2i_1's
-S-Y negative fall delay between grid points, given under Accuracy. The largest in picoseconds is
-6.08 ps (1.03%), nand2_1's A-Y rise delay between grid points.
+Run: ``make check`` in the CI run, whose ``icorra histogram build/signoff/hd_tt_plain/report.json
+--out build/histogram/hd_tt_plain`` read the report of its own signoff run. Its table is committed
+as ``histogram_tt_025C_1v80_plain.txt`` beside this page, with one row per cell kind, delay or
+slew, output edge, and grid point or between points. A conditional group's items count in its
+cell's rows, and the table names the group by its arc and its ``when``, as ``B1-Y@!A1&A2``. Of the
+200 timing items, 162 lie within 0.5% of ngspice, 27 within 1% and 11 within 2%, and none further.
+The largest error in percent is mux2i_1's S-Y negative fall delay between grid points, given under
+Accuracy. The largest in picoseconds is 6.08 ps (1.03%), nand2_1's A-Y rise delay between grid
+points.
 
 Own checks
 ----------
 
-Run: ``make check``, whose ``icorra verify --corner tt_025C_1v80 --netlist plain -j 8`` checked
-the library above.
+Run: ``make check`` in the CI run, whose ``icorra verify --corner tt_025C_1v80 --netlist plain
+-j 2`` checked the library above.
 
 The 36 leakage states of the seven cells agree with their held transients within 0.06% as
 printed. The largest difference is nor3_1's ``!A&B&!C``, with 0.179 pW written and 0.1789 pW held.
@@ -121,16 +155,16 @@ mux2i_1   69.38 fF         1492 ps                   A1 when !A0&S, output rise
 buf_8     1133 fF          1493 ps                   A, output rise
 ========  ===============  ========================  ======================================
 
-``default_max_transition`` is 1500 ps, so every max_capacitance lies within 0.8% of the largest
-load that meets it.
+``default_max_transition`` is 1500 ps, so at every max_capacitance the longest transition lies
+within 0.8% under the limit.
 
 Mapping
 -------
 
-Run: ``make check``, whose ``make library NETLIST=plain`` mapped both designs on the library above
-with ``tests/mapping/run.sh``. The arrivals are OpenSTA's at the endpoint of each design's worst
-path, for the reported start edge and for the opposite one through the same pins, against ``icorra
-path``'s ngspice run of the mapped netlist.
+Run: ``make check`` in the CI run, whose ``make library NETLIST=plain`` mapped both designs on the
+library above with ``tests/mapping/run.sh``. The arrivals are OpenSTA's at the endpoint of each
+design's worst path, for the reported start edge and for the opposite one through the same pins,
+against ``icorra path``'s ngspice run of the mapped netlist.
 
 ==========  =====================================  ==========================  =========  =========  =====
 design      cells                                  path                        OpenSTA    ngspice    error
@@ -148,9 +182,10 @@ warning or error but ABC's note that a network is combinational.
 Fault
 -----
 
-Run: ``make check``, whose ``tests/faults/nand2_long_series_nmos.sh`` changes X3 of nand2_1 from
-``l=150000u`` to ``l=0.3`` and leaves the other three devices alone. Entries are compared at the
-grid points that the clean and the faulty library share, and the bound is 5% or 2 ps.
+Run: ``make check`` in the CI run, whose ``tests/faults/nand2_long_series_nmos.sh`` changes X3 of
+nand2_1 from ``l=150000u`` to ``l=0.3`` and leaves the other three devices alone. Entries are
+compared at the grid points that the clean and the faulty library share, and the bound is 5% or
+2 ps.
 
 =============================  ===================  ===================
 arc and table                  entries past bound   of
@@ -173,5 +208,5 @@ the listed miss ``icorra:faults:nand2_long_series_nmos/rise``.
 CI
 --
 
-The CI time of the current build, which adds the library ``tt_085C_1v60-plain``, is given in
-``doc/results/cells_tt_085C_1v60_plain.rst``.
+The CI run that gives this page's figures other than the cost, and its time for the three
+libraries, are described in ``doc/results/cells_tt_085C_1v60_plain.rst``.
