@@ -334,6 +334,23 @@ bool edges_miss(const ArcTables& current, bool rising_first, double slew, double
            misses(second_slew.interpolate(slew, load), second.transition, share, floor);
 }
 
+// The centres of a grid whose first or second edge misses the current tables.
+template <typename EdgesAt>
+Misses missed_centres(const ArcTables& current, const Grid& centres, bool rising_first, double share, double floor,
+                      EdgesAt edges_at) {
+    Misses found;
+    for (size_t i = 0; i < centres.slews.size(); ++i)
+        for (size_t j = 0; j < centres.loads.size(); ++j) {
+            double slew = centres.slews[i], load = centres.loads[j];
+            auto [first, second] = edges_at(Key{slew, load});
+            if (edges_miss(current, rising_first, slew, load, first, second, share, floor)) {
+                found.rows.insert(i);
+                found.columns.insert(j);
+            }
+        }
+    return found;
+}
+
 Grid refined(const Grid& grid, const std::vector<double>& slews, const std::vector<double>& loads, const Misses& found,
              std::vector<int>& added_slews, std::vector<int>& added_loads) {
     std::vector<double> rows, columns;
@@ -374,33 +391,17 @@ void Characterisation::refine(int pass) {
         bool rising_first = work.arc.positive;
 
         // the default group against the slowest state at each centre
-        ArcTables current = tables(work);
-        Misses found;
-        for (size_t i = 0; i < centres[a].slews.size(); ++i)
-            for (size_t j = 0; j < centres[a].loads.size(); ++j) {
-                double slew = centres[a].slews[i], load = centres[a].loads[j];
-                auto [early, late] = slowest_edges(samples_at(work, {slew, load}));
-                if (edges_miss(current, rising_first, slew, load, early, late, share, floor)) {
-                    found.rows.insert(i);
-                    found.columns.insert(j);
-                }
-            }
+        Misses found = missed_centres(tables(work), centres[a], rising_first, share, floor,
+                                      [&](const Key& key) { return slowest_edges(samples_at(work, key)); });
         work.grid = refined(work.grid, centres[a].slews, centres[a].loads, found, work.added_slews, work.added_loads);
 
         // each state's own group against its own samples
         for (size_t s = 0; work.conditional() && s < work.arc.states.size(); ++s) {
-            ArcTables own = state_tables(work, s);
             const Grid& middle = own_centres[a][s];
-            Misses state_found;
-            for (size_t i = 0; i < middle.slews.size(); ++i)
-                for (size_t j = 0; j < middle.loads.size(); ++j) {
-                    double slew = middle.slews[i], load = middle.loads[j];
-                    const Sample& sample = work.stores[s].at({slew, load});
-                    if (edges_miss(own, rising_first, slew, load, sample.first, sample.second, share, floor)) {
-                        state_found.rows.insert(i);
-                        state_found.columns.insert(j);
-                    }
-                }
+            Misses state_found = missed_centres(state_tables(work, s), middle, rising_first, share, floor, [&](const Key& key) {
+                const Sample& sample = work.stores[s].at(key);
+                return std::pair<Edge, Edge>{sample.first, sample.second};
+            });
             work.own[s] = refined(work.own[s], middle.slews, middle.loads, state_found, work.own_added_slews[s],
                                   work.own_added_loads[s]);
         }

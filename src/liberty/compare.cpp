@@ -13,11 +13,6 @@ static double time_unit(const Group& library) {
     return parse_unit(library.text("time_unit"), "time").seconds_or_si;
 }
 
-static std::string condition_of(const Group& timing) {
-    const std::string* when = timing.attribute("when");
-    return when ? *when : "";
-}
-
 static const Group* twin(const Group& pin, const Group& timing) {
     for (const Group* other : pin.all("timing"))
         if (other->text("related_pin") == timing.text("related_pin") &&

@@ -19,11 +19,15 @@ Table liberty_table(const Group& table, const std::string& where) {
     return found;
 }
 
+std::string condition_of(const Group& timing) {
+    const std::string* when = timing.attribute("when");
+    return when ? *when : "";
+}
+
 const Group* timing_group(const Group& pin, const std::string& related, const std::string& when) {
     const Group* found = nullptr;
     for (const Group* timing : pin.all("timing")) {
-        const std::string* condition = timing->attribute("when");
-        if (timing->text("related_pin") != related || (condition ? *condition : "") != when)
+        if (timing->text("related_pin") != related || condition_of(*timing) != when)
             continue;
         if (found)
             throw std::runtime_error("pin " + pin.name() + " has two timing groups from " + related +

@@ -11,6 +11,9 @@ namespace icorra {
 // A table group's index and values as written, in the library's units.
 Table liberty_table(const Group& table, const std::string& where);
 
+// A timing group's when, or nothing for a group without one.
+std::string condition_of(const Group& timing);
+
 // The timing group of an output pin from a related pin with the given when; an empty when
 // asks for the default group, which has none. Returns nullptr where there is none, and
 // throws where there are two.

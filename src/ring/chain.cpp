@@ -150,7 +150,8 @@ std::vector<StageEdge> time_chain(const Group& library, const Header& header, co
         // the greatest delay and the greatest slew, each over every enabled group
         double delay = -std::numeric_limits<double>::infinity(), transition = delay;
         for (const Group* timing : enabled.groups) {
-            std::string table = where + " when " + (timing->attribute("when") ? *timing->attribute("when") : "none");
+            std::string condition = condition_of(*timing);
+            std::string table = where + " when " + (condition.empty() ? "none" : condition);
             auto value = [&](const std::string& kind) {
                 Table found = liberty_table(table_of(*timing, kind, table), table + " " + kind);
                 try {

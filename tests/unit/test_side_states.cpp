@@ -1,21 +1,11 @@
 #include "inverter_bench.hpp"
+#include "cell/grid.hpp"
 #include "kit/extract.hpp"
 #include "liberty/lookup.hpp"
 
 #include <catch2/catch_test_macros.hpp>
 
-#include <algorithm>
-#include <cmath>
-
 using namespace icorra;
-
-namespace {
-
-bool within_arc_bound(double table, double simulated) {
-    return std::fabs(table - simulated) <= std::max(0.05 * std::fabs(simulated), 2e-12);
-}
-
-}
 
 // The review point: A1 falls with S high, so Y rises, and A0 alone sets which edge Y takes.
 TEST_CASE("extracted mux2i_1 A1-Y rise holds both A0 states in the written library", "[side_state]") {
@@ -63,8 +53,8 @@ TEST_CASE("extracted mux2i_1 A1-Y rise holds both A0 states in the written libra
     REQUIRE(high.delay > 1.2 * low.delay);
     REQUIRE(low.transition > 1.2 * high.transition);
 
-    CHECK(within_arc_bound(high.table_delay, high.delay));
-    CHECK(within_arc_bound(high.table_transition, high.transition));
-    CHECK(within_arc_bound(low.table_delay, low.delay));
-    CHECK(within_arc_bound(low.table_transition, low.transition));
+    CHECK_FALSE(misses(high.table_delay, high.delay, 0.05, 2e-12));
+    CHECK_FALSE(misses(high.table_transition, high.transition, 0.05, 2e-12));
+    CHECK_FALSE(misses(low.table_delay, low.delay, 0.05, 2e-12));
+    CHECK_FALSE(misses(low.table_transition, low.transition, 0.05, 2e-12));
 }
