@@ -1,5 +1,5 @@
-CORNER ?= tt_025C_1v80
-NETLIST ?= plain
+CORNER ?= tt_085C_1v60
+NETLIST ?= extracted
 JOBS ?= $(shell nproc)
 BUILD := build
 ICORRA := $(BUILD)/cmake/icorra
@@ -14,15 +14,16 @@ PENDING ?= signoff/pending
 CONFIGURATION_tt_025C_1v80-plain := hd_tt_plain
 CONFIGURATION_tt_025C_1v80-extracted := hd_tt_extracted
 CONFIGURATION_tt_085C_1v60-plain := hd_new
+CONFIGURATION_tt_085C_1v60-extracted := hd_new_extracted
 CONFIGURATION = $(or $(CONFIGURATION_$(LIBRARY)),$(error no sign-off configuration judges $(LIBRARY)))
 
 # the libraries that lib/ holds, each judged by its configuration in CI
-SAMPLES := tt_025C_1v80-plain tt_025C_1v80-extracted tt_085C_1v60-plain
+SAMPLES := tt_025C_1v80-plain tt_025C_1v80-extracted tt_085C_1v60-plain tt_085C_1v60-extracted
 
 # a corner past the kit's temperature range, which no configuration signs off
 EXAMPLE := tt_150C_1v80
 
-.PHONY: all packages binary netlists lib check library unit verify mapping faults signoff histogram gates samples example
+.PHONY: all packages binary netlists lib check library unit verify mapping faults signoff histogram contrast gates samples example
 
 all: lib
 
@@ -70,6 +71,11 @@ signoff: lib
 histogram: signoff
 	$(ICORRA) histogram $(BUILD)/signoff/$(CONFIGURATION)/report.json --out $(BUILD)/histogram/$(CONFIGURATION)
 
+# the layout's effect at one corner, which gates nothing
+contrast: binary
+	$(ICORRA) contrast $(BUILD)/lib/$(CORNER)-plain/sky130_fd_sc_hd__$(CORNER).lib \
+	  $(BUILD)/lib/$(CORNER)-extracted/sky130_fd_sc_hd__$(CORNER).lib --out $(BUILD)/contrast/$(CORNER).txt
+
 # A missed delay, slew or kit median is never pending: its cell leaves the library instead.
 # signoff compares energy, capacitance and leakage only roughly, so those items may stand.
 gates:
@@ -90,7 +96,9 @@ example:
 	$(MAKE) lib CORNER=$(EXAMPLE) NETLIST=plain
 
 check: gates unit
-	$(MAKE) library NETLIST=plain
-	$(MAKE) faults NETLIST=plain
-	$(MAKE) library NETLIST=extracted
+	$(MAKE) library CORNER=tt_025C_1v80 NETLIST=plain
+	$(MAKE) faults CORNER=tt_025C_1v80 NETLIST=plain
+	$(MAKE) library CORNER=tt_025C_1v80 NETLIST=extracted
 	$(MAKE) library CORNER=tt_085C_1v60 NETLIST=plain
+	$(MAKE) library CORNER=tt_085C_1v60 NETLIST=extracted
+	$(MAKE) contrast CORNER=tt_085C_1v60

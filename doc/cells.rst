@@ -46,6 +46,8 @@ corner          netlists    header from               sign-off
 tt_025C_1v80    plain       tt_025C_1v80 (shipped)    ``signoff/hd_tt_plain.toml``
 tt_025C_1v80    extracted   tt_025C_1v80 (shipped)    ``signoff/hd_tt_extracted.toml``
 tt_085C_1v60    plain       tt_100C_1v80              ``signoff/hd_new.toml``
+tt_085C_1v60    extracted   tt_100C_1v80              ``signoff/hd_new_extracted.toml``, the
+                                                      delivered library that ``make`` writes
 tt_150C_1v80    plain       tt_100C_1v80              none, an extrapolated worked example
 ==============  ==========  ========================  ========================================
 
@@ -353,8 +355,9 @@ input internal power        the third of three whole cycles of a toggling input 
                             whose first cycle draws 0.63 fJ, and within 10% for its S with A0
                             and A1 low, both from kit SPICE; within 0.05 fJ for the extracted
                             a21oi_2's B1 with A1 and A2 high and nor3_1's C with A high and B
-                            low, both in the third cycle with 10 ns half-periods and in the
-                            sixteenth with 1 µs half-periods (unit tests,
+                            low, at tt_025C_1v80 and at tt_085C_1v60, both in the third cycle
+                            with 10 ns half-periods and in the sixteenth with 1 µs
+                            half-periods (unit tests,
                             ``tests/cases/decks/input_cycles.sp``, ``input_slow_cycles.sp``)
 leakage                     each ``leakage_power`` of the written library against a transient
                             held for 100 ns in the state that its ``when`` names, averaged over
@@ -381,7 +384,12 @@ since the node has no time to fill. ``signoff``'s figure is thus that of the fir
 long idle, which happens once an idle period and not once a cycle. The kit's tables of these
 inputs have no ``when`` and give 0.38 and 0.87 fJ rise plus fall, between the two.
 
-The two items stand in ``signoff/pending`` as tool rows, and icorra's tables stay as they are,
+The same holds at tt_085C_1v60, where the DC point leaves a21oi_2's node at 1.575 V and nor3_1's
+at 1.566 V of 1.6 V. The unit test gives 3.90 and 2.22 fJ in a first cycle from the high DC
+point, against 0.0005 and 0.0003 fJ in the third cycle. There ``signoff`` puts a21oi_2's B1 past
+its comparison with 3.325 fJ and passes nor3_1's C, which it judges with A and B high.
+
+These items stand in ``signoff/pending`` as tool rows, and icorra's tables stay as they are,
 because a Liberty ``internal_power`` table gives the energy that an input's edges draw in a
 running circuit, where the input toggles.
 
@@ -439,12 +447,28 @@ in the bins 0 to 0.5, 0.5 to 1, 1 to 2, 2 to 3, 3 to 4 and 4 to 5%, with items o
 item name that does not parse or a value that is not a finite number fails, as does a missing
 gnuplot.
 
+Extracted against plain
+-----------------------
+
+``icorra contrast FIRST SECOND`` reports how far the second library's tables lie from the first's,
+which ``make contrast CORNER=tt_085C_1v60`` uses to show the layout's effect on the delivered
+library. It reads the default timing group of each arc, matched by related pin and sense, and
+takes the entries at the grid points that both tables hold, since refinement adds rows to each
+library on its own. For each cell kind, delay or transition and output edge, and for the whole
+library, it writes the number of entries, the median of the second less the first in percent of
+the first, and the entry of greatest magnitude in percent and in picoseconds with its arc, slew
+and load. It adds the input pin capacitances of both. A cell, pin or arc that one library lacks
+is named on an ``unmatched`` line, so that a cell left out of one library is reported and not
+passed over. A missing library, a table template not indexed by slew and then load, an input pin
+without capacitance, an entry of zero, or two libraries with no shared entry fail. The report
+judges nothing.
+
 Samples
 -------
 
 ``lib/`` holds the merged library of each configuration that CI signs off, as ``make samples``
 copies it from ``build/lib/`` after ``make check``: ``tt_025C_1v80-plain``,
-``tt_025C_1v80-extracted`` and ``tt_085C_1v60-plain``. The library's ``comment`` attribute names
+``tt_025C_1v80-extracted``, ``tt_085C_1v60-plain`` and ``tt_085C_1v60-extracted``. The library's ``comment`` attribute names
 the commands that wrote it. Each configuration lists its sample under ``[[rebuilt]]``, so that
 ``signoff`` compares it with the library just built and fails where a figure moves by more than 1%
 or 0.5 ps. A change of the method that moves a figure therefore takes a new ``make samples``.

@@ -9,6 +9,7 @@
 #include "kit/netlist.hpp"
 #include "liberty/check.hpp"
 #include "liberty/compare.hpp"
+#include "liberty/contrast.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/writer.hpp"
 #include "report/histogram.hpp"
@@ -485,6 +486,12 @@ int main(int argc, char** argv) {
     std::string only;
     compare->add_option("--cell", only, "compare this cell alone");
 
+    std::string first, second, written;
+    auto* contrast = app.add_subcommand("contrast", "two libraries' timing entries per cell and arc class, and pin capacitances");
+    contrast->add_option("first", first, "library the differences are taken from, such as the plain one")->required();
+    contrast->add_option("second", second, "library set against it, such as the extracted one")->required();
+    contrast->add_option("--out", written, "text file for the report, by default standard output");
+
     CornerRequest request;
     auto* corners = app.add_subcommand("corners", "the kit's shipped corners, and whether it ships a requested one");
     corners->add_option("--kit", request.kit, "kit under $PDK_ROOT (default: $PDK, then sky130A)");
@@ -522,6 +529,15 @@ int main(int argc, char** argv) {
             return run_verify(options);
         if (*compare)
             return run_compare(before, after, share / 100, floor * 1e-12, only);
+        if (*contrast) {
+            std::string text = contrast_table(contrast_libraries(read_liberty(first), read_liberty(second)), first, second);
+            if (written.empty()) {
+                std::cout << text;
+                return 0;
+            }
+            write_text(written, text);
+            return 0;
+        }
         if (*check)
             return run_check(library);
         if (*corners)

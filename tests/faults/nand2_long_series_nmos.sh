@@ -14,7 +14,7 @@ fail() {
     exit 1
 }
 
-[ -f "$clean" ] || fail "no clean library $clean; run make lib first"
+[ -f "$clean" ] || fail "no clean library $clean; run make lib CORNER=$corner NETLIST=plain first"
 
 # patched copy
 rm -rf "$work"
