@@ -13,14 +13,6 @@ static double time_unit(const Group& library) {
     return parse_unit(library.text("time_unit"), "time").seconds_or_si;
 }
 
-static const Group* twin(const Group& pin, const Group& timing) {
-    for (const Group* other : pin.all("timing"))
-        if (other->text("related_pin") == timing.text("related_pin") &&
-            other->text("timing_sense") == timing.text("timing_sense") && condition_of(*other) == condition_of(timing))
-            return other;
-    return nullptr;
-}
-
 std::vector<Shift> table_shifts(const Group& before, const Group& after, double share, double floor,
                                 const std::string& only) {
     double first_unit = time_unit(before), second_unit = time_unit(after);
@@ -36,7 +28,7 @@ std::vector<Shift> table_shifts(const Group& before, const Group& after, double 
             if (!other_pin)
                 throw std::runtime_error(cell->name() + ": the second library lacks pin " + pin->name());
             for (const Group* timing : pin->all("timing")) {
-                const Group* other_timing = twin(*other_pin, *timing);
+                const Group* other_timing = twin_group(*other_pin, *timing);
                 if (!other_timing)
                     throw std::runtime_error(cell->name() + " " + pin->name() + ": the second library lacks the arc from " +
                                              timing->text("related_pin") +
@@ -48,20 +40,14 @@ std::vector<Shift> table_shifts(const Group& before, const Group& after, double 
                     std::string where = cell->name() + " " + table.type;
                     Table mine = liberty_table(table, where), theirs = liberty_table(*found.front(), where);
                     // points of both grids, since refinement may add rows to one only
-                    for (size_t i = 0; i < mine.index_1.size(); ++i)
-                        for (size_t j = 0; j < mine.index_2.size(); ++j) {
-                            auto row = std::find(theirs.index_1.begin(), theirs.index_1.end(), mine.index_1[i]);
-                            auto column = std::find(theirs.index_2.begin(), theirs.index_2.end(), mine.index_2[j]);
-                            if (row == theirs.index_1.end() || column == theirs.index_2.end())
-                                continue;
-                            Shift shift{cell->name(), pin->name(), timing->text("related_pin"),
-                                        timing->text("timing_sense"), condition_of(*timing), table.type, i, j,
-                                        mine.at(i, j) * first_unit,
-                                        theirs.at(row - theirs.index_1.begin(), column - theirs.index_2.begin()) * second_unit,
-                                        false};
-                            shift.past = std::fabs(shift.after - shift.before) > std::max(share * std::fabs(shift.before), floor);
-                            shifts.push_back(shift);
-                        }
+                    for (const auto& point : shared_points(mine, theirs)) {
+                        Shift shift{cell->name(), pin->name(), timing->text("related_pin"),
+                                    timing->text("timing_sense"), condition_of(*timing), table.type, point.row,
+                                    point.column, mine.at(point.row, point.column) * first_unit,
+                                    theirs.at(point.other_row, point.other_column) * second_unit, false};
+                        shift.past = std::fabs(shift.after - shift.before) > std::max(share * std::fabs(shift.before), floor);
+                        shifts.push_back(shift);
+                    }
                 }
             }
         }

@@ -49,14 +49,6 @@ void require_slew_by_load(const Group& library, const Group& table, const std::s
         throw std::runtime_error(where + ": template " + table.name() + " is not indexed by input slew, then load");
 }
 
-const Group* default_twin(const Group& pin, const Group& timing) {
-    for (const Group* other : pin.all("timing"))
-        if (condition_of(*other).empty() && other->text("related_pin") == timing.text("related_pin") &&
-            other->text("timing_sense") == timing.text("timing_sense"))
-            return other;
-    return nullptr;
-}
-
 std::string arc_of(const Group& pin, const Group& timing) {
     std::string sense = timing.text("timing_sense");
     std::string arc = timing.text("related_pin") + "-" + pin.name();
@@ -113,7 +105,7 @@ Contrast contrast_libraries(const Group& first, const Group& second) {
                 if (!condition_of(*timing).empty())
                     continue;
                 std::string arc = arc_of(*pin, *timing);
-                const Group* other_timing = default_twin(*other_pin, *timing);
+                const Group* other_timing = twin_group(*other_pin, *timing);
                 if (!other_timing) {
                     contrast.unmatched.push_back(cell->name() + " arc " + arc + " is only in the first library");
                     continue;
@@ -125,25 +117,16 @@ Contrast contrast_libraries(const Group& first, const Group& second) {
                         throw std::runtime_error(where + ": each library must hold one such table");
                     require_slew_by_load(first, *mine.front(), where);
                     require_slew_by_load(second, *theirs.front(), where);
-                    Table a = liberty_table(*mine.front(), where), b = liberty_table(*theirs.front(), where);
+                    Table a = scaled(liberty_table(*mine.front(), where), first_scale.time, first_scale.capacitance,
+                                     first_scale.time);
+                    Table b = scaled(liberty_table(*theirs.front(), where), second_scale.time,
+                                     second_scale.capacitance, second_scale.time);
                     auto& entries = bucket(kind, names.first, names.second);
 
                     // points of both grids, since refinement adds rows to each on its own
-                    for (size_t i = 0; i < a.index_1.size(); ++i)
-                        for (size_t j = 0; j < a.index_2.size(); ++j) {
-                            double slew = a.index_1[i] * first_scale.time, load = a.index_2[j] * first_scale.capacitance;
-                            auto same = [](double x, double y) { return std::fabs(x - y) <= 1e-9 * std::fabs(x); };
-                            auto row = std::find_if(b.index_1.begin(), b.index_1.end(),
-                                                    [&](double x) { return same(slew, x * second_scale.time); });
-                            auto column = std::find_if(b.index_2.begin(), b.index_2.end(), [&](double x) {
-                                return same(load, x * second_scale.capacitance);
-                            });
-                            if (row == b.index_1.end() || column == b.index_2.end())
-                                continue;
-                            entries.push_back({arc, slew, load, a.at(i, j) * first_scale.time,
-                                               b.at(row - b.index_1.begin(), column - b.index_2.begin()) *
-                                                   second_scale.time});
-                        }
+                    for (const auto& point : shared_points(a, b))
+                        entries.push_back({arc, a.index_1[point.row], a.index_2[point.column],
+                                           a.at(point.row, point.column), b.at(point.other_row, point.other_column)});
                 }
             }
         }

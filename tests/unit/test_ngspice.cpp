@@ -218,83 +218,74 @@ TEST_CASE("mux2i_1 input power of still transitions is that of a steadily toggli
 
 // signoff starts each edge from the DC point, where a floating node of these stacks has leaked
 // to a rail; these are the stand-in checks for its energy items of the extracted library
+namespace {
+
+const std::vector<StillCase> floating_nodes{
+    {"sky130_fd_sc_hd__a21oi_2", "B1", {{"A1", true}, {"A2", true}}, "a_27_297#"},
+    {"sky130_fd_sc_hd__nor3_1", "C", {{"A", true}, {"B", false}}, "a_109_297#"}};
+
+// the extracted cell at a corner, with the header of the nearest shipped one
+Bench extracted_bench(const Kit& kit, const Corner& corner, const std::string& cell, const fs::path& folder) {
+    fs::path source = nearest_shipped(shipped_corners(kit), corner).file;
+    Extraction extraction = extract_cell(kit, cell, folder / cell, "tcl");
+    return make_bench(corner, read_header_file(source), model_section(kit.models(), "tt"), extraction.netlist,
+                      read_cell_view(read_liberty(source), cell, macro_area(kit.lef(), cell)), "decks");
+}
+
+// The written figure must be the toggling one: within 0.05 fJ of the third cycle with 10 ns
+// half-periods and of the sixteenth with 1 us half-periods, while the first cycle from the high
+// DC point discharges the node that leakage charged.
+SlowCycles require_toggling_figure(const Bench& bench, Pool& pool, const StillCase& one) {
+    auto data = still_energies(bench, bench.header, pool, one.input, one.side);
+    INFO(bench.corner.name << " " << one.cell << " " << one.input << ": table " << data.table * 1e15
+                           << " fJ, third cycle " << data.third * 1e15 << " fJ, first cycle from low "
+                           << data.first_from_low * 1e15 << " fJ, from high " << data.first_from_high * 1e15 << " fJ");
+    REQUIRE(std::fabs(data.table - data.third) < 0.05e-15);
+    REQUIRE(data.first_from_high > 2e-15);
+    REQUIRE(std::fabs(data.first_from_low) < 0.05e-15);
+
+    // from low the cycles reach their steady energy by about the twelfth
+    std::string node = extracted_node(one.node);
+    auto slow = slow_cycles(bench, bench.header, pool, one.input, one.side, node, 1e-6);
+    INFO("DC point: " << node << " at " << slow.node_high << " V with " << one.input << " high and " << slow.node_low
+                      << " V with it low; 1 us half-periods: sixteenth cycle " << slow.last * 1e15 << " fJ");
+    REQUIRE(std::fabs(slow.last) < 0.02e-15);
+    REQUIRE(std::fabs(data.table - slow.last) < 0.05e-15);
+    return slow;
+}
+
+}
+
 TEST_CASE("extracted a21oi_2 B1 and nor3_1 C still energies are those of a steadily toggling input") {
     Kit kit = Kit::open();
-    Header header = read_header_file(kit.liberty("tt_025C_1v80"));
     Pool pool("build/test/input_power_extracted", "build/cache", available_cores());
-    for (const auto& one : {StillCase{"sky130_fd_sc_hd__a21oi_2", "B1", {{"A1", true}, {"A2", true}}, "a_27_297#"},
-                            StillCase{"sky130_fd_sc_hd__nor3_1", "C", {{"A", true}, {"B", false}}, "a_109_297#"}}) {
-        Extraction extraction = extract_cell(kit, one.cell, fs::path("build/test/extract/energy") / one.cell, "tcl");
-        Bench bench = tt_bench(kit, extraction.netlist);
-        auto data = still_energies(bench, header, pool, one.input, one.side);
-        INFO(one.cell << " " << one.input << ": table " << data.table * 1e15 << " fJ, third cycle " << data.third * 1e15
-                      << " fJ, first cycle from low " << data.first_from_low * 1e15 << " fJ, from high "
-                      << data.first_from_high * 1e15 << " fJ");
-        REQUIRE(std::fabs(data.table - data.third) < 0.05e-15);
+    for (const auto& one : floating_nodes) {
+        Bench bench = extracted_bench(kit, {"tt_025C_1v80", "tt", 1.8, 25}, one.cell, "build/test/extract/energy");
+        auto slow = require_toggling_figure(bench, pool, one);
 
-        // from the high DC point the first fall discharges the node that leakage charged
-        REQUIRE(data.first_from_high > 2e-15);
-        REQUIRE(std::fabs(data.first_from_low) < 0.05e-15);
-
-        // the node sits at VPWR at the DC point, yet toggling with 1 us half-periods never lets it
-        // fill. From low the cycles reach their steady energy by about the twelfth
-        std::string node = extracted_node(one.node);
-        auto slow = slow_cycles(bench, header, pool, one.input, one.side, node, 1e-6);
-        INFO("DC point: " << node << " at " << slow.node_high << " V with " << one.input << " high and "
-                          << slow.node_low << " V with it low; 1 us half-periods: sixteenth cycle "
-                          << slow.last * 1e15 << " fJ");
+        // the node sits at VPWR at the DC point, yet toggling with 1 us half-periods never lets it fill
+        INFO(one.cell << ": node at " << slow.node_high << " V");
         REQUIRE(std::fabs(slow.node_high - 1.8) < 0.01);
-        REQUIRE(std::fabs(slow.last) < 0.02e-15);
-        REQUIRE(std::fabs(data.table - slow.last) < 0.05e-15);
     }
 }
 
 TEST_CASE("extracted a21oi_2 B1 and nor3_1 C still energies at tt_085C_1v60 are those of a steadily toggling input") {
     Kit kit = Kit::open();
-    Corner corner = make_corner("tt", 1.6, 85);
-    fs::path source = nearest_shipped(shipped_corners(kit), corner).file;
-    Header header = read_header_file(source);
-    Group library = read_liberty(source);
     Pool pool("build/test/input_power_extracted_new", "build/cache", available_cores());
-    for (const auto& one : {StillCase{"sky130_fd_sc_hd__a21oi_2", "B1", {{"A1", true}, {"A2", true}}, "a_27_297#"},
-                            StillCase{"sky130_fd_sc_hd__nor3_1", "C", {{"A", true}, {"B", false}}, "a_109_297#"}}) {
-        Extraction extraction = extract_cell(kit, one.cell, fs::path("build/test/extract/energy_new") / one.cell, "tcl");
-        Bench bench = make_bench(corner, header, model_section(kit.models(), "tt"), extraction.netlist,
-                                 read_cell_view(library, one.cell, macro_area(kit.lef(), one.cell)), "decks");
-        auto data = still_energies(bench, header, pool, one.input, one.side);
-        INFO(one.cell << " " << one.input << ": table " << data.table * 1e15 << " fJ, third cycle " << data.third * 1e15
-                      << " fJ, first cycle from low " << data.first_from_low * 1e15 << " fJ, from high "
-                      << data.first_from_high * 1e15 << " fJ");
-        REQUIRE(std::fabs(data.table - data.third) < 0.05e-15);
-        REQUIRE(data.first_from_high > 2e-15);
-        REQUIRE(std::fabs(data.first_from_low) < 0.05e-15);
-
-        std::string node = extracted_node(one.node);
-        auto slow = slow_cycles(bench, header, pool, one.input, one.side, node, 1e-6);
-        INFO("DC point: " << node << " at " << slow.node_high << " V with " << one.input << " high and "
-                          << slow.node_low << " V with it low; 1 us half-periods: sixteenth cycle "
-                          << slow.last * 1e15 << " fJ");
-        REQUIRE(std::fabs(slow.last) < 0.02e-15);
-        REQUIRE(std::fabs(data.table - slow.last) < 0.05e-15);
-    }
+    for (const auto& one : floating_nodes)
+        require_toggling_figure(extracted_bench(kit, make_corner("tt", 1.6, 85), one.cell, "build/test/extract/energy_new"),
+                                pool, one);
 }
 
 // a listed miss: the DC point leaves nor3_1's node 2.1 % below VPWR at 85 C
 TEST_CASE("the DC point leaves the extracted pull-up nodes within 2 % of VPWR at tt_085C_1v60", "[!mayfail]") {
     Kit kit = Kit::open();
     Corner corner = make_corner("tt", 1.6, 85);
-    fs::path source = nearest_shipped(shipped_corners(kit), corner).file;
-    Header header = read_header_file(source);
-    Group library = read_liberty(source);
     Pool pool("build/test/dc_node_new", "build/cache", available_cores());
-    for (const auto& one : {StillCase{"sky130_fd_sc_hd__a21oi_2", "B1", {{"A1", true}, {"A2", true}}, "a_27_297#"},
-                            StillCase{"sky130_fd_sc_hd__nor3_1", "C", {{"A", true}, {"B", false}}, "a_109_297#"}}) {
-        Extraction extraction = extract_cell(kit, one.cell, fs::path("build/test/extract/dc_node") / one.cell, "tcl");
-        Bench bench = make_bench(corner, header, model_section(kit.models(), "tt"), extraction.netlist,
-                                 read_cell_view(library, one.cell, macro_area(kit.lef(), one.cell)), "decks");
-        std::string node = extracted_node(one.node);
-        auto slow = slow_cycles(bench, header, pool, one.input, one.side, node, 1e-6);
-        INFO(one.cell << ": " << node << " at " << slow.node_high << " V with " << one.input << " high");
+    for (const auto& one : floating_nodes) {
+        Bench bench = extracted_bench(kit, corner, one.cell, "build/test/extract/dc_node");
+        auto slow = slow_cycles(bench, bench.header, pool, one.input, one.side, extracted_node(one.node), 1e-6);
+        INFO(one.cell << ": " << one.node << " at " << slow.node_high << " V with " << one.input << " high");
         CHECK(slow.node_high > 0.98 * corner.vdd);
     }
 }
