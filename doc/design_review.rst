@@ -111,9 +111,12 @@ are in ``tests/cases/review/``.
      - ``inv1_extracted.sp`` at tt, 1.6 V, 85 °C: a Magic extraction of inv_1 is 4 to 14 ps slower
        than the kit netlist, which is 1.6 to 1.9% at 50 fF, 8 to 14% at 5 fF and 27 to 46% at
        0.5 fF. About half comes from the drain and source geometry, half from the wiring.
-     - The case holds, and at light loads it is larger than stated. Not built yet: the delivered
-       library at tt_085C_1v60 and the ring CSV must come from extracted netlists, with the plain
-       library kept for the locked checks.
+     - The case holds, and at light loads it is larger than stated. The delivered library at
+       tt_085C_1v60 comes from extracted netlists, is what ``make`` builds, and is signed off by
+       ``signoff/hd_new_extracted.toml``, with the plain library kept for the locked checks.
+       ``icorra contrast`` sets the two against each other per arc class: at 10 ps and 0.5 fF the
+       extracted inv_1's rise delay is 46.4% longer, and the library's median is 12.3% for rise
+       delays (CI run of commit 7ec9c88). Not built yet: the ring CSV from extracted cells.
    * - 3
      - A SPEF net carries no driver, so the pin becomes an ideal source and its first wire
        resistor is reported as the driver.
