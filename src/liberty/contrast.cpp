@@ -101,6 +101,11 @@ Contrast contrast_libraries(const Group& first, const Group& second) {
                 contrast.pins.push_back({kind, pin->name(), capacitance_of(*pin, first_scale.capacitance, cell->name()),
                                          capacitance_of(*other_pin, second_scale.capacitance, cell->name())});
 
+            for (const Group* timing : other_pin->all("timing"))
+                if (condition_of(*timing).empty() && !twin_group(*pin, *timing))
+                    contrast.unmatched.push_back(cell->name() + " arc " + arc_of(*pin, *timing) +
+                                                 " is only in the second library");
+
             for (const Group* timing : pin->all("timing")) {
                 if (!condition_of(*timing).empty())
                     continue;

@@ -146,6 +146,21 @@ TEST_CASE("contrast names a cell that either library lacks") {
     CHECK(find_class(contrast, "library", "delay", "rise").entries == 4);
 }
 
+TEST_CASE("contrast names an arc that either library lacks") {
+    std::string positive = plain_inverter();
+    positive.replace(positive.find("negative_unate"), 14, "positive_unate");
+    std::string nand = cell("sky130_fd_sc_hd__nand2_1", "0.002", "0.01, 0.1", "0.001, 0.01",
+                            "\"0.020, 0.040\", \"0.030, 0.060\"");
+    Group first = parse_liberty(library(nanoseconds, plain_inverter() + nand), "first");
+    Group second = parse_liberty(library(nanoseconds, positive + nand), "second");
+    Contrast contrast = contrast_libraries(first, second);
+    std::vector<std::string> expected{"sky130_fd_sc_hd__inv_1 arc A-Y is only in the second library",
+                                      "sky130_fd_sc_hd__inv_1 arc A-Y is only in the first library"};
+    CHECK(contrast.unmatched == expected);
+    CHECK(find_class(contrast, "inv_1", "delay", "rise").entries == 0);
+    CHECK_THAT(contrast_table(contrast, "first.lib", "second.lib"), ContainsSubstring("inv_1    delay      rise       0"));
+}
+
 TEST_CASE("contrast refuses a garbled or disjoint library") {
     Group first = parse_liberty(library(nanoseconds, plain_inverter()), "first");
 
