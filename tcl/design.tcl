@@ -1,5 +1,4 @@
-# Reads LIB and NETLIST, links TOP and holds the library to ns and pF, which the path file
-# format takes; every other variable that a script names must be set too.
+# The path files give times in ns and loads in pF, so a library in other units stops here.
 proc open_design {script names} {
     foreach name [concat {LIB NETLIST TOP} $names] {
         if {![info exists ::env($name)]} {

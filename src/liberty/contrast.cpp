@@ -2,8 +2,8 @@
 
 #include "kit/header.hpp"
 #include "liberty/lookup.hpp"
+#include "report/summary.hpp"
 
-#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <stdexcept>
@@ -68,14 +68,21 @@ bool is_input(const Group& pin) { return pin.text("direction") == "input"; }
 Contrast contrast_libraries(const Group& first, const Group& second) {
     Scales first_scale = scales_of(first), second_scale = scales_of(second);
     Contrast contrast;
-    std::vector<std::pair<std::string, std::vector<EntryDifference>>> gathered;
-    auto bucket = [&](const std::string& kind, const std::string& measure, const std::string& edge) -> std::vector<EntryDifference>& {
-        std::string key = kind + "/" + measure + "/" + edge;
-        for (auto& [name, entries] : gathered)
-            if (name == key)
-                return entries;
-        gathered.push_back({key, {}});
-        return gathered.back().second;
+    // entries of each class, in the order of contrast.classes
+    std::vector<std::vector<EntryDifference>> gathered;
+    auto bucket = [&](const std::string& kind, const std::string& measure, const std::string& edge) -> size_t {
+        for (size_t k = 0; k < contrast.classes.size(); ++k) {
+            const auto& group = contrast.classes[k];
+            if (group.cell_kind == kind && group.measure == measure && group.edge == edge)
+                return k;
+        }
+        ContrastClass group;
+        group.cell_kind = kind;
+        group.measure = measure;
+        group.edge = edge;
+        contrast.classes.push_back(group);
+        gathered.emplace_back();
+        return gathered.size() - 1;
     };
 
     for (const Group* cell : second.all("cell"))
@@ -126,7 +133,7 @@ Contrast contrast_libraries(const Group& first, const Group& second) {
                                      first_scale.time);
                     Table b = scaled(liberty_table(*theirs.front(), where), second_scale.time,
                                      second_scale.capacitance, second_scale.time);
-                    auto& entries = bucket(kind, names.first, names.second);
+                    auto& entries = gathered[bucket(kind, names.first, names.second)];
 
                     // points of both grids, since refinement adds rows to each on its own
                     for (const auto& point : shared_points(a, b))
@@ -141,42 +148,30 @@ Contrast contrast_libraries(const Group& first, const Group& second) {
     }
 
     // the library rows gather every cell's entries of a class
-    std::vector<std::pair<std::string, std::vector<EntryDifference>>> whole;
-    for (const auto& [table, names] : timing_tables)
-        whole.push_back({"library/" + names.first + "/" + names.second, {}});
-    for (const auto& [key, entries] : gathered)
-        for (auto& [name, all] : whole)
-            if (key.substr(key.find('/')) == name.substr(name.find('/')))
-                all.insert(all.end(), entries.begin(), entries.end());
-    gathered.insert(gathered.end(), whole.begin(), whole.end());
+    size_t cell_classes = contrast.classes.size(), total = 0;
+    for (size_t k = 0; k < cell_classes; ++k) {
+        size_t whole = bucket("library", contrast.classes[k].measure, contrast.classes[k].edge);
+        gathered[whole].insert(gathered[whole].end(), gathered[k].begin(), gathered[k].end());
+        total += gathered[k].size();
+    }
 
-    size_t total = 0;
-    for (const auto& [key, entries] : gathered) {
-        ContrastClass group;
-        size_t first_split = key.find('/'), second_split = key.rfind('/');
-        group.cell_kind = key.substr(0, first_split);
-        group.measure = key.substr(first_split + 1, second_split - first_split - 1);
-        group.edge = key.substr(second_split + 1);
+    for (size_t k = 0; k < contrast.classes.size(); ++k) {
+        const auto& entries = gathered[k];
+        auto& group = contrast.classes[k];
         group.entries = static_cast<int>(entries.size());
-        if (!entries.empty()) {
-            std::vector<double> shares;
-            for (const auto& entry : entries)
-                shares.push_back(entry.percent());
-            std::vector<double> sorted = shares;
-            std::sort(sorted.begin(), sorted.end());
-            size_t middle = sorted.size() / 2;
-            group.median_pct = sorted.size() % 2 ? sorted[middle] : (sorted[middle - 1] + sorted[middle]) / 2;
-            group.largest_pct = group.largest_seconds = entries.front();
-            for (const auto& entry : entries) {
-                if (std::fabs(entry.percent()) > std::fabs(group.largest_pct.percent()))
-                    group.largest_pct = entry;
-                if (std::fabs(entry.seconds()) > std::fabs(group.largest_seconds.seconds()))
-                    group.largest_seconds = entry;
-            }
+        if (entries.empty())
+            continue;
+        std::vector<double> shares;
+        for (const auto& entry : entries)
+            shares.push_back(entry.percent());
+        group.median_pct = median(shares);
+        group.largest_pct = group.largest_seconds = entries.front();
+        for (const auto& entry : entries) {
+            if (std::fabs(entry.percent()) > std::fabs(group.largest_pct.percent()))
+                group.largest_pct = entry;
+            if (std::fabs(entry.seconds()) > std::fabs(group.largest_seconds.seconds()))
+                group.largest_seconds = entry;
         }
-        if (group.cell_kind != "library")
-            total += entries.size();
-        contrast.classes.push_back(group);
     }
     if (total == 0)
         throw std::runtime_error("the two libraries share no timing table entry");
