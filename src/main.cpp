@@ -10,7 +10,7 @@
 #include "liberty/check.hpp"
 #include "liberty/compare.hpp"
 #include "liberty/contrast.hpp"
-#include "liberty/parser.hpp"
+#include "format/liberty.hpp"
 #include "liberty/writer.hpp"
 #include "report/histogram.hpp"
 #include "report/summary.hpp"

@@ -1,6 +1,6 @@
 #include "cell/path.hpp"
 
-#include "liberty/parser.hpp"
+#include "format/liberty.hpp"
 
 #include <algorithm>
 #include <cctype>

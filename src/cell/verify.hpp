@@ -1,7 +1,7 @@
 #pragma once
 
 #include "cell/measure.hpp"
-#include "liberty/parser.hpp"
+#include "format/liberty.hpp"
 
 #include <string>
 #include <vector>

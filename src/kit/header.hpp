@@ -1,7 +1,7 @@
 #pragma once
 
 #include "kit/corner.hpp"
-#include "liberty/parser.hpp"
+#include "format/liberty.hpp"
 
 #include <filesystem>
 #include <string>

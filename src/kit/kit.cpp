@@ -1,6 +1,6 @@
 #include "kit/kit.hpp"
 
-#include "liberty/parser.hpp"
+#include "format/liberty.hpp"
 
 #include <algorithm>
 #include <cmath>

@@ -1,6 +1,6 @@
 #pragma once
 
-#include "liberty/parser.hpp"
+#include "format/liberty.hpp"
 
 #include <string>
 #include <vector>

@@ -2,7 +2,7 @@
 
 #include "cell/arcs.hpp"
 #include "cell/table.hpp"
-#include "liberty/parser.hpp"
+#include "format/liberty.hpp"
 
 #include <string>
 #include <vector>

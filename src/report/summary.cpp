@@ -1,7 +1,7 @@
 #include "report/summary.hpp"
 
 #include "kit/corner.hpp"
-#include "liberty/parser.hpp"
+#include "format/liberty.hpp"
 #include "spice/deck.hpp"
 
 #include <nlohmann/json.hpp>

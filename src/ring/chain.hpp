@@ -2,7 +2,7 @@
 
 #include "cell/function.hpp"
 #include "kit/header.hpp"
-#include "liberty/parser.hpp"
+#include "format/liberty.hpp"
 
 #include <string>
 #include <vector>

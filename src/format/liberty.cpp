@@ -1,4 +1,4 @@
-#include "liberty/parser.hpp"
+#include "format/liberty.hpp"
 
 #include "spice/deck.hpp"
 
