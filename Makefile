@@ -6,7 +6,7 @@ ICORRA := $(BUILD)/cmake/icorra
 LIBRARY := $(CORNER)-$(NETLIST)
 LIBDIR := $(BUILD)/lib/$(LIBRARY)
 MERGED := $(LIBDIR)/sky130_fd_sc_hd__$(CORNER).lib
-PACKAGES := g++ cmake make patch libtomlplusplus-dev libcli11-dev libssl-dev nlohmann-json3-dev catch2 gnuplot-nox
+PACKAGES := g++ cmake make patch libtomlplusplus-dev libcli11-dev libssl-dev nlohmann-json3-dev catch2 gnuplot-nox libeigen3-dev libboost-dev libmpfr-dev
 
 PENDING ?= signoff/pending
 
@@ -23,7 +23,8 @@ SAMPLES := tt_025C_1v80-plain tt_025C_1v80-extracted tt_085C_1v60-plain tt_085C_
 # a corner past the kit's temperature range, which no configuration signs off
 EXAMPLE := tt_150C_1v80
 
-.PHONY: all packages binary netlists lib check library unit verify mapping faults signoff histogram contrast gates samples example
+.PHONY: all packages binary netlists lib check library unit verify mapping faults signoff histogram contrast gates samples example \
+  wire-bench wire-fault wires
 
 all: lib
 
@@ -92,10 +93,22 @@ samples:
 	  mkdir -p lib/$$library; \
 	  cp $(BUILD)/lib/$$library/sky130_fd_sc_hd__$$corner.lib lib/$$library/; done
 
+# the wire bench at the typical RC corner, by hand
+wire-bench: binary
+	$(ICORRA) wire bench -j $(JOBS)
+
+wire-fault: binary
+	tests/faults/pade_denominator_negated.sh
+
+wires: binary
+	signoff run signoff/wires.toml
+
 example:
 	$(MAKE) lib CORNER=$(EXAMPLE) NETLIST=plain
 
 check: gates unit
+	$(MAKE) wires
+	$(MAKE) wire-fault
 	$(MAKE) library CORNER=tt_025C_1v80 NETLIST=plain
 	$(MAKE) faults CORNER=tt_025C_1v80 NETLIST=plain
 	$(MAKE) library CORNER=tt_025C_1v80 NETLIST=extracted

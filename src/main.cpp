@@ -11,11 +11,14 @@
 #include "liberty/compare.hpp"
 #include "liberty/contrast.hpp"
 #include "format/liberty.hpp"
+#include "format/techlef.hpp"
 #include "liberty/writer.hpp"
 #include "report/histogram.hpp"
 #include "report/summary.hpp"
 #include "spice/deck.hpp"
 #include "spice/pool.hpp"
+#include "wire/bench.hpp"
+#include "wire/netlist.hpp"
 
 #include <CLI/CLI.hpp>
 
@@ -424,6 +427,84 @@ int run_corners(const CornerRequest& request, bool by_figures) {
     return 0;
 }
 
+struct WireOptions {
+    std::string layer, netlist;
+    double width_um = 0, length_um = 0, driver_ohm = 0, load_ff = 0, vdd = 1.8;
+    std::string res = "typ", cap = "typ";
+};
+
+int run_wire(const WireOptions& options) {
+    if (!options.netlist.empty()) {
+        wire::Network network = wire::read_network(options.netlist);
+        wire::Reduction reduction = wire::reduce(network);
+        if (reduction.order == 0)
+            throw std::runtime_error("net " + network.name + " has no stable order up to q = " +
+                                     std::to_string(reduction.limit));
+        std::cout << wire::wire_report(network, reduction, nullptr, "net " + network.name + ": " + options.netlist);
+        return 0;
+    }
+    if (options.layer.empty() || !(options.length_um > 0) || !(options.driver_ohm > 0))
+        throw std::runtime_error("icorra wire needs --netlist, or --layer, --length and --driver");
+    fs::path lef = technology_lef(Kit::open().cells(), options.res, options.cap);
+    auto layers = read_technology_lef(lef);
+    if (!layers.count(options.layer))
+        throw std::runtime_error(lef.string() + " has no routing layer " + options.layer);
+    wire::Wire net{options.layer + "_" + std::to_string(static_cast<long>(std::lround(options.length_um))) + "um",
+                   options.layer, options.width_um, options.length_um, options.driver_ohm, options.load_ff * 1e-15,
+                   options.vdd};
+    wire::WireModel model = wire::model_wire(layers.at(options.layer), net);
+    if (model.reduction.order == 0)
+        throw std::runtime_error("net " + net.name + " has no stable order up to q = " +
+                                 std::to_string(model.reduction.limit));
+    char heading[200];
+    std::snprintf(heading, sizeof heading, "net %s: %s, %g um, driver %g ohm, load %g fF, %s", net.name.c_str(),
+                  net.layer.c_str(), net.length_um, net.driver_ohm, options.load_ff,
+                  rc_corner_name(options.res, options.cap).c_str());
+    std::cout << wire::wire_report(model.network, model.reduction, &model.segmentation, heading);
+    return 0;
+}
+
+// signoff sets the RC corner, supply and temperature of a bench in its environment
+int run_wire_bench(wire::BenchOptions options) {
+    auto from_environment = [](const char* name, auto& value) {
+        const char* text = std::getenv(name);
+        if (!text || !*text)
+            return;
+        if constexpr (std::is_same_v<std::decay_t<decltype(value)>, std::string>) {
+            value = text;
+        } else {
+            char* end = nullptr;
+            value = std::strtod(text, &end);
+            if (!end || *end || !std::isfinite(value))
+                throw std::runtime_error(std::string(name) + " is not a number: " + text);
+        }
+    };
+    from_environment("SIGNOFF_RES", options.res);
+    from_environment("SIGNOFF_CAP", options.cap);
+    from_environment("SIGNOFF_VDD", options.vdd);
+    from_environment("SIGNOFF_TEMP", options.temp);
+    options.library_folder = Kit::open().cells();
+
+    std::string log;
+    auto nets = wire::run_wire_bench(options, log);
+    std::string corner = rc_corner_name(options.res, options.cap);
+    std::string table = "net segments q converged model_ps ngspice_ps delay_error_pct\n";
+    for (const auto& net : nets) {
+        char line[240];
+        std::snprintf(line, sizeof line, "%s %d %d %s %.3f %.3f %.3f\n", net.name.c_str(), net.segments, net.order,
+                      net.converged ? "yes" : "no", net.model_delay * 1e12, net.spice_delay * 1e12, net.error_pct);
+        table += line;
+        std::printf("delay_error_pct = %s\n", std::isfinite(net.error_pct) ? std::to_string(net.error_pct).c_str() : "inf");
+    }
+    fs::path folder = fs::path(options.build) / "wire" / corner;
+    fs::create_directories(folder);
+    write_text(folder / "models.txt", log);
+    write_text(folder / "bench.txt", table);
+    std::cerr << "icorra wire bench: " << corner << ": models in " << (folder / "models.txt").string() << ", figures in "
+              << (folder / "bench.txt").string() << "\n";
+    return 0;
+}
+
 int run_check(const std::string& path) {
     auto problems = library_problems(read_liberty(path));
     for (const auto& problem : problems)
@@ -517,6 +598,24 @@ int main(int argc, char** argv) {
     histogram->add_option("report", report, "signoff's report.json")->required();
     histogram->add_option("--out", folder, "folder for histogram.txt, .dat, .gp and .png")->required();
 
+    WireOptions wire_options;
+    auto* wire_command = app.add_subcommand("wire", "q-pole model and 50% delay of a wire or of an RLC netlist");
+    wire_command->add_option("--netlist", wire_options.netlist, "netlist of R, L, C and one source");
+    wire_command->add_option("--layer", wire_options.layer, "routing layer, li1 or met1 to met5");
+    wire_command->add_option("--width", wire_options.width_um, "width in um (default: the layer's WIDTH)");
+    wire_command->add_option("--length", wire_options.length_um, "length in um");
+    wire_command->add_option("--driver", wire_options.driver_ohm, "driver resistance in ohm");
+    wire_command->add_option("--load", wire_options.load_ff, "far-end load in fF");
+    wire_command->add_option("--vdd", wire_options.vdd, "step amplitude in V");
+    wire_command->add_option("--res", wire_options.res, "RC corner's resistance: typ, low or high");
+    wire_command->add_option("--cap", wire_options.cap, "RC corner's capacitance: typ, low or high");
+    wire::BenchOptions bench_options;
+    auto* wire_bench = wire_command->add_subcommand("bench", "delay error of each net of a list against ngspice");
+    wire_bench->add_option("--cases", bench_options.cases, "net list");
+    wire_bench->add_option("--decks", bench_options.decks, "deck templates");
+    wire_bench->add_option("--build", bench_options.build, "build folder");
+    wire_bench->add_option("-j,--jobs", bench_options.jobs, "ngspice processes at once (default: all cores)");
+
     CLI11_PARSE(app, argc, argv);
     try {
         if (*characterise)
@@ -538,6 +637,10 @@ int main(int argc, char** argv) {
             write_text(written, text);
             return 0;
         }
+        if (*wire_bench)
+            return run_wire_bench(bench_options);
+        if (*wire_command)
+            return run_wire(wire_options);
         if (*check)
             return run_check(library);
         if (*corners)

@@ -1,6 +1,6 @@
 #include "cell/path.hpp"
 #include "kit/header.hpp"
-#include "liberty/parser.hpp"
+#include "format/liberty.hpp"
 #include "ring/chain.hpp"
 #include "spice/deck.hpp"
 #include "spice/process.hpp"

@@ -2,7 +2,7 @@
 #include "liberty/check.hpp"
 #include "liberty/compare.hpp"
 #include "liberty/lookup.hpp"
-#include "liberty/parser.hpp"
+#include "format/liberty.hpp"
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>

@@ -1,7 +1,7 @@
 #include "cell/measure.hpp"
 #include "kit/header.hpp"
 #include "kit/kit.hpp"
-#include "liberty/parser.hpp"
+#include "format/liberty.hpp"
 #include "liberty/writer.hpp"
 
 #include <catch2/catch_approx.hpp>

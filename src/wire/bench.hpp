@@ -1,0 +1,62 @@
+#pragma once
+
+#include "format/techlef.hpp"
+#include "wire/ladder.hpp"
+#include "wire/network.hpp"
+#include "wire/reduce.hpp"
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace icorra::wire {
+
+namespace fs = std::filesystem;
+
+// [[net]] tables with name, layer, length_um, driver_ohm, load_ff and an optional width_um
+std::vector<Wire> read_wire_cases(const fs::path& file, double amplitude);
+
+// R and C lines of a network, each element named after its branch or node
+std::string spice_elements(const Network& network);
+
+struct WireModel {
+    Network network;
+    Segmentation segmentation;
+    Reduction reduction;
+};
+
+WireModel model_wire(const RoutingLayer& layer, const Wire& wire);
+
+// a short text report of one net's model
+std::string wire_report(const Network& network, const Reduction& reduction, const Segmentation* segmentation,
+                        const std::string& heading);
+
+struct BenchOptions {
+    fs::path cases = "tests/cases/wires.toml";
+    fs::path library_folder;
+    fs::path decks = "decks";
+    fs::path build = "build";
+    std::string res = "typ";
+    std::string cap = "typ";
+    double vdd = 1.8;
+    double temp = 25;
+    int jobs = 0;
+};
+
+struct BenchNet {
+    std::string name;
+    int segments = 0;
+    int order = 0;
+    bool converged = false;
+    double model_delay = 0;
+    double spice_delay = 0;
+    double error_pct = 0;
+};
+
+// 100·|model − ngspice| / max(ngspice, 40 ps) against the finely divided line
+double delay_error_pct(double model, double spice);
+
+std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& log);
+
+}

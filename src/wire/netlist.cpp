@@ -1,0 +1,272 @@
+#include "wire/netlist.hpp"
+
+#include "spice/deck.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
+#include <map>
+#include <optional>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+#include <vector>
+
+namespace icorra::wire {
+
+namespace {
+
+constexpr int ground = -1;
+
+struct Part {
+    std::string name;
+    char kind = 0;
+    int from = ground;
+    int to = ground;
+    double value = 0;
+};
+
+struct Link {
+    int part = 0;
+    int node = 0;
+};
+
+struct Netlist {
+    std::vector<std::string> nodes;
+    std::map<std::string, int> numbers;
+    std::vector<Part> parts;
+    int driver = -1;
+};
+
+[[noreturn]] void fail(const std::string& source, const std::string& what) {
+    throw std::runtime_error(source + ": " + what);
+}
+
+std::string lowered(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+// SPICE reads 1M as milli, so only meg is a million; a unit letter after the scale (10pF) is refused
+std::optional<double> spice_value(const std::string& text) {
+    static const std::regex form(R"(([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?)", std::regex::icase);
+    static const std::map<std::string, double> scales{{"f", 1e-15}, {"p", 1e-12}, {"n", 1e-9}, {"u", 1e-6},
+                                                      {"m", 1e-3},  {"k", 1e3},   {"meg", 1e6}, {"g", 1e9},
+                                                      {"t", 1e12}};
+    std::smatch match;
+    if (!std::regex_match(text, match, form))
+        return std::nullopt;
+    double value = std::strtod(match.str(1).c_str(), nullptr);
+    if (match[2].matched)
+        value *= scales.at(lowered(match.str(2)));
+    if (!std::isfinite(value))
+        return std::nullopt;
+    return value;
+}
+
+int node_number(Netlist& netlist, const std::string& name) {
+    std::string key = lowered(name);
+    if (key == "0" || key == "gnd")
+        return ground;
+    auto [found, added] = netlist.numbers.emplace(key, static_cast<int>(netlist.nodes.size()));
+    if (added)
+        netlist.nodes.push_back(name);
+    return found->second;
+}
+
+Netlist read_parts(const std::string& text, const std::string& source) {
+    Netlist netlist;
+    std::map<std::string, int> first_lines;
+    std::istringstream stream(text);
+    std::string line;
+    int number = 1;
+
+    // the first line is the title, whatever it holds
+    std::getline(stream, line);
+
+    while (std::getline(stream, line)) {
+        ++number;
+        std::istringstream split(line);
+        std::vector<std::string> words;
+        for (std::string word; split >> word;)
+            words.push_back(word);
+        if (words.empty() || words[0][0] == '*')
+            continue;
+
+        auto refuse = [&](const std::string& what) { fail(source, "line " + std::to_string(number) + ": " + what); };
+        const std::string& name = words[0];
+        std::string card = lowered(name);
+        if (card == ".end")
+            break;
+        if (card[0] == '.')
+            refuse("unexpected card " + name);
+        char kind = card[0];
+        if (kind != 'r' && kind != 'l' && kind != 'c' && kind != 'v')
+            refuse("unknown element " + name);
+        auto [first, fresh] = first_lines.emplace(card, number);
+        if (!fresh)
+            refuse("element " + name + " repeats the name given on line " + std::to_string(first->second));
+        if (kind == 'v' && netlist.driver >= 0)
+            refuse(name + " is a second source after " + netlist.parts[netlist.driver].name);
+
+        // shape
+        const std::string step_form = name + " must be a step written VALUE or DC VALUE";
+        std::size_t value_at = 3;
+        if (kind == 'v' && words.size() == 5 && lowered(words[3]) == "dc")
+            value_at = 4;
+        if (words.size() < 4)
+            refuse(name + " needs two nodes and a value");
+        if (words.size() != value_at + 1)
+            refuse(kind == 'v' ? step_form : name + " has more than two nodes and a value");
+        std::optional<double> value = spice_value(words[value_at]);
+        if (!value)
+            refuse(kind == 'v' ? step_form : name + " has no readable value " + words[value_at]);
+        if (!(*value > 0))
+            refuse(name + " must have a positive value, not " + words[value_at]);
+
+        // topology
+        Part part{name, kind, node_number(netlist, words[1]), node_number(netlist, words[2]), *value};
+        if (kind == 'v' && (part.from == ground || part.to != ground))
+            refuse(name + " must drive a node against ground, written " + name + " node 0");
+        if (kind == 'c' && (part.from == ground) == (part.to == ground))
+            refuse(name + " must run from a node to ground");
+        if (kind == 'c' && part.from == ground)
+            std::swap(part.from, part.to);
+        if ((kind == 'r' || kind == 'l') && (part.from == ground || part.to == ground))
+            refuse(name + " runs to ground, where a branch of the tree joins two nodes");
+
+        if (kind == 'v')
+            netlist.driver = static_cast<int>(netlist.parts.size());
+        netlist.parts.push_back(part);
+    }
+
+    if (netlist.driver < 0)
+        fail(source, "no V source drives the tree");
+    return netlist;
+}
+
+}
+
+Network read_network(const std::filesystem::path& file) {
+    if (!std::filesystem::exists(file))
+        throw std::runtime_error(file.string() + " does not exist");
+    return parse_network(read_text(file), file.string());
+}
+
+Network parse_network(const std::string& text, const std::string& source) {
+    Netlist netlist = read_parts(text, source);
+    const std::vector<Part>& parts = netlist.parts;
+    const std::vector<std::string>& names = netlist.nodes;
+    const Part& driver = parts[netlist.driver];
+    int root = driver.from;
+
+    // capacitance and series parts at each node
+    std::vector<double> capacitance(names.size());
+    std::vector<std::vector<int>> touching(names.size());
+    for (int index = 0; index < static_cast<int>(parts.size()); ++index) {
+        const Part& part = parts[index];
+        if (part.kind == 'c' && part.from == root)
+            fail(source, part.name + " loads the source node " + names[root] + ", which the step drives directly");
+        if (part.kind == 'c')
+            capacitance[part.from] += part.value;
+        if (part.kind != 'r' && part.kind != 'l')
+            continue;
+        touching[part.from].push_back(index);
+        if (part.to != part.from)
+            touching[part.to].push_back(index);
+    }
+
+    // orient the tree away from the source
+    std::vector<int> arrival(names.size(), -1);
+    std::vector<bool> reached(names.size());
+    std::vector<std::vector<Link>> children(names.size());
+    std::vector<int> stack{root};
+    reached[root] = true;
+    while (!stack.empty()) {
+        int node = stack.back();
+        stack.pop_back();
+        for (int index : touching[node]) {
+            if (index == arrival[node])
+                continue;
+            const Part& part = parts[index];
+            int other = part.from == node ? part.to : part.from;
+            if (reached[other])
+                fail(source, part.name + " closes a loop at node " + names[other]);
+            reached[other] = true;
+            arrival[other] = index;
+            children[node].push_back({index, other});
+            stack.push_back(other);
+        }
+    }
+
+    for (const Part& part : parts)
+        for (int node : {part.from, part.to})
+            if (node != ground && !reached[node])
+                fail(source, "node " + names[node] + " of " + part.name + " floats, with no path to the source node " +
+                                 names[root]);
+
+    if (children[root].size() != 1)
+        fail(source, driver.name + " drives " + std::to_string(children[root].size()) + " branches at node " +
+                         names[root] + ", where the driver must be the only one");
+
+    // fold bare nodes into the branch through them
+    struct Pending {
+        Branch branch;
+        int node = 0;
+    };
+    auto follow = [&](int parent, Link link) {
+        Pending step;
+        step.branch.parent = parent;
+        for (;;) {
+            const Part& part = parts[link.part];
+            step.branch.name += (step.branch.name.empty() ? "" : "+") + part.name;
+            (part.kind == 'r' ? step.branch.resistance : step.branch.inductance) += part.value;
+            step.node = link.node;
+            if (capacitance[link.node] > 0)
+                break;
+            const std::vector<Link>& next = children[link.node];
+            if (next.size() != 1)
+                fail(source, "node " + names[link.node] + " has no capacitance and " +
+                                 (next.empty() ? std::string("ends the tree")
+                                               : "leads to " + std::to_string(next.size()) + " branches") +
+                                 ", so it cannot fold into a series branch");
+            link = next[0];
+        }
+        if (!(step.branch.resistance > 0))
+            fail(source, "branch " + step.branch.name + " into node " + names[step.node] + " has no resistance");
+        return step;
+    };
+
+    Network network;
+    network.name = std::filesystem::path(source).stem().string();
+    network.amplitude = driver.value;
+    network.nodes.push_back(names[root]);
+    network.capacitance.push_back(0);
+
+    // number depth first, the first child of each node first
+    std::vector<Pending> pending{follow(0, children[root][0])};
+    while (!pending.empty()) {
+        Pending step = std::move(pending.back());
+        pending.pop_back();
+        int number = network.size();
+        network.nodes.push_back(names[step.node]);
+        network.capacitance.push_back(capacitance[step.node]);
+        network.branches.push_back(step.branch);
+        const std::vector<Link>& next = children[step.node];
+        for (auto link = next.rbegin(); link != next.rend(); ++link)
+            pending.push_back(follow(number, *link));
+    }
+
+    std::vector<bool> has_child(network.size());
+    for (const Branch& branch : network.branches)
+        has_child[branch.parent] = true;
+    for (int node = 1; node < network.size(); ++node)
+        if (!has_child[node])
+            network.reported.push_back(node);
+
+    network.validate();
+    return network;
+}
+
+}

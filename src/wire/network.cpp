@@ -1,0 +1,87 @@
+#include "wire/network.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace icorra::wire {
+
+int Network::node(const std::string& wanted) const {
+    auto found = std::find(nodes.begin(), nodes.end(), wanted);
+    if (found == nodes.end())
+        throw std::runtime_error("network " + name + " has no node " + wanted);
+    return static_cast<int>(found - nodes.begin());
+}
+
+double Network::total_capacitance() const {
+    double total = 0;
+    for (double value : capacitance)
+        total += value;
+    return total;
+}
+
+int Network::reactive_elements() const {
+    int count = 0;
+    for (std::size_t node = 1; node < capacitance.size(); ++node)
+        count += capacitance[node] > 0;
+    for (const Branch& branch : branches)
+        count += branch.inductance > 0;
+    return count;
+}
+
+bool Network::has_inductance() const {
+    return std::any_of(branches.begin(), branches.end(), [](const Branch& branch) { return branch.inductance > 0; });
+}
+
+std::vector<double> Network::downstream_capacitance() const {
+    std::vector<double> below(capacitance.begin(), capacitance.end());
+    for (int k = static_cast<int>(branches.size()) - 1; k >= 0; --k)
+        if (branches[k].parent > 0)
+            below[branches[k].parent] += below[k + 1];
+    std::vector<double> result(branches.size());
+    for (std::size_t k = 0; k < branches.size(); ++k)
+        result[k] = below[k + 1];
+    return result;
+}
+
+std::vector<int> Network::path(int target) const {
+    if (target <= 0 || target >= size())
+        throw std::runtime_error("network " + name + " has no node numbered " + std::to_string(target));
+    std::vector<int> branches_on_path;
+    for (int node = target; node > 0; node = branches[node - 1].parent)
+        branches_on_path.push_back(node - 1);
+    std::reverse(branches_on_path.begin(), branches_on_path.end());
+    return branches_on_path;
+}
+
+void Network::validate() const {
+    auto fail = [&](const std::string& what) { throw std::runtime_error("network " + name + ": " + what); };
+    if (nodes.size() < 2)
+        fail("it has no node beyond the source");
+    if (capacitance.size() != nodes.size() || branches.size() + 1 != nodes.size())
+        fail("it needs one branch into each node and one capacitance at each node");
+    if (!(amplitude > 0) || !std::isfinite(amplitude))
+        fail("the step amplitude must be positive");
+    if (capacitance[0] != 0)
+        fail("the source node holds capacitance");
+    int from_source = 0;
+    for (std::size_t k = 0; k < branches.size(); ++k) {
+        const Branch& branch = branches[k];
+        if (branch.parent < 0 || branch.parent > static_cast<int>(k))
+            fail("branch " + branch.name + " does not come from a node numbered before its own");
+        from_source += branch.parent == 0;
+        if (!(branch.resistance > 0) || !std::isfinite(branch.resistance))
+            fail("branch " + branch.name + " has no positive resistance");
+        if (branch.inductance < 0 || !std::isfinite(branch.inductance))
+            fail("branch " + branch.name + " has a negative inductance");
+        if (!(capacitance[k + 1] > 0) || !std::isfinite(capacitance[k + 1]))
+            fail("node " + nodes[k + 1] + " has no positive capacitance");
+    }
+    if (from_source != 1)
+        fail("the source drives " + std::to_string(from_source) + " branches, where the driver must be the only one");
+    for (int node : reported)
+        if (node <= 0 || node >= size())
+            fail("a reported node is not in the network");
+}
+
+}

@@ -1,0 +1,35 @@
+#pragma once
+
+#include "wire/network.hpp"
+
+#include <complex>
+#include <vector>
+
+namespace icorra::wire {
+
+// A q-pole model F(s) = Σ residues[i] / (s − poles[i]) of the driver's current (in amperes for
+// the network's step) or of a node's voltage over the step (so that F(0) = 1).
+struct Model {
+    int order = 0;
+    int digits = 0;
+    double time_constant = 0;
+    bool singular = false;
+    bool solved = false;
+    bool stable = false;
+    std::vector<std::complex<double>> poles;
+    std::vector<std::complex<double>> residues;
+};
+
+inline int pade_digits(int order) { return 32 + 8 * order; }
+
+// moments[k][i] of each branch current by equations (10) to (12)
+std::vector<std::vector<double>> branch_moments(const Network& network, int count, int digits);
+
+// moments of a node's voltage over the step: 1, then −Σ (R M[i−1] + L M[i−2]) / amplitude on its path
+std::vector<double> node_moments(const Network& network, int node, int count, int digits);
+
+// Equations (13) to (15); an order whose Hankel system is singular comes back unsolved.
+Model driver_model(const Network& network, int order, int digits);
+Model voltage_model(const Network& network, int node, int order, int digits);
+
+}
