@@ -57,17 +57,17 @@ std::vector<Wire> read_wire_cases(const fs::path& file, double amplitude) {
         std::string where = file.string() + ": net " + std::to_string(i + 1);
         if (!net)
             throw std::runtime_error(where + " is not a table");
-        for (const auto& [key, value] : *net) {
-            static const std::vector<std::string> known = {"name", "layer", "width_um", "length_um", "driver_ohm", "load_ff"};
-            if (std::find(known.begin(), known.end(), std::string(key.str())) == known.end())
-                throw std::runtime_error(where + " has an unknown key " + std::string(key.str()));
-        }
         Wire wire;
         wire.name = (*net)["name"].value_or(std::string());
         wire.layer = (*net)["layer"].value_or(std::string());
         if (wire.name.empty() || wire.layer.empty())
             throw std::runtime_error(where + " needs a name and a layer");
         where = file.string() + ": net " + wire.name;
+        for (const auto& [key, value] : *net) {
+            static const std::vector<std::string> known = {"name", "layer", "width_um", "length_um", "driver_ohm", "load_ff"};
+            if (std::find(known.begin(), known.end(), std::string(key.str())) == known.end())
+                throw std::runtime_error(where + " has an unknown key " + std::string(key.str()));
+        }
         for (const Wire& other : wires)
             if (other.name == wire.name)
                 throw std::runtime_error(where + " is listed twice");

@@ -64,8 +64,8 @@ std::vector<std::vector<Real>> moments_of_branches(const Network& network, int c
     return moments;
 }
 
-std::vector<Real> moments_of_node(const Network& network, int node, int count) {
-    auto branch = moments_of_branches(network, count);
+std::vector<Real> moments_of_node(const Network& network, const std::vector<std::vector<Real>>& branch, int node,
+                                  int count) {
     std::vector<Real> moments(count, Real(0));
     moments[0] = 1;
     Real amplitude(network.amplitude);
@@ -188,7 +188,7 @@ std::vector<std::vector<double>> branch_moments(const Network& network, int coun
 
 std::vector<double> node_moments(const Network& network, int node, int count, int digits) {
     Precision precision(digits);
-    return to_double(moments_of_node(network, node, count));
+    return to_double(moments_of_node(network, moments_of_branches(network, count), node, count));
 }
 
 Model driver_model(const Network& network, int order, int digits) {
@@ -201,8 +201,16 @@ Model driver_model(const Network& network, int order, int digits) {
 }
 
 Model voltage_model(const Network& network, int node, int order, int digits) {
+    return voltage_models(network, {node}, order, digits).front();
+}
+
+std::vector<Model> voltage_models(const Network& network, const std::vector<int>& nodes, int order, int digits) {
     Precision precision(digits);
-    return fit(moments_of_node(network, node, 2 * order), order, digits);
+    auto branch = moments_of_branches(network, 2 * order);
+    std::vector<Model> models;
+    for (int node : nodes)
+        models.push_back(fit(moments_of_node(network, branch, node, 2 * order), order, digits));
+    return models;
 }
 
 }

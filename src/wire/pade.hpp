@@ -31,5 +31,6 @@ std::vector<double> node_moments(const Network& network, int node, int count, in
 // Equations (13) to (15); an order whose Hankel system is singular comes back unsolved.
 Model driver_model(const Network& network, int order, int digits);
 Model voltage_model(const Network& network, int node, int order, int digits);
+std::vector<Model> voltage_models(const Network& network, const std::vector<int>& nodes, int order, int digits);
 
 }

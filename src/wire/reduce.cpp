@@ -25,10 +25,9 @@ bool Fitted::singular() const {
 Fitted fit_order(const Network& network, int order, int digits) {
     Fitted fitted;
     fitted.driver = driver_model(network, order, digits);
-    for (int node : network.reported) {
-        fitted.voltages.push_back(voltage_model(network, node, order, digits));
-        fitted.delays.push_back(model_delay(fitted.voltages.back()));
-    }
+    fitted.voltages = voltage_models(network, network.reported, order, digits);
+    for (const Model& voltage : fitted.voltages)
+        fitted.delays.push_back(model_delay(voltage));
     return fitted;
 }
 

@@ -1,5 +1,6 @@
 #include "format/techlef.hpp"
 #include "kit/kit.hpp"
+#include "wire/bench.hpp"
 #include "wire/delay.hpp"
 #include "wire/ladder.hpp"
 #include "wire/modal.hpp"
@@ -7,6 +8,7 @@
 #include "wire/pade.hpp"
 #include "wire/reduce.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <map>
 
@@ -151,10 +153,140 @@ TEST_CASE("each fitted model holds its poles and residues at twice the digits", 
 TEST_CASE("the driver's model is stable at every order on 5 mm of met1 with a 10 ohm driver in seven segments", "[wire]") {
     Network network = ladder(kit_layer("met1"), met1_wire(5000, 10, 2e-15), 7);
     REQUIRE(network.size() == 37);
+    int solved = 0;
     for (int order = 1; order <= 20; ++order) {
         INFO("q = " << order);
         Model model = driver_model(network, order, pade_digits(order));
-        REQUIRE(model.solved);
-        REQUIRE(model.stable);
+        REQUIRE(model.solved != model.singular);
+        if (model.solved) {
+            REQUIRE(model.stable);
+            REQUIRE(order == ++solved);
+        }
     }
+    REQUIRE(solved >= 12);
+}
+
+TEST_CASE("the order rule takes the least order whose delays agree with the next usable one", "[wire]") {
+    auto run = [](std::map<int, OrderFigures> figures, int limit = 20) {
+        return choose_order(limit, [&](int order) {
+            auto found = figures.find(order);
+            return found == figures.end() ? OrderFigures{true, false, {1e-9 * (1 + order)}} : found->second;
+        });
+    };
+    SECTION("unequal delays, the larger first and then the smaller first") {
+        auto falling = run({{1, {true, false, {110e-12}}}, {2, {true, false, {100e-12}}}, {3, {true, false, {100.4e-12}}}});
+        REQUIRE(falling.order == 2);
+        REQUIRE(falling.converged);
+        auto rising = run({{1, {true, false, {100e-12}}}, {2, {true, false, {110e-12}}}, {3, {true, false, {110.5e-12}}}});
+        REQUIRE(rising.order == 2);
+    }
+    SECTION("a step just past 0.5% is not accepted, one just within is") {
+        auto past = run({{1, {true, false, {100e-12}}}, {2, {true, false, {100.503e-12}}}, {3, {true, false, {100.504e-12}}}});
+        REQUIRE(past.order == 2);
+        auto within = run({{1, {true, false, {100e-12}}}, {2, {true, false, {100.497e-12}}}});
+        REQUIRE(within.order == 1);
+    }
+    SECTION("0.2 ps decides below 40 ps") {
+        auto small = run({{1, {true, false, {10e-12}}}, {2, {true, false, {10.19e-12}}}});
+        REQUIRE(small.order == 1);
+        auto larger = run({{1, {true, false, {10e-12}}}, {2, {true, false, {10.21e-12}}}, {3, {true, false, {10.21e-12}}}});
+        REQUIRE(larger.order == 2);
+    }
+    SECTION("an unusable order is skipped, and each reported node must agree") {
+        auto skipped = run({{1, {true, false, {100e-12, 50e-12}}}, {2, {false, false, {100e-12, 50e-12}}},
+                            {3, {true, false, {100.1e-12, 51e-12}}}, {4, {true, false, {100.1e-12, 51.1e-12}}}});
+        REQUIRE(skipped.order == 3);
+    }
+    SECTION("a singular next order accepts the order below it") {
+        auto exact = run({{1, {true, false, {100e-12}}}, {2, {false, true, {}}}});
+        REQUIRE(exact.order == 1);
+        REQUIRE(exact.converged);
+    }
+    SECTION("delays that never settle reach q = 20 unconverged") {
+        auto never = run({});
+        REQUIRE(never.order == 20);
+        REQUIRE_FALSE(never.converged);
+        auto capped = run({}, 7);
+        REQUIRE(capped.order == 7);
+        REQUIRE_FALSE(capped.converged);
+    }
+    SECTION("no usable order gives order 0") {
+        auto none = choose_order(20, [](int) { return OrderFigures{false, false, {}}; });
+        REQUIRE(none.order == 0);
+        REQUIRE_FALSE(none.converged);
+    }
+}
+
+TEST_CASE("a ladder holds the wire's resistance and capacitance, with segments doubling from the driver", "[wire]") {
+    const RoutingLayer& met1 = kit_layer("met1");
+    Network network = ladder(met1, met1_wire(1000, 100, 3e-15), 3);
+    REQUIRE(network.size() == 2 + 3 * sections_per_segment);
+    double wire_resistance = 0;
+    for (std::size_t k = 1; k < network.branches.size(); ++k)
+        wire_resistance += network.branches[k].resistance;
+    REQUIRE(wire_resistance == Approx(1000 * 0.125 / 0.14).epsilon(1e-12));
+    REQUIRE(network.total_capacitance() == Approx(1000 * 84.7e-18 + 3e-15).epsilon(1e-3));
+    REQUIRE(network.branches[0].resistance == 100);
+    double first = network.branches[1].resistance;
+    REQUIRE(network.branches[6].resistance == Approx(2 * first).epsilon(1e-12));
+    REQUIRE(network.branches[11].resistance == Approx(4 * first).epsilon(1e-12));
+    REQUIRE(network.capacitance[1] == Approx(0.5 * met1.capacitance_per_um(0.14) * 1000 / 7 / 5).epsilon(1e-12));
+    REQUIRE(network.capacitance.back() > 3e-15);
+}
+
+TEST_CASE("segmentation settles on the finding 10 net and stops at eight segments on a vanishing driver", "[wire]") {
+    Segmentation settled = segment(kit_layer("met1"), met1_wire(5000, 10, 2e-15));
+    REQUIRE(settled.converged);
+    REQUIRE(settled.segments == 7);
+    std::size_t last = settled.delays.size() - 1;
+    REQUIRE(std::abs(settled.driver_energies[last] / settled.driver_energies[last - 1] - 1) < 0.005);
+
+    Segmentation stopped = segment(kit_layer("met1"), met1_wire(5000, 1e-3, 2e-15));
+    REQUIRE_FALSE(stopped.converged);
+    REQUIRE(stopped.segments == segment_limit);
+    REQUIRE(stopped.delays.size() == static_cast<std::size_t>(segment_limit));
+}
+
+TEST_CASE("a model with no crossing gives an infinite delay and an infinite error", "[wire]") {
+    Model rising;
+    rising.order = 1;
+    rising.solved = true;
+    rising.time_constant = 1e-11;
+    rising.poles = {{-1e11, 0}};
+    rising.residues = {{1e11, 0}};
+    REQUIRE(model_delay(rising) == Approx(std::log(2.0) * 1e-11).epsilon(1e-9));
+
+    Model growing = rising;
+    growing.poles = {{1e11, 0}};
+    growing.residues = {{-1e11, 0}};
+    REQUIRE(std::isinf(model_delay(growing)));
+    REQUIRE(std::isinf(delay_error_pct(model_delay(growing), 50e-12)));
+}
+
+TEST_CASE("the delay error is taken over the larger of ngspice's delay and 40 ps", "[wire]") {
+    REQUIRE(delay_error_pct(101e-12, 100e-12) == Approx(1.0));
+    REQUIRE(delay_error_pct(99e-12, 100e-12) == Approx(1.0));
+    REQUIRE(delay_error_pct(11e-12, 10e-12) == Approx(2.5));
+    REQUIRE(delay_error_pct(41e-12, 40e-12) == Approx(2.5));
+    REQUIRE(delay_error_pct(42.05e-12, 41e-12) == Approx(100 * 1.05 / 41));
+}
+
+TEST_CASE("the wire list is read strictly", "[wire]") {
+    auto wires = read_wire_cases("tests/cases/wires.toml", 1.8);
+    REQUIRE(wires.size() >= 20);
+    auto finding = std::find_if(wires.begin(), wires.end(), [](const Wire& wire) { return wire.name == "met1_5mm_10"; });
+    REQUIRE(finding != wires.end());
+    REQUIRE(finding->driver_ohm == 10);
+    REQUIRE(finding->length_um == 5000);
+    REQUIRE(finding->load_farad == Approx(2e-15));
+    REQUIRE_THROWS_WITH(read_wire_cases("tests/cases/wire_lists/absent.toml", 1.8),
+                        ContainsSubstring("tests/cases/wire_lists/absent.toml"));
+    REQUIRE_THROWS_WITH(read_wire_cases("tests/cases/wire_lists/unknown_key.toml", 1.8),
+                        ContainsSubstring("net li1_short has an unknown key driver"));
+    REQUIRE_THROWS_WITH(read_wire_cases("tests/cases/wire_lists/twice.toml", 1.8),
+                        ContainsSubstring("net met1_short is listed twice"));
+    REQUIRE_THROWS_WITH(read_wire_cases("tests/cases/wire_lists/negative_length.toml", 1.8),
+                        ContainsSubstring("net met1_short: length_um must be positive"));
+    REQUIRE_THROWS_WITH(read_wire_cases("tests/cases/wire_lists/garbled.toml", 1.8),
+                        ContainsSubstring("tests/cases/wire_lists/garbled.toml"));
 }

@@ -1,0 +1,2 @@
+[[net]
+name = "met1_short"

@@ -1,0 +1,11 @@
+[[net]]
+name = "met1_short"
+layer = "met1"
+length_um = 20
+driver_ohm = 100
+
+[[net]]
+name = "met1_short"
+layer = "met1"
+length_um = 40
+driver_ohm = 100
