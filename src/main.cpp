@@ -428,7 +428,8 @@ int run_corners(const CornerRequest& request, bool by_figures) {
 }
 
 struct WireOptions {
-    std::string layer, netlist;
+    std::string layer, netlist, deck, decks = "decks";
+    std::vector<std::string> nodes;
     double width_um = 0, length_um = 0, driver_ohm = 0, load_ff = 0, vdd = 1.8;
     std::string res = "typ", cap = "typ";
 };
@@ -436,11 +437,26 @@ struct WireOptions {
 int run_wire(const WireOptions& options) {
     if (!options.netlist.empty()) {
         wire::Network network = wire::read_network(options.netlist);
+        std::vector<int> leaves = network.reported;
+        network.reported.clear();
+        for (const auto& node : options.nodes) {
+            if (node != "leaves")
+                network.reported.push_back(network.node(node));
+            else
+                network.reported.insert(network.reported.end(), leaves.begin(), leaves.end());
+        }
+        if (options.nodes.empty())
+            network.reported = {*std::max_element(leaves.begin(), leaves.end(), [&](int first, int second) {
+                return network.elmore(first) < network.elmore(second);
+            })};
         wire::Reduction reduction = wire::reduce(network);
         if (reduction.order == 0)
             throw std::runtime_error("net " + network.name + " has no stable order up to q = " +
                                      std::to_string(reduction.limit));
         std::cout << wire::wire_report(network, reduction, nullptr, "net " + network.name + ": " + options.netlist);
+        if (!options.deck.empty())
+            write_text(options.deck, wire::step_deck(network, fs::path(options.decks) / "wire_step.sp", 25,
+                                                     "wire step " + network.name));
         return 0;
     }
     if (options.layer.empty() || !(options.length_um > 0) || !(options.driver_ohm > 0))
@@ -461,6 +477,9 @@ int run_wire(const WireOptions& options) {
                   net.layer.c_str(), net.length_um, net.driver_ohm, options.load_ff,
                   rc_corner_name(options.res, options.cap).c_str());
     std::cout << wire::wire_report(model.network, model.reduction, &model.segmentation, heading);
+    if (!options.deck.empty())
+        write_text(options.deck, wire::step_deck(model.network, fs::path(options.decks) / "wire_step.sp", 25,
+                                                 "wire step " + net.name));
     return 0;
 }
 
@@ -609,6 +628,9 @@ int main(int argc, char** argv) {
     wire_command->add_option("--vdd", wire_options.vdd, "step amplitude in V");
     wire_command->add_option("--res", wire_options.res, "RC corner's resistance: typ, low or high");
     wire_command->add_option("--cap", wire_options.cap, "RC corner's capacitance: typ, low or high");
+    wire_command->add_option("--node", wire_options.nodes, "a netlist's node whose delay is reported, or leaves for every leaf (default: the leaf of the largest Elmore delay)");
+    wire_command->add_option("--deck", wire_options.deck, "also write the ngspice step deck of the model's network");
+    wire_command->add_option("--decks", wire_options.decks, "deck templates");
     wire::BenchOptions bench_options;
     auto* wire_bench = wire_command->add_subcommand("bench", "delay error of each net of a list against ngspice");
     wire_bench->add_option("--cases", bench_options.cases, "net list");

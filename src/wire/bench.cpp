@@ -96,6 +96,32 @@ std::string spice_elements(const Network& network) {
     return lines.str();
 }
 
+std::string step_deck(const Network& network, const fs::path& deck, double temp, const std::string& title) {
+    std::string measures;
+    double half = 0.5 * network.amplitude;
+    double slowest = 0;
+    Modal modal(network);
+    for (std::size_t i = 0; i < network.reported.size(); ++i) {
+        int node = network.reported[i];
+        measures += "meas tran delay" + std::to_string(i) + " trig v(" + network.nodes[0] + ") val=" + spice_number(half) +
+                    " rise=1 targ v(" + network.nodes[node] + ") val=" + spice_number(half) + " rise=1\n";
+        slowest = std::max(slowest, modal.elmore(node));
+    }
+    measures.pop_back();
+
+    // 50% delays of an RC tree lie below Elmore's time constant
+    std::map<std::string, std::string> fields = {
+        {"title", title},
+        {"temp", spice_number(temp)},
+        {"vdd", spice_number(network.amplitude)},
+        {"source", network.nodes[0]},
+        {"network", spice_elements(network)},
+        {"step", spice_number(slowest / 500)},
+        {"stop", spice_number(4 * slowest)},
+        {"measures", measures}};
+    return render(read_text(deck), fields, deck.string());
+}
+
 WireModel model_wire(const RoutingLayer& layer, const Wire& wire) {
     WireModel model;
     model.segmentation = segment(layer, wire);
@@ -154,7 +180,6 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
     std::vector<BenchNet> nets;
     std::vector<Job> jobs;
     fs::path deck = options.decks / "wire_step.sp";
-    std::string text = read_text(deck);
     for (std::size_t i = 0; i < wires.size(); ++i) {
         const Wire& wire = wires[i];
         const RoutingLayer& layer = layers.at(wire.layer);
@@ -175,18 +200,8 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
 
         // the finely divided line
         Network fine = ladder(layer, wire, model.segmentation.segments, reference_sections);
-        double elmore = Modal(model.network).elmore(model.network.size() - 1);
-        std::map<std::string, std::string> fields = {
-            {"title", "wire step " + wire.name + " " + corner},
-            {"temp", spice_number(options.temp)},
-            {"vdd", spice_number(options.vdd)},
-            {"half", spice_number(0.5 * options.vdd)},
-            {"source", fine.nodes[0]},
-            {"far", fine.nodes.back()},
-            {"network", spice_elements(fine)},
-            {"step", spice_number(elmore / 500)},
-            {"stop", spice_number(4 * elmore)}};
-        jobs.push_back({"wire-" + corner + "-" + wire.name, render(text, fields, deck.string()), {"delay"}, 1, 1});
+        jobs.push_back({"wire-" + corner + "-" + wire.name,
+                        step_deck(fine, deck, options.temp, "wire step " + wire.name + " " + corner), {"delay0"}, 1, 1});
         std::cerr << "icorra wire bench: " << corner << ": " << i + 1 << " of " << wires.size() << " nets modelled\n";
     }
 
@@ -197,7 +212,7 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
     for (std::size_t i = 0; i < nets.size(); ++i) {
         if (!outcomes[i].output.missing[0].empty())
             throw std::runtime_error(jobs[i].name + ": the far node never crossed half the step");
-        nets[i].spice_delay = outcomes[i].output.points[0].at("delay");
+        nets[i].spice_delay = outcomes[i].output.points[0].at("delay0");
         nets[i].error_pct = delay_error_pct(nets[i].model_delay, nets[i].spice_delay);
     }
     std::cerr << "icorra wire bench: " << corner << ": " << nets.size() << " of " << nets.size() << " nets simulated\n";

@@ -20,6 +20,10 @@ std::vector<Wire> read_wire_cases(const fs::path& file, double amplitude);
 // R and C lines of a network, each element named after its branch or node
 std::string spice_elements(const Network& network);
 
+// decks/wire_step.sp on a network: the step rising in 1 fs and the 50% delay of each reported
+// node, measured as delay0, delay1 and so on
+std::string step_deck(const Network& network, const fs::path& deck, double temp, const std::string& title);
+
 struct WireModel {
     Network network;
     Segmentation segmentation;

@@ -54,6 +54,14 @@ std::vector<int> Network::path(int target) const {
     return branches_on_path;
 }
 
+double Network::elmore(int target) const {
+    auto below = downstream_capacitance();
+    double total = 0;
+    for (int k : path(target))
+        total += branches[k].resistance * below[k];
+    return total;
+}
+
 void Network::validate() const {
     auto fail = [&](const std::string& what) { throw std::runtime_error("network " + name + ": " + what); };
     if (nodes.size() < 2)

@@ -36,6 +36,9 @@ struct Network {
     // the branches from the source to a node, source first
     std::vector<int> path(int node) const;
 
+    // Σ R · downstream C over the path, the first moment of the node's step response
+    double elmore(int node) const;
+
     // throws with the network's name on a broken numbering or a non-positive value
     void validate() const;
 };

@@ -30,36 +30,49 @@ private:
     unsigned saved_;
 };
 
-// T⁻¹ y for a tree: a value per node summed along each path, then charges summed up each subtree
-std::vector<Real> solve_tree(const Network& network, const std::vector<Real>& right) {
-    std::size_t count = network.branches.size();
-    std::vector<Real> level(count + 1, Real(0));
-    for (std::size_t k = 0; k < count; ++k)
-        level[k + 1] = level[network.branches[k].parent] + right[k];
-    std::vector<Real> inflow(count + 1, Real(0));
-    for (std::size_t n = 1; n <= count; ++n)
-        inflow[n] = Real(network.capacitance[n]) * level[n];
-    for (std::size_t k = count; k-- > 0;)
-        if (network.branches[k].parent > 0)
-            inflow[network.branches[k].parent] += inflow[k + 1];
-    return std::vector<Real>(inflow.begin() + 1, inflow.end());
-}
-
+// Mi solves T Mi = y, which in a tree is a value per node summed along each path from the source,
+// then that value times the node's capacitance summed up each subtree. Buffers are reused, since
+// making an MPFR number costs more than the arithmetic here.
 std::vector<std::vector<Real>> moments_of_branches(const Network& network, int count) {
     network.validate();
     std::size_t branches = network.branches.size();
-    std::vector<std::vector<Real>> moments;
-    std::vector<Real> source(branches, Real(0));
-    source[0] = Real(network.amplitude);
-    moments.push_back(solve_tree(network, source));
-    for (int i = 1; i < count; ++i) {
-        std::vector<Real> right(branches, Real(0));
+    std::vector<Real> right(branches), level(branches + 1), inflow(branches + 1);
+    std::vector<std::vector<Real>> moments(count, std::vector<Real>(branches));
+    std::vector<Real> resistance(branches), inductance(branches), capacitance(branches + 1);
+    for (std::size_t k = 0; k < branches; ++k) {
+        resistance[k] = -network.branches[k].resistance;
+        inductance[k] = network.branches[k].inductance;
+        capacitance[k + 1] = network.capacitance[k + 1];
+    }
+    for (int i = 0; i < count; ++i) {
         for (std::size_t k = 0; k < branches; ++k) {
-            right[k] = -Real(network.branches[k].resistance) * moments[i - 1][k];
-            if (i >= 2 && network.branches[k].inductance > 0)
-                right[k] -= Real(network.branches[k].inductance) * moments[i - 2][k];
+            if (i == 0) {
+                right[k] = k == 0 ? network.amplitude : 0.0;
+                continue;
+            }
+            right[k] = moments[i - 1][k];
+            right[k] *= resistance[k];
+            if (i >= 2 && network.branches[k].inductance > 0) {
+                level[0] = moments[i - 2][k];
+                level[0] *= inductance[k];
+                right[k] -= level[0];
+            }
         }
-        moments.push_back(solve_tree(network, right));
+
+        level[0] = 0;
+        for (std::size_t k = 0; k < branches; ++k) {
+            level[k + 1] = level[network.branches[k].parent];
+            level[k + 1] += right[k];
+        }
+        for (std::size_t n = 1; n <= branches; ++n) {
+            inflow[n] = level[n];
+            inflow[n] *= capacitance[n];
+        }
+        for (std::size_t k = branches; k-- > 0;)
+            if (network.branches[k].parent > 0)
+                inflow[network.branches[k].parent] += inflow[k + 1];
+        for (std::size_t k = 0; k < branches; ++k)
+            moments[i][k].swap(inflow[k + 1]);
     }
     return moments;
 }
@@ -68,13 +81,14 @@ std::vector<Real> moments_of_node(const Network& network, const std::vector<std:
                                   int count) {
     std::vector<Real> moments(count, Real(0));
     moments[0] = 1;
-    Real amplitude(network.amplitude);
     for (int k : network.path(node))
         for (int i = 1; i < count; ++i) {
-            moments[i] -= Real(network.branches[k].resistance) * branch[i - 1][k] / amplitude;
+            moments[i] -= branch[i - 1][k] * network.branches[k].resistance;
             if (i >= 2 && network.branches[k].inductance > 0)
-                moments[i] -= Real(network.branches[k].inductance) * branch[i - 2][k] / amplitude;
+                moments[i] -= branch[i - 2][k] * network.branches[k].inductance;
         }
+    for (int i = 1; i < count; ++i)
+        moments[i] /= network.amplitude;
     return moments;
 }
 
@@ -191,26 +205,25 @@ std::vector<double> node_moments(const Network& network, int node, int count, in
     return to_double(moments_of_node(network, moments_of_branches(network, count), node, count));
 }
 
-Model driver_model(const Network& network, int order, int digits) {
+Models fit_models(const Network& network, const std::vector<int>& nodes, int order, int digits) {
     Precision precision(digits);
-    auto moments = moments_of_branches(network, 2 * order);
+    auto branch = moments_of_branches(network, 2 * order);
+    Models models;
     std::vector<Real> driver;
-    for (const auto& moment : moments)
+    for (const auto& moment : branch)
         driver.push_back(moment[0]);
-    return fit(driver, order, digits);
+    models.driver = fit(driver, order, digits);
+    for (int node : nodes)
+        models.voltages.push_back(fit(moments_of_node(network, branch, node, 2 * order), order, digits));
+    return models;
+}
+
+Model driver_model(const Network& network, int order, int digits) {
+    return fit_models(network, {}, order, digits).driver;
 }
 
 Model voltage_model(const Network& network, int node, int order, int digits) {
-    return voltage_models(network, {node}, order, digits).front();
-}
-
-std::vector<Model> voltage_models(const Network& network, const std::vector<int>& nodes, int order, int digits) {
-    Precision precision(digits);
-    auto branch = moments_of_branches(network, 2 * order);
-    std::vector<Model> models;
-    for (int node : nodes)
-        models.push_back(fit(moments_of_node(network, branch, node, 2 * order), order, digits));
-    return models;
+    return fit_models(network, {node}, order, digits).voltages.front();
 }
 
 }

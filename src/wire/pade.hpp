@@ -28,9 +28,14 @@ std::vector<std::vector<double>> branch_moments(const Network& network, int coun
 // moments of a node's voltage over the step: 1, then −Σ (R M[i−1] + L M[i−2]) / amplitude on its path
 std::vector<double> node_moments(const Network& network, int node, int count, int digits);
 
-// Equations (13) to (15); an order whose Hankel system is singular comes back unsolved.
+// Equations (13) to (15) on the driver's current and on each node's voltage, from one set of
+// moments; an order whose Hankel system is singular comes back unsolved.
+struct Models {
+    Model driver;
+    std::vector<Model> voltages;
+};
+Models fit_models(const Network& network, const std::vector<int>& nodes, int order, int digits);
 Model driver_model(const Network& network, int order, int digits);
 Model voltage_model(const Network& network, int node, int order, int digits);
-std::vector<Model> voltage_models(const Network& network, const std::vector<int>& nodes, int order, int digits);
 
 }

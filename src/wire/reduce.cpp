@@ -24,8 +24,9 @@ bool Fitted::singular() const {
 
 Fitted fit_order(const Network& network, int order, int digits) {
     Fitted fitted;
-    fitted.driver = driver_model(network, order, digits);
-    fitted.voltages = voltage_models(network, network.reported, order, digits);
+    Models models = fit_models(network, network.reported, order, digits);
+    fitted.driver = models.driver;
+    fitted.voltages = models.voltages;
     for (const Model& voltage : fitted.voltages)
         fitted.delays.push_back(model_delay(voltage));
     return fitted;

@@ -4,6 +4,7 @@
 #include "wire/delay.hpp"
 #include "wire/ladder.hpp"
 #include "wire/modal.hpp"
+#include "wire/netlist.hpp"
 #include "wire/order.hpp"
 #include "wire/pade.hpp"
 #include "wire/reduce.hpp"
@@ -289,4 +290,14 @@ TEST_CASE("the wire list is read strictly", "[wire]") {
                         ContainsSubstring("net met1_short: length_um must be positive"));
     REQUIRE_THROWS_WITH(read_wire_cases("tests/cases/wire_lists/garbled.toml", 1.8),
                         ContainsSubstring("tests/cases/wire_lists/garbled.toml"));
+}
+
+// A listed miss: per-node Padé models of an RC tree are not always stable, and four leaves of the
+// 500-node tree leave no order from 3 to 20 at which all of them are.
+TEST_CASE("the order rule settles with four leaves of the 500-node tree reported", "[wire][!mayfail]") {
+    Network network = read_network("tests/cases/tree500/tree500.sp");
+    network.reported = {network.node("n14"), network.node("n59"), network.node("n73"), network.node("n181")};
+    Reduction reduction = reduce(network);
+    INFO("q = " << reduction.order);
+    REQUIRE(reduction.converged);
 }
