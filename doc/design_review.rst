@@ -41,13 +41,20 @@ First review
      - A negated Padé denominator or residues taken at p crash the wire bench instead of failing
        on a value.
      - high
-     - not built yet
-     - not built yet
+     - An order is accepted when the next Hankel system is singular, so a single RC is accepted
+       at *q* = 1. The bench judges a net with no stable order by its *q* = 1 figures, prints
+       ``inf`` for a model that never crosses half the step, and exits non-zero only when a tool
+       or an input fails. Residues at p come with the energies and are not built yet.
+     - the unit test of a single RC; ``tests/faults/pade_denominator_negated.sh``, in which
+       ``icorra wire`` stops naming the net and the bench prints ``inf``; the ``[[fault]]`` of
+       ``signoff/wires.toml``, caught on ``wire_delay``
    * - 4
      - The order rule allows about 0.5% on the total energy of Fig. 3, against a 0.1% row.
      - high
-     - not built yet
-     - not built yet
+     - *q* may reach the network's number of reactive elements, at most 20, and each model is
+       fitted at 32 + 8\ *q* digits. The rule on the total energy comes with the energies and is
+       not built yet.
+     - the unit test that repeats every driver's model of a twelve-node tree at twice the digits
    * - 5
      - Ring stages reach past the kit's grids, and OpenSTA's extrapolation there misses ngspice
        by 15% in delay and 36% in transition.
@@ -103,8 +110,11 @@ are in ``tests/cases/review/``.
        sections are within 0.6%, two hundred within 0.07%, and the delay moves by less than 0.1%.
        A five-section ladder graded 1:2:4:8:16 toward the driver cuts the error to 1.2% but moves
        the delay by 1.5%.
-     - The case holds. Not built yet: the wire model must refine its segments until delay and
-       split settle within 0.5%, and the bench's reference needs at least 200 sections.
+     - The case holds. A wire is now cut into up to eight segments whose lengths double from the
+       driver, until the modal delay and driver energy settle within 0.5%; the 10 Ω, 5 mm met1
+       net takes seven, and the bench's reference line has 100 sections a segment, 700 on that
+       net. Its delay is within 0.172% of ngspice at each RC corner (``doc/results/wires.rst``).
+       Not built yet: the split, which this case is about.
    * - 2
      - The new-corner library and the rings use plain netlists, which lack the layout's
        capacitance, so OpenSTA and ngspice can agree while both are wrong.
@@ -134,6 +144,36 @@ are in ``tests/cases/review/``.
        corner with stronger transistors would.
      - Fixed: the load axis reaches max_capacitance before refinement, and ``icorra check``
        fails any written library whose max_capacitance passes a table's last load.
+
+Review of the revised wire and ring design
+------------------------------------------
+
+Findings 14 and 18 of this review are built as far as the wire delay reaches. Findings 15 to 17
+concern the ring flow and come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 14
+     - Fitted on its own, an internal branch current of 5 mm of met1 with a 10 Ω driver has a pole
+       in the right half plane at every order, and a search of *n* by Padé fits would take hours.
+     - high
+     - Only the driver's current and the reported nodes' voltages are fitted, *n* comes from the
+       double-precision modal solution, and *q* is at most 20. The shared poles of the other
+       branches come with the energies.
+     - the unit test of the driver's model on that net at seven segments, stable at every order it
+       solves from 1 to 20, and the segmentation test, which settles it at seven
+   * - 18
+     - The CI budget counted three libraries and four configurations.
+     - medium
+     - The whole CI is measured on two cores in each closing note.
+     - the closing note of each issue that adds a flow
 
 Review of the per-state tables
 ------------------------------

@@ -139,15 +139,24 @@ TEST_CASE("the reduced delays of a twelve-node tree meet the full-order modal so
 TEST_CASE("each fitted model holds its poles and residues at twice the digits", "[wire]") {
     Network network = branching_tree();
     for (int order = 1; order <= 12; ++order) {
-        Model normal = driver_model(network, order, pade_digits(order));
-        Model doubled = driver_model(network, order, 2 * pade_digits(order));
-        REQUIRE(normal.solved);
-        REQUIRE(doubled.solved);
-        for (int i = 0; i < order; ++i) {
-            INFO("q = " << order << ", pole " << i);
-            REQUIRE(std::abs(normal.poles[i] - doubled.poles[i]) <= 1e-12 * std::abs(doubled.poles[i]));
-            REQUIRE(std::abs(normal.residues[i] - doubled.residues[i]) <= 1e-12 * std::abs(doubled.residues[i]));
+        Models normal = fit_models(network, network.reported, order, pade_digits(order));
+        Models doubled = fit_models(network, network.reported, order, 2 * pade_digits(order));
+        std::vector<std::pair<Model, Model>> pairs = {{normal.driver, doubled.driver}};
+        for (std::size_t node = 0; node < network.reported.size(); ++node)
+            pairs.emplace_back(normal.voltages[node], doubled.voltages[node]);
+        for (std::size_t model = 0; model < pairs.size(); ++model) {
+            const auto& [first, second] = pairs[model];
+            INFO("q = " << order << ", model " << model << " (0 is the driver's)");
+            REQUIRE(first.solved == second.solved);
+            if (!first.solved)
+                continue;
+            for (int i = 0; i < order; ++i) {
+                INFO("pole " << i);
+                REQUIRE(std::abs(first.poles[i] - second.poles[i]) <= 1e-12 * std::abs(second.poles[i]));
+                REQUIRE(std::abs(first.residues[i] - second.residues[i]) <= 1e-12 * std::abs(second.residues[i]));
+            }
         }
+        REQUIRE(normal.driver.solved);
     }
 }
 

@@ -1,0 +1,231 @@
+Wires
+=====
+
+icorra reduces an on-chip wire to a model of a few poles by moment matching, as Section 3 of
+"Power Analysis of VLSI Interconnect with RLC Tree Models and Model Reduction" describes, and
+gives the 50% delay of the wire's far end from that model. The wire bench holds each model's delay
+to an ngspice transient of a finely divided line. The energy of each resistor by residues
+(Theorem 2 of the paper), the split of a net's energy between driver and wire, SPEF nets and the
+paper's Fig. 3 are not built yet and stand in ``signoff/pending``.
+
+Networks
+--------
+
+A network is an RLC tree. Node 0 is an ideal voltage source that steps from 0 to the amplitude
+at time 0. Every other node has a capacitance to ground and one branch from its parent, with a
+resistance and an optional inductance. Nodes are numbered so that a parent comes before its
+children, and branch *k* ends at node *k* + 1. The first branch, the only one at the source,
+stands for the driver, as R1 does in the paper's Fig. 3. Values are held in ohms, henries, farads
+and volts.
+
+Layer data
+----------
+
+The resistance and capacitance of a wire come from the kit's technology LEF,
+``libs.ref/sky130_fd_sc_hd/techlef/``. For a layer of width *W* (the layer's ``WIDTH`` unless
+another is given), resistance per length is ``RPERSQ / W`` and capacitance per length is
+``CPERSQDIST · W + 2 · EDGECAPACITANCE``. The reader takes li1 and met1 to met5, each of which
+must give all four values, and checks that the ``UNITS`` block says picofarads and ohms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RC corner
+     - ``SIGNOFF_RES`` and ``SIGNOFF_CAP``
+     - file
+   * - rc_typical
+     - ``typ``
+     - ``sky130_fd_sc_hd__nom.tlef``
+   * - rc_low
+     - ``low``
+     - ``sky130_fd_sc_hd__min.tlef``
+   * - rc_high
+     - ``high``
+     - ``sky130_fd_sc_hd__max.tlef``
+
+The two words must be equal. The kit's three files differ only in ``RPERSQ`` and via resistance,
+so the corners move a wire's resistance and leave its capacitance unchanged. At its own width,
+1 mm of met1 has 892.9 Ω and 84.7 fF at rc_typical.
+
+Ladders
+-------
+
+A wire of a layer, width and length becomes a ladder. The driver's resistance runs from the
+source to the wire's near end, the wire is cut into *n* segments, and a receiver's input
+capacitance is added at the far node. Each segment is five π sections, and each section carries a
+fifth of the segment's resistance and puts half of its capacitance at each end. Segment lengths
+double from the driver end, so the shortest segment, of length *L* / (2\ :sup:`n` − 1), touches
+the driver.
+
+With one segment, the near node holds a tenth of the segment's capacitance and charges through
+the driver alone, which gives a strong driver too much of the energy. *n* therefore rises from 1
+until the far node's 50% delay and the driver's energy change by less than 0.5% from *n* to
+*n* + 1, and is at most 8. Both figures come from the full-order modal solution of the ladder, so
+the choice of *n* does not depend on the Padé code. Where the figures never settle, the ladder has
+eight segments and the report says "not settled".
+
+The modal solution writes the node equations as C v′ = −G v + g u, transforms them to the
+symmetric matrix C\ :sup:`−1/2` G C\ :sup:`−1/2`, and takes all its eigenvalues. Each node voltage
+is then the amplitude times 1 − Σ a\ :sub:`i` e\ :sup:`−λi t`, its 50% delay follows by bisection,
+and a resistor's energy is the double sum over modes of a\ :sub:`i` a\ :sub:`j` / (λ\ :sub:`i` +
+λ\ :sub:`j`), scaled by V² / R. It takes RC networks only.
+
+Netlists
+--------
+
+``icorra wire --netlist FILE`` reads a network from a SPICE netlist of R, L and C elements and
+one source, ``Vname node 0 VALUE`` or ``Vname node 0 DC VALUE``, whose value is the step's
+amplitude. The first line is the title. Capacitors run from a node to ground and add up on one
+node. A node without capacitance is merged into its neighbour through the series branch when it
+has exactly one child, which also joins a resistor and an inductor in series into one branch, and
+is rejected otherwise. A loop, a floating node, a second source, a non-positive value, a source
+that drives more than one branch, and a malformed line each stop the reader with a message that
+names the file and the element or node.
+
+Moments
+-------
+
+Differentiating Kirchhoff's voltage law around each branch gives equation (7) of the paper with
+branch currents as unknowns, T j + W j′ + U j″ = b, where W = diag(R), U = diag(L) and b is the
+derivative of the source on the driver. For a step, equations (10) to (12) give the moments of
+every branch current:
+
+    M\ :sub:`0` = T\ :sup:`−1` B,  M\ :sub:`1` = −T\ :sup:`−1` W M\ :sub:`0`,
+    M\ :sub:`i` = −T\ :sup:`−1` (W M\ :sub:`i−1` + U M\ :sub:`i−2`).
+
+In a tree, T\ :sup:`−1` y needs no matrix. A value per node is summed along each path from the
+source, and that value times the node's capacitance is summed up each subtree into the branch
+above it. M\ :sub:`0` of each branch is therefore the amplitude times its downstream capacitance.
+The moments of a node's voltage follow from V(s) = U(s) − Σ (R\ :sub:`k` + s L\ :sub:`k`)
+J\ :sub:`k`\ (s) over the branches on its path. icorra models s V(s) divided by the amplitude, whose
+first moment is 1 and whose second is minus Elmore's time constant T\ :sub:`D`.
+
+Padé models
+-----------
+
+Two kinds of model are fitted at an order *q*. The driver's current, the first branch, gets
+*q* poles by equations (13) to (15). Multiplying out equation (14) and matching s\ :sup:`q` to
+s\ :sup:`2q−1` gives a Hankel system whose row *i* reads Σ\ :sub:`j` d\ :sub:`j` m\ :sub:`q+i−j` =
+−m\ :sub:`i`. Its solution is the denominator, the first *q* products of the denominator and the
+moments are the numerator, the poles are the roots of the denominator, and the residues are N(p) /
+D′(p). For an RC network the driver's current is a Stieltjes function of s, so these models are
+stable at every order, and every other branch current is to take the same poles, with residues of
+its own, when the energies are built. The voltage of each reported node gets its own model by the same equations, so that *q* = 1 is
+Elmore's model, with one pole at −1 / T\ :sub:`D` and a 50% delay of ln 2 · T\ :sub:`D`.
+
+Moments are scaled by the time constant τ = −m\ :sub:`1` / m\ :sub:`0` and by m\ :sub:`0` before
+the solve. Moments, the Hankel solve, the roots and the residues are computed with
+Boost.Multiprecision on MPFR and Eigen at 32 + 8\ *q* decimal digits. The poles are the
+eigenvalues of the denominator's companion matrix, each polished by Newton's method. The Hankel
+system is singular when its smallest pivot under full pivoting is below 10\ :sup:`−digits/2` of
+its largest, and the model of that order is then not formed. A model with a pole at Re(p) ≥ 0 is
+unstable. The multiprecision code is the one translation unit ``src/wire/pade.cpp``.
+
+Delay
+-----
+
+The 50% delay of a node is the first time at which its model's step response, Σ (r\ :sub:`i` /
+p\ :sub:`i`)(e\ :sup:`pi t` − 1), reaches one half. The response is scanned at a hundredth of τ
+for fifty τ, and the first interval that crosses is bisected. A model that does not cross within
+fifty τ has an infinite delay.
+
+Order selection
+---------------
+
+An order is usable when the driver's model and the model of every reported node are stable.
+*q* rises from 1 and is at most the network's number of reactive elements and at most 20. The
+reported *q* is the least usable order whose delays are each within 0.5% or 0.2 ps of those of the
+next usable order, or whose next order has a singular Hankel system for the driver and every
+reported node. An order that meets neither leaves the report on the highest usable order, marked
+"not converged". When no order is usable, ``icorra wire`` stops with an error that names the net,
+and the bench judges the net's *q* = 1 figures.
+
+Reference simulation
+--------------------
+
+``decks/wire_step.sp`` drives a network with the same step rising in 1 fs, at reltol 1e-6, and
+measures each 50% delay with ``meas trig/targ`` from the source's half swing. The stop time is
+four times the largest Elmore time constant of the measured nodes and the maximum step a
+five-hundredth of it, since an RC tree's 50% delays lie below Elmore's. The wire bench runs it on the finely divided line, which has the model's segments with 100
+π sections each, so the delay error covers the segmentation and the reduction together.
+
+Wire bench
+----------
+
+``icorra wire bench`` is the ``[[bench]]`` named ``wire`` in ``signoff/wires.toml``. It reads the
+net list ``tests/cases/wires.toml``, takes the RC corner from ``SIGNOFF_RES`` and ``SIGNOFF_CAP``
+and the amplitude and temperature from ``SIGNOFF_VDD`` and ``SIGNOFF_TEMP``, models each net,
+runs the reference decks on the job pool, and prints one line per net:
+
+.. list-table::
+   :header-rows: 1
+
+   * - printed name
+     - value
+   * - ``delay_error_pct``
+     - 100 · \|model − ngspice\| / max(ngspice, 40 ps) for the far node
+
+``signoff`` holds every value to the locked ``wire_delay`` row of 5%, which the floor makes 5% or
+2 ps. A net with no usable order prints its *q* = 1 figure, and a model that never crosses half
+the step prints ``inf``, which ``signoff`` fails. The bench exits non-zero only when a tool or an
+input fails. Each net's segmentation, order, poles, residues and delays are written to
+``build/wire/CORNER/models.txt``, and a table of the figures to ``build/wire/CORNER/bench.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key of ``[[net]]``
+     - meaning
+   * - ``name``
+     - the net's name, unique in the list
+   * - ``layer``
+     - li1 or met1 to met5
+   * - ``width_um``
+     - width, by default the layer's ``WIDTH``
+   * - ``length_um``
+     - length
+   * - ``driver_ohm``
+     - driver resistance
+   * - ``load_ff``
+     - receiver capacitance at the far node, by default 0
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - result
+   * - ``icorra wire --layer L --length UM --driver OHM [--width UM] [--load FF] [--res R --cap C] [--vdd V]``
+     - the segmentation, *q*, the driver's poles and residues, and the far node's 50% delay and
+       Elmore's ln 2 · T\ :sub:`D`
+   * - ``icorra wire --netlist FILE [--node N ...]``
+     - the same for a netlist, at the leaf of the largest Elmore delay, at the named nodes, or at
+       every leaf with ``--node leaves``
+   * - ``--deck FILE`` with either
+     - also writes the reference deck of the model's network
+   * - ``icorra wire bench [--cases FILE] [-j N]``
+     - the bench at the RC corner of the environment, ``typ`` when it is not set
+   * - ``make wires``
+     - ``signoff run signoff/wires.toml``
+   * - ``make wire-fault``
+     - the Padé fault test below
+
+Faults and own checks
+---------------------
+
+``tests/faults/pade_denominator_negated.patch`` is a deliberate test bug that negates the solved
+denominator coefficients. By Descartes' rule every order then has a pole in the right half plane.
+``signoff`` plants it through the ``[[fault]]`` of ``signoff/wires.toml`` and must see
+``wire_delay`` fail: the *q* = 1 model falls instead of rising, so every net prints ``inf``.
+``tests/faults/pade_denominator_negated.sh`` applies it to a copy and requires ``icorra wire`` to
+stop with "no stable order up to q = 20" on the 10 Ω, 5 mm met1 net and the bench to exit 0 and
+print ``inf``.
+
+The unit tests compare a single RC with 0.693 · RC, its moments and ½ · C · V² in the resistor by
+hand; hold M\ :sub:`0` of every branch of a twelve-node tree to the amplitude times its downstream
+capacitance; hold the reduced delays of that tree to the modal solution, and its full-order poles
+and delays to the modal ones to 1e-9; repeat every driver's model of the tree at twice the digits;
+check the driver's model on the 10 Ω, 5 mm met1 ladder of seven segments at every order to 20; and
+hold the order rule, the segmentation's count limit, the delay floor, and the readers' errors.

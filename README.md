@@ -1,6 +1,8 @@
 # icorra
 
-icorra characterises sky130_fd_sc_hd cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It renders SPICE decks from templates in `decks/`, runs whole sweeps inside single ngspice processes on a pool of workers, caches every result under the SHA-256 of its deck, and measures delays, transitions, internal energy, pin capacitance, leakage and max_capacitance on the kit's table grids, refined where bilinear interpolation falls short. An arc with more than one side state gets a conditional timing group for each state, with `when` and `sdf_cond`, before its default group. A library is named by its corner and netlist kind, `plain` for the kit's SPICE netlists or `extracted` for netlists that Magic extracts from the kit's layouts, such as `tt_025C_1v80-extracted`, at a corner that the kit ships or one that it does not, such as `tt_085C_1v60`, and holds inv_1, nand2_1, nor3_1, a21oi_2, xnor2_1, mux2i_1 and buf_8. The method is described in `doc/cells.rst`; wires and ring oscillators are planned in the architecture and are not built yet (see `signoff/pending`).
+icorra characterises sky130_fd_sc_hd cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It renders SPICE decks from templates in `decks/`, runs whole sweeps inside single ngspice processes on a pool of workers, caches every result under the SHA-256 of its deck, and measures delays, transitions, internal energy, pin capacitance, leakage and max_capacitance on the kit's table grids, refined where bilinear interpolation falls short. An arc with more than one side state gets a conditional timing group for each state, with `when` and `sdf_cond`, before its default group. A library is named by its corner and netlist kind, `plain` for the kit's SPICE netlists or `extracted` for netlists that Magic extracts from the kit's layouts, such as `tt_025C_1v80-extracted`, at a corner that the kit ships or one that it does not, such as `tt_085C_1v60`, and holds inv_1, nand2_1, nor3_1, a21oi_2, xnor2_1, mux2i_1 and buf_8. The method is described in `doc/cells.rst`.
+
+For on-chip wires, icorra builds RC ladders from the kit's technology LEF, reduces them to a few poles by moment matching in variable precision, and gives the 50% delay of the far end, which the wire bench holds to ngspice at three RC corners. The method is described in `doc/wire.rst`. Wire energies, SPEF nets and ring oscillators are not built yet (see `signoff/pending`).
 
 ## Set-up
 
@@ -9,7 +11,7 @@ On a fresh machine, from the project's root:
 | command | what it does |
 |---|---|
 | `make` | installs the Debian packages that are missing, builds `icorra`, extracts the cells with Magic, and writes the delivered library `build/lib/tt_085C_1v60-extracted/sky130_fd_sc_hd__tt_085C_1v60.lib` |
-| `make check` | also runs the unit tests under ctest, and for each of the four libraries below the second simulations of `icorra verify`, the mapping of `tests/cases/mapping/`, `signoff run` on its configuration and the error histogram of that run, then the comparison of the two libraries at tt_085C_1v60 and the nand2_1 fault test on the plain tt_025C_1v80 library |
+| `make check` | also runs the unit tests under ctest, `signoff run signoff/wires.toml` and the Padé fault test, and for each of the four libraries below the second simulations of `icorra verify`, the mapping of `tests/cases/mapping/`, `signoff run` on its configuration and the error histogram of that run, then the comparison of the two libraries at tt_085C_1v60 and the nand2_1 fault test on the plain tt_025C_1v80 library |
 
 Re-characterising at a corner that the kit does not ship is the project's main job, so `make` builds the library that the shuttle team uses, at tt_085C_1v60 from netlists that Magic extracts from the kit's layouts. These carry the layout capacitance that silicon has and the kit's SPICE lacks. `make` takes `CORNER`, `NETLIST` (`plain` or `extracted`) and `JOBS` (ngspice processes at once, by default all cores), and the other libraries are asked for by name.
 
@@ -31,14 +33,15 @@ Each writes `build/lib/CORNER-NETLIST/sky130_fd_sc_hd__CORNER.lib`, and `make si
 | tool | source | use |
 |---|---|---|
 | g++ 12, CMake, make, toml++, CLI11, OpenSSL, nlohmann-json, Catch2 | Debian packages, installed by `make` | build and unit tests |
+| Eigen 3.4, Boost.Multiprecision, MPFR | Debian packages `libeigen3-dev`, `libboost-dev`, `libmpfr-dev`, installed by `make` | the wire models' moments, Padé solves and eigenvalues |
 | gnuplot | Debian package `gnuplot-nox`, installed by `make` | histogram pictures |
 | ngspice 45 | the machine | every simulation; Debian serves only ngspice 44, so the machine's release is required and icorra stops when another one answers |
 | `signoff` | the machine | sign-off of every library the project writes |
 | OpenSTA (`sta`), Yosys | the machine | read by `signoff`; the mapping step maps with Yosys and ABC and times with OpenSTA; `tcl/time_chain.tcl` times a chain of stages with tied side inputs and its SDF round trip in OpenSTA, as the unit tests do |
 | Magic, Netgen | the machine | extraction of the cells' layouts and its comparison with the kit's CDL |
-| the sky130A kit under `$PDK_ROOT` | the machine | cell netlists, layouts and CDL, Liberty structure and index grids, LEF sizes, device models, Magic and Netgen set-up |
+| the sky130A kit under `$PDK_ROOT` | the machine | cell netlists, layouts and CDL, Liberty structure and index grids, LEF sizes, the technology LEF's layer resistance and capacitance, device models, Magic and Netgen set-up |
 
-`signoff run signoff/NAME.toml` ends in one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, `SIGNOFF FAIL` that something failed that is not listed, and `SIGNOFF ERROR` that the configuration could not be read.
+`signoff run signoff/NAME.toml` ends in one verdict line, and `signoff/wires.toml` runs the wire bench at the rc_typical, rc_low and rc_high corners. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, `SIGNOFF FAIL` that something failed that is not listed, and `SIGNOFF ERROR` that the configuration could not be read.
 
 ## Commands
 
@@ -55,6 +58,8 @@ Each writes `build/lib/CORNER-NETLIST/sky130_fd_sc_hd__CORNER.lib`, and `make si
 | `icorra contrast FIRST SECOND [--out FILE]` | the entries of SECOND's default timing groups against FIRST's at shared grid points, median and largest difference per cell kind, delay or transition and output edge, and both libraries' input pin capacitances; a cell, pin or arc that one library lacks is named. `make contrast CORNER=C` sets the extracted library of a corner against the plain one and gates nothing |
 | `icorra compare BEFORE AFTER [--cell CELL]` | the shift of every timing table entry at shared grid points, each timing group matched by related pin, sense and `when` |
 | `icorra figures REPORT [REFERENCE]` | per cell kit median and worst arc error from a `signoff` run, then the worst item of each conditional timing group; without signoff's reference CSV, as for a corner that the kit does not ship, the worst arc error alone |
+| `icorra wire --layer L --length UM --driver OHM [--load FF]` | the ladder's segments, the order *q*, the driver's poles and residues, and the far node's 50% delay and Elmore's; `--netlist FILE` reads a network of R, L, C and one source instead, and `--deck FILE` also writes its ngspice reference deck |
+| `icorra wire bench` | `delay_error_pct` of each net of `tests/cases/wires.toml` against ngspice at the RC corner of `SIGNOFF_RES` and `SIGNOFF_CAP`, with each model in `build/wire/CORNER/models.txt`; `make wire-bench` runs it at rc_typical and `make wires` runs `signoff` on it |
 | `icorra histogram REPORT --out DIR` | the arcs items of a `signoff` run by arc class, as `DIR/histogram.txt` and `DIR/histogram.png` |
 
 The cell lists and grid counts are in `config/sky130_fd_sc_hd.toml`. Measured results are in `doc/results/`, and the project's account of the design review is in `doc/design_review.rst`.
