@@ -446,9 +446,9 @@ int run_wire(const WireOptions& options) {
                 network.reported.insert(network.reported.end(), leaves.begin(), leaves.end());
         }
         if (options.nodes.empty())
-            network.reported = {*std::max_element(leaves.begin(), leaves.end(), [&](int first, int second) {
+            network.reported.push_back(*std::max_element(leaves.begin(), leaves.end(), [&](int first, int second) {
                 return network.elmore(first) < network.elmore(second);
-            })};
+            }));
         wire::Reduction reduction = wire::reduce(network);
         if (reduction.order == 0)
             throw std::runtime_error("net " + network.name + " has no stable order up to q = " +
