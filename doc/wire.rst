@@ -144,9 +144,12 @@ Reference simulation
 --------------------
 
 ``decks/wire_step.sp`` drives a network with the same step rising in 1 fs, at reltol 1e-6, and
-measures each 50% delay with ``meas trig/targ`` from the source's half swing. The stop time is
-four times the largest Elmore time constant of the measured nodes and the maximum step a
-five-hundredth of it, since an RC tree's 50% delays lie below Elmore's. The wire bench runs it on the finely divided line, which has the model's segments with 100
+measures each 50% delay with ``meas trig/targ`` from the source's half swing. Each branch is an
+element ``r`` numbered after it, with an element ``l`` behind it through an inner node where it has
+inductance. The stop time is four times the largest time scale of the measured nodes and the
+maximum step a five-hundredth of it. A node's time scale is its Elmore time constant, since an RC
+tree's 50% delays lie below it, plus the root of L times the downstream capacitance of each
+inductive branch on its path. The wire bench runs it on the finely divided line, which has the model's segments with 100
 π sections each, so the delay error covers the segmentation and the reduction together.
 
 Wire bench
@@ -228,4 +231,6 @@ hand; hold M\ :sub:`0` of every branch of a twelve-node tree to the amplitude ti
 capacitance; hold the reduced delays of that tree to the modal solution, and its full-order poles
 and delays to the modal ones to 1e-9; repeat every driver's model of the tree at twice the digits;
 check the driver's model on the 10 Ω, 5 mm met1 ladder of seven segments at every order to 20; and
-hold the order rule, the segmentation's count limit, the delay floor, and the readers' errors.
+hold the order rule, the segmentation's count limit, the delay floor, and the readers' errors. The
+deck of a netlist with a resistor and an inductor in series reads back as the same network, and
+ngspice's delay on it lies within 0.5% of the model's.

@@ -435,8 +435,12 @@ struct WireOptions {
 };
 
 int run_wire(const WireOptions& options) {
+    wire::Network network;
+    wire::Reduction reduction;
+    std::optional<wire::Segmentation> segmentation;
+    std::string heading;
     if (!options.netlist.empty()) {
-        wire::Network network = wire::read_network(options.netlist);
+        network = wire::read_network(options.netlist);
         std::vector<int> leaves = network.reported;
         network.reported.clear();
         for (const auto& node : options.nodes) {
@@ -449,37 +453,31 @@ int run_wire(const WireOptions& options) {
             network.reported.push_back(*std::max_element(leaves.begin(), leaves.end(), [&](int first, int second) {
                 return network.elmore(first) < network.elmore(second);
             }));
-        wire::Reduction reduction = wire::reduce(network);
-        if (reduction.order == 0)
-            throw std::runtime_error("net " + network.name + " has no stable order up to q = " +
-                                     std::to_string(reduction.limit));
-        std::cout << wire::wire_report(network, reduction, nullptr, "net " + network.name + ": " + options.netlist);
-        if (!options.deck.empty())
-            write_text(options.deck, wire::step_deck(network, fs::path(options.decks) / "wire_step.sp", 25,
-                                                     "wire step " + network.name));
-        return 0;
+        reduction = wire::reduce(network);
+        heading = "net " + network.name + ": " + options.netlist;
+    } else {
+        if (options.layer.empty() || !(options.length_um > 0) || !(options.driver_ohm > 0))
+            throw std::runtime_error("icorra wire needs --netlist, or --layer, --length and --driver");
+        fs::path lef = technology_lef(Kit::open().cells(), options.res, options.cap);
+        auto layers = read_technology_lef(lef);
+        if (!layers.count(options.layer))
+            throw std::runtime_error(lef.string() + " has no routing layer " + options.layer);
+        wire::Wire net{options.layer + "_" + std::to_string(static_cast<long>(std::lround(options.length_um))) + "um",
+                       options.layer, options.width_um, options.length_um, options.driver_ohm, options.load_ff * 1e-15,
+                       options.vdd};
+        wire::WireModel model = wire::model_wire(layers.at(options.layer), net);
+        network = model.network;
+        reduction = model.reduction;
+        segmentation = model.segmentation;
+        heading = wire::wire_heading(net, rc_corner_name(options.res, options.cap));
     }
-    if (options.layer.empty() || !(options.length_um > 0) || !(options.driver_ohm > 0))
-        throw std::runtime_error("icorra wire needs --netlist, or --layer, --length and --driver");
-    fs::path lef = technology_lef(Kit::open().cells(), options.res, options.cap);
-    auto layers = read_technology_lef(lef);
-    if (!layers.count(options.layer))
-        throw std::runtime_error(lef.string() + " has no routing layer " + options.layer);
-    wire::Wire net{options.layer + "_" + std::to_string(static_cast<long>(std::lround(options.length_um))) + "um",
-                   options.layer, options.width_um, options.length_um, options.driver_ohm, options.load_ff * 1e-15,
-                   options.vdd};
-    wire::WireModel model = wire::model_wire(layers.at(options.layer), net);
-    if (model.reduction.order == 0)
-        throw std::runtime_error("net " + net.name + " has no stable order up to q = " +
-                                 std::to_string(model.reduction.limit));
-    char heading[200];
-    std::snprintf(heading, sizeof heading, "net %s: %s, %g um, driver %g ohm, load %g fF, %s", net.name.c_str(),
-                  net.layer.c_str(), net.length_um, net.driver_ohm, options.load_ff,
-                  rc_corner_name(options.res, options.cap).c_str());
-    std::cout << wire::wire_report(model.network, model.reduction, &model.segmentation, heading);
+
+    if (reduction.order == 0)
+        throw std::runtime_error("net " + network.name + " has no stable order up to q = " + std::to_string(reduction.limit));
+    std::cout << wire::wire_report(network, reduction, segmentation ? &*segmentation : nullptr, heading);
     if (!options.deck.empty())
-        write_text(options.deck, wire::step_deck(model.network, fs::path(options.decks) / "wire_step.sp", 25,
-                                                 "wire step " + net.name));
+        write_text(options.deck, wire::step_deck(network, fs::path(options.decks) / "wire_step.sp", 25,
+                                                 "wire step " + network.name));
     return 0;
 }
 
@@ -507,18 +505,12 @@ int run_wire_bench(wire::BenchOptions options) {
     std::string log;
     auto nets = wire::run_wire_bench(options, log);
     std::string corner = rc_corner_name(options.res, options.cap);
-    std::string table = "net segments q converged model_ps ngspice_ps delay_error_pct\n";
-    for (const auto& net : nets) {
-        char line[240];
-        std::snprintf(line, sizeof line, "%s %d %d %s %.3f %.3f %.3f\n", net.name.c_str(), net.segments, net.order,
-                      net.converged ? "yes" : "no", net.model_delay * 1e12, net.spice_delay * 1e12, net.error_pct);
-        table += line;
+    for (const auto& net : nets)
         std::printf("delay_error_pct = %s\n", std::isfinite(net.error_pct) ? std::to_string(net.error_pct).c_str() : "inf");
-    }
     fs::path folder = fs::path(options.build) / "wire" / corner;
     fs::create_directories(folder);
     write_text(folder / "models.txt", log);
-    write_text(folder / "bench.txt", table);
+    write_text(folder / "bench.txt", wire::bench_table(nets));
     std::cerr << "icorra wire bench: " << corner << ": models in " << (folder / "models.txt").string() << ", figures in "
               << (folder / "bench.txt").string() << "\n";
     return 0;

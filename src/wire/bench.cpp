@@ -2,7 +2,6 @@
 
 #include "spice/deck.hpp"
 #include "spice/pool.hpp"
-#include "wire/modal.hpp"
 
 #include <toml++/toml.hpp>
 
@@ -83,16 +82,24 @@ std::vector<Wire> read_wire_cases(const fs::path& file, double amplitude) {
     return wires;
 }
 
+// A merged branch is named like R1+L1, which is no SPICE name, so each element takes its branch's
+// number. An inductance sits behind the resistance through a node of its own.
 std::string spice_elements(const Network& network) {
     std::ostringstream lines;
     for (std::size_t k = 0; k < network.branches.size(); ++k) {
         const Branch& branch = network.branches[k];
-        lines << "r" << branch.name << " " << network.nodes[branch.parent] << " " << network.nodes[k + 1] << " "
-              << spice_number(branch.resistance) << "\n";
+        std::string number = std::to_string(k + 1);
+        std::string near = network.nodes[branch.parent];
+        std::string far = network.nodes[k + 1];
+        if (branch.inductance > 0) {
+            std::string middle = "branch" + number + "_inner";
+            lines << "l" << number << " " << middle << " " << far << " " << spice_number(branch.inductance) << "\n";
+            far = middle;
+        }
+        lines << "r" << number << " " << near << " " << far << " " << spice_number(branch.resistance) << "\n";
     }
     for (int node = 1; node < network.size(); ++node)
-        lines << "c" << network.nodes[node] << " " << network.nodes[node] << " 0 " << spice_number(network.capacitance[node])
-              << "\n";
+        lines << "c" << node << " " << network.nodes[node] << " 0 " << spice_number(network.capacitance[node]) << "\n";
     return lines.str();
 }
 
@@ -100,16 +107,20 @@ std::string step_deck(const Network& network, const fs::path& deck, double temp,
     std::string measures;
     double half = 0.5 * network.amplitude;
     double slowest = 0;
-    Modal modal(network);
+    auto below = network.downstream_capacitance();
     for (std::size_t i = 0; i < network.reported.size(); ++i) {
         int node = network.reported[i];
         measures += "meas tran delay" + std::to_string(i) + " trig v(" + network.nodes[0] + ") val=" + spice_number(half) +
                     " rise=1 targ v(" + network.nodes[node] + ") val=" + spice_number(half) + " rise=1\n";
-        slowest = std::max(slowest, modal.elmore(node));
+        double flight = 0;
+        for (int k : network.path(node))
+            flight += std::sqrt(network.branches[k].inductance * below[k]);
+        slowest = std::max(slowest, network.elmore(node) + flight);
     }
     measures.pop_back();
 
-    // 50% delays of an RC tree lie below Elmore's time constant
+    // 50% delays of an RC tree lie below Elmore's time constant, and an inductance adds about
+    // the root of L times the capacitance beyond it
     std::map<std::string, std::string> fields = {
         {"title", title},
         {"temp", spice_number(temp)},
@@ -128,6 +139,11 @@ WireModel model_wire(const RoutingLayer& layer, const Wire& wire) {
     model.network = ladder(layer, wire, model.segmentation.segments);
     model.reduction = reduce(model.network);
     return model;
+}
+
+std::string wire_heading(const Wire& wire, const std::string& corner) {
+    return "net " + wire.name + ": " + wire.layer + ", " + format("%g", wire.length_um) + " um, driver " +
+           format("%g", wire.driver_ohm) + " ohm, load " + format("%g", wire.load_farad * 1e15) + " fF, " + corner;
 }
 
 std::string wire_report(const Network& network, const Reduction& reduction, const Segmentation* segmentation,
@@ -158,6 +174,17 @@ std::string wire_report(const Network& network, const Reduction& reduction, cons
         text << "node " << network.nodes[network.reported[i]] << ": 50% delay " << format("%.3f", reduction.delays[i] * 1e12)
              << " ps, Elmore " << format("%.3f", reduction.elmore[i] * 1e12) << " ps\n";
     return text.str();
+}
+
+std::string bench_table(const std::vector<BenchNet>& nets) {
+    std::string table = "net segments q converged model_ps ngspice_ps delay_error_pct\n";
+    for (const BenchNet& net : nets) {
+        char line[240];
+        std::snprintf(line, sizeof line, "%s %d %d %s %.3f %.3f %.3f\n", net.name.c_str(), net.segments, net.order,
+                      net.converged ? "yes" : "no", net.model_delay * 1e12, net.spice_delay * 1e12, net.error_pct);
+        table += line;
+    }
+    return table;
 }
 
 double delay_error_pct(double model, double spice) {
@@ -191,10 +218,7 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
         net.converged = model.reduction.converged;
         net.model_delay = model.reduction.delays.front();
         nets.push_back(net);
-        log += wire_report(model.network, model.reduction, &model.segmentation,
-                           "net " + wire.name + ": " + wire.layer + ", " + format("%g", wire.length_um) + " um, driver " +
-                               format("%g", wire.driver_ohm) + " ohm, load " + format("%g", wire.load_farad * 1e15) +
-                               " fF, " + corner);
+        log += wire_report(model.network, model.reduction, &model.segmentation, wire_heading(wire, corner));
         if (model.reduction.order == 0)
             log += "net " + wire.name + ": unstable at every order, so its q = 1 model is judged\n";
 

@@ -17,7 +17,7 @@ namespace fs = std::filesystem;
 // [[net]] tables with name, layer, length_um, driver_ohm, load_ff and an optional width_um
 std::vector<Wire> read_wire_cases(const fs::path& file, double amplitude);
 
-// R and C lines of a network, each element named after its branch or node
+// R, L and C lines of a network, each element numbered after its branch or node
 std::string spice_elements(const Network& network);
 
 // decks/wire_step.sp on a network: the step rising in 1 fs and the 50% delay of each reported
@@ -31,6 +31,9 @@ struct WireModel {
 };
 
 WireModel model_wire(const RoutingLayer& layer, const Wire& wire);
+
+// the layer, length, driver, load and RC corner of a wire, on one line
+std::string wire_heading(const Wire& wire, const std::string& corner);
 
 // a short text report of one net's model
 std::string wire_report(const Network& network, const Reduction& reduction, const Segmentation* segmentation,
@@ -57,6 +60,9 @@ struct BenchNet {
     double spice_delay = 0;
     double error_pct = 0;
 };
+
+// one line a net, as build/wire/CORNER/bench.txt holds it
+std::string bench_table(const std::vector<BenchNet>& nets);
 
 // 100·|model − ngspice| / max(ngspice, 40 ps) against the finely divided line
 double delay_error_pct(double model, double spice);

@@ -1,5 +1,6 @@
 #include "format/techlef.hpp"
 #include "kit/kit.hpp"
+#include "spice/pool.hpp"
 #include "wire/bench.hpp"
 #include "wire/delay.hpp"
 #include "wire/ladder.hpp"
@@ -309,4 +310,39 @@ TEST_CASE("the order rule settles with four leaves of the 500-node tree reported
     Reduction reduction = reduce(network);
     INFO("q = " << reduction.order);
     REQUIRE(reduction.converged);
+}
+
+TEST_CASE("the SPICE lines of a network read back as the same network with its inductors", "[wire]") {
+    for (const char* file : {"tests/cases/wire_netlist/branch_point.sp", "tests/cases/wire_netlist/series_inductor.sp"}) {
+        Network network = read_network(file);
+        std::string text = "round trip\nvstep " + network.nodes[0] + " 0 " + std::to_string(network.amplitude) + "\n" +
+                           spice_elements(network) + ".end\n";
+        Network again = parse_network(text, file);
+        INFO(file << "\n" << text);
+        REQUIRE(again.nodes == network.nodes);
+        REQUIRE(again.capacitance.size() == network.capacitance.size());
+        for (std::size_t node = 0; node < network.capacitance.size(); ++node)
+            REQUIRE(again.capacitance[node] == Approx(network.capacitance[node]).epsilon(1e-12));
+        REQUIRE(again.branches.size() == network.branches.size());
+        for (std::size_t k = 0; k < network.branches.size(); ++k) {
+            REQUIRE(again.branches[k].parent == network.branches[k].parent);
+            REQUIRE(again.branches[k].resistance == Approx(network.branches[k].resistance).epsilon(1e-12));
+            REQUIRE(again.branches[k].inductance == Approx(network.branches[k].inductance).epsilon(1e-12));
+        }
+    }
+    REQUIRE_THAT(spice_elements(read_network("tests/cases/wire_netlist/series_inductor.sp")),
+                 ContainsSubstring("l1 branch1_inner out 2e-09"));
+}
+
+TEST_CASE("the step deck of an RLC netlist gives ngspice's delay beside the model's", "[wire]") {
+    Network network = read_network("tests/cases/wire_netlist/series_inductor.sp");
+    Reduction reduction = reduce(network);
+    REQUIRE(reduction.order > 0);
+    Pool pool("build/test/wire_step", "build/test/wire_step_cache", 1);
+    Job job{"series_inductor", step_deck(network, "decks/wire_step.sp", 25, "wire step series_inductor"), {"delay0"}, 1, 1};
+    Outcome outcome = pool.run({job}).front();
+    REQUIRE(outcome.output.missing[0].empty());
+    double spice = outcome.output.points[0].at("delay0");
+    INFO("model " << reduction.delays[0] << " s, ngspice " << spice << " s at q = " << reduction.order);
+    REQUIRE(std::abs(reduction.delays[0] - spice) <= 0.005 * spice);
 }
