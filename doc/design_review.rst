@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before it was built. The first review found nine faults, which the
 architecture took up; the second found four cases, which reached the project with the cell work.
 Two later reviews, of the revised wire and ring design and of the per-state tables and the ring
-flow, numbered their findings 14 to 23. This page keeps the project's account of each finding as
+flow, numbered their findings 14 to 23, and draws of random trees at review gave finding 29. This page keeps the project's account of each finding as
 its part is built: the failing case, how bad it is, what was done or why nothing was, and the
 test or run that covers it. A part that is not built yet stands in ``signoff/pending`` with its
 reason.
@@ -212,3 +212,30 @@ libraries and are built. Findings 20 to 22 concern the ring flow and come with i
        and none needs all seven, comes with the ring flow.
      - the unit test "extracted mux2i_1 A1-Y rise holds both A0 states in the written library";
        ``signoff``'s arcs items of every conditional group in CI
+
+Found by the review draws
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 29
+     - With every leaf of a random tree reported, the order rule needed one order at which all
+       leaf models were stable. Five of eight trees found none of 2 or more and fell back to
+       Elmore for every leaf, marked only "not converged", and 92 of 124 leaves of a 484-node
+       tree missed 5% or 2 ps.
+     - high
+     - Each reported node takes its own order by the rule on its own delay, on moments shared by
+       all nodes of an order. A node that does not converge by the order limit is named on
+       standard error with its last usable order and ``icorra wire`` exits 1; its delay is never
+       printed, and the bench prints ``inf`` for it. A model that never crosses half the step no
+       longer counts as agreeing with the next order.
+     - the unit tests of the four leaves of ``tests/cases/tree500/tree500.sp`` and of all 201
+       leaves against one ngspice run each; the two-node cases in both orders; the ringing line
+       of ``tests/cases/wire_netlist/ringing_line.sp``, which must exit 1 naming its far node

@@ -474,11 +474,16 @@ int run_wire(const WireOptions& options) {
 
     if (reduction.order == 0)
         throw std::runtime_error("net " + network.name + " has no stable order up to q = " + std::to_string(reduction.limit));
-    std::cout << wire::wire_report(network, reduction, segmentation ? &*segmentation : nullptr, heading);
+    std::cout << wire::wire_report(network, reduction, segmentation ? &*segmentation : nullptr, heading) << std::flush;
     if (!options.deck.empty())
         write_text(options.deck, wire::step_deck(network, fs::path(options.decks) / "wire_step.sp", 25,
                                                  "wire step " + network.name));
-    return 0;
+    for (const auto& node : reduction.nodes)
+        if (!node.converged)
+            std::cerr << "icorra wire: node " << network.nodes[node.node] << " of net " << network.name
+                      << ": the 50% delay does not converge by q = " << reduction.limit << "; last usable order "
+                      << (node.order > 0 ? std::to_string(node.order) : std::string("none")) << "\n";
+    return reduction.converged() ? 0 : 1;
 }
 
 // signoff sets the RC corner, supply and temperature of a bench in its environment

@@ -1,10 +1,11 @@
 Wire delay results
 ==================
 
-Each figure here comes from ``icorra wire bench`` at commit 3182415, run from the project's root
-once for each RC corner with ``SIGNOFF_RES`` and ``SIGNOFF_CAP`` both set to ``typ``, ``low`` and
-``high``, on the nets of ``tests/cases/wires.toml`` at 1.8 V, as ``signoff run
-signoff/wires.toml`` runs it. The error is 100 · \|model − ngspice\| / max(ngspice, 40 ps) of the
+Each figure of the bench comes from ``icorra wire bench`` at commit 3182415, run from the project's
+root once for each RC corner with ``SIGNOFF_RES`` and ``SIGNOFF_CAP`` both set to ``typ``, ``low``
+and ``high``, on the nets of ``tests/cases/wires.toml`` at 1.8 V, as ``signoff run
+signoff/wires.toml`` runs it. With an order per reported node, ``signoff run signoff/wires.toml``
+gave the same segments, orders, delays and errors at all three corners. The error is 100 · \|model − ngspice\| / max(ngspice, 40 ps) of the
 far node's 50% delay, against the finely divided line. *n* is the number of segments and *q* the
 reported order.
 
@@ -80,6 +81,40 @@ of every net is unstable and the search runs to *q* = 20, it took 4.71 s, 5.25 s
 printed ``inf`` for all 23 nets at each corner. Planting the fault also rebuilds ``icorra`` in a
 copy of the project, which took most of the 88 s of ``tests/faults/pade_denominator_negated.sh``
 on the same two cores.
+
+Every leaf of the 500-node tree
+-------------------------------
+
+``tests/cases/tree500/leaves.sh`` reports all 201 leaves of ``tests/cases/tree500/tree500.sp`` in
+one run of ``icorra wire --node leaves`` and measures them in one ngspice run of the deck that the
+same command writes, at the bench's reltol of 1e-6. A leaf's error is taken as in the bench,
+against the larger of ngspice's delay and 40 ps. The shared order is the same command at commit
+875c8a3, whose rule needed one order at which every leaf's model was stable, set against the same
+ngspice output. Each icorra run took one core of this machine while other runs held other cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - shared order, 875c8a3
+     - order per node
+   * - orders
+     - *q* = 2 for every leaf, not converged
+     - *q* = 1 for 3 leaves, 2 for 84, 3 for 44, 4 for 54 and 5 for 16, all converged
+   * - leaves past 5% or 2 ps
+     - 22
+     - 0
+   * - worst leaf
+     - n316, 9.213% (81.913 ps against 75.003 ps)
+     - n39, 2.885% (98.019 ps against 100.931 ps)
+   * - time of ``icorra wire``
+     - 141.0 s
+     - 1.17 s
+
+ngspice took 0.51 s for all 201 leaves. The four leaves n14, n59, n73 and n181, with which no order
+above 2 was usable under the shared rule, now settle at *q* = 4, 5, 4 and 4 and lie within 0.44% of
+ngspice. n39 settled at *q* = 2 with the worst error, which the rule allows, since it compares an order
+with the next usable one and not with the network. The bound is ten times the rule's step.
 
 Speed against ngspice
 ---------------------

@@ -2,6 +2,7 @@
 
 #include "spice/deck.hpp"
 #include "spice/pool.hpp"
+#include "wire/delay.hpp"
 
 #include <toml++/toml.hpp>
 
@@ -154,10 +155,9 @@ std::string wire_report(const Network& network, const Reduction& reduction, cons
         text << "segments " << segmentation->segments << " of at most " << segment_limit << ", "
              << (segmentation->converged ? "settled" : "not settled") << ", " << network.size() - 1 << " nodes\n";
     if (reduction.order == 0)
-        text << "q none stable up to " << reduction.limit << "; the figures below are of q = 1\n";
+        text << "driver current: no stable order up to q = " << reduction.limit << "; the poles below are of q = 1\n";
     else
-        text << "q " << reduction.order << " of at most " << reduction.limit << ", "
-             << (reduction.converged ? "converged" : "not converged") << "\n";
+        text << "driver current: q " << reduction.order << " of at most " << reduction.limit << "\n";
     text << "driver current poles (1/s) and residues (A)\n";
     for (std::size_t i = 0; i < reduction.driver.poles.size(); ++i) {
         auto pole = reduction.driver.poles[i];
@@ -170,9 +170,15 @@ std::string wire_report(const Network& network, const Reduction& reduction, cons
             text << format("%+.6ej", residue.imag());
         text << "\n";
     }
-    for (std::size_t i = 0; i < network.reported.size(); ++i)
-        text << "node " << network.nodes[network.reported[i]] << ": 50% delay " << format("%.3f", reduction.delays[i] * 1e12)
-             << " ps, Elmore " << format("%.3f", reduction.elmore[i] * 1e12) << " ps\n";
+    for (const NodeReduction& node : reduction.nodes) {
+        text << "node " << network.nodes[node.node] << ": ";
+        if (node.converged)
+            text << "q " << node.order << ", 50% delay " << format("%.3f", node.delay * 1e12) << " ps";
+        else
+            text << "not converged by q = " << reduction.limit << ", last usable q "
+                 << (node.order > 0 ? std::to_string(node.order) : std::string("none"));
+        text << ", Elmore " << format("%.3f", node.elmore * 1e12) << " ps\n";
+    }
     return text.str();
 }
 
@@ -185,6 +191,14 @@ std::string bench_table(const std::vector<BenchNet>& nets) {
         table += line;
     }
     return table;
+}
+
+double bench_delay(const Reduction& reduction, const NodeReduction& node) {
+    if (node.converged)
+        return node.delay;
+    if (reduction.order == 0)
+        return model_delay(node.first);
+    return std::numeric_limits<double>::infinity();
 }
 
 double delay_error_pct(double model, double spice) {
@@ -214,13 +228,16 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
         BenchNet net;
         net.name = wire.name;
         net.segments = model.segmentation.segments;
-        net.order = model.reduction.order;
-        net.converged = model.reduction.converged;
-        net.model_delay = model.reduction.delays.front();
+        const NodeReduction& far = model.reduction.nodes.front();
+        net.order = far.order;
+        net.converged = far.converged;
+        net.model_delay = bench_delay(model.reduction, far);
         nets.push_back(net);
         log += wire_report(model.network, model.reduction, &model.segmentation, wire_heading(wire, corner));
-        if (model.reduction.order == 0)
+        if (model.reduction.order == 0 && !far.converged)
             log += "net " + wire.name + ": unstable at every order, so its q = 1 model is judged\n";
+        else if (!far.converged)
+            log += "net " + wire.name + ": the far node did not converge, so its figure is inf\n";
 
         // the finely divided line
         Network fine = ladder(layer, wire, model.segmentation.segments, reference_sections);

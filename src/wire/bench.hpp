@@ -64,6 +64,11 @@ struct BenchNet {
 // one line a net, as build/wire/CORNER/bench.txt holds it
 std::string bench_table(const std::vector<BenchNet>& nets);
 
+// A node's converged delay. A node that did not converge gives infinity, except on a net whose
+// driver's current has no stable order, where the q = 1 figure stands so that a planted fault in
+// the Padé solve fails on a value.
+double bench_delay(const Reduction& reduction, const NodeReduction& node);
+
 // 100·|model − ngspice| / max(ngspice, 40 ps) against the finely divided line
 double delay_error_pct(double model, double spice);
 

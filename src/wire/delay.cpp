@@ -1,5 +1,6 @@
 #include "wire/delay.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <limits>
 
@@ -17,9 +18,23 @@ double step_response(const Model& voltage, double time) {
 double model_delay(const Model& voltage, double fraction) {
     if (!voltage.solved || !(voltage.time_constant > 0))
         return std::numeric_limits<double>::infinity();
+
+    // An inductive line can cross long after its Elmore time constant, so the scan reaches twenty
+    // time constants of the slowest pole too, in steps that resolve the fastest ringing.
+    const double pi = std::acos(-1.0);
+    double span = 50 * voltage.time_constant;
     double step = voltage.time_constant / 100;
+    for (std::complex<double> pole : voltage.poles) {
+        if (std::abs(pole) > 0)
+            span = std::max(span, 20 / std::abs(pole));
+        if (pole.imag() != 0)
+            step = std::min(step, 2 * pi / std::abs(pole.imag()) / 20);
+    }
+    double points = std::min(std::ceil(span / step), scan_limit);
+    step = span / points;
+
     double low = 0;
-    for (int point = 1; point <= 5000; ++point) {
+    for (int point = 1; point <= points; ++point) {
         double high = point * step;
         if (!(step_response(voltage, high) < fraction)) {
             for (int count = 0; count < 100 && high - low > 1e-12 * high; ++count) {

@@ -7,8 +7,12 @@ namespace icorra::wire {
 // the node's share of the step at a time, from its voltage model
 double step_response(const Model& voltage, double time);
 
-// The first crossing of the fraction, by a scan of 100 points a time constant over 50 time
-// constants and bisection; infinity when the model does not cross there.
+inline constexpr double scan_limit = 200000;
+
+// The first crossing of the fraction, by a scan and bisection; infinity when the model does not
+// cross within the scan. The scan covers the longer of 50 time constants τ and 20 / |p| of the
+// slowest pole, in steps of τ / 100 or a twentieth of the fastest pole's period, at most
+// scan_limit of them.
 double model_delay(const Model& voltage, double fraction = 0.5);
 
 }

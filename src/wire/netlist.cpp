@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <map>
 #include <optional>
@@ -65,6 +66,45 @@ std::optional<double> spice_value(const std::string& text) {
     return value;
 }
 
+// A deck writes its step as a PWL from 0 V at time 0 to the amplitude within a picosecond. A
+// slower rise is refused, since the moments are those of a step.
+constexpr double step_rise_limit = 1e-12;
+
+std::optional<double> step_amplitude(const std::string& name, const std::vector<std::string>& words,
+                                     std::string& problem) {
+    problem = name + " must be a step written VALUE, DC VALUE or pwl(0 0 T VALUE) with T of at most 1 ps";
+    std::string waveform;
+    for (std::size_t i = 3; i < words.size(); ++i)
+        waveform += (i > 3 ? " " : "") + words[i];
+    if (words.size() == 4 && lowered(words[3]).compare(0, 3, "pwl") != 0)
+        return spice_value(words[3]);
+    if (words.size() == 5 && lowered(words[3]) == "dc")
+        return spice_value(words[4]);
+
+    static const std::regex pwl(R"(pwl\s*\(([^()]*)\))", std::regex::icase);
+    std::smatch match;
+    if (!std::regex_match(waveform, match, pwl))
+        return std::nullopt;
+    std::vector<double> points;
+    std::istringstream split(std::regex_replace(match.str(1), std::regex(","), " "));
+    for (std::string word; split >> word;) {
+        auto point = spice_value(word);
+        if (!point)
+            return std::nullopt;
+        points.push_back(*point);
+    }
+    if (points.size() != 4 || points[0] != 0 || points[1] != 0 || !(points[2] > 0))
+        return std::nullopt;
+    if (points[2] > step_rise_limit) {
+        char rise[32];
+        std::snprintf(rise, sizeof rise, "%g ps", points[2] * 1e12);
+        problem = name + " rises in " + rise + ", but the method takes a step: write VALUE, DC VALUE or " +
+                  "pwl(0 0 T VALUE) with T of at most 1 ps";
+        return std::nullopt;
+    }
+    return points[3];
+}
+
 int node_number(Netlist& netlist, const std::string& name) {
     std::string key = lowered(name);
     if (key == "0" || key == "gnd")
@@ -111,19 +151,25 @@ Netlist read_parts(const std::string& text, const std::string& source) {
             refuse(name + " is a second source after " + netlist.parts[netlist.driver].name);
 
         // shape
-        const std::string step_form = name + " must be a step written VALUE or DC VALUE";
-        std::size_t value_at = 3;
-        if (kind == 'v' && words.size() == 5 && lowered(words[3]) == "dc")
-            value_at = 4;
         if (words.size() < 4)
             refuse(name + " needs two nodes and a value");
-        if (words.size() != value_at + 1)
-            refuse(kind == 'v' ? step_form : name + " has more than two nodes and a value");
-        std::optional<double> value = spice_value(words[value_at]);
+        std::optional<double> value;
+        std::string problem;
+        if (kind == 'v') {
+            value = step_amplitude(name, words, problem);
+        } else if (words.size() != 4) {
+            problem = name + " has more than two nodes and a value";
+        } else {
+            value = spice_value(words[3]);
+            problem = name + " has no readable value " + words[3];
+        }
         if (!value)
-            refuse(kind == 'v' ? step_form : name + " has no readable value " + words[value_at]);
-        if (!(*value > 0))
-            refuse(name + " must have a positive value, not " + words[value_at]);
+            refuse(problem);
+        if (!(*value > 0)) {
+            char written[32];
+            std::snprintf(written, sizeof written, "%g", *value);
+            refuse(name + " must have a positive value, not " + written);
+        }
 
         // topology
         Part part{name, kind, node_number(netlist, words[1]), node_number(netlist, words[2]), *value};

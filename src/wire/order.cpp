@@ -9,6 +9,8 @@ bool delays_agree(const std::vector<double>& first, const std::vector<double>& s
     if (first.size() != second.size())
         return false;
     for (std::size_t i = 0; i < first.size(); ++i) {
+        if (!std::isfinite(first[i]) || !std::isfinite(second[i]))
+            return false;
         double difference = std::abs(first[i] - second[i]);
         if (!(difference <= std::max(delay_relative * std::abs(second[i]), delay_absolute)))
             return false;
@@ -16,27 +18,35 @@ bool delays_agree(const std::vector<double>& first, const std::vector<double>& s
     return true;
 }
 
-OrderChoice choose_order(int limit, const std::function<OrderFigures(int)>& figures) {
-    OrderChoice choice;
-    int waiting = 0;
-    std::vector<double> waiting_delays;
-    for (int order = 1; order <= limit + 1; ++order) {
-        OrderFigures current = figures(order);
-        if (waiting > 0 && order == waiting + 1 && current.singular)
-            return {waiting, true};
-        if (current.singular)
-            break;
-        if (!current.usable)
-            continue;
-        if (waiting > 0 && delays_agree(waiting_delays, current.delays))
-            return {waiting, true};
-        if (order > limit)
-            break;
-        waiting = order;
-        waiting_delays = current.delays;
+bool OrderSearch::offer(const OrderFigures& current) {
+    if (!open_)
+        return false;
+    int order = next_++;
+    auto close = [&](bool converged) {
+        converged_ = converged;
+        open_ = false;
+        return false;
+    };
+    if (current.singular)
+        return close(waiting_ > 0 && order == waiting_ + 1);
+    if (current.usable) {
+        if (waiting_ > 0 && delays_agree(waiting_delays_, current.delays))
+            return close(true);
+        if (order > limit_)
+            return close(false);
+        waiting_ = order;
+        waiting_delays_ = current.delays;
     }
-    choice.order = waiting;
-    return choice;
+    if (next_ > limit_ + 1)
+        return close(false);
+    return true;
+}
+
+OrderChoice choose_order(int limit, const std::function<OrderFigures(int)>& figures) {
+    OrderSearch search(limit);
+    while (search.open())
+        search.offer(figures(search.next()));
+    return search.choice();
 }
 
 }

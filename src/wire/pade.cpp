@@ -205,25 +205,56 @@ std::vector<double> node_moments(const Network& network, int node, int count, in
     return to_double(moments_of_node(network, moments_of_branches(network, count), node, count));
 }
 
-Models fit_models(const Network& network, const std::vector<int>& nodes, int order, int digits) {
+struct OrderMoments::Values {
+    const Network* network = nullptr;
+    int order = 0;
+    int digits = 0;
+    std::vector<std::vector<Real>> branch;
+};
+
+OrderMoments::OrderMoments(const Network& network, int order, int digits) : values_(std::make_unique<Values>()) {
     Precision precision(digits);
-    auto branch = moments_of_branches(network, 2 * order);
-    Models models;
+    values_->network = &network;
+    values_->order = order;
+    values_->digits = digits;
+    values_->branch = moments_of_branches(network, 2 * order);
+}
+
+OrderMoments::~OrderMoments() = default;
+OrderMoments::OrderMoments(OrderMoments&&) noexcept = default;
+OrderMoments& OrderMoments::operator=(OrderMoments&&) noexcept = default;
+
+int OrderMoments::order() const { return values_->order; }
+
+Model OrderMoments::driver() const {
+    Precision precision(values_->digits);
     std::vector<Real> driver;
-    for (const auto& moment : branch)
+    for (const auto& moment : values_->branch)
         driver.push_back(moment[0]);
-    models.driver = fit(driver, order, digits);
+    return fit(driver, values_->order, values_->digits);
+}
+
+Model OrderMoments::voltage(int node) const {
+    Precision precision(values_->digits);
+    int count = 2 * values_->order;
+    return fit(moments_of_node(*values_->network, values_->branch, node, count), values_->order, values_->digits);
+}
+
+Models fit_models(const Network& network, const std::vector<int>& nodes, int order, int digits) {
+    OrderMoments moments(network, order, digits);
+    Models models;
+    models.driver = moments.driver();
     for (int node : nodes)
-        models.voltages.push_back(fit(moments_of_node(network, branch, node, 2 * order), order, digits));
+        models.voltages.push_back(moments.voltage(node));
     return models;
 }
 
 Model driver_model(const Network& network, int order, int digits) {
-    return fit_models(network, {}, order, digits).driver;
+    return OrderMoments(network, order, digits).driver();
 }
 
 Model voltage_model(const Network& network, int node, int order, int digits) {
-    return fit_models(network, {node}, order, digits).voltages.front();
+    return OrderMoments(network, order, digits).voltage(node);
 }
 
 }

@@ -3,6 +3,7 @@
 #include "wire/network.hpp"
 
 #include <complex>
+#include <memory>
 #include <vector>
 
 namespace icorra::wire {
@@ -28,8 +29,25 @@ std::vector<std::vector<double>> branch_moments(const Network& network, int coun
 // moments of a node's voltage over the step: 1, then −Σ (R M[i−1] + L M[i−2]) / amplitude on its path
 std::vector<double> node_moments(const Network& network, int node, int count, int digits);
 
-// Equations (13) to (15) on the driver's current and on each node's voltage, from one set of
-// moments; an order whose Hankel system is singular comes back unsolved.
+// The branch moments of one order, 2q of them at its digits, from which the driver's current and
+// any node's voltage are fitted by equations (13) to (15). A model whose Hankel system is
+// singular comes back unsolved.
+class OrderMoments {
+public:
+    OrderMoments(const Network& network, int order, int digits);
+    ~OrderMoments();
+    OrderMoments(OrderMoments&&) noexcept;
+    OrderMoments& operator=(OrderMoments&&) noexcept;
+
+    int order() const;
+    Model driver() const;
+    Model voltage(int node) const;
+
+private:
+    struct Values;
+    std::unique_ptr<Values> values_;
+};
+
 struct Models {
     Model driver;
     std::vector<Model> voltages;

@@ -4,59 +4,93 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <map>
 
 namespace icorra::wire {
+
+namespace {
+
+bool usable(const Model& model) { return model.solved && model.stable; }
+
+}
 
 int order_cap(const Network& network, int limit) {
     return std::max(1, std::min(limit, network.reactive_elements()));
 }
 
-bool Fitted::usable() const {
-    return driver.solved && driver.stable &&
-           std::all_of(voltages.begin(), voltages.end(), [](const Model& model) { return model.solved && model.stable; });
-}
-
-bool Fitted::singular() const {
-    return driver.singular &&
-           std::all_of(voltages.begin(), voltages.end(), [](const Model& model) { return model.singular; });
-}
-
-Fitted fit_order(const Network& network, int order, int digits) {
-    Fitted fitted;
-    Models models = fit_models(network, network.reported, order, digits);
-    fitted.driver = models.driver;
-    fitted.voltages = models.voltages;
-    for (const Model& voltage : fitted.voltages)
-        fitted.delays.push_back(model_delay(voltage));
-    return fitted;
+bool Reduction::converged() const {
+    return std::all_of(nodes.begin(), nodes.end(), [](const NodeReduction& node) { return node.converged; });
 }
 
 Reduction reduce(const Network& network, int limit) {
     network.validate();
-    std::map<int, Fitted> fits;
-    auto fitted = [&](int order) -> const Fitted& {
-        auto found = fits.find(order);
-        if (found == fits.end())
-            found = fits.emplace(order, fit_order(network, order, pade_digits(order))).first;
-        return found->second;
-    };
-
     Reduction reduction;
     reduction.limit = order_cap(network, limit);
-    OrderChoice choice = choose_order(reduction.limit, [&](int order) {
-        const Fitted& current = fitted(order);
-        return OrderFigures{current.usable(), current.singular(), current.delays};
-    });
-    reduction.order = choice.order;
-    reduction.converged = choice.converged;
+    std::map<int, Model> drivers;
+    std::vector<OrderSearch> searches(network.reported.size(), OrderSearch(reduction.limit));
+    for (int node : network.reported) {
+        NodeReduction result;
+        result.node = node;
+        reduction.nodes.push_back(result);
+    }
 
-    const Fitted& chosen = fitted(std::max(1, choice.order));
-    reduction.driver = chosen.driver;
-    reduction.voltages = chosen.voltages;
-    reduction.delays = chosen.delays;
-    for (const Model& first : fitted(1).voltages)
-        reduction.elmore.push_back(std::log(2.0) * first.time_constant);
+    // every open node offered the same order, on one set of moments
+    for (int order = 1;; ++order) {
+        bool open = std::any_of(searches.begin(), searches.end(), [](const OrderSearch& search) { return search.open(); });
+        if (!open && order > 1)
+            break;
+        OrderMoments moments(network, order, pade_digits(order));
+        drivers[order] = moments.driver();
+        for (std::size_t i = 0; i < searches.size(); ++i) {
+            if (!searches[i].open())
+                continue;
+            NodeReduction& result = reduction.nodes[i];
+            Model voltage = moments.voltage(result.node);
+            double delay = usable(voltage) ? model_delay(voltage) : std::numeric_limits<double>::infinity();
+            searches[i].offer({usable(voltage), voltage.singular, {delay}});
+            if (order == 1) {
+                result.first = voltage;
+                result.voltage = voltage;
+                result.elmore = std::log(2.0) * voltage.time_constant;
+            }
+            if (searches[i].choice().order == order) {
+                result.voltage = voltage;
+                result.delay = delay;
+            }
+        }
+    }
+    for (std::size_t i = 0; i < searches.size(); ++i) {
+        NodeReduction& result = reduction.nodes[i];
+        OrderChoice choice = searches[i].choice();
+        result.order = choice.order;
+        result.converged = choice.converged;
+        if (!result.converged)
+            result.delay = std::numeric_limits<double>::infinity();
+    }
+
+    // the driver's order
+    int reach = 1;
+    for (const NodeReduction& result : reduction.nodes)
+        reach = std::max(reach, result.order);
+    auto driver = [&](int order) -> const Model& {
+        auto found = drivers.find(order);
+        if (found == drivers.end())
+            found = drivers.emplace(order, driver_model(network, order, pade_digits(order))).first;
+        return found->second;
+    };
+    std::vector<int> candidates;
+    for (int order = std::min(reach, reduction.limit); order >= 1; --order)
+        candidates.push_back(order);
+    for (int order = reach + 1; order <= reduction.limit; ++order)
+        candidates.push_back(order);
+    reduction.driver = driver(1);
+    for (int order : candidates)
+        if (usable(driver(order))) {
+            reduction.order = order;
+            reduction.driver = driver(order);
+            break;
+        }
     return reduction;
 }
 

@@ -8,30 +8,32 @@
 
 namespace icorra::wire {
 
-struct Reduction {
+// One reported node's voltage model at its own order. A node that did not converge keeps its last
+// usable model (the q = 1 model when none was usable) and an infinite delay.
+struct NodeReduction {
+    int node = 0;
     int order = 0;
     bool converged = false;
-    Model driver;
-    std::vector<Model> voltages;
-    std::vector<double> delays;
-    std::vector<double> elmore;
+    Model voltage;
+    Model first;
+    double delay = 0;
+    double elmore = 0;
+};
+
+// Until the branch energies give the driver's current an order rule of its own, its model takes
+// the highest order of the reported nodes, or the nearest stable order below, else above, that.
+// Order 0 means that no order up to the limit was stable, and the driver then holds its q = 1 model.
+struct Reduction {
     int limit = 0;
+    int order = 0;
+    Model driver;
+    std::vector<NodeReduction> nodes;
+    bool converged() const;
 };
 
 // q is at most the network's reactive elements and at most the order limit.
 int order_cap(const Network& network, int limit = order_limit);
 
-// the models of one order: the driver's current and each reported node's voltage
-struct Fitted {
-    Model driver;
-    std::vector<Model> voltages;
-    std::vector<double> delays;
-    bool usable() const;
-    bool singular() const;
-};
-Fitted fit_order(const Network& network, int order, int digits);
-
-// Order 0 in the result means that no order was usable: the fields then hold the q = 1 models.
 Reduction reduce(const Network& network, int limit = order_limit);
 
 }

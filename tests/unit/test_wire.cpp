@@ -77,11 +77,12 @@ TEST_CASE("a single RC has the moments, the pole and the 50% delay of the hand c
 
     Reduction reduction = reduce(network);
     REQUIRE(reduction.order == 1);
-    REQUIRE(reduction.converged);
+    REQUIRE(reduction.nodes[0].order == 1);
+    REQUIRE(reduction.converged());
     REQUIRE(reduction.driver.poles[0].real() == Approx(-1 / tau).epsilon(1e-12));
     REQUIRE(reduction.driver.residues[0].real() == Approx(1.8 / r).epsilon(1e-12));
-    REQUIRE(reduction.delays[0] == Approx(0.693147 * tau).epsilon(1e-5));
-    REQUIRE(reduction.elmore[0] == Approx(std::log(2.0) * tau).epsilon(1e-12));
+    REQUIRE(reduction.nodes[0].delay == Approx(0.693147 * tau).epsilon(1e-5));
+    REQUIRE(reduction.nodes[0].elmore == Approx(std::log(2.0) * tau).epsilon(1e-12));
 
     Modal modal(network);
     REQUIRE(modal.delay(1) == Approx(std::log(2.0) * tau).epsilon(1e-9));
@@ -114,17 +115,17 @@ TEST_CASE("the reduced delays of a twelve-node tree meet the full-order modal so
     Network network = branching_tree();
     Modal modal(network);
     Reduction reduction = reduce(network);
-    REQUIRE(reduction.order > 1);
-    REQUIRE(reduction.converged);
-    for (std::size_t i = 0; i < network.reported.size(); ++i) {
-        double exact = modal.delay(network.reported[i]);
-        INFO("node " << network.nodes[network.reported[i]] << " at q = " << reduction.order);
-        REQUIRE(std::abs(reduction.delays[i] - exact) <= std::max(0.005 * exact, 0.2e-12));
+    REQUIRE(reduction.converged());
+    for (const NodeReduction& node : reduction.nodes) {
+        double exact = modal.delay(node.node);
+        INFO("node " << network.nodes[node.node] << " at q = " << node.order);
+        REQUIRE(std::abs(node.delay - exact) <= std::max(0.005 * exact, 0.2e-12));
     }
+    REQUIRE(std::any_of(reduction.nodes.begin(), reduction.nodes.end(), [](const NodeReduction& node) { return node.order > 1; }));
 
     // at the full order the model is the network
-    Fitted full = fit_order(network, 12, pade_digits(12));
-    REQUIRE(full.usable());
+    Models full = fit_models(network, network.reported, 12, pade_digits(12));
+    REQUIRE(full.driver.stable);
     auto rates = modal.rates();
     std::vector<double> poles;
     for (auto pole : full.driver.poles)
@@ -132,9 +133,14 @@ TEST_CASE("the reduced delays of a twelve-node tree meet the full-order modal so
     std::sort(poles.begin(), poles.end());
     for (int i = 0; i < 12; ++i)
         REQUIRE(poles[i] == Approx(rates(i)).epsilon(1e-9));
-    for (std::size_t i = 0; i < network.reported.size(); ++i)
-        REQUIRE(full.delays[i] == Approx(modal.delay(network.reported[i])).epsilon(1e-9));
-    REQUIRE(fit_order(network, 13, pade_digits(13)).singular());
+    for (std::size_t i = 0; i < network.reported.size(); ++i) {
+        REQUIRE(full.voltages[i].stable);
+        REQUIRE(model_delay(full.voltages[i]) == Approx(modal.delay(network.reported[i])).epsilon(1e-9));
+    }
+    Models beyond = fit_models(network, network.reported, 13, pade_digits(13));
+    REQUIRE(beyond.driver.singular);
+    for (const Model& voltage : beyond.voltages)
+        REQUIRE(voltage.singular);
 }
 
 TEST_CASE("each fitted model holds its poles and residues at twice the digits", "[wire]") {
@@ -221,6 +227,15 @@ TEST_CASE("the order rule takes the least order whose delays agree with the next
         REQUIRE(capped.order == 7);
         REQUIRE_FALSE(capped.converged);
     }
+    SECTION("an infinite delay agrees with nothing, before or after a finite one") {
+        auto after = run({{1, {true, false, {100e-12}}}, {2, {true, false, {INFINITY}}}, {3, {true, false, {INFINITY}}}}, 3);
+        REQUIRE(after.order == 3);
+        REQUIRE_FALSE(after.converged);
+        auto before = run({{1, {true, false, {INFINITY}}}, {2, {true, false, {100e-12}}}, {3, {true, false, {100.1e-12}}}});
+        REQUIRE(before.order == 2);
+        REQUIRE(before.converged);
+        REQUIRE_FALSE(delays_agree({INFINITY}, {INFINITY}));
+    }
     SECTION("no usable order gives order 0") {
         auto none = choose_order(20, [](int) { return OrderFigures{false, false, {}}; });
         REQUIRE(none.order == 0);
@@ -274,6 +289,22 @@ TEST_CASE("a model with no crossing gives an infinite delay and an infinite erro
     REQUIRE(std::isinf(delay_error_pct(model_delay(growing), 50e-12)));
 }
 
+// A pair at -1e9 +- 1e11j with unit gain crosses half at 10.5112 ps (bisection of its closed form
+// 1 - exp(-a t) (cos w t + a / w sin w t)), just past fifty of its Elmore time constants, 9.999 ps.
+TEST_CASE("a ringing model that crosses past fifty Elmore time constants gives its delay", "[wire]") {
+    double a = 1e9, w = 1e11, square = a * a + w * w;
+    Model ringing;
+    ringing.order = 2;
+    ringing.solved = true;
+    ringing.stable = true;
+    ringing.time_constant = 2 * a / square;
+    ringing.poles = {{-a, w}, {-a, -w}};
+    ringing.residues = {{0, -square / (2 * w)}, {0, square / (2 * w)}};
+    REQUIRE(50 * ringing.time_constant < 10.5e-12);
+    REQUIRE(step_response(ringing, 1e3 / a) == Approx(1).epsilon(1e-9));
+    REQUIRE(model_delay(ringing) == Approx(1.0511150502029445e-11).epsilon(1e-9));
+}
+
 TEST_CASE("the delay error is taken over the larger of ngspice's delay and 40 ps", "[wire]") {
     REQUIRE(delay_error_pct(101e-12, 100e-12) == Approx(1.0));
     REQUIRE(delay_error_pct(99e-12, 100e-12) == Approx(1.0));
@@ -302,14 +333,105 @@ TEST_CASE("the wire list is read strictly", "[wire]") {
                         ContainsSubstring("tests/cases/wire_lists/garbled.toml"));
 }
 
-// A listed miss: per-node Padé models of an RC tree are not always stable, and four leaves of the
-// 500-node tree leave no order from 3 to 20 at which all of them are.
-TEST_CASE("the order rule settles with four leaves of the 500-node tree reported", "[wire][!mayfail]") {
+namespace {
+
+// one ngspice run of the network that measures every reported node
+std::vector<double> spice_delays(const Network& network, const std::string& name) {
+    std::vector<std::string> names;
+    for (std::size_t i = 0; i < network.reported.size(); ++i)
+        names.push_back("delay" + std::to_string(i));
+    Pool pool("build/test/" + name, "build/test/" + name + "_cache", 1);
+    Job job{name, step_deck(network, "decks/wire_step.sp", 25, "wire step " + name), names, 1, 1};
+    Outcome outcome = pool.run({job}).front();
+    std::vector<double> delays;
+    for (std::size_t i = 0; i < names.size(); ++i) {
+        REQUIRE(outcome.output.missing[0].empty());
+        delays.push_back(outcome.output.points[0].at(names[i]));
+    }
+    return delays;
+}
+
+void require_within_bound(const Network& network, const Reduction& reduction, const std::vector<double>& spice) {
+    for (std::size_t i = 0; i < reduction.nodes.size(); ++i) {
+        const NodeReduction& node = reduction.nodes[i];
+        INFO("node " << network.nodes[node.node] << " at q = " << node.order << ": model " << node.delay * 1e12
+                     << " ps, ngspice " << spice[i] * 1e12 << " ps");
+        REQUIRE(node.converged);
+        REQUIRE(std::abs(node.delay - spice[i]) <= std::max(0.05 * spice[i], 2e-12));
+    }
+}
+
+}
+
+// The four leaves once left no order from 3 to 20 at which all of their models were stable.
+TEST_CASE("each of four leaves of the 500-node tree settles at its own order within the bound of ngspice", "[wire]") {
     Network network = read_network("tests/cases/tree500/tree500.sp");
     network.reported = {network.node("n14"), network.node("n59"), network.node("n73"), network.node("n181")};
     Reduction reduction = reduce(network);
-    INFO("q = " << reduction.order);
-    REQUIRE(reduction.converged);
+    require_within_bound(network, reduction, spice_delays(network, "tree500_four"));
+}
+
+TEST_CASE("every leaf of the 500-node tree settles within the bound of one ngspice run", "[wire]") {
+    Network network = read_network("tests/cases/tree500/tree500.sp");
+    REQUIRE(network.reported.size() == 201);
+    Reduction reduction = reduce(network);
+    require_within_bound(network, reduction, spice_delays(network, "tree500_leaves"));
+}
+
+TEST_CASE("a node's order and delay do not depend on the other nodes reported", "[wire]") {
+    Network network = branching_tree();
+    auto alone = [&](int node) {
+        Network single = network;
+        single.reported = {node};
+        return reduce(single).nodes.front();
+    };
+    NodeReduction first = alone(7), second = alone(12);
+    REQUIRE(first.order != second.order);
+    for (std::vector<int> reported : {std::vector<int>{7, 12}, std::vector<int>{12, 7}}) {
+        network.reported = reported;
+        for (const NodeReduction& node : reduce(network).nodes) {
+            const NodeReduction& expected = node.node == 7 ? first : second;
+            INFO("node " << node.node << " reported after " << reported.front());
+            REQUIRE(node.order == expected.order);
+            REQUIRE(node.converged);
+            REQUIRE(node.delay == expected.delay);
+        }
+    }
+}
+
+// Twelve sections of 0.5 ohm, 1 nH and 10 fF behind 50 ohm ring: ngspice gives the far node
+// 38.69 ps, the models of orders 1 to 7 that are stable give 4.6 to 37.1 ps and never agree within
+// 0.5%, and every model from q = 8 to 20 has a pole in the right half plane.
+TEST_CASE("a node whose usable orders never agree is not converged and keeps no delay", "[wire]") {
+    Network network = read_network("tests/cases/wire_netlist/ringing_line.sp");
+    Reduction reduction = reduce(network);
+    REQUIRE(reduction.limit == 20);
+    const NodeReduction& far = reduction.nodes.front();
+    REQUIRE(network.nodes[far.node] == "n12");
+    REQUIRE_FALSE(far.converged);
+    REQUIRE(far.order == 7);
+    REQUIRE(std::isinf(far.delay));
+    REQUIRE(reduction.order > 0);
+    REQUIRE(std::isinf(bench_delay(reduction, far)));
+}
+
+TEST_CASE("the bench judges a converged delay, infinity for an unconverged node, and q = 1 without a stable driver",
+          "[wire]") {
+    Reduction reduction;
+    reduction.order = 3;
+    NodeReduction node;
+    node.converged = true;
+    node.delay = 12e-12;
+    node.first.order = 1;
+    node.first.solved = true;
+    node.first.time_constant = 20e-12;
+    node.first.poles = {{-1 / 20e-12, 0}};
+    node.first.residues = {{1 / 20e-12, 0}};
+    REQUIRE(bench_delay(reduction, node) == 12e-12);
+    node.converged = false;
+    REQUIRE(std::isinf(bench_delay(reduction, node)));
+    reduction.order = 0;
+    REQUIRE(bench_delay(reduction, node) == Approx(std::log(2.0) * 20e-12).epsilon(1e-9));
 }
 
 TEST_CASE("the SPICE lines of a network read back as the same network with its inductors", "[wire]") {
@@ -343,6 +465,8 @@ TEST_CASE("the step deck of an RLC netlist gives ngspice's delay beside the mode
     Outcome outcome = pool.run({job}).front();
     REQUIRE(outcome.output.missing[0].empty());
     double spice = outcome.output.points[0].at("delay0");
-    INFO("model " << reduction.delays[0] << " s, ngspice " << spice << " s at q = " << reduction.order);
-    REQUIRE(std::abs(reduction.delays[0] - spice) <= 0.005 * spice);
+    const NodeReduction& far = reduction.nodes.front();
+    INFO("model " << far.delay << " s, ngspice " << spice << " s at q = " << far.order);
+    REQUIRE(far.converged);
+    REQUIRE(std::abs(far.delay - spice) <= 0.005 * spice);
 }

@@ -202,9 +202,32 @@ TEST_CASE("a malformed line is refused with its number", "[netlist]") {
 
 TEST_CASE("a source is a DC step from one node to ground", "[netlist]") {
     REQUIRE_THROWS_WITH(parsed("V1 in 0 PULSE(0 1 0 1p 1p 1n 2n)\nR1 in a 10\nC1 a 0 1f\n"),
-                        ContainsSubstring("V1 must be a step written VALUE or DC VALUE"));
+                        ContainsSubstring("V1 must be a step written VALUE, DC VALUE or pwl(0 0 T VALUE) with T of at "
+                                          "most 1 ps"));
     REQUIRE_THROWS_WITH(parsed("V1 in 0 AC 1\nR1 in a 10\nC1 a 0 1f\n"), ContainsSubstring("V1 must be a step"));
     REQUIRE_THROWS_WITH(parsed("V1 0 in 1\nR1 in a 10\nC1 a 0 1f\n"), ContainsSubstring("V1 must drive a node"));
+}
+
+TEST_CASE("a deck's PWL step is read as a step, and a ramp is refused", "[netlist]") {
+    for (const char* source : {"V1 in 0 pwl(0 0 1e-15 1.8)", "V1 in 0 PWL (0 0 1f 1.8)", "V1 in 0 pwl(0,0,1p,1.8)",
+                               "V1 in 0 pwl( 0 0 1p 1.8 )"}) {
+        INFO(source);
+        Network network = parsed(std::string(source) + "\nR1 in a 10\nC1 a 0 1f\n");
+        REQUIRE(network.amplitude == 1.8);
+    }
+    REQUIRE_THROWS_WITH(parsed("V1 in 0 pwl(0 0 10p 1.8)\nR1 in a 10\nC1 a 0 1f\n"),
+                        ContainsSubstring("V1 rises in 10 ps, but the method takes a step"));
+    REQUIRE_THROWS_WITH(parsed("V1 in 0 pwl(0 0 1.001p 1.8)\nR1 in a 10\nC1 a 0 1f\n"),
+                        ContainsSubstring("V1 rises in 1.001 ps"));
+    for (const char* source : {"V1 in 0 pwl(0 0 1p 1.8 2n 0)", "V1 in 0 pwl(0 0.2 1p 1.8)", "V1 in 0 pwl(1p 0 2p 1.8)",
+                               "V1 in 0 pwl(0 0 0 1.8)", "V1 in 0 pwl(0 0 1p)", "V1 in 0 pwl(0 0 1p 1.8",
+                               "V1 in 0 pwl(0 0 1p 1x8)"}) {
+        INFO(source);
+        REQUIRE_THROWS_WITH(parsed(std::string(source) + "\nR1 in a 10\nC1 a 0 1f\n"),
+                            ContainsSubstring("V1 must be a step written VALUE, DC VALUE or pwl(0 0 T VALUE)"));
+    }
+    REQUIRE_THROWS_WITH(parsed("V1 in 0 pwl(0 0 1p 0)\nR1 in a 10\nC1 a 0 1f\n"),
+                        ContainsSubstring("V1 must have a positive value"));
 }
 
 TEST_CASE("the source drives one branch and carries no load", "[netlist]") {

@@ -21,7 +21,7 @@ average_ms() {
 # the model, and the ngspice deck of the same network
 "$icorra" wire --netlist $net --deck "$work/reference.sp" > "$work/model.txt"
 node=$(sed -n 's/^node \([^:]*\):.*/\1/p' "$work/model.txt")
-model_ps=$(sed -n 's/^node [^:]*: 50% delay \([0-9.]*\) ps.*/\1/p' "$work/model.txt")
+model_ps=$(sed -n 's/^node [^:]*: q [0-9]*, 50% delay \([0-9.]*\) ps.*/\1/p' "$work/model.txt")
 model_us=$(average_ms $runs "$icorra" wire --netlist $net)
 
 # the bench's tolerances, then ngspice's default reltol with a step a hundredth of the run
@@ -36,7 +36,7 @@ start_up_us=$(printf 'start-up\nv1 a 0 1\nr1 a 0 1\n.op\n.end\n' > "$work/start_
 
 [ -n "$model_ps" ] && [ -n "$reference_ps" ] && [ -n "$loose_ps" ] || { echo "tree500 benchmark: a delay is missing" >&2; exit 1; }
 printf 'run delay_ps error_pct wall_ms ratio\n'
-printf 'icorra_q_%s %s %s %.2f 1\n' "$(sed -n 's/^q \([0-9]*\) .*/\1/p' "$work/model.txt")" "$model_ps" \
+printf 'icorra_q_%s %s %s %.2f 1\n' "$(sed -n 's/^node [^:]*: q \([0-9]*\),.*/\1/p' "$work/model.txt")" "$model_ps" \
     "$(awk -v m="$model_ps" -v r="$reference_ps" 'BEGIN { printf "%.3f", 100 * (m - r) / r }')" "$(echo "$model_us / 1000" | bc -l)"
 for run in reference loose; do
     eval "us=\$${run}_us ps=\$${run}_ps"

@@ -58,7 +58,7 @@ Each writes `build/lib/CORNER-NETLIST/sky130_fd_sc_hd__CORNER.lib`, and `make si
 | `icorra contrast FIRST SECOND [--out FILE]` | the entries of SECOND's default timing groups against FIRST's at shared grid points, median and largest difference per cell kind, delay or transition and output edge, and both libraries' input pin capacitances; a cell, pin or arc that one library lacks is named. `make contrast CORNER=C` sets the extracted library of a corner against the plain one and gates nothing |
 | `icorra compare BEFORE AFTER [--cell CELL]` | the shift of every timing table entry at shared grid points, each timing group matched by related pin, sense and `when` |
 | `icorra figures REPORT [REFERENCE]` | per cell kit median and worst arc error from a `signoff` run, then the worst item of each conditional timing group; without signoff's reference CSV, as for a corner that the kit does not ship, the worst arc error alone |
-| `icorra wire --layer L --length UM --driver OHM [--load FF]` | the ladder's segments, the order *q*, the driver's poles and residues, and the far node's 50% delay and Elmore's; `--netlist FILE` reads a network of R, L, C and one source instead, and `--deck FILE` also writes its ngspice reference deck |
+| `icorra wire --layer L --length UM --driver OHM [--load FF]` | the ladder's segments, the driver's poles and residues, and the far node's own order *q*, 50% delay and Elmore's; `--netlist FILE` reads a network of R, L, C and one step source instead, reported at its slowest leaf, at each `--node`, or at every leaf with `--node leaves`, and `--deck FILE` also writes its ngspice reference deck. Each node takes its own order, and a node whose delay does not converge by *q* = 20 is named on standard error and makes the command exit 1 |
 | `icorra wire bench` | `delay_error_pct` of each net of `tests/cases/wires.toml` against ngspice at the RC corner of `SIGNOFF_RES` and `SIGNOFF_CAP`, with each model in `build/wire/CORNER/models.txt`; `make wire-bench` runs it at rc_typical and `make wires` runs `signoff` on it |
 | `icorra histogram REPORT --out DIR` | the arcs items of a `signoff` run by arc class, as `DIR/histogram.txt` and `DIR/histogram.png` |
 
