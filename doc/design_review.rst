@@ -2,12 +2,12 @@ Design review
 =============
 
 The plan was reviewed twice before it was built. The first review found nine faults, which the
-architecture took up; the second found four cases, which reached the project with the cell work.
-Two later reviews, of the revised wire and ring design and of the per-state tables and the ring
-flow, numbered their findings 14 to 23, and draws of random trees at review gave finding 29. This page keeps the project's account of each finding as
-its part is built: the failing case, how bad it is, what was done or why nothing was, and the
-test or run that covers it. A part that is not built yet stands in ``signoff/pending`` with its
-reason.
+architecture took up; the second found four cases, which reached the project with the cell work. Two
+later reviews, of the revised wire and ring design and of the per-state tables and the ring flow,
+numbered their findings 14 to 23, and draws of random trees at review gave finding 29. This page
+keeps the project's account of each finding as its part is built: the failing case, how bad it is,
+what was done or why nothing was, and the test or run that covers it. A part that is not built yet
+stands in ``signoff/pending`` with its reason.
 
 First review
 ------------

@@ -73,16 +73,16 @@ and a resistor's energy is the double sum over modes of a\ :sub:`i` a\ :sub:`j` 
 Netlists
 --------
 
-``icorra wire --netlist FILE`` reads a network from a SPICE netlist of R, L and C elements and
-one source, ``Vname node 0 VALUE`` or ``Vname node 0 DC VALUE``, whose value is the step's
-amplitude. A source written as a deck writes a step, ``pwl(0 0 T VALUE)`` with T of at most 1 ps,
-is read as a step of VALUE. The moments are those of a step, so a slower rise, a PWL of other
-points and any other waveform are refused with a message that says so. The first line is the title. Capacitors run from a node to ground and add up on one
-node. A node without capacitance is merged into its neighbour through the series branch when it
-has exactly one child, which also joins a resistor and an inductor in series into one branch, and
-is rejected otherwise. A loop, a floating node, a second source, a non-positive value, a source
-that drives more than one branch, and a malformed line each stop the reader with a message that
-names the file and the element or node.
+``icorra wire --netlist FILE`` reads a network from a SPICE netlist of R, L and C elements and one
+source, ``Vname node 0 VALUE`` or ``Vname node 0 DC VALUE``, whose value is the step's amplitude. A
+source written as a deck writes a step, ``pwl(0 0 T VALUE)`` with T of at most 1 ps, is read as a
+step of VALUE. The moments are those of a step, so a slower rise, a PWL of other points and any
+other waveform are refused with a message that says so. The first line is the title. Capacitors run
+from a node to ground and add up on one node. A node without capacitance is merged into its
+neighbour through the series branch when it has exactly one child, which also joins a resistor and
+an inductor in series into one branch, and is rejected otherwise. A loop, a floating node, a second
+source, a non-positive value, a source that drives more than one branch, and a malformed line each
+stop the reader with a message that names the file and the element or node.
 
 Moments
 -------
@@ -105,16 +105,17 @@ first moment is 1 and whose second is minus Elmore's time constant T\ :sub:`D`.
 Padé models
 -----------
 
-Two kinds of model are fitted at an order *q*. The driver's current, the first branch, gets
-*q* poles by equations (13) to (15). Multiplying out equation (14) and matching s\ :sup:`q` to
-s\ :sup:`2q−1` gives a Hankel system whose row *i* reads Σ\ :sub:`j` d\ :sub:`j` m\ :sub:`q+i−j` =
-−m\ :sub:`i`. Its solution is the denominator, the first *q* products of the denominator and the
-moments are the numerator, the poles are the roots of the denominator, and the residues are N(p) /
-D′(p). For an RC network the driver's current is a Stieltjes function of s, so these models are
-stable at every order, and every other branch current is to take the same poles, with residues of
-its own, when the energies are built. The voltage of each reported node gets its own model by the same equations, so that *q* = 1 is
-Elmore's model, with one pole at −1 / T\ :sub:`D` and a 50% delay of ln 2 · T\ :sub:`D`. The
-branch moments of an order are computed once, and every model of that order is fitted from them.
+Two kinds of model are fitted at an order *q*. The driver's current, the first branch, gets *q*
+poles by equations (13) to (15). Multiplying out equation (14) and matching s\ :sup:`q` to s\
+:sup:`2q−1` gives a Hankel system whose row *i* reads Σ\ :sub:`j` d\ :sub:`j` m\ :sub:`q+i−j` = −m\
+:sub:`i`. Its solution is the denominator, the first *q* products of the denominator and the moments
+are the numerator, the poles are the roots of the denominator, and the residues are N(p) / D′(p).
+For an RC network the driver's current is a Stieltjes function of s, so these models are stable at
+every order, and every other branch current is to take the same poles, with residues of its own,
+when the energies are built. The voltage of each reported node gets its own model by the same
+equations, so that *q* = 1 is Elmore's model, with one pole at −1 / T\ :sub:`D` and a 50% delay of
+ln 2 · T\ :sub:`D`. The branch moments of an order are computed once, and every model of that order
+is fitted from them.
 
 Moments are scaled by the time constant τ = −m\ :sub:`1` / m\ :sub:`0` and by m\ :sub:`0` before
 the solve. Moments, the Hankel solve, the roots and the residues are computed with
@@ -127,12 +128,12 @@ unstable. The multiprecision code is the one translation unit ``src/wire/pade.cp
 Delay
 -----
 
-The 50% delay of a node is the first time at which its model's step response, Σ (r\ :sub:`i` /
-p\ :sub:`i`)(e\ :sup:`pi t` − 1), reaches one half. The response is scanned, and the first
-interval that crosses is bisected. The scan covers the longer of fifty τ and twenty time constants
-1 / \|p\| of the slowest pole, in steps of a hundredth of τ or a twentieth of the period of the
-fastest complex pole, whichever is shorter, and at most 200,000 of them. τ leaves out inductance, so
-an inductive line can cross long after it. The unit test's ringing pair at −1e9 ± 1e11j s\ :sup:`−1`
+The 50% delay of a node is the first time at which its model's step response, Σ (r\ :sub:`i` / p\
+:sub:`i`)(e\ :sup:`pi t` − 1), reaches one half. The response is scanned, and the first interval
+that crosses is bisected. The scan covers the longer of fifty τ and twenty time constants 1 / \|p\|
+of the slowest pole, in steps of a hundredth of τ or a twentieth of the period of the fastest
+complex pole, whichever is shorter, and at most 200,000 of them. τ leaves out inductance, so an
+inductive line can cross long after it. The unit test's ringing pair at −1e9 ± 1e11j s\ :sup:`−1`
 crosses at 10.51 ps by its closed form, past fifty τ at 9.999 ps. A model that does not cross within
 the scan has an infinite delay.
 
@@ -145,11 +146,12 @@ that node's model is stable. The node's *q* is the least usable order whose dela
 *q* is at most the network's number of reactive elements and at most 20. An infinite delay agrees
 with no other, so a model that never crosses half the step cannot settle an order.
 
-A rule over all reported nodes at once fails on large trees (design review, finding 29).
-Per-node Padé models of an RC tree are not always stable, and on the 201 leaves of
-``tests/cases/tree500/tree500.sp`` the shared rule found no order above 2 that was usable for all
-of them together. It left every leaf at an unconverged *q* = 2, and 22 leaves missed 5% or 2 ps. With an order per node, every leaf
-settles between *q* = 1 and 5 and meets the bound. The results page gives both runs.
+A rule over all reported nodes at once fails on large trees (design review, finding 29). Per-node
+Padé models of an RC tree are not always stable, and on the 201 leaves of
+``tests/cases/tree500/tree500.sp`` the shared rule found no order above 2 that was usable for all of
+them together. It left every leaf at an unconverged *q* = 2, and 22 leaves missed 5% or 2 ps. With
+an order per node, every leaf settles between *q* = 1 and 5 and meets the bound. The results page
+gives both runs.
 
 A node that meets neither condition by the limit has not converged. ``icorra wire`` then names it
 on standard error with its last usable order and exits 1; the report gives its Elmore delay but no
@@ -163,10 +165,10 @@ Reference simulation
 ``decks/wire_step.sp`` drives a network with the same step rising in 1 fs, at reltol 1e-6, and
 measures each 50% delay with ``meas trig/targ`` from the source's half swing. Each branch is an
 element ``r`` numbered after it, with an element ``l`` behind it through an inner node where it has
-inductance. The stop time is four times the largest time scale of the measured nodes and the
-maximum step a five-hundredth of it. A node's time scale is its Elmore time constant, since an RC
-tree's 50% delays lie below it, plus the root of L times the downstream capacitance of each
-inductive branch on its path. The wire bench runs it on the finely divided line, which has the model's segments with 100
+inductance. The stop time is four times the largest time scale of the measured nodes and the maximum
+step a five-hundredth of it. A node's time scale is its Elmore time constant, since an RC tree's 50%
+delays lie below it, plus the root of L times the downstream capacitance of each inductive branch on
+its path. The wire bench runs it on the finely divided line, which has the model's segments with 100
 π sections each, so the delay error covers the segmentation and the reduction together.
 
 Wire bench
@@ -185,13 +187,13 @@ runs the reference decks on the job pool, and prints one line per net:
    * - ``delay_error_pct``
      - 100 · \|model − ngspice\| / max(ngspice, 40 ps) for the far node
 
-``signoff`` holds every value to the locked ``wire_delay`` row of 5%, which the floor makes 5% or
-2 ps. A far node that did not converge prints ``inf``, which ``signoff`` fails, except on a net
-whose driver's current is stable at no order, which prints its *q* = 1 figure so that a planted
-fault in the Padé solve fails on a value. A model that never crosses half the step prints ``inf``
-too. The bench exits non-zero only when a tool or an
-input fails. Each net's segmentation, order, poles, residues and delays are written to
-``build/wire/CORNER/models.txt``, and a table of the figures to ``build/wire/CORNER/bench.txt``.
+``signoff`` holds every value to the locked ``wire_delay`` row of 5%, which the floor makes 5% or 2
+ps. A far node that did not converge prints ``inf``, which ``signoff`` fails, except on a net whose
+driver's current is stable at no order, which prints its *q* = 1 figure so that a planted fault in
+the Padé solve fails on a value. A model that never crosses half the step prints ``inf`` too. The
+bench exits non-zero only when a tool or an input fails. Each net's segmentation, order, poles,
+residues and delays are written to ``build/wire/CORNER/models.txt``, and a table of the figures to
+``build/wire/CORNER/bench.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -250,13 +252,12 @@ hand; hold M\ :sub:`0` of every branch of a twelve-node tree to the amplitude ti
 capacitance; hold the reduced delays of that tree to the modal solution, and its full-order poles
 and delays to the modal ones to 1e-9; repeat every driver's model of the tree at twice the digits;
 check the driver's model on the 10 Ω, 5 mm met1 ladder of seven segments at every order to 20; and
-hold the order rule, the segmentation's count limit, the delay floor, and the readers' errors.
-Each of four leaves of the 500-node tree, and each of its 201 leaves, lies within 5% or 2 ps of one
-ngspice run of the tree that measures them all. A node's order and delay are the same whether it
-is reported alone or with another, in either order, on the twelve-node tree and on the command
-line. A ringing pair whose crossing lies just past fifty τ gives the delay of its closed form, and
-the ringing line of ``tests/cases/wire_netlist/ringing_line.sp``, whose stable models of orders 1
-to 7 never agree and whose models from 8 to 20 are all unstable, makes ``icorra wire`` exit 1
-naming its far node. The
-deck of a netlist with a resistor and an inductor in series reads back as the same network, and
-ngspice's delay on it lies within 0.5% of the model's.
+hold the order rule, the segmentation's count limit, the delay floor, and the readers' errors. Each
+of four leaves of the 500-node tree, and each of its 201 leaves, lies within 5% or 2 ps of one
+ngspice run of the tree that measures them all. A node's order and delay are the same whether it is
+reported alone or with another, in either order, on the twelve-node tree and on the command line. A
+ringing pair whose crossing lies just past fifty τ gives the delay of its closed form, and the
+ringing line of ``tests/cases/wire_netlist/ringing_line.sp``, whose stable models of orders 1 to 7
+never agree and whose models from 8 to 20 are all unstable, makes ``icorra wire`` exit 1 naming its
+far node. The deck of a netlist with a resistor and an inductor in series reads back as the same
+network, and ngspice's delay on it lies within 0.5% of the model's.

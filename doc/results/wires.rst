@@ -5,9 +5,9 @@ Each figure of the bench comes from ``icorra wire bench`` at commit 3182415, run
 root once for each RC corner with ``SIGNOFF_RES`` and ``SIGNOFF_CAP`` both set to ``typ``, ``low``
 and ``high``, on the nets of ``tests/cases/wires.toml`` at 1.8 V, as ``signoff run
 signoff/wires.toml`` runs it. With an order per reported node, ``signoff run signoff/wires.toml``
-gave the same segments, orders, delays and errors at all three corners. The error is 100 · \|model − ngspice\| / max(ngspice, 40 ps) of the
-far node's 50% delay, against the finely divided line. *n* is the number of segments and *q* the
-reported order.
+gave the same segments, orders, delays and errors at all three corners. The error is 100 · \|model −
+ngspice\| / max(ngspice, 40 ps) of the far node's 50% delay, against the finely divided line. *n* is
+the number of segments and *q* the reported order.
 
 Delay error per net
 -------------------
@@ -113,8 +113,8 @@ ngspice output. Each icorra run took one core of this machine while other runs h
 
 ngspice took 0.51 s for all 201 leaves. The four leaves n14, n59, n73 and n181, with which no order
 above 2 was usable under the shared rule, now settle at *q* = 4, 5, 4 and 4 and lie within 0.44% of
-ngspice. n39 settled at *q* = 2 with the worst error, which the rule allows, since it compares an order
-with the next usable one and not with the network. The bound is ten times the rule's step.
+ngspice. n39 settled at *q* = 2 with the worst error, which the rule allows, since it compares an
+order with the next usable one and not with the network. The bound is ten times the rule's step.
 
 Speed against ngspice
 ---------------------
