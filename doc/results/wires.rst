@@ -108,13 +108,14 @@ ngspice output. Each icorra run took one core of this machine while other runs h
      - n316, 9.213% (81.913 ps against 75.003 ps)
      - n39, 2.885% (98.019 ps against 100.931 ps)
    * - time of ``icorra wire``
-     - 141.0 s
-     - 1.17 s
+     - 116.0 s and 141.0 s in two runs
+     - 0.91 s to 1.20 s in four runs
 
-ngspice took 0.51 s for all 201 leaves. The four leaves n14, n59, n73 and n181, with which no order
-above 2 was usable under the shared rule, now settle at *q* = 4, 5, 4 and 4 and lie within 0.44% of
-ngspice. n39 settled at *q* = 2 with the worst error, which the rule allows, since it compares an
-order with the next usable one and not with the network. The bound is ten times the rule's step.
+ngspice took 0.41 s to 0.51 s for all 201 leaves. The four leaves n14, n59, n73 and n181, with which
+no order above 2 was usable under the shared rule, now settle at *q* = 4, 5, 4 and 4 and lie within
+0.44% of ngspice. n39 settled at *q* = 2 with the worst error, which the rule allows, since it
+compares an order with the next usable one and not with the network. The bound is ten times the
+rule's step.
 
 Speed against ngspice
 ---------------------
