@@ -482,7 +482,7 @@ int run_wire(const WireOptions& options) {
         if (!node.converged)
             std::cerr << "icorra wire: node " << network.nodes[node.node] << " of net " << network.name
                       << ": the 50% delay does not converge by q = " << reduction.limit << "; last usable order "
-                      << (node.order > 0 ? std::to_string(node.order) : std::string("none")) << "\n";
+                      << wire::last_usable(node) << "\n";
     return reduction.converged() ? 0 : 1;
 }
 

@@ -175,8 +175,7 @@ std::string wire_report(const Network& network, const Reduction& reduction, cons
         if (node.converged)
             text << "q " << node.order << ", 50% delay " << format("%.3f", node.delay * 1e12) << " ps";
         else
-            text << "not converged by q = " << reduction.limit << ", last usable q "
-                 << (node.order > 0 ? std::to_string(node.order) : std::string("none"));
+            text << "not converged by q = " << reduction.limit << ", last usable q " << last_usable(node);
         text << ", Elmore " << format("%.3f", node.elmore * 1e12) << " ps\n";
     }
     return text.str();

@@ -73,14 +73,14 @@ constexpr double step_rise_limit = 1e-12;
 std::optional<double> step_amplitude(const std::string& name, const std::vector<std::string>& words,
                                      std::string& problem) {
     problem = name + " must be a step written VALUE, DC VALUE or pwl(0 0 T VALUE) with T of at most 1 ps";
-    std::string waveform;
-    for (std::size_t i = 3; i < words.size(); ++i)
-        waveform += (i > 3 ? " " : "") + words[i];
     if (words.size() == 4 && lowered(words[3]).compare(0, 3, "pwl") != 0)
         return spice_value(words[3]);
     if (words.size() == 5 && lowered(words[3]) == "dc")
         return spice_value(words[4]);
 
+    std::string waveform;
+    for (std::size_t i = 3; i < words.size(); ++i)
+        waveform += (i > 3 ? " " : "") + words[i];
     static const std::regex pwl(R"(pwl\s*\(([^()]*)\))", std::regex::icase);
     std::smatch match;
     if (!std::regex_match(waveform, match, pwl))

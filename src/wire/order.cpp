@@ -18,14 +18,13 @@ bool delays_agree(const std::vector<double>& first, const std::vector<double>& s
     return true;
 }
 
-bool OrderSearch::offer(const OrderFigures& current) {
+void OrderSearch::offer(const OrderFigures& current) {
     if (!open_)
-        return false;
+        return;
     int order = next_++;
     auto close = [&](bool converged) {
         converged_ = converged;
         open_ = false;
-        return false;
     };
     if (current.singular)
         return close(waiting_ > 0 && order == waiting_ + 1);
@@ -38,8 +37,7 @@ bool OrderSearch::offer(const OrderFigures& current) {
         waiting_delays_ = current.delays;
     }
     if (next_ > limit_ + 1)
-        return close(false);
-    return true;
+        close(false);
 }
 
 OrderChoice choose_order(int limit, const std::function<OrderFigures(int)>& figures) {

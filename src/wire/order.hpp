@@ -32,8 +32,8 @@ class OrderSearch {
 public:
     explicit OrderSearch(int limit) : limit_(limit) {}
 
-    // takes the figures of order next(); false once the choice is made
-    bool offer(const OrderFigures& figures);
+    // takes the figures of order next(), and closes the search once the choice is made
+    void offer(const OrderFigures& figures);
     bool open() const { return open_; }
     int next() const { return next_; }
     OrderChoice choice() const { return {waiting_, converged_}; }

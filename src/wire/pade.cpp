@@ -221,10 +221,6 @@ OrderMoments::OrderMoments(const Network& network, int order, int digits) : valu
 }
 
 OrderMoments::~OrderMoments() = default;
-OrderMoments::OrderMoments(OrderMoments&&) noexcept = default;
-OrderMoments& OrderMoments::operator=(OrderMoments&&) noexcept = default;
-
-int OrderMoments::order() const { return values_->order; }
 
 Model OrderMoments::driver() const {
     Precision precision(values_->digits);

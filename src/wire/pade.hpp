@@ -36,10 +36,7 @@ class OrderMoments {
 public:
     OrderMoments(const Network& network, int order, int digits);
     ~OrderMoments();
-    OrderMoments(OrderMoments&&) noexcept;
-    OrderMoments& operator=(OrderMoments&&) noexcept;
 
-    int order() const;
     Model driver() const;
     Model voltage(int node) const;
 

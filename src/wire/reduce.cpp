@@ -15,6 +15,10 @@ bool usable(const Model& model) { return model.solved && model.stable; }
 
 }
 
+std::string last_usable(const NodeReduction& node) {
+    return node.order > 0 ? std::to_string(node.order) : std::string("none");
+}
+
 int order_cap(const Network& network, int limit) {
     return std::max(1, std::min(limit, network.reactive_elements()));
 }

@@ -4,6 +4,7 @@
 #include "wire/order.hpp"
 #include "wire/pade.hpp"
 
+#include <string>
 #include <vector>
 
 namespace icorra::wire {
@@ -30,6 +31,9 @@ struct Reduction {
     std::vector<NodeReduction> nodes;
     bool converged() const;
 };
+
+// the last usable order of a node that did not converge, or "none"
+std::string last_usable(const NodeReduction& node);
 
 // q is at most the network's reactive elements and at most the order limit.
 int order_cap(const Network& network, int limit = order_limit);
