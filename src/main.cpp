@@ -40,7 +40,7 @@ namespace {
 
 struct CharOptions {
     std::string corner, netlist = "plain", config = "config/sky130_fd_sc_hd.toml", build = "build";
-    std::string decks = "decks", scripts = "tcl", header, out;
+    std::string decks = "decks", scripts = "tcl", header, out, keep_decks;
     std::vector<std::string> cells;
     int jobs = 0;
 };
@@ -144,6 +144,8 @@ int run_char(const CharOptions& options) {
     if (extrapolated(corner))
         std::cerr << "icorra: warning: " << extrapolation_note(corner) << "\n";
     Pool pool(build / "run" / out.filename(), build / "cache", options.jobs > 0 ? options.jobs : available_cores());
+    if (!options.keep_decks.empty())
+        pool.keep_decks(options.keep_decks);
 
     // benches and kit grids
     std::vector<Bench> benches;
@@ -550,6 +552,7 @@ int main(int argc, char** argv) {
     characterise->add_option("--out", options.out, "output folder");
     characterise->add_option("--cell", options.cells, "cells, by default the library's list");
     characterise->add_option("-j,--jobs", options.jobs, "ngspice processes at once (default: all cores)");
+    characterise->add_option("--keep-decks", options.keep_decks, "folder that keeps every deck of the run, as JOB.sp");
 
     auto* netlist = app.add_subcommand("netlist", "prepare the cell netlists of one library");
     library_options(netlist);

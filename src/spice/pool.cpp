@@ -60,6 +60,8 @@ struct Pool::Task {
     std::promise<Outcome> promise;
 };
 
+static const char* spice_init = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n";
+
 Pool::Pool(fs::path run_folder, fs::path cache_folder, int workers)
     : run_folder_(std::move(run_folder)), cache_(std::move(cache_folder), ngspice_version_line()) {
     if (workers < 1)
@@ -74,7 +76,7 @@ Pool::Pool(fs::path run_folder, fs::path cache_folder, int workers)
     for (int worker = 0; worker < workers; ++worker) {
         fs::path folder = run_folder_ / ("w" + std::to_string(worker));
         fs::create_directories(folder);
-        write_text(folder / ".spiceinit", "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n");
+        write_text(folder / ".spiceinit", spice_init);
         threads_.emplace_back(&Pool::work, this, worker);
     }
 }
@@ -118,6 +120,11 @@ std::vector<Outcome> Pool::run(const std::vector<Job>& jobs) {
     return outcomes;
 }
 
+void Pool::keep_decks(const fs::path& folder) {
+    kept_decks_ = folder;
+    write_text(folder / ".spiceinit", spice_init);
+}
+
 fs::path Pool::keep(const Job& job) const {
     fs::path path = run_folder_ / "failed" / job.name / "deck.sp";
     write_text(path, job.deck);
@@ -147,6 +154,8 @@ void Pool::work(int worker) {
 Outcome Pool::execute(const Job& job, const fs::path& folder) {
     Outcome outcome;
     outcome.transients = job.transients;
+    if (!kept_decks_.empty())
+        write_text(kept_decks_ / (job.name + ".sp"), job.deck);
     std::string key = cache_.key(job.deck, folder);
     if (auto text = cache_.get(key)) {
         outcome.output = parse_values(*text, job.names, job.points, "cache entry " + key + " of " + job.name);

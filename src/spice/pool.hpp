@@ -58,13 +58,16 @@ public:
     std::vector<Outcome> run(const std::vector<Job>& jobs);
     int workers() const { return static_cast<int>(threads_.size()); }
     fs::path keep(const Job& job) const;
+    // Each deck that the pool takes, cached or not, is also written to the folder as JOB.sp, beside
+    // the workers' .spiceinit.
+    void keep_decks(const fs::path& folder);
 
 private:
     struct Task;
     void work(int worker);
     Outcome execute(const Job& job, const fs::path& folder);
 
-    fs::path run_folder_;
+    fs::path run_folder_, kept_decks_;
     int lock_file_ = -1;
     Cache cache_;
     std::vector<std::thread> threads_;
