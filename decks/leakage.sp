@@ -4,18 +4,17 @@
 .option seed=1
 .option noinit klu gmin=1e-15
 {netlist}
-{levels}
 vsupply supply 0 {vdd}
 {inputs}
 xdut {ports} {cell}
 .control
+set width=1000
 {vectors}
 let point = 0
 while point < {count}
-{alters}
-  reset
-  op
   echo icorra_point $&point
+{alters}
+  op
   let leakage = -{vdd} * i(vsupply)
   print leakage
 {outputs}

@@ -4,39 +4,37 @@
 .option seed=1
 .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
 {netlist}
-.param ramp=1e-11 cload=1e-15 t1=2e-11 level_from=0 level_to={vdd}
 vsupply supply 0 {vdd}
 {side_inputs}
-vin {input} 0 pwl(0 'level_from' 't1' 'level_from' 't1+ramp' 'level_to')
+vin {input} 0 pwl(0 0 2e-11 0 3e-11 {vdd})
 xdut {ports} {cell}
 vload {output} load 0
-cload load 0 'cload'
+cload load 0 1e-15
 .control
+set width=1000
 {vectors}
 let point = 0
 while point < {count}
-  let value = loads[point]
-  alterparam cload = $&value
-  let value = starts[point]
-  alterparam t1 = $&value
+  echo icorra_point $&point
+  alter cload = loads[point]
+  let held_load = @cload[capacitance]
   let t1 = starts[point]
   let step = steps[point]
-  echo icorra_point $&point
-  let value = rises[point]
-  alterparam ramp = $&value
-  alterparam level_from = 0
-  alterparam level_to = {vdd}
-  reset
+  let first = point * 6
+  let last = first + 5
+
+  alter @vin[pwl] = waves_first[first,last]
+  let held_wave_first = @vin[pwl]
+  print line held_load held_wave_first
   let stop = t1 + rises[point] + settles[point]
   tran $&step $&stop 0 $&step
   let finish = stop * 0.99999
 {measure_first}
   destroy all
-  let value = falls[point]
-  alterparam ramp = $&value
-  alterparam level_from = {vdd}
-  alterparam level_to = 0
-  reset
+
+  alter @vin[pwl] = waves_second[first,last]
+  let held_wave_second = @vin[pwl]
+  print line held_wave_second
   let stop = t1 + falls[point] + settles[point]
   tran $&step $&stop 0 $&step
   let finish = stop * 0.99999

@@ -4,36 +4,32 @@
 .option seed=1
 .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
 {netlist}
-.param rise=1e-11 fall=1e-11 settle=1e-10 cload=1e-15
-.param t1=2e-11 t2='t1+rise+settle'
 vsupply supply 0 {vdd}
 {side_inputs}
-vin {input} 0 pwl({wave})
+vin {input} 0 pwl(0 0 2e-11 0 3e-11 {vdd})
 xdut {ports} {cell}
 vload {output} load 0
-cload load 0 'cload'
+cload load 0 1e-15
 .control
+set width=1000
 {vectors}
 let point = 0
 while point < {count}
-  let value = rises[point]
-  alterparam rise = $&value
-  let value = falls[point]
-  alterparam fall = $&value
-  let value = settles[point]
-  alterparam settle = $&value
-  let value = loads[point]
-  alterparam cload = $&value
-  let value = starts[point]
-  alterparam t1 = $&value
-  reset
+  echo icorra_point $&point
+  alter cload = loads[point]
+  let held_load = @cload[capacitance]
+  let first = point * 18
+  let last = first + 17
+  alter @vin[pwl] = waves[first,last]
+  let held_wave = @vin[pwl]
+  print line held_load held_wave
+
   let step = steps[point]
   let stop = stops[point]
   tran $&step $&stop 0 $&step
   let t1 = starts[point]
   let t2 = t1 + rises[point] + settles[point]
   let finish = stop * 0.99999
-  echo icorra_point $&point
 {measure}
   destroy all
   let point = point + 1

@@ -95,29 +95,49 @@ Job sweep_job(const Bench& bench, const Sweep& sweep, const std::string& name) {
     fields["input"] = bench.ports.at(sweep.related);
     fields["output"] = bench.ports.at(sweep.output);
 
-    // one entry a point in each control vector
-    std::vector<double> rises, falls, settles, loads, steps, starts, stops;
+    // one entry a point in each control vector, and each point's input wave in a flat one
+    std::vector<double> rises, falls, settles, loads, steps, starts, stops, waves, waves_first, waves_second;
+    std::vector<Held> held;
     for (const auto& point : sweep.points) {
         double rise = bench.header.ramp_of(point.slew, true), fall = bench.header.ramp_of(point.slew, false);
         double cycle = rise + fall + 2 * point.settle;
+        double start = 2e-11 + (sweep.switching ? 0 : cycle);
         rises.push_back(rise);
         falls.push_back(fall);
         settles.push_back(point.settle);
         loads.push_back(point.load);
         steps.push_back(window_step(std::min(rise, fall), point.settle));
-        starts.push_back(2e-11 + (sweep.switching ? 0 : cycle));
-        stops.push_back(starts.back() + cycle);
+        starts.push_back(start);
+        stops.push_back(start + cycle);
+        Held planned{{"held_load", {point.load}}};
+        if (sweep.switching) {
+            std::vector<double> first{0, 0, start, 0, start + rise, vdd}, second{0, vdd, start, vdd, start + fall, 0};
+            waves_first.insert(waves_first.end(), first.begin(), first.end());
+            waves_second.insert(waves_second.end(), second.begin(), second.end());
+            planned["held_wave_first"] = first;
+            planned["held_wave_second"] = second;
+        } else {
+            double end = start + rise + point.settle;
+            std::vector<double> wave{0, 0, 2e-11, 0, 2e-11 + rise, vdd, 2e-11 + rise + point.settle, vdd,
+                                     2e-11 + rise + point.settle + fall, 0, start, 0, start + rise, vdd, end, vdd,
+                                     end + fall, 0};
+            waves.insert(waves.end(), wave.begin(), wave.end());
+            planned["held_wave"] = wave;
+        }
+        held.push_back(planned);
     }
     fields["count"] = std::to_string(sweep.points.size());
     // a switching deck ends each of its two transients by the edge's own ramp and settling time
     fields["vectors"] = vector_lines("rises", rises) + vector_lines("falls", falls) + vector_lines("settles", settles) +
                         vector_lines("loads", loads) + vector_lines("steps", steps) + vector_lines("starts", starts) +
-                        (sweep.switching ? "" : vector_lines("stops", stops));
+                        (sweep.switching ? vector_lines("waves_first", waves_first) + vector_lines("waves_second", waves_second)
+                                         : vector_lines("stops", stops) + vector_lines("waves", waves));
 
     Job job;
     job.name = name;
     job.names = sweep_names(sweep.switching);
     job.points = static_cast<int>(sweep.points.size());
+    job.held = held;
     auto finish = [&](const std::string& text, const std::string& key) {
         std::string rendered = render(text, fields, "measurement block of " + name);
         if (!rendered.empty() && rendered.back() == '\n')
@@ -150,9 +170,6 @@ Job sweep_job(const Bench& bench, const Sweep& sweep, const std::string& name) {
 
     // An input that leaves the output still can charge a floating inner node once and never
     // again, so such a sweep toggles the input one whole cycle before the measured one.
-    std::string vdd_text = spice_number(vdd);
-    fields["wave"] = "0 0 2e-11 0 '2e-11+rise' " + vdd_text + " '2e-11+rise+settle' " + vdd_text +
-                     " '2e-11+rise+settle+fall' 0 't1' 0 't1+rise' " + vdd_text + " 't2' " + vdd_text + " 't2+fall' 0";
     finish(read_text(bench.decks / "measure_energy.sp"), "measure");
     fs::path deck = bench.decks / "transient.sp";
     job.deck = render(read_text(deck), fields, deck.string());
@@ -211,37 +228,45 @@ std::vector<Sample> read_sweep(const Bench& bench, const Sweep& sweep, const Out
     return samples;
 }
 
-void state_fields(const Bench& bench, const std::vector<Levels>& states, std::map<std::string, std::string>& fields,
-                  const std::string& switching) {
+std::vector<Held> state_fields(const Bench& bench, const std::vector<Levels>& states,
+                               std::map<std::string, std::string>& fields, const std::string& switching) {
     bench_fields(bench, fields);
     auto inputs = bench.view.input_names();
     fields["count"] = std::to_string(states.size());
-    std::string levels, sources, vectors, alters;
+    std::vector<Held> held(states.size());
+    std::string sources, vectors, alters, printed;
     for (const auto& pin : inputs) {
         if (pin == switching)
             continue;
-        std::string parameter = "level_" + pin;
-        levels += ".param " + parameter + "=0\n";
-        sources += "v_" + pin + " " + bench.ports.at(pin) + " 0 '" + parameter + "'\n";
+        std::string source = "v_" + pin, name = "held_" + pin;
+        std::transform(name.begin(), name.end(), name.begin(), ::tolower);
+        sources += source + " " + bench.ports.at(pin) + " 0 0\n";
         std::vector<double> values;
-        for (const auto& state : states)
-            values.push_back(state.at(pin) ? bench.corner.vdd : 0.0);
+        for (size_t k = 0; k < states.size(); ++k) {
+            values.push_back(states[k].at(pin) ? bench.corner.vdd : 0.0);
+            held[k][name] = std::vector<double>(1, values.back());
+        }
         vectors += vector_lines("levels_" + pin, values);
-        alters += "  let value = levels_" + pin + "[point]\n  alterparam " + parameter + " = $&value\n";
+        alters += "  alter " + source + " dc = levels_" + pin + "[point]\n  let " + name + " = @" + source + "[dc]\n";
+        printed += " " + name;
     }
-    for (auto* text : {&levels, &sources, &vectors, &alters})
+    if (!printed.empty())
+        alters += "  print line" + printed + "\n";
+    for (auto* text : {&sources, &vectors, &alters})
         if (!text->empty())
             text->pop_back();
-    fields["levels"] = levels;
     fields["inputs"] = sources;
     fields["vectors"] = vectors;
     fields["alters"] = alters;
+    if (printed.empty())
+        held.clear();
+    return held;
 }
 
 Job leakage_job(const Bench& bench, const std::string& name) {
     std::map<std::string, std::string> fields;
     auto states = all_states(bench.view.input_names());
-    state_fields(bench, states, fields);
+    auto held = state_fields(bench, states, fields);
     fields["title"] = name + ": supply power of every input state";
     std::string outputs;
     for (const auto& pin : bench.view.outputs)
@@ -261,6 +286,7 @@ Job leakage_job(const Bench& bench, const std::string& name) {
         return name;
     });
     job.points = static_cast<int>(states.size());
+    job.held = held;
     return job;
 }
 

@@ -78,9 +78,9 @@ Job leakage_job(const Bench& bench, const std::string& name);
 void bench_fields(const Bench& bench, std::map<std::string, std::string>& fields);
 
 // Models, netlist and a DC source on each input but the switching one, whose levels a control
-// loop sets state by state.
-void state_fields(const Bench& bench, const std::vector<Levels>& states, std::map<std::string, std::string>& fields,
-                  const std::string& switching = "");
+// loop sets state by state with alter. Returns what each state leaves in the sources.
+std::vector<Held> state_fields(const Bench& bench, const std::vector<Levels>& states,
+                               std::map<std::string, std::string>& fields, const std::string& switching = "");
 
 std::string vector_lines(const std::string& name, std::vector<double> values);
 LeakageTable read_leakage(const Bench& bench, const Output& output, const std::string& name);

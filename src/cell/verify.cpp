@@ -48,14 +48,14 @@ std::vector<HeldLeakage> held_leakage(const Bench& bench, const Group& cell, con
 
     // the transient starts at the state's own operating point and is held there
     std::map<std::string, std::string> fields;
-    state_fields(bench, states, fields);
+    auto held = state_fields(bench, states, fields);
     std::string name = cell.name() + ".verify.leakage";
     fields["title"] = name + ": supply power of every leakage state held for 100 ns";
     fields["stop"] = "1e-7";
     fields["from"] = "9e-8";
     fs::path deck = bench.decks / "leakage_held.sp";
     Job job{name, render(read_text(deck), fields, deck.string()), {"current"}, static_cast<int>(states.size()),
-            static_cast<int>(states.size())};
+            static_cast<int>(states.size()), held};
     Outcome outcome = pool.run({job}).front();
     usage.add(outcome);
     for (size_t k = 0; k < checks.size(); ++k) {
@@ -106,7 +106,7 @@ DirectCapacitance direct_capacitance(const Bench& bench, const Group& cell, cons
     auto inputs = bench.view.input_names();
     for (const auto& arc : timing_arcs(Function::parse(bench.view.output(output).function), inputs, output)) {
         std::map<std::string, std::string> fields;
-        state_fields(bench, arc.states, fields, arc.related);
+        auto held = state_fields(bench, arc.states, fields, arc.related);
         std::string name = cell.name() + ".verify.max_capacitance." + arc.related + "-" + output +
                            (arc.positive ? ".positive" : ".negative");
         fields["title"] = name + ": " + arc.related + " switching into max_capacitance";
@@ -128,7 +128,7 @@ DirectCapacitance direct_capacitance(const Bench& bench, const Group& cell, cons
         edge(!arc.positive, "second");
         fs::path deck = bench.decks / "max_capacitance.sp";
         Job job{name, render(read_text(deck), fields, deck.string()), {"first", "second", "final_first", "final_second"},
-                static_cast<int>(arc.states.size()), static_cast<int>(arc.states.size())};
+                static_cast<int>(arc.states.size()), static_cast<int>(arc.states.size()), held};
         Outcome outcome = pool.run({job}).front();
         usage.add(outcome);
 

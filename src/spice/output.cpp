@@ -19,7 +19,8 @@ static bool error_line(const std::string& line) {
     static const std::regex error(
         "^\\s*((Error|ERROR|Fatal|FATAL)\\b(?!\\s*=)|error:)|simulation\\(s\\) aborted|"
         "Timestep too small|no such command|is not a valid .* line|^Undefined parameter|"
-        "Unable to open|Too (few|many) parameters for subcircuit|could not find a valid modelname");
+        "Unable to open|Too (few|many) parameters for subcircuit|could not find a valid modelname|"
+        "non-increasing PWL time points");
     static const std::regex failed_measure("^\\s*Error: measure\\b.*");
     return std::regex_search(line, error) && !std::regex_match(line, failed_measure);
 }
@@ -89,6 +90,76 @@ Output parse_output(const std::string& stdout_text, const std::string& stderr_te
         throw std::runtime_error(deck + ": ngspice output ends after point " + std::to_string(point) + " of " +
                                  std::to_string(points) + (done ? "" : " with no end marker (truncated)"));
     return output;
+}
+
+static std::string listed(const std::vector<double>& values) {
+    std::string text;
+    char number[40];
+    for (double value : values) {
+        std::snprintf(number, sizeof number, "%.7g", value);
+        text += (text.empty() ? "" : " ") + std::string(number);
+    }
+    return values.size() == 1 ? text : "(" + text + ")";
+}
+
+void check_held(const std::string& stdout_text, const std::vector<Held>& planned, const std::string& deck) {
+    std::vector<Held> found(planned.size());
+    static const std::regex marker("^icorra_point\\s+(\\d+)\\s*$");
+    static const std::regex line("^\\s*([A-Za-z_]\\w*)\\s*=\\s*(.*?)\\s*$");
+    std::istringstream lines(stdout_text);
+    std::string text;
+    long point = -1;
+    std::smatch match;
+    while (std::getline(lines, text)) {
+        if (!text.empty() && text.back() == '\r')
+            text.pop_back();
+        if (std::regex_match(text, match, marker)) {
+            point = std::stol(match[1]);
+            if (point >= static_cast<long>(planned.size()))
+                throw std::runtime_error(deck + ": more points than the " + std::to_string(planned.size()) + " planned");
+            continue;
+        }
+        if (point < 0 || !std::regex_match(text, match, line) || !planned[point].count(match[1]))
+            continue;
+        std::string name = match[1], where = deck + ": point " + std::to_string(point) + ": " + name;
+        if (found[point].count(name))
+            throw std::runtime_error(where + " printed twice");
+
+        // a vector is printed between parentheses, a scalar bare
+        std::string body = match[2];
+        bool vector = !body.empty() && body.front() == '(';
+        if (vector) {
+            if (body.back() != ')')
+                throw std::runtime_error(where + ": an unclosed vector \"" + body.substr(0, 200) + "\"");
+            body = body.substr(1, body.size() - 2);
+        }
+        std::istringstream words(body);
+        std::string word;
+        std::vector<double> values;
+        while (words >> word) {
+            bool ok;
+            double value = parse_number(word, ok);
+            if (!ok || !std::isfinite(value))
+                throw std::runtime_error(where + ": \"" + word + "\" is not a finite number");
+            values.push_back(value);
+        }
+        if (values.empty() || (!vector && values.size() != 1))
+            throw std::runtime_error(where + ": no value in \"" + std::string(match[2]).substr(0, 200) + "\"");
+        found[point][name] = values;
+    }
+
+    for (size_t k = 0; k < planned.size(); ++k)
+        for (const auto& [name, values] : planned[k]) {
+            std::string where = deck + ": point " + std::to_string(k) + ": " + name;
+            auto held = found[k].find(name);
+            if (held == found[k].end())
+                throw std::runtime_error(where + " was not printed");
+            bool same = held->second.size() == values.size();
+            for (size_t j = 0; same && j < values.size(); ++j)
+                same = std::fabs(held->second[j] - values[j]) <= 1e-6 * std::fabs(values[j]);
+            if (!same)
+                throw std::runtime_error(where + " holds " + listed(held->second) + ", not the planned " + listed(values));
+        }
 }
 
 std::string format_values(const Output& output) {

@@ -177,7 +177,10 @@ Outcome Pool::execute(const Job& job, const fs::path& folder) {
     try {
         if (!exited_cleanly(finished))
             throw std::runtime_error(where + ": ngspice exited with " + exit_text(finished));
-        outcome.output = parse_output(read_text(out), read_text(err), job.names, job.points, where);
+        std::string text = read_text(out);
+        outcome.output = parse_output(text, read_text(err), job.names, job.points, where);
+        if (!job.held.empty())
+            check_held(text, job.held, where);
     } catch (...) {
         std::error_code ignored;
         fs::create_directories(kept, ignored);

@@ -23,6 +23,8 @@ struct Job {
     std::vector<std::string> names;
     int points = 1;
     int transients = 0;
+    // what each point's alter commands must leave in the circuit, none for a deck without them
+    std::vector<Held> held = {};
 };
 
 struct Outcome {

@@ -73,3 +73,74 @@ TEST_CASE("points out of order or repeated fail") {
     REQUIRE_THROWS_WITH(parse_output(twice, "", names, 2, "deck.sp"), ContainsSubstring("given twice"));
     REQUIRE_THROWS(parse_output(two_points, "", names, 1, "deck.sp"));
 }
+
+TEST_CASE("a PWL source with times out of order fails the run") {
+    REQUIRE_THROWS_WITH(parse_output(two_points, "Warning : voltage source vin has non-increasing PWL time points.\n",
+                                     names, 2, "deck.sp"),
+                        ContainsSubstring("non-increasing"));
+}
+
+namespace {
+
+const std::string held_points =
+    "icorra_point 0\n"
+    "held_load = 2.000000e-15\n"
+    "held_wave = (  0.000000e+00\t0.000000e+00\t2.000000e-11\t0.000000e+00\t7.000000e-11\t1.800000e+00\t)\n"
+    "icorra_point 1\n"
+    "held_load = 1.000000e-13\n"
+    "held_wave = (  0.000000e+00\t1.800000e+00\t2.000000e-11\t1.800000e+00\t5.200000e-10\t0.000000e+00\t)\n"
+    "icorra_done\n";
+
+std::vector<Held> held_plan() {
+    return {{{"held_load", {2e-15}}, {"held_wave", {0, 0, 2e-11, 0, 7e-11, 1.8}}},
+            {{"held_load", {1e-13}}, {"held_wave", {0, 1.8, 2e-11, 1.8, 5.2e-10, 0}}}};
+}
+
+}
+
+TEST_CASE("what a point's alter commands leave in the circuit is held to the plan") {
+    REQUIRE_NOTHROW(check_held(held_points, held_plan(), "deck.sp"));
+
+    // just inside and just past the printed precision, at each point
+    for (int point : {0, 1}) {
+        auto plan = held_plan();
+        plan[point]["held_load"][0] *= 1 + 0.9e-6;
+        REQUIRE_NOTHROW(check_held(held_points, plan, "deck.sp"));
+        plan[point]["held_load"][0] = held_plan()[point]["held_load"][0] * (1 + 1.1e-6);
+        REQUIRE_THROWS_WITH(check_held(held_points, plan, "deck.sp"),
+                            ContainsSubstring("deck.sp: point " + std::to_string(point) + ": held_load holds"));
+    }
+
+    auto longer = held_plan();
+    longer[1]["held_wave"].push_back(0);
+    REQUIRE_THROWS_WITH(check_held(held_points, longer, "deck.sp"), ContainsSubstring("point 1: held_wave holds (0 1.8"));
+    auto level = held_plan();
+    level[0]["held_wave"][5] = 1.6;
+    REQUIRE_THROWS_WITH(check_held(held_points, level, "deck.sp"), ContainsSubstring("not the planned (0 0 2e-11 0 7e-11 1.6)"));
+}
+
+TEST_CASE("a held value that is missing, repeated or garbled fails with its point") {
+    std::string missing = held_points;
+    missing.erase(missing.find("held_load = 1.000000e-13\n"), 25);
+    REQUIRE_THROWS_WITH(check_held(missing, held_plan(), "deck.sp"), ContainsSubstring("point 1: held_load was not printed"));
+
+    std::string twice = held_points;
+    twice.insert(twice.find("icorra_point 1"), "held_load = 2.000000e-15\n");
+    REQUIRE_THROWS_WITH(check_held(twice, held_plan(), "deck.sp"), ContainsSubstring("point 0: held_load printed twice"));
+
+    std::string unclosed = held_points;
+    unclosed.erase(unclosed.find("0.000000e+00\t)\n"), 14);
+    REQUIRE_THROWS_WITH(check_held(unclosed, held_plan(), "deck.sp"), ContainsSubstring("point 1: held_wave: an unclosed vector"));
+
+    std::string garbled = held_points;
+    garbled.replace(garbled.find("7.000000e-11"), 12, "7.0000x0e-11");
+    REQUIRE_THROWS_WITH(check_held(garbled, held_plan(), "deck.sp"), ContainsSubstring("\"7.0000x0e-11\" is not a finite number"));
+
+    std::string empty = held_points;
+    empty.replace(empty.find("2.000000e-15"), 12, "");
+    REQUIRE_THROWS_WITH(check_held(empty, held_plan(), "deck.sp"), ContainsSubstring("point 0: held_load: no value"));
+
+    std::string extra = held_points;
+    extra.insert(extra.find("icorra_done"), "icorra_point 2\n");
+    REQUIRE_THROWS_WITH(check_held(extra, held_plan(), "deck.sp"), ContainsSubstring("more points than the 2 planned"));
+}

@@ -1,0 +1,1 @@
+../../../../decks/measure_edge.sp
