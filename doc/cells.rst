@@ -241,9 +241,20 @@ template                          use
 
 The supply pins of the cell share one source and the ground pins are node 0; side inputs have
 DC sources of their own, and the input is an ideal PWL source. The points of a sweep, one
-side state's share of a stage, run inside one ngspice process in a ``.control`` loop with
-``alterparam`` and ``reset``, so that the decks and their cache keys do not depend on the number of
-workers.
+side state's share of a stage, run inside one ngspice process in a ``.control`` loop, so that the
+decks and their cache keys do not depend on the number of workers. Each point sets the load
+capacitor, the input's PWL vector and the DC levels of the other inputs with ``alter`` on the
+instances, from vectors that icorra writes into the deck, and the circuit is read once. The
+``reset`` that ``alterparam`` needs would read the circuit and the kit's binned models again
+before every transient.
+
+ngspice takes an ``alter`` vector of the wrong length, with a time out of order, or cut short at
+a token it cannot read, and runs on. So each point prints with ``print line`` what the instances
+hold after its ``alter`` commands (``held_load``, ``held_wave``, ``held_wave_first`` and
+``held_wave_second``, and ``held_`` with the pin's name in lower case for a DC level), and icorra
+holds every value to the planned one within the 1e-6 that ngspice's six printed decimals allow. A value that differs, is missing or does not
+parse stops the sweep with a message that names the deck and the point. ngspice's warning of PWL
+time points that do not increase is an error line.
 
 The job pool runs ``-j`` jobs at once, by default one for each core that the process may use. Each worker owns a run folder
 under ``build/run/CORNER-KIND/``, each ngspice process runs one thread, and every deck sets

@@ -50,7 +50,7 @@ Each writes `build/lib/CORNER-NETLIST/sky130_fd_sc_hd__CORNER.lib`, and `make si
 | `icorra corners [--corner C \| --process P --vdd V --temp T]` | the kit's shipped corners, and whether it ships the requested one or which shipped file gives its header; a temperature outside -40 to 125 °C is flagged as extrapolated on standard error |
 | `icorra netlist --corner C --netlist plain` | `build/netlists/plain/CELL.spice` for the library's cells |
 | `icorra netlist --corner C --netlist extracted [-j N]` | `build/netlists/extracted/CELL.spice` from Magic, with ports in the kit's order and no `#` in node names, each compared by Netgen with the kit's CDL in `build/extract/CELL/`; fails on a mismatch |
-| `icorra char --corner C --netlist K [-j N]` | `build/lib/C-K/cells/CELL.lib`, `header.lib`, `usage.txt` |
+| `icorra char --corner C --netlist K [-j N]` | `build/lib/C-K/cells/CELL.lib`, `header.lib`, `usage.txt`; `--keep-decks DIR` also writes every deck of the run to `DIR/JOB.sp`, beside the workers' `.spiceinit` |
 | `icorra check LIB` | fails when an output's max_capacitance lies past the load axis of its tables |
 | `icorra verify --corner C --netlist K` | second simulations of every leakage state and max_capacitance of the written library, in `build/lib/C-K/verify.txt`; fails on a miss |
 | `make mapping` | maps `tests/cases/mapping/adder4.v` and `mux4.v` with `abc -liberty` onto the library, times them in OpenSTA and runs `icorra path` on each worst path; fails on any warning, error or foreign cell, or a path that misses ngspice |
