@@ -68,16 +68,18 @@ buf_8       52.0% / 85.8%        52.3% / 86.2%        50.4% / 88.2%        51.8%
 seven decks 39.9% / 75.8%        40.8% / 76.4%        38.8% / 75.8%        42.2% / 78.1%
 ==========  ===================  ===================  ===================  ===================
 
-In the old form, more than half of each deck's CPU time went to reading the circuit and the
-kit's binned models again before every transient. What remains in the new form is mostly the
-start-up of one process, which weighs most in the cells whose transients are shortest.
+In the old form, 48% to 84% of a deck's CPU time lay outside the analyses, most of it in reading
+the circuit and the kit's binned models again before every transient. In the new form that part
+is 12% to 59%, mostly the start-up of one process, which weighs most in the cells whose
+transients are shortest.
 
 Whole kit
 ---------
 
 The kit's ``sky130_fd_sc_hd__tt_025C_1v80.lib`` holds 334 combinational cells without
-three-state outputs. At the seven cells' mean CPU time per cell and eight cores kept busy, one
-corner of the whole kit would take the following. The seven cells are not a sample of the kit's
+three-state outputs, counted as the cells that have a ``function`` and no ``ff``, ``latch``,
+``statetable`` or ``three_state``. At a library's CPU seconds over its seven cells and eight cores
+kept busy, one corner of the whole kit would take the following. The seven cells are not a sample of the kit's
 mix of cells, so this is a projection of the method's cost, not a measurement.
 
 ========================  ================  ================  ====================  ====================

@@ -72,7 +72,7 @@ TEST_CASE("a garbled alter vector fails its sweep and names deck and point", "[a
     Pool pool("build/test/sweep_garbled", "build/test/sweep_form_cache", available_cores());
     Job job = sweep_job(bench, switching_sweep(), cell + ".garbled");
 
-    // the second point's falling wave holds at 1 V, not at VDD
+    // the second point's falling wave stands at 1 V, not at VDD, where its edge starts
     Job level = job;
     level.name += ".level";
     std::string line = "let waves_second[9] = 1.8\n";
