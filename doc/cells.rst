@@ -252,9 +252,9 @@ ngspice takes an ``alter`` vector of the wrong length, with a time out of order,
 a token it cannot read, and runs on. So each point prints with ``print line`` what the instances
 hold after its ``alter`` commands (``held_load``, ``held_wave``, ``held_wave_first`` and
 ``held_wave_second``, and ``held_`` with the pin's name in lower case for a DC level), and icorra
-holds every value to the planned one within the 1e-6 that ngspice's six printed decimals allow. A value that differs, is missing or does not
-parse stops the sweep with a message that names the deck and the point. ngspice's warning of PWL
-time points that do not increase is an error line.
+holds every value to the planned one within the 1e-6 that ngspice's six printed decimals allow.
+A value that differs, is missing or does not parse stops the sweep with a message that names the
+deck and the point. ngspice's warning of PWL time points that do not increase is an error line.
 
 The job pool runs ``-j`` jobs at once, by default one for each core that the process may use. Each worker owns a run folder
 under ``build/run/CORNER-KIND/``, each ngspice process runs one thread, and every deck sets
