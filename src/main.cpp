@@ -10,7 +10,9 @@
 #include "liberty/check.hpp"
 #include "liberty/compare.hpp"
 #include "liberty/contrast.hpp"
+#include "liberty/driver.hpp"
 #include "format/liberty.hpp"
+#include "format/spef.hpp"
 #include "format/techlef.hpp"
 #include "liberty/writer.hpp"
 #include "report/histogram.hpp"
@@ -19,6 +21,7 @@
 #include "spice/pool.hpp"
 #include "wire/bench.hpp"
 #include "wire/netlist.hpp"
+#include "wire/spef_net.hpp"
 
 #include <CLI/CLI.hpp>
 
@@ -430,17 +433,56 @@ int run_corners(const CornerRequest& request, bool by_figures) {
 }
 
 struct WireOptions {
-    std::string layer, netlist, deck, decks = "decks";
+    std::string layer, netlist, spef, net, deck, energy_deck, decks = "decks";
     std::vector<std::string> nodes;
     double width_um = 0, length_um = 0, driver_ohm = 0, load_ff = 0, vdd = 1.8;
     std::string res = "typ", cap = "typ";
+    std::string liberty, driver_cell, driver_pin, driver_edge;
+    double driver_slew_ps = 0;
+    std::string spef_out, spef_driver;
+    std::vector<std::string> spef_loads;
 };
+
+// the driver's resistance and where it came from, for the report
+std::pair<double, std::string> wire_driver(const WireOptions& options) {
+    if (options.driver_cell.empty())
+        return {options.driver_ohm, "given with --driver"};
+    DriverFit fit = driver_resistance(
+        options.liberty, {options.driver_cell, options.driver_pin, "", options.driver_edge, options.driver_slew_ps * 1e-12});
+    return {fit.ohm, "from " + fit.source};
+}
+
+std::string driver_line(double ohm, const std::string& source) {
+    char text[64];
+    std::snprintf(text, sizeof text, "driver %.6g ohm, ", ohm);
+    return text + source;
+}
+
+// The pins that --spef-out names: those given, else a SPEF net's own, else driver:Y and load:A,
+// or load1:A, load2:A and so on for several reported nodes.
+void write_wire_spef(const WireOptions& options, const wire::Network& network, const std::string& design) {
+    bool from_spef = !options.spef.empty();
+    std::string driver = options.spef_driver;
+    if (driver.empty())
+        driver = from_spef ? network.nodes[1] : "driver:Y";
+    std::vector<std::string> loads = options.spef_loads;
+    if (loads.empty())
+        for (std::size_t i = 0; i < network.reported.size(); ++i) {
+            if (from_spef)
+                loads.push_back(network.nodes[network.reported[i]]);
+            else if (network.reported.size() == 1)
+                loads.push_back("load:A");
+            else
+                loads.push_back("load" + std::to_string(i + 1) + ":A");
+        }
+    write_text(options.spef_out, write_spef(wire::network_spef(network, design, driver, loads)));
+}
 
 int run_wire(const WireOptions& options) {
     wire::Network network;
     wire::Reduction reduction;
     std::optional<wire::Segmentation> segmentation;
-    std::string heading;
+    std::string heading, design = "icorra";
     if (!options.netlist.empty()) {
         network = wire::read_network(options.netlist);
         std::vector<int> leaves = network.reported;
@@ -457,21 +499,47 @@ int run_wire(const WireOptions& options) {
             }));
         reduction = wire::reduce(network);
         heading = "net " + network.name + ": " + options.netlist;
+    } else if (!options.spef.empty()) {
+        Spef spef = read_spef(options.spef);
+        const SpefNet& net = spef.net(options.net);
+        auto [driver_ohm, driver_source] = wire_driver(options);
+        network = wire::spef_network(net, driver_ohm, options.vdd, options.spef);
+        reduction = wire::reduce(network);
+        design = spef.design;
+        heading = "net " + net.name + ": " + options.spef + ", " + std::to_string(network.reported.size()) +
+                  " load pins\n" + driver_line(driver_ohm, driver_source);
+        wire::Coupling coupling = wire::grounded_coupling(net);
+        if (coupling.count > 0) {
+            char text[160];
+            std::snprintf(text, sizeof text, "\n%d coupling capacitors of %.4g fF in all, grounded at the net's nodes",
+                          coupling.count, coupling.capacitance * 1e15);
+            heading += text;
+        }
     } else {
-        if (options.layer.empty() || !(options.length_um > 0) || !(options.driver_ohm > 0))
-            throw std::runtime_error("icorra wire needs --netlist, or --layer, --length and --driver");
+        if (options.layer.empty() || !(options.length_um > 0))
+            throw std::runtime_error("icorra wire needs --netlist, --spef with --net, or --layer, --length and a driver");
+        auto [driver_ohm, driver_source] = wire_driver(options);
+        if (!(driver_ohm > 0))
+            throw std::runtime_error("icorra wire --layer needs a driver: --driver, or --liberty with --driver-cell, "
+                                     "--driver-pin, --driver-edge and --driver-slew");
         fs::path lef = technology_lef(Kit::open().cells(), options.res, options.cap);
         auto layers = read_technology_lef(lef);
         if (!layers.count(options.layer))
             throw std::runtime_error(lef.string() + " has no routing layer " + options.layer);
-        wire::Wire net{options.layer + "_" + std::to_string(static_cast<long>(std::lround(options.length_um))) + "um",
-                       options.layer, options.width_um, options.length_um, options.driver_ohm, options.load_ff * 1e-15,
-                       options.vdd};
+        wire::Wire net;
+        net.name = options.layer + "_" + std::to_string(static_cast<long>(std::lround(options.length_um))) + "um";
+        net.layer = options.layer;
+        net.width_um = options.width_um;
+        net.length_um = options.length_um;
+        net.driver_ohm = driver_ohm;
+        net.load_farad = options.load_ff * 1e-15;
+        net.amplitude = options.vdd;
         wire::WireModel model = wire::model_wire(layers.at(options.layer), net);
         network = model.network;
         reduction = model.reduction;
         segmentation = model.segmentation;
-        heading = wire::wire_heading(net, rc_corner_name(options.res, options.cap));
+        heading = wire::wire_heading(net, rc_corner_name(options.res, options.cap)) + "\n" +
+                  driver_line(driver_ohm, driver_source);
     }
 
     if (reduction.order == 0)
@@ -480,11 +548,19 @@ int run_wire(const WireOptions& options) {
     if (!options.deck.empty())
         write_text(options.deck, wire::step_deck(network, fs::path(options.decks) / "wire_step.sp", 25,
                                                  "wire step " + network.name));
+    if (!options.energy_deck.empty())
+        write_text(options.energy_deck, wire::step_deck(network, fs::path(options.decks) / "wire_step.sp", 25,
+                                                        "wire energies " + network.name, wire::EnergyMeasure::each));
+    if (!options.spef_out.empty())
+        write_wire_spef(options, network, design);
     for (const auto& node : reduction.nodes)
         if (!node.converged)
             std::cerr << "icorra wire: node " << network.nodes[node.node] << " of net " << network.name
                       << ": the 50% delay does not converge by q = " << reduction.limit << "; last usable order "
                       << wire::last_usable(node) << "\n";
+    if (!reduction.energies_converged)
+        std::cerr << "icorra wire: net " << network.name << ": the energies do not converge by q = " << reduction.limit
+                  << "; last usable order " << reduction.order << "\n";
     return reduction.converged() ? 0 : 1;
 }
 
@@ -512,12 +588,12 @@ int run_wire_bench(wire::BenchOptions options) {
     std::string log;
     auto nets = wire::run_wire_bench(options, log);
     std::string corner = rc_corner_name(options.res, options.cap);
-    for (const auto& net : nets)
-        std::printf("delay_error_pct = %s\n", std::isfinite(net.error_pct) ? std::to_string(net.error_pct).c_str() : "inf");
+    std::cout << wire::bench_figures(nets) << std::flush;
     fs::path folder = fs::path(options.build) / "wire" / corner;
     fs::create_directories(folder);
     write_text(folder / "models.txt", log);
     write_text(folder / "bench.txt", wire::bench_table(nets));
+    write_text(folder / "energies.txt", wire::energy_table(nets));
     std::cerr << "icorra wire bench: " << corner << ": models in " << (folder / "models.txt").string() << ", figures in "
               << (folder / "bench.txt").string() << "\n";
     return 0;
@@ -618,21 +694,56 @@ int main(int argc, char** argv) {
     histogram->add_option("--out", folder, "folder for histogram.txt, .dat, .gp and .png")->required();
 
     WireOptions wire_options;
-    auto* wire_command = app.add_subcommand("wire", "q-pole model and 50% delay of a wire or of an RLC netlist");
-    wire_command->add_option("--netlist", wire_options.netlist, "netlist of R, L, C and one source");
-    wire_command->add_option("--layer", wire_options.layer, "routing layer, li1 or met1 to met5");
+    auto* wire_command = app.add_subcommand("wire", "q-pole model, 50% delay and resistor energies of a wire, an RLC netlist or a SPEF net");
+    auto* wire_netlist = wire_command->add_option("--netlist", wire_options.netlist, "netlist of R, L, C and one source");
+    auto* wire_layer = wire_command->add_option("--layer", wire_options.layer, "routing layer, li1 or met1 to met5");
     wire_command->add_option("--width", wire_options.width_um, "width in um (default: the layer's WIDTH)");
     wire_command->add_option("--length", wire_options.length_um, "length in um");
-    wire_command->add_option("--driver", wire_options.driver_ohm, "driver resistance in ohm");
+    auto* wire_spef = wire_command->add_option("--spef", wire_options.spef,
+                                               "SPEF file of the net, which holds the wire without its driver");
+    auto* wire_net = wire_command->add_option("--net", wire_options.net, "net of the SPEF file; its load pins are reported");
+    auto* driver_ohm = wire_command->add_option("--driver", wire_options.driver_ohm, "driver resistance in ohm");
     wire_command->add_option("--load", wire_options.load_ff, "far-end load in fF");
     wire_command->add_option("--vdd", wire_options.vdd, "step amplitude in V");
     wire_command->add_option("--res", wire_options.res, "RC corner's resistance: typ, low or high");
     wire_command->add_option("--cap", wire_options.cap, "RC corner's capacitance: typ, low or high");
-    wire_command->add_option("--node", wire_options.nodes, "a netlist's node whose delay is reported, or leaves for every leaf (default: the leaf of the largest Elmore delay)");
+    auto* wire_node = wire_command->add_option("--node", wire_options.nodes, "a netlist's node whose delay is reported, or leaves for every leaf (default: the leaf of the largest Elmore delay)");
     wire_command->add_option("--deck", wire_options.deck, "also write the ngspice step deck of the model's network");
+    wire_command->add_option("--energy-deck", wire_options.energy_deck,
+                             "also write the step deck of the model's network that integrates each resistor's energy");
+    wire_command->add_option("--spef-out", wire_options.spef_out,
+                             "also write the modelled network without its driver as a SPEF net of design icorra, named "
+                             "like the wire (met1_500um for --layer met1 --length 500), with the driver pin at the "
+                             "driver end and a load pin at each reported node; a SPEF net keeps its design and names, "
+                             "and its coupling capacitors are written grounded");
+    wire_command->add_option("--spef-driver-pin", wire_options.spef_driver,
+                             "driver pin of --spef-out, direction O, or a port of direction I when written without ':' "
+                             "(default: driver:Y, or the SPEF net's own)");
+    wire_command->add_option("--spef-load-pin", wire_options.spef_loads,
+                             "load pin of --spef-out for each reported node, direction I, or a port of direction O when "
+                             "written without ':' (default: load:A, load1:A and on for several, or the SPEF net's own)");
+    auto* liberty = wire_command->add_option("--liberty", wire_options.liberty,
+                                             "written library whose delay table gives the driver resistance");
+    auto* driver_cell = wire_command->add_option("--driver-cell", wire_options.driver_cell, "driver cell of --liberty");
+    auto* driver_pin = wire_command->add_option("--driver-pin", wire_options.driver_pin,
+                                                "related input pin of the driver cell; the output is the cell's one output");
+    auto* driver_edge = wire_command->add_option("--driver-edge", wire_options.driver_edge, "output edge, rise or fall")
+                            ->check(CLI::IsMember({"rise", "fall"}));
+    auto* driver_slew = wire_command->add_option("--driver-slew", wire_options.driver_slew_ps, "input slew in ps");
+    for (auto* option : {liberty, driver_cell, driver_pin, driver_edge, driver_slew}) {
+        option->excludes(driver_ohm);
+        for (auto* other : {liberty, driver_cell, driver_pin, driver_edge, driver_slew})
+            if (other != option)
+                option->needs(other);
+        option->excludes(wire_netlist);
+    }
+    wire_netlist->excludes(wire_layer)->excludes(wire_spef)->excludes(driver_ohm);
+    wire_spef->excludes(wire_layer)->needs(wire_net);
+    wire_net->needs(wire_spef);
+    wire_node->excludes(wire_spef)->excludes(wire_layer);
     wire_command->add_option("--decks", wire_options.decks, "deck templates");
     wire::BenchOptions bench_options;
-    auto* wire_bench = wire_command->add_subcommand("bench", "delay error of each net of a list against ngspice");
+    auto* wire_bench = wire_command->add_subcommand("bench", "delay, energy and split errors of each net of a list against ngspice");
     wire_bench->add_option("--cases", bench_options.cases, "net list");
     wire_bench->add_option("--decks", bench_options.decks, "deck templates");
     wire_bench->add_option("--build", bench_options.build, "build folder");

@@ -2,7 +2,10 @@
 
 #include "spice/deck.hpp"
 #include "spice/pool.hpp"
+#include "format/spef.hpp"
 #include "wire/delay.hpp"
+#include "wire/energy.hpp"
+#include "wire/spef_net.hpp"
 
 #include <toml++/toml.hpp>
 
@@ -11,6 +14,8 @@
 #include <cstdio>
 #include <iostream>
 #include <limits>
+#include <regex>
+#include <utility>
 #include <sstream>
 #include <stdexcept>
 
@@ -20,6 +25,7 @@ namespace {
 
 constexpr int reference_sections = 100;
 constexpr double delay_floor = 40e-12;
+constexpr double energy_floor = 0.4e-12;
 
 std::string format(const char* pattern, double value) {
     char text[64];
@@ -60,17 +66,28 @@ std::vector<Wire> read_wire_cases(const fs::path& file, double amplitude) {
         Wire wire;
         wire.name = (*net)["name"].value_or(std::string());
         wire.layer = (*net)["layer"].value_or(std::string());
-        if (wire.name.empty() || wire.layer.empty())
-            throw std::runtime_error(where + " needs a name and a layer");
+        wire.spef = (*net)["spef"].value_or(std::string());
+        wire.spef_net = (*net)["net"].value_or(std::string());
+        if (wire.name.empty() || wire.layer.empty() == wire.spef.empty())
+            throw std::runtime_error(where + " needs a name and either a layer or a spef file");
         where = file.string() + ": net " + wire.name;
-        for (const auto& [key, value] : *net) {
-            static const std::vector<std::string> known = {"name", "layer", "width_um", "length_um", "driver_ohm", "load_ff"};
+        static const std::vector<std::string> layer_keys = {"name", "layer", "width_um", "length_um", "driver_ohm", "load_ff"};
+        static const std::vector<std::string> spef_keys = {"name", "spef", "net", "driver_ohm"};
+        const auto& known = wire.spef.empty() ? layer_keys : spef_keys;
+        for (const auto& [key, value] : *net)
             if (std::find(known.begin(), known.end(), std::string(key.str())) == known.end())
                 throw std::runtime_error(where + " has an unknown key " + std::string(key.str()));
-        }
         for (const Wire& other : wires)
             if (other.name == wire.name)
                 throw std::runtime_error(where + " is listed twice");
+        wire.amplitude = amplitude;
+        if (!wire.spef.empty()) {
+            if (wire.spef_net.empty())
+                throw std::runtime_error(where + " names no net of " + wire.spef);
+            wire.driver_ohm = positive(*net, "driver_ohm", where);
+            wires.push_back(wire);
+            continue;
+        }
         wire.width_um = positive(*net, "width_um", where, true);
         wire.length_um = positive(*net, "length_um", where);
         wire.driver_ohm = positive(*net, "driver_ohm", where);
@@ -83,6 +100,28 @@ std::vector<Wire> read_wire_cases(const fs::path& file, double amplitude) {
     return wires;
 }
 
+namespace {
+
+// A SPEF node such as u1:Y is no safe SPICE name, so such a node takes its number.
+std::string spice_node(const Network& network, int node) {
+    static const std::regex plain("[A-Za-z_][A-Za-z0-9_]*");
+    const std::string& name = network.nodes[node];
+    if (std::regex_match(name, plain) && name != "gnd" && name != "GND")
+        return name;
+    return "node" + std::to_string(node) + "_";
+}
+
+// the nodes across branch k's resistor, the far one inside an inductance where there is one
+std::pair<std::string, std::string> resistor_nodes(const Network& network, std::size_t k) {
+    const Branch& branch = network.branches[k];
+    std::string far = spice_node(network, static_cast<int>(k) + 1);
+    if (branch.inductance > 0)
+        far = "branch" + std::to_string(k + 1) + "_inner";
+    return {spice_node(network, branch.parent), far};
+}
+
+}
+
 // A merged branch is named like R1+L1, which is no SPICE name, so each element takes its branch's
 // number. An inductance sits behind the resistance through a node of its own.
 std::string spice_elements(const Network& network) {
@@ -90,8 +129,8 @@ std::string spice_elements(const Network& network) {
     for (std::size_t k = 0; k < network.branches.size(); ++k) {
         const Branch& branch = network.branches[k];
         std::string number = std::to_string(k + 1);
-        std::string near = network.nodes[branch.parent];
-        std::string far = network.nodes[k + 1];
+        std::string near = spice_node(network, branch.parent);
+        std::string far = spice_node(network, static_cast<int>(k) + 1);
         if (branch.inductance > 0) {
             std::string middle = "branch" + number + "_inner";
             lines << "l" << number << " " << middle << " " << far << " " << spice_number(branch.inductance) << "\n";
@@ -100,36 +139,82 @@ std::string spice_elements(const Network& network) {
         lines << "r" << number << " " << near << " " << far << " " << spice_number(branch.resistance) << "\n";
     }
     for (int node = 1; node < network.size(); ++node)
-        lines << "c" << node << " " << network.nodes[node] << " 0 " << spice_number(network.capacitance[node]) << "\n";
+        lines << "c" << node << " " << spice_node(network, node) << " 0 " << spice_number(network.capacitance[node]) << "\n";
     return lines.str();
 }
 
-std::string step_deck(const Network& network, const fs::path& deck, double temp, const std::string& title) {
+std::vector<std::string> step_names(const Network& network, EnergyMeasure energy) {
+    std::vector<std::string> names;
+    for (std::size_t i = 0; i < network.reported.size(); ++i)
+        names.push_back("delay" + std::to_string(i));
+    if (energy == EnergyMeasure::each)
+        for (std::size_t k = 0; k < network.branches.size(); ++k)
+            names.push_back("energy" + std::to_string(k));
+    if (energy == EnergyMeasure::wire) {
+        names.push_back("driver_energy");
+        names.push_back("wire_energy");
+    }
+    return names;
+}
+
+std::string step_deck(const Network& network, const fs::path& deck, double temp, const std::string& title,
+                      EnergyMeasure energy) {
     std::string measures;
     double half = 0.5 * network.amplitude;
     double slowest = 0;
     auto below = network.downstream_capacitance();
     for (std::size_t i = 0; i < network.reported.size(); ++i) {
         int node = network.reported[i];
-        measures += "meas tran delay" + std::to_string(i) + " trig v(" + network.nodes[0] + ") val=" + spice_number(half) +
-                    " rise=1 targ v(" + network.nodes[node] + ") val=" + spice_number(half) + " rise=1\n";
+        measures += "meas tran delay" + std::to_string(i) + " trig v(" + spice_node(network, 0) + ") val=" +
+                    spice_number(half) + " rise=1 targ v(" + spice_node(network, node) + ") val=" + spice_number(half) +
+                    " rise=1\n";
         double flight = 0;
         for (int k : network.path(node))
             flight += std::sqrt(network.branches[k].inductance * below[k]);
         slowest = std::max(slowest, network.elmore(node) + flight);
     }
-    measures.pop_back();
 
     // 50% delays of an RC tree lie below Elmore's time constant, and an inductance adds about
     // the root of L times the capacitance beyond it
+    double step = slowest / 500;
+    double stop = 4 * slowest;
+
+    // The slowest mode's time constant is at most Σ R·downstream C, so ten of those leave e^−20 of
+    // the energy unintegrated.
+    if (energy != EnergyMeasure::none) {
+        double bound = 0;
+        for (std::size_t k = 0; k < network.branches.size(); ++k)
+            bound += network.branches[k].resistance * below[k] + std::sqrt(network.branches[k].inductance * below[k]);
+        stop = std::max(stop, 10 * bound);
+    }
+    auto power = [&](std::size_t k) {
+        auto [near, far] = resistor_nodes(network, k);
+        return "(v(" + near + ")-v(" + far + "))^2/" + spice_number(network.branches[k].resistance);
+    };
+    if (energy == EnergyMeasure::each)
+        for (std::size_t k = 0; k < network.branches.size(); ++k) {
+            std::string number = std::to_string(k);
+            measures += "let power" + number + " = " + power(k) + "\n";
+            measures += "meas tran energy" + number + " integ power" + number + " from=0 to=" + spice_number(stop) + "\n";
+        }
+    if (energy == EnergyMeasure::wire) {
+        measures += "let driver_power = " + power(0) + "\n";
+        measures += "meas tran driver_energy integ driver_power from=0 to=" + spice_number(stop) + "\n";
+        measures += "let wire_power = 0*time\n";
+        for (std::size_t k = 1; k < network.branches.size(); ++k)
+            measures += "let wire_power = wire_power + " + power(k) + "\n";
+        measures += "meas tran wire_energy integ wire_power from=0 to=" + spice_number(stop) + "\n";
+    }
+    measures.pop_back();
+
     std::map<std::string, std::string> fields = {
         {"title", title},
         {"temp", spice_number(temp)},
         {"vdd", spice_number(network.amplitude)},
-        {"source", network.nodes[0]},
+        {"source", spice_node(network, 0)},
         {"network", spice_elements(network)},
-        {"step", spice_number(slowest / 500)},
-        {"stop", spice_number(4 * slowest)},
+        {"step", spice_number(step)},
+        {"stop", spice_number(stop)},
         {"measures", measures}};
     return render(read_text(deck), fields, deck.string());
 }
@@ -142,7 +227,17 @@ WireModel model_wire(const RoutingLayer& layer, const Wire& wire) {
     return model;
 }
 
+Network spef_wire(const Wire& wire) {
+    Spef spef = read_spef(wire.spef);
+    Network network = spef_network(spef.net(wire.spef_net), wire.driver_ohm, wire.amplitude, wire.spef);
+    network.name = wire.name;
+    return network;
+}
+
 std::string wire_heading(const Wire& wire, const std::string& corner) {
+    if (!wire.spef.empty())
+        return "net " + wire.name + ": " + wire.spef_net + " of " + wire.spef + ", driver " + format("%g", wire.driver_ohm) +
+               " ohm";
     return "net " + wire.name + ": " + wire.layer + ", " + format("%g", wire.length_um) + " um, driver " +
            format("%g", wire.driver_ohm) + " ohm, load " + format("%g", wire.load_farad * 1e15) + " fF, " + corner;
 }
@@ -170,6 +265,25 @@ std::string wire_report(const Network& network, const Reduction& reduction, cons
             text << format("%+.6ej", residue.imag());
         text << "\n";
     }
+    if (!reduction.energies.empty()) {
+        Split split = split_energy(network, reduction.energies);
+        if (reduction.order == 0)
+            text << "energies of q = 1, no order being usable (pJ)";
+        else if (!reduction.energies_converged)
+            text << "energies not converged by q = " << reduction.limit << ", last usable q " << reduction.order << " (pJ)";
+        else
+            text << "energies at q " << reduction.order << " (pJ)";
+        text << ": driver " << format("%.6f", split.driver * 1e12) << ", wire " << format("%.6f", split.wire * 1e12)
+             << ", total " << format("%.6f", split.total * 1e12) << "\n";
+        text << "total against 1/2 C VDD^2 of " << format("%.6f", split.balance * 1e12) << " pJ: "
+             << format("%+.1e", split.balance_error_pct()) << "%\n";
+        text << "wire fraction " << format("%.2f", 100 * split.wire_fraction()) << "%, lumped estimate 0% with the driver at "
+             << format("%.6f", split.lumped_driver * 1e12) << " pJ (" << format("%+.1f", split.lumped_error_pct())
+             << "% of the driver's)\n";
+        text << "resistor energies (pJ)\n";
+        for (std::size_t k = 0; k < reduction.energies.size(); ++k)
+            text << "  " << network.branches[k].name << " " << format("%.6e", reduction.energies[k] * 1e12) << "\n";
+    }
     for (const NodeReduction& node : reduction.nodes) {
         text << "node " << network.nodes[node.node] << ": ";
         if (node.converged)
@@ -181,15 +295,49 @@ std::string wire_report(const Network& network, const Reduction& reduction, cons
     return text.str();
 }
 
+namespace {
+
+std::string figure(double value) {
+    return std::isfinite(value) ? format("%.6f", value) : std::string("inf");
+}
+
+}
+
 std::string bench_table(const std::vector<BenchNet>& nets) {
-    std::string table = "net segments q converged model_ps ngspice_ps delay_error_pct\n";
+    std::string table = "net segments q converged model_ps ngspice_ps delay_error_pct energy_q energy_converged "
+                        "model_wire_pj ngspice_wire_pj split_error_pct wire_fraction_pct ngspice_wire_fraction_pct "
+                        "lumped_error_pct\n";
     for (const BenchNet& net : nets) {
-        char line[240];
-        std::snprintf(line, sizeof line, "%s %d %d %s %.3f %.3f %.3f\n", net.name.c_str(), net.segments, net.order,
-                      net.converged ? "yes" : "no", net.model_delay * 1e12, net.spice_delay * 1e12, net.error_pct);
+        char line[400];
+        std::snprintf(line, sizeof line, "%s %d %d %s %.3f %.3f %.3f %d %s %s %.6f %s %.3f %.3f %.1f\n",
+                      net.name.c_str(), net.segments, net.order, net.converged ? "yes" : "no", net.model_delay * 1e12,
+                      net.spice_delay * 1e12, net.error_pct, net.energy_order, net.energies_converged ? "yes" : "no",
+                      figure(net.model_wire * 1e12).c_str(), net.spice_wire * 1e12, figure(net.split_error_pct).c_str(),
+                      100 * net.wire_fraction, 100 * net.spice_wire_fraction, net.lumped_error_pct);
         table += line;
     }
     return table;
+}
+
+std::string energy_table(const std::vector<BenchNet>& nets) {
+    std::string table = "net resistor model_pj ngspice_pj energy_error_pct\n";
+    for (const BenchNet& net : nets)
+        for (const BenchResistor& resistor : net.resistors)
+            table += net.name + " " + resistor.name + " " + figure(resistor.model * 1e12) + " " +
+                     format("%.6f", resistor.spice * 1e12) + " " + figure(resistor.error_pct) + "\n";
+    return table;
+}
+
+std::string bench_figures(const std::vector<BenchNet>& nets) {
+    std::string lines;
+    for (const BenchNet& net : nets) {
+        for (double error : net.delay_errors)
+            lines += "delay_error_pct = " + figure(error) + "\n";
+        for (const BenchResistor& resistor : net.resistors)
+            lines += "energy_error_pct = " + figure(resistor.error_pct) + "\n";
+        lines += "split_error_pct = " + figure(net.split_error_pct) + "\n";
+    }
+    return lines;
 }
 
 double bench_delay(const Reduction& reduction, const NodeReduction& node) {
@@ -206,54 +354,145 @@ double delay_error_pct(double model, double spice) {
     return 100 * std::abs(model - spice) / std::max(spice, delay_floor);
 }
 
+std::vector<double> bench_energies(const Reduction& reduction) {
+    if (reduction.energies_converged || reduction.order == 0)
+        return reduction.energies;
+    return std::vector<double>(reduction.energies.size(), std::numeric_limits<double>::infinity());
+}
+
+double energy_error_pct(double model, double spice) {
+    if (!std::isfinite(model))
+        return std::numeric_limits<double>::infinity();
+    return 100 * std::abs(model - spice) / std::max(spice, energy_floor);
+}
+
+
 std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& log) {
     fs::path lef = technology_lef(options.library_folder, options.res, options.cap);
     std::string corner = rc_corner_name(options.res, options.cap);
     auto layers = read_technology_lef(lef);
     auto wires = read_wire_cases(options.cases, options.vdd);
     for (const Wire& wire : wires)
-        if (!layers.count(wire.layer))
+        if (wire.spef.empty() && !layers.count(wire.layer))
             throw std::runtime_error(options.cases.string() + ": net " + wire.name + " names layer " + wire.layer +
                                      ", which " + lef.string() + " does not have");
 
     // models, one net after another
+    struct Planned {
+        Network network;
+        Reduction reduction;
+        int own = -1;
+        int fine = -1;
+    };
     std::vector<BenchNet> nets;
+    std::vector<Planned> planned;
     std::vector<Job> jobs;
     fs::path deck = options.decks / "wire_step.sp";
     for (std::size_t i = 0; i < wires.size(); ++i) {
         const Wire& wire = wires[i];
-        const RoutingLayer& layer = layers.at(wire.layer);
-        WireModel model = model_wire(layer, wire);
         BenchNet net;
         net.name = wire.name;
-        net.segments = model.segmentation.segments;
-        const NodeReduction& far = model.reduction.nodes.front();
+        Planned plan;
+        std::string heading = wire_heading(wire, corner);
+        if (wire.spef.empty()) {
+            const RoutingLayer& layer = layers.at(wire.layer);
+            WireModel model = model_wire(layer, wire);
+            plan.network = model.network;
+            plan.reduction = model.reduction;
+            net.segments = model.segmentation.segments;
+            log += wire_report(plan.network, plan.reduction, &model.segmentation, heading);
+
+            // the finely divided line
+            Network fine = ladder(layer, wire, model.segmentation.segments, reference_sections);
+            plan.fine = static_cast<int>(jobs.size());
+            jobs.push_back({"wire-" + corner + "-" + wire.name + "-fine",
+                            step_deck(fine, deck, options.temp, "wire step " + wire.name + " " + corner,
+                                      EnergyMeasure::wire),
+                            step_names(fine, EnergyMeasure::wire), 1, 1});
+        } else {
+            plan.network = spef_wire(wire);
+            plan.reduction = reduce(plan.network);
+            log += wire_report(plan.network, plan.reduction, nullptr, heading);
+        }
+
+        // the model's own network
+        plan.own = static_cast<int>(jobs.size());
+        jobs.push_back({"wire-" + corner + "-" + wire.name,
+                        step_deck(plan.network, deck, options.temp, "wire energies " + wire.name + " " + corner,
+                                  EnergyMeasure::each),
+                        step_names(plan.network, EnergyMeasure::each), 1, 1});
+
+        const Reduction& reduction = plan.reduction;
+        const NodeReduction& far = reduction.nodes.front();
         net.order = far.order;
         net.converged = far.converged;
-        net.model_delay = bench_delay(model.reduction, far);
+        net.model_delay = bench_delay(reduction, far);
+        net.energy_order = reduction.order;
+        net.energies_converged = reduction.energies_converged;
+        if (reduction.order == 0)
+            log += "net " + wire.name + ": no usable order, so its q = 1 model is judged\n";
+        for (const NodeReduction& node : reduction.nodes)
+            if (!node.converged && reduction.order != 0)
+                log += "net " + wire.name + ": node " + plan.network.nodes[node.node] + " did not converge, so its figure is inf\n";
+        if (!reduction.energies_converged && reduction.order != 0)
+            log += "net " + wire.name + ": the energies did not converge, so their figures are inf\n";
         nets.push_back(net);
-        log += wire_report(model.network, model.reduction, &model.segmentation, wire_heading(wire, corner));
-        if (model.reduction.order == 0 && !far.converged)
-            log += "net " + wire.name + ": unstable at every order, so its q = 1 model is judged\n";
-        else if (!far.converged)
-            log += "net " + wire.name + ": the far node did not converge, so its figure is inf\n";
-
-        // the finely divided line
-        Network fine = ladder(layer, wire, model.segmentation.segments, reference_sections);
-        jobs.push_back({"wire-" + corner + "-" + wire.name,
-                        step_deck(fine, deck, options.temp, "wire step " + wire.name + " " + corner), {"delay0"}, 1, 1});
+        planned.push_back(std::move(plan));
         std::cerr << "icorra wire bench: " << corner << ": " << i + 1 << " of " << wires.size() << " nets modelled\n";
     }
 
-    // ngspice on the finely divided lines
+    // ngspice on the model's networks and the finely divided lines
     Pool pool(options.build / "run" / ("wire-" + corner), options.build / "cache",
               options.jobs > 0 ? options.jobs : available_cores());
     auto outcomes = pool.run(jobs);
     for (std::size_t i = 0; i < nets.size(); ++i) {
-        if (!outcomes[i].output.missing[0].empty())
-            throw std::runtime_error(jobs[i].name + ": the far node never crossed half the step");
-        nets[i].spice_delay = outcomes[i].output.points[0].at("delay0");
-        nets[i].error_pct = delay_error_pct(nets[i].model_delay, nets[i].spice_delay);
+        BenchNet& net = nets[i];
+        const Planned& plan = planned[i];
+        const Network& network = plan.network;
+        const Reduction& reduction = plan.reduction;
+        auto measured = [&](int job, const std::string& name) {
+            const Output& output = outcomes[job].output;
+            if (output.missing[0].count(name))
+                throw std::runtime_error(jobs[job].name + ": ngspice measured no " + name);
+            return output.points[0].at(name);
+        };
+
+        // delays against the finely divided line, or a SPEF net's own network
+        for (std::size_t n = 0; n < reduction.nodes.size(); ++n) {
+            double spice = measured(plan.fine >= 0 ? plan.fine : plan.own, "delay" + std::to_string(n));
+            double error = delay_error_pct(bench_delay(reduction, reduction.nodes[n]), spice);
+            net.delay_errors.push_back(error);
+            if (n == 0) {
+                net.spice_delay = spice;
+                net.error_pct = error;
+            }
+        }
+
+        // each resistor on the model's own network
+        std::vector<double> energies = bench_energies(reduction);
+        double own_wire = 0;
+        for (std::size_t k = 0; k < network.branches.size(); ++k) {
+            BenchResistor resistor;
+            resistor.name = network.branches[k].name;
+            resistor.model = energies[k];
+            resistor.spice = measured(plan.own, "energy" + std::to_string(k));
+            resistor.error_pct = energy_error_pct(resistor.model, resistor.spice);
+            if (k > 0)
+                own_wire += resistor.spice;
+            net.resistors.push_back(resistor);
+        }
+
+        // the wire's energy against the finely divided line
+        net.model_wire = split_energy(network, energies).wire;
+        net.spice_wire = plan.fine >= 0 ? measured(plan.fine, "wire_energy") : own_wire;
+        net.split_error_pct = energy_error_pct(net.model_wire, net.spice_wire);
+
+        // the lumped estimate against ngspice's driver energy
+        Split split = split_energy(network, reduction.energies);
+        net.wire_fraction = split.wire_fraction();
+        net.spice_driver = plan.fine >= 0 ? measured(plan.fine, "driver_energy") : net.resistors.front().spice;
+        net.spice_wire_fraction = net.spice_wire / (net.spice_wire + net.spice_driver);
+        net.lumped_error_pct = 100 * (split.lumped_driver - net.spice_driver) / net.spice_driver;
     }
     std::cerr << "icorra wire bench: " << corner << ": " << nets.size() << " of " << nets.size() << " nets simulated\n";
     return nets;

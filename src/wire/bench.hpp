@@ -14,15 +14,25 @@ namespace icorra::wire {
 
 namespace fs = std::filesystem;
 
-// [[net]] tables with name, layer, length_um, driver_ohm, load_ff and an optional width_um
+// [[net]] tables with name, layer, length_um, driver_ohm, load_ff and an optional width_um, or with
+// name, spef, net and driver_ohm for a net read from a SPEF file
 std::vector<Wire> read_wire_cases(const fs::path& file, double amplitude);
 
 // R, L and C lines of a network, each element numbered after its branch or node
 std::string spice_elements(const Network& network);
 
+// What a step deck integrates besides the delays: nothing, each resistor's i²R as energy0,
+// energy1 and so on by branch, or the driver's as driver_energy and the sum over every other
+// branch as wire_energy.
+enum class EnergyMeasure { none, each, wire };
+
 // decks/wire_step.sp on a network: the step rising in 1 fs and the 50% delay of each reported
 // node, measured as delay0, delay1 and so on
-std::string step_deck(const Network& network, const fs::path& deck, double temp, const std::string& title);
+std::string step_deck(const Network& network, const fs::path& deck, double temp, const std::string& title,
+                      EnergyMeasure energy = EnergyMeasure::none);
+
+// the names that a step deck measures
+std::vector<std::string> step_names(const Network& network, EnergyMeasure energy);
 
 struct WireModel {
     Network network;
@@ -31,6 +41,9 @@ struct WireModel {
 };
 
 WireModel model_wire(const RoutingLayer& layer, const Wire& wire);
+
+// a net of the bench read from its SPEF file, with its driver resistance ahead of the driver pin
+Network spef_wire(const Wire& wire);
 
 // the layer, length, driver, load and RC corner of a wire, on one line
 std::string wire_heading(const Wire& wire, const std::string& corner);
@@ -51,6 +64,15 @@ struct BenchOptions {
     int jobs = 0;
 };
 
+struct BenchResistor {
+    std::string name;
+    double model = 0;
+    double spice = 0;
+    double error_pct = 0;
+};
+
+// A SPEF net is its own reference, so its segments are 0 and its delay and split come from its
+// own network. Each delay is of a reported node, the far end of a layer wire.
 struct BenchNet {
     std::string name;
     int segments = 0;
@@ -59,10 +81,27 @@ struct BenchNet {
     double model_delay = 0;
     double spice_delay = 0;
     double error_pct = 0;
+    std::vector<double> delay_errors;
+    int energy_order = 0;
+    bool energies_converged = false;
+    std::vector<BenchResistor> resistors;
+    double model_wire = 0;
+    double spice_wire = 0;
+    double spice_driver = 0;
+    double split_error_pct = 0;
+    double wire_fraction = 0;
+    double spice_wire_fraction = 0;
+    double lumped_error_pct = 0;
 };
 
 // one line a net, as build/wire/CORNER/bench.txt holds it
 std::string bench_table(const std::vector<BenchNet>& nets);
+
+// one line a resistor, as build/wire/CORNER/energies.txt holds it
+std::string energy_table(const std::vector<BenchNet>& nets);
+
+// the figures that signoff reads, one "name = value" line each
+std::string bench_figures(const std::vector<BenchNet>& nets);
 
 // A node's converged delay. A node that did not converge gives infinity, except on a net whose
 // driver's current has no stable order, where the q = 1 figure stands so that a planted fault in
@@ -71,6 +110,14 @@ double bench_delay(const Reduction& reduction, const NodeReduction& node);
 
 // 100·|model − ngspice| / max(ngspice, 40 ps) against the finely divided line
 double delay_error_pct(double model, double spice);
+
+// 100·|model − ngspice| / max(ngspice, 0.4 pJ), of a resistor or of a net's wire
+double energy_error_pct(double model, double spice);
+
+// The energies that the bench judges: those of the driver's order when it converged, of q = 1
+// when no order was usable, and infinity where usable orders never agreed.
+std::vector<double> bench_energies(const Reduction& reduction);
+
 
 std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& log);
 

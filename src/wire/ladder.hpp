@@ -8,6 +8,7 @@
 
 namespace icorra::wire {
 
+// A net of a layer, or one read from a SPEF file, which brings its own wire and loads.
 struct Wire {
     std::string name;
     std::string layer;
@@ -16,6 +17,8 @@ struct Wire {
     double driver_ohm = 0;
     double load_farad = 0;
     double amplitude = 0;
+    std::string spef;
+    std::string spef_net;
 };
 
 inline constexpr int sections_per_segment = 5;

@@ -18,26 +18,15 @@ namespace icorra::wire {
 
 namespace {
 
-constexpr int ground = -1;
-
-struct Part {
-    std::string name;
-    char kind = 0;
-    int from = ground;
-    int to = ground;
-    double value = 0;
-};
-
 struct Link {
     int part = 0;
     int node = 0;
 };
 
+// the parts of a SPICE netlist, with the names of its nodes by key
 struct Netlist {
-    std::vector<std::string> nodes;
+    Parts parts;
     std::map<std::string, int> numbers;
-    std::vector<Part> parts;
-    int driver = -1;
 };
 
 [[noreturn]] void fail(const std::string& source, const std::string& what) {
@@ -108,14 +97,14 @@ std::optional<double> step_amplitude(const std::string& name, const std::vector<
 int node_number(Netlist& netlist, const std::string& name) {
     std::string key = lowered(name);
     if (key == "0" || key == "gnd")
-        return ground;
-    auto [found, added] = netlist.numbers.emplace(key, static_cast<int>(netlist.nodes.size()));
+        return ground_node;
+    auto [found, added] = netlist.numbers.emplace(key, static_cast<int>(netlist.parts.nodes.size()));
     if (added)
-        netlist.nodes.push_back(name);
+        netlist.parts.nodes.push_back(name);
     return found->second;
 }
 
-Netlist read_parts(const std::string& text, const std::string& source) {
+Parts read_parts(const std::string& text, const std::string& source) {
     Netlist netlist;
     std::map<std::string, int> first_lines;
     std::istringstream stream(text);
@@ -147,8 +136,8 @@ Netlist read_parts(const std::string& text, const std::string& source) {
         auto [first, fresh] = first_lines.emplace(card, number);
         if (!fresh)
             refuse("element " + name + " repeats the name given on line " + std::to_string(first->second));
-        if (kind == 'v' && netlist.driver >= 0)
-            refuse(name + " is a second source after " + netlist.parts[netlist.driver].name);
+        if (kind == 'v' && !netlist.parts.driver.empty())
+            refuse(name + " is a second source after " + netlist.parts.driver);
 
         // shape
         if (words.size() < 4)
@@ -173,23 +162,27 @@ Netlist read_parts(const std::string& text, const std::string& source) {
 
         // topology
         Part part{name, kind, node_number(netlist, words[1]), node_number(netlist, words[2]), *value};
-        if (kind == 'v' && (part.from == ground || part.to != ground))
+        if (kind == 'v' && (part.from == ground_node || part.to != ground_node))
             refuse(name + " must drive a node against ground, written " + name + " node 0");
-        if (kind == 'c' && (part.from == ground) == (part.to == ground))
+        if (kind == 'c' && (part.from == ground_node) == (part.to == ground_node))
             refuse(name + " must run from a node to ground");
-        if (kind == 'c' && part.from == ground)
+        if (kind == 'c' && part.from == ground_node)
             std::swap(part.from, part.to);
-        if ((kind == 'r' || kind == 'l') && (part.from == ground || part.to == ground))
+        if ((kind == 'r' || kind == 'l') && (part.from == ground_node || part.to == ground_node))
             refuse(name + " runs to ground, where a branch of the tree joins two nodes");
 
-        if (kind == 'v')
-            netlist.driver = static_cast<int>(netlist.parts.size());
-        netlist.parts.push_back(part);
+        if (kind != 'v') {
+            netlist.parts.parts.push_back(part);
+            continue;
+        }
+        netlist.parts.driver = name;
+        netlist.parts.root = part.from;
+        netlist.parts.amplitude = part.value;
     }
 
-    if (netlist.driver < 0)
+    if (netlist.parts.driver.empty())
         fail(source, "no V source drives the tree");
-    return netlist;
+    return std::move(netlist.parts);
 }
 
 }
@@ -201,11 +194,13 @@ Network read_network(const std::filesystem::path& file) {
 }
 
 Network parse_network(const std::string& text, const std::string& source) {
-    Netlist netlist = read_parts(text, source);
-    const std::vector<Part>& parts = netlist.parts;
-    const std::vector<std::string>& names = netlist.nodes;
-    const Part& driver = parts[netlist.driver];
-    int root = driver.from;
+    return build_network(read_parts(text, source), std::filesystem::path(source).stem().string(), source);
+}
+
+Network build_network(const Parts& tree, const std::string& name, const std::string& source) {
+    const std::vector<Part>& parts = tree.parts;
+    const std::vector<std::string>& names = tree.nodes;
+    int root = tree.root;
 
     // capacitance and series parts at each node
     std::vector<double> capacitance(names.size());
@@ -248,12 +243,12 @@ Network parse_network(const std::string& text, const std::string& source) {
 
     for (const Part& part : parts)
         for (int node : {part.from, part.to})
-            if (node != ground && !reached[node])
+            if (node != ground_node && !reached[node])
                 fail(source, "node " + names[node] + " of " + part.name + " floats, with no path to the source node " +
                                  names[root]);
 
     if (children[root].size() != 1)
-        fail(source, driver.name + " drives " + std::to_string(children[root].size()) + " branches at node " +
+        fail(source, tree.driver + " drives " + std::to_string(children[root].size()) + " branches at node " +
                          names[root] + ", where the driver must be the only one");
 
     // fold bare nodes into the branch through them
@@ -285,8 +280,8 @@ Network parse_network(const std::string& text, const std::string& source) {
     };
 
     Network network;
-    network.name = std::filesystem::path(source).stem().string();
-    network.amplitude = driver.value;
+    network.name = name;
+    network.amplitude = tree.amplitude;
     network.nodes.push_back(names[root]);
     network.capacitance.push_back(0);
 

@@ -4,8 +4,36 @@
 
 #include <filesystem>
 #include <string>
+#include <vector>
 
 namespace icorra::wire {
+
+inline constexpr int ground_node = -1;
+
+// A resistor ('r') or an inductor ('l') joins two nodes, and a capacitor ('c') runs from a node to
+// ground. Nodes are numbered into the names of Parts.
+struct Part {
+    std::string name;
+    char kind = 0;
+    int from = ground_node;
+    int to = ground_node;
+    double value = 0;
+};
+
+// The elements of a tree and the step that drives it at the root node. Every value is positive.
+struct Parts {
+    std::vector<std::string> nodes;
+    std::vector<Part> parts;
+    int root = 0;
+    std::string driver;
+    double amplitude = 0;
+};
+
+// The tree of the parts, oriented away from the root and numbered depth first, the first child of
+// each node first, with each node that holds no capacitance folded into the series branch through
+// it. Its leaves are reported. Loops, floating nodes, a load on the root and a bare node that
+// cannot fold throw with source.
+Network build_network(const Parts& parts, const std::string& name, const std::string& source);
 
 Network read_network(const std::filesystem::path& file);
 

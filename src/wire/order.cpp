@@ -18,6 +18,19 @@ bool delays_agree(const std::vector<double>& first, const std::vector<double>& s
     return true;
 }
 
+bool energies_agree(const OrderFigures& first, const OrderFigures& second) {
+    if (first.energies.size() != second.energies.size())
+        return false;
+    auto within = [](double one, double other, double relative, double absolute) {
+        return std::isfinite(one) && std::isfinite(other) &&
+               std::abs(one - other) <= std::max(relative * std::abs(other), absolute);
+    };
+    for (std::size_t i = 0; i < first.energies.size(); ++i)
+        if (!within(first.energies[i], second.energies[i], energy_relative, energy_absolute))
+            return false;
+    return within(first.total, second.total, total_relative, 0);
+}
+
 void OrderSearch::offer(const OrderFigures& current) {
     if (!open_)
         return;
@@ -29,12 +42,13 @@ void OrderSearch::offer(const OrderFigures& current) {
     if (current.singular)
         return close(waiting_ > 0 && order == waiting_ + 1);
     if (current.usable) {
-        if (waiting_ > 0 && delays_agree(waiting_delays_, current.delays))
+        if (waiting_ > 0 && delays_agree(waiting_figures_.delays, current.delays) &&
+            energies_agree(waiting_figures_, current))
             return close(true);
         if (order > limit_)
             return close(false);
         waiting_ = order;
-        waiting_delays_ = current.delays;
+        waiting_figures_ = current;
     }
     if (next_ > limit_ + 1)
         close(false);

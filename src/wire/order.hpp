@@ -5,11 +5,14 @@
 
 namespace icorra::wire {
 
-// what the order rule needs of one order q
+// What the order rule needs of one order q: a node's delay, or the driver's branch energies and
+// their total.
 struct OrderFigures {
     bool usable = false;
     bool singular = false;
     std::vector<double> delays;
+    std::vector<double> energies = {};
+    double total = 0;
 };
 
 // With converged false, order is the last usable one, and 0 means that none was usable.
@@ -21,11 +24,17 @@ struct OrderChoice {
 inline constexpr int order_limit = 20;
 inline constexpr double delay_relative = 0.005;
 inline constexpr double delay_absolute = 0.2e-12;
+inline constexpr double energy_relative = 0.005;
+inline constexpr double energy_absolute = 0.002e-12;
+inline constexpr double total_relative = 1e-4;
 
 // An infinite delay, of a model that never crosses, agrees with nothing.
 bool delays_agree(const std::vector<double>& first, const std::vector<double>& second);
 
-// The least usable q whose delays agree with the next usable order's, or whose next order has a
+// each energy within 0.5% or 0.002 pJ of the next order's, and the total within 0.01%
+bool energies_agree(const OrderFigures& first, const OrderFigures& second);
+
+// The least usable q whose figures agree with the next usable order's, or whose next order has a
 // singular Hankel system. Figures are offered order by order from q = 1, up to limit + 1 for the
 // comparison of the last one, so that several searches can share the moments of each order.
 class OrderSearch {
@@ -44,7 +53,7 @@ private:
     int waiting_ = 0;
     bool converged_ = false;
     bool open_ = true;
-    std::vector<double> waiting_delays_;
+    OrderFigures waiting_figures_;
 };
 
 OrderChoice choose_order(int limit, const std::function<OrderFigures(int)>& figures);

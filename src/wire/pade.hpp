@@ -23,6 +23,13 @@ struct Model {
 
 inline int pade_digits(int order) { return 32 + 8 * order; }
 
+// poles this close, relative to the larger, are one repeated pole
+inline constexpr double repeated_pole_relative = 1e-9;
+
+// ∫ h(t)² dt of the signal whose transform is N(s) / D(s), D monic and of higher degree than N,
+// coefficients lowest first
+double square_integral(const std::vector<double>& numerator, const std::vector<double>& denominator, int digits);
+
 // moments[k][i] of each branch current by equations (10) to (12)
 std::vector<std::vector<double>> branch_moments(const Network& network, int count, int digits);
 
@@ -39,6 +46,10 @@ public:
 
     Model driver() const;
     Model voltage(int node) const;
+
+    // each branch's resistor energy in joules on the driver's poles, by Theorem 2; empty where the
+    // driver's Hankel system is singular
+    std::vector<double> energies() const;
 
 private:
     struct Values;

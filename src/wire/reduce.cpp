@@ -24,14 +24,15 @@ int order_cap(const Network& network, int limit) {
 }
 
 bool Reduction::converged() const {
-    return std::all_of(nodes.begin(), nodes.end(), [](const NodeReduction& node) { return node.converged; });
+    return energies_converged &&
+           std::all_of(nodes.begin(), nodes.end(), [](const NodeReduction& node) { return node.converged; });
 }
 
 Reduction reduce(const Network& network, int limit) {
     network.validate();
     Reduction reduction;
     reduction.limit = order_cap(network, limit);
-    std::map<int, Model> drivers;
+    OrderSearch driver_search(reduction.limit);
     std::vector<OrderSearch> searches(network.reported.size(), OrderSearch(reduction.limit));
     for (int node : network.reported) {
         NodeReduction result;
@@ -39,13 +40,39 @@ Reduction reduce(const Network& network, int limit) {
         reduction.nodes.push_back(result);
     }
 
-    // every open node offered the same order, on one set of moments
+    // every open search offered the same order, on one set of moments
+    Model first_driver;
+    std::vector<double> first_energies;
     for (int order = 1;; ++order) {
-        bool open = std::any_of(searches.begin(), searches.end(), [](const OrderSearch& search) { return search.open(); });
-        if (!open && order > 1)
+        bool open = driver_search.open() ||
+                    std::any_of(searches.begin(), searches.end(), [](const OrderSearch& search) { return search.open(); });
+        if (!open)
             break;
         OrderMoments moments(network, order, pade_digits(order));
-        drivers[order] = moments.driver();
+
+        // the driver and the energies on its poles
+        if (driver_search.open()) {
+            Model driver = moments.driver();
+            OrderFigures figures{usable(driver), driver.singular, {}};
+            if (driver.solved && (figures.usable || order == 1))
+                figures.energies = moments.energies();
+            for (double energy : figures.energies)
+                figures.total += energy;
+
+            // an order that cannot give every energy cannot be reported
+            if (!std::isfinite(figures.total))
+                figures.usable = false;
+            driver_search.offer(figures);
+            if (order == 1) {
+                first_driver = driver;
+                first_energies = figures.energies;
+            }
+            if (driver_search.choice().order == order) {
+                reduction.driver = driver;
+                reduction.energies = figures.energies;
+            }
+        }
+
         for (std::size_t i = 0; i < searches.size(); ++i) {
             if (!searches[i].open())
                 continue;
@@ -73,28 +100,13 @@ Reduction reduce(const Network& network, int limit) {
             result.delay = std::numeric_limits<double>::infinity();
     }
 
-    // the driver's order
-    int reach = 1;
-    for (const NodeReduction& result : reduction.nodes)
-        reach = std::max(reach, result.order);
-    auto driver = [&](int order) -> const Model& {
-        auto found = drivers.find(order);
-        if (found == drivers.end())
-            found = drivers.emplace(order, driver_model(network, order, pade_digits(order))).first;
-        return found->second;
-    };
-    std::vector<int> candidates;
-    for (int order = std::min(reach, reduction.limit); order >= 1; --order)
-        candidates.push_back(order);
-    for (int order = reach + 1; order <= reduction.limit; ++order)
-        candidates.push_back(order);
-    reduction.driver = driver(1);
-    for (int order : candidates)
-        if (usable(driver(order))) {
-            reduction.order = order;
-            reduction.driver = driver(order);
-            break;
-        }
+    OrderChoice choice = driver_search.choice();
+    reduction.order = choice.order;
+    reduction.energies_converged = choice.converged;
+    if (choice.order == 0) {
+        reduction.driver = first_driver;
+        reduction.energies = first_energies;
+    }
     return reduction;
 }
 

@@ -21,13 +21,16 @@ struct NodeReduction {
     double elmore = 0;
 };
 
-// Until the branch energies give the driver's current an order rule of its own, its model takes
-// the highest order of the reported nodes, or the nearest stable order below, else above, that.
-// Order 0 means that no order up to the limit was stable, and the driver then holds its q = 1 model.
+// The driver's current and the branch energies on its poles take their own order by the rule on
+// every energy and their total. An order is usable when the driver's model is stable and every
+// energy is finite. Order 0 means that no order up to the limit was usable, and the driver then
+// holds its q = 1 model and energies. Unconverged, order and energies are the last usable ones.
 struct Reduction {
     int limit = 0;
     int order = 0;
+    bool energies_converged = false;
     Model driver;
+    std::vector<double> energies;
     std::vector<NodeReduction> nodes;
     bool converged() const;
 };

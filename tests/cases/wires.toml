@@ -161,3 +161,10 @@ layer = "met5"
 length_um = 5000
 driver_ohm = 3000
 load_ff = 10
+
+# a branching met2 and met3 net read from SPEF, which holds no driver
+[[net]]
+name = "spef_bench_tree_500"
+spef = "tests/cases/spef/bench_net.spef"
+net = "bench_tree"
+driver_ohm = 500

@@ -18,8 +18,8 @@ average_ms() {
     echo $(( ($(date +%s%N) - started) / count / 1000 ))
 }
 
-# the model, and the ngspice deck of the same network
-"$icorra" wire --netlist $net --deck "$work/reference.sp" > "$work/model.txt"
+# the model, and the ngspice decks of the same network
+"$icorra" wire --netlist $net --deck "$work/reference.sp" --energy-deck "$work/energies.sp" > "$work/model.txt"
 node=$(sed -n 's/^node \([^:]*\):.*/\1/p' "$work/model.txt")
 model_ps=$(sed -n 's/^node [^:]*: q [0-9]*, 50% delay \([0-9.]*\) ps.*/\1/p' "$work/model.txt")
 model_us=$(average_ms $runs "$icorra" wire --netlist $net)
@@ -46,3 +46,21 @@ for run in reference loose; do
 done
 printf 'ngspice_start_up - - %.2f -\n' "$(echo "$start_up_us / 1000" | bc -l)"
 echo "node $node"
+
+# each resistor's energy against ngspice's integral of i*i*R on the same network, as the bench takes it
+energies_us=$(average_ms 5 ngspice -b "$work/energies.sp")
+awk '$1 ~ /^energy[0-9]+$/ && $2 == "=" { print substr($1, 7), $3 }' "$work/out.txt" > "$work/spice_energies.txt"
+awk '/^resistor energies/ { on = 1; next } /^node / { on = 0 } on { print NR, $2 }' "$work/model.txt" > "$work/model_energies.txt"
+[ "$(wc -l < "$work/spice_energies.txt")" -gt 0 ] && \
+  [ "$(wc -l < "$work/spice_energies.txt")" = "$(wc -l < "$work/model_energies.txt")" ] || \
+  { echo "tree500 benchmark: ngspice and icorra give unequal counts of resistor energies" >&2; exit 1; }
+worst=$(paste "$work/model_energies.txt" "$work/spice_energies.txt" | awk '
+  { model = $2 * 1e-12; spice = $4; floor = spice > 0.4e-12 ? spice : 0.4e-12
+    error = 100 * (model > spice ? model - spice : spice - model) / floor
+    if (error > worst) worst = error }
+  END { printf "%.3f", worst }')
+printf 'energy run resistors worst_error_pct wall_ms ratio\n'
+printf 'icorra_q_%s %s %s %.2f 1\n' "$(sed -n 's/^energies at q \([0-9]*\) .*/\1/p' "$work/model.txt")" \
+    "$(wc -l < "$work/model_energies.txt")" "$worst" "$(echo "$model_us / 1000" | bc -l)"
+printf 'ngspice_energies %s - %.2f %.1f\n' "$(wc -l < "$work/spice_energies.txt")" "$(echo "$energies_us / 1000" | bc -l)" \
+    "$(echo "$energies_us / $model_us" | bc -l)"

@@ -1,0 +1,218 @@
+#include "wire/spef_net.hpp"
+
+#include "wire/netlist.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+#include <set>
+#include <stdexcept>
+
+namespace icorra::wire {
+
+namespace {
+
+bool drives(const SpefPin& pin) {
+    return pin.port ? pin.direction == 'I' : pin.direction == 'O';
+}
+
+std::string at_line(int line) {
+    return " (line " + std::to_string(line) + ")";
+}
+
+}
+
+Coupling grounded_coupling(const SpefNet& net) {
+    Coupling coupling;
+    for (const SpefCapacitor& capacitor : net.capacitors)
+        if (capacitor.coupling()) {
+            ++coupling.count;
+            coupling.capacitance += capacitor.value;
+        }
+    return coupling;
+}
+
+Network spef_network(const SpefNet& net, double driver_ohm, double amplitude, const std::string& source) {
+    std::string where = "net " + net.name + " of " + source;
+    auto fail = [&](const std::string& what) { throw std::runtime_error(where + " " + what); };
+    if (!(driver_ohm > 0) || !std::isfinite(driver_ohm))
+        fail("holds no driver; give its driver resistance");
+
+    // driver and load pins
+    const SpefPin* driver = nullptr;
+    std::vector<const SpefPin*> loads;
+    for (const SpefPin& pin : net.pins) {
+        if (!drives(pin)) {
+            loads.push_back(&pin);
+            continue;
+        }
+        if (driver)
+            fail("has two driver pins, " + driver->name + at_line(driver->line) + " and " + pin.name +
+                 at_line(pin.line));
+        driver = &pin;
+    }
+    if (!driver)
+        fail("has no driver pin, neither an *I pin of direction O nor a *P port of direction I");
+    if (loads.empty())
+        fail("has no load pin");
+
+    // nodes on the net
+    std::set<std::string> on_net;
+    for (const SpefElement& element : net.resistors)
+        on_net.insert({element.from, element.to});
+    for (const SpefElement& element : net.inductors)
+        on_net.insert({element.from, element.to});
+    for (const SpefCapacitor& capacitor : net.capacitors)
+        if (!capacitor.coupling())
+            on_net.insert(capacitor.node);
+    for (const SpefPin& pin : net.pins)
+        if (!on_net.count(pin.name))
+            fail("connects " + pin.name + at_line(pin.line) +
+                 ", which is on no resistor, inductor or grounded capacitor of the net");
+
+    // a source node whose name the net does not use
+    std::string root = "source";
+    while (on_net.count(root))
+        root += "_";
+
+    Parts tree;
+    tree.nodes.push_back(root);
+    tree.driver = "the source";
+    tree.amplitude = amplitude;
+    std::map<std::string, int> numbers;
+    auto number = [&](const std::string& node) {
+        auto [found, added] = numbers.emplace(node, static_cast<int>(tree.nodes.size()));
+        if (added)
+            tree.nodes.push_back(node);
+        return found->second;
+    };
+    tree.parts.push_back({"driver", 'r', 0, number(driver->name), driver_ohm});
+
+    // the wire
+    auto refuse = [&](int line, const std::string& element, const std::string& what) {
+        throw std::runtime_error(source + ": line " + std::to_string(line) + ": " + element + " of net " + net.name +
+                                 " " + what);
+    };
+    for (const SpefElement& resistor : net.resistors) {
+        if (!(resistor.value > 0))
+            refuse(resistor.line, "resistor " + resistor.id, "must be positive");
+        tree.parts.push_back({"R" + resistor.id, 'r', number(resistor.from), number(resistor.to), resistor.value});
+    }
+    for (const SpefElement& inductor : net.inductors) {
+        if (!(inductor.value > 0))
+            refuse(inductor.line, "inductor " + inductor.id, "must be positive");
+        tree.parts.push_back({"L" + inductor.id, 'l', number(inductor.from), number(inductor.to), inductor.value});
+    }
+    for (const SpefCapacitor& capacitor : net.capacitors) {
+        if (capacitor.value < 0)
+            refuse(capacitor.line, "capacitor " + capacitor.id, "must not be negative");
+        std::string node = capacitor.node;
+        if (capacitor.coupling()) {
+            bool near = on_net.count(capacitor.node) > 0;
+            bool far = on_net.count(capacitor.other) > 0;
+            if (near && far)
+                refuse(capacitor.line, "capacitor " + capacitor.id,
+                       "joins " + capacitor.node + " and " + capacitor.other + ", two nodes of the net");
+            if (!near && !far)
+                refuse(capacitor.line, "coupling capacitor " + capacitor.id, "touches no node of the net");
+            node = near ? capacitor.node : capacitor.other;
+        }
+        tree.parts.push_back({"C" + capacitor.id, 'c', number(node), ground_node, capacitor.value});
+    }
+
+    Network network = build_network(tree, net.name, source + ": net " + net.name);
+
+    // the load pins are reported
+    network.reported.clear();
+    for (const SpefPin* load : loads) {
+        auto found = std::find(network.nodes.begin(), network.nodes.end(), load->name);
+        if (found == network.nodes.end())
+            fail("connects " + load->name + at_line(load->line) +
+                 ", which holds no capacitance and folds into a series branch, so it cannot be reported");
+        network.reported.push_back(static_cast<int>(found - network.nodes.begin()));
+    }
+    network.validate();
+    return network;
+}
+
+Spef network_spef(const Network& network, const std::string& design, const std::string& driver_pin,
+                  const std::vector<std::string>& load_pins) {
+    network.validate();
+    std::string where = "network " + network.name;
+    if (load_pins.size() != network.reported.size())
+        throw std::runtime_error(where + " reports " + std::to_string(network.reported.size()) + " nodes, where " +
+                                 std::to_string(load_pins.size()) + " load pins are named");
+
+    // pins, then the other nodes
+    std::vector<std::string> names(network.size());
+    names[1] = driver_pin;
+    for (std::size_t i = 0; i < load_pins.size(); ++i) {
+        int node = network.reported[i];
+        if (node == 1)
+            throw std::runtime_error(where + " reports node 1, where the driver pin " + driver_pin + " stands");
+        if (!names[node].empty())
+            throw std::runtime_error(where + " reports node " + network.nodes[node] + " twice");
+        names[node] = load_pins[i];
+    }
+    // the network's own names where they all read NET:NUMBER, as a net read from SPEF has them
+    std::string prefix = network.name + ":";
+    auto internal = [&](const std::string& name) {
+        return name.size() > prefix.size() && name.compare(0, prefix.size(), prefix) == 0 &&
+               name.find_first_not_of("0123456789", prefix.size()) == std::string::npos;
+    };
+    bool own = true;
+    for (int node = 2; node < network.size(); ++node)
+        own = own && (!names[node].empty() || internal(network.nodes[node]));
+    for (int node = 2; node < network.size(); ++node)
+        if (names[node].empty())
+            names[node] = own ? network.nodes[node] : prefix + std::to_string(node);
+    std::set<std::string> used(names.begin() + 1, names.end());
+    if (used.size() + 1 != names.size())
+        throw std::runtime_error(where + ": its pins and nodes need distinct names, such as u1:Y and u2:A");
+    int spare = network.size();
+    auto inner_node = [&]() {
+        while (used.count(prefix + std::to_string(spare)))
+            ++spare;
+        used.insert(prefix + std::to_string(spare));
+        return prefix + std::to_string(spare);
+    };
+
+    SpefNet net;
+    net.name = network.name;
+    auto pin = [&](const std::string& name, bool driving) {
+        SpefPin written;
+        written.name = name;
+        written.port = name.find(':') == std::string::npos;
+        written.direction = driving == written.port ? 'I' : 'O';
+        net.pins.push_back(written);
+    };
+    pin(driver_pin, true);
+    for (const std::string& load : load_pins)
+        pin(load, false);
+
+    for (int node = 1; node < network.size(); ++node) {
+        net.capacitors.push_back({std::to_string(node), names[node], "", network.capacitance[node], 0});
+        net.total_capacitance += network.capacitance[node];
+    }
+    for (std::size_t k = 1; k < network.branches.size(); ++k) {
+        const Branch& branch = network.branches[k];
+        std::string near = names[branch.parent];
+        std::string far = names[k + 1];
+        if (branch.inductance > 0) {
+            std::string inner = inner_node();
+            net.inductors.push_back({std::to_string(net.inductors.size() + 1), inner, far, branch.inductance, 0});
+            far = inner;
+        }
+        net.resistors.push_back({std::to_string(net.resistors.size() + 1), near, far, branch.resistance, 0});
+    }
+
+    Spef spef;
+    spef.design = design;
+    for (const SpefPin& written : net.pins)
+        if (written.port)
+            spef.ports.push_back(written);
+    spef.nets.push_back(net);
+    return spef;
+}
+
+}

@@ -1,0 +1,36 @@
+#pragma once
+
+#include "format/spef.hpp"
+#include "wire/network.hpp"
+
+#include <string>
+#include <vector>
+
+namespace icorra::wire {
+
+// A SPEF net holds the wire alone, so its driver's resistance comes from elsewhere. It runs from
+// the source, node 0, to the driver pin (an *I pin of direction O or a *P port of direction I),
+// which keeps its own capacitance. The other pins of *CONN are the loads and are reported in
+// their order. Each coupling capacitor is grounded at its node on the net. source names the file
+// in every error.
+Network spef_network(const SpefNet& net, double driver_ohm, double amplitude, const std::string& source);
+
+// the coupling capacitors that spef_network grounds, and their sum in farads
+struct Coupling {
+    int count = 0;
+    double capacitance = 0;
+};
+
+Coupling grounded_coupling(const SpefNet& net);
+
+// The wire of a network as the one net of a SPEF file: every branch but the driver's, the driver
+// pin at node 1 and a load pin at each reported node, in order. A pin named with the delimiter,
+// such as u1:Y, is an instance pin, and one without it a port of the design. The other nodes keep
+// their names when each reads NET:NUMBER, as in a net read from SPEF, and are otherwise named
+// NET:NUMBER after their own number. A branch with inductance passes through a node of its own
+// between its resistor and its inductor. spef_network of the net with the same driver resistance
+// gives the network back.
+Spef network_spef(const Network& network, const std::string& design, const std::string& driver_pin,
+                  const std::vector<std::string>& load_pins);
+
+}
