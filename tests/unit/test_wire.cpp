@@ -9,6 +9,7 @@
 #include "wire/order.hpp"
 #include "wire/pade.hpp"
 #include "wire/reduce.hpp"
+#include "wire_networks.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -25,37 +26,11 @@ using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
-Network single_rc(double resistance, double capacitance) {
-    Network network;
-    network.name = "single_rc";
-    network.amplitude = 1.8;
-    network.nodes = {"source", "out"};
-    network.capacitance = {0, capacitance};
-    network.branches = {{"driver", 0, resistance, 0}};
-    network.reported = {1};
-    return network;
-}
-
 // twelve nodes with branch points, unequal values and two reported leaves
 Network branching_tree() {
-    Network network;
-    network.name = "branching_tree";
-    network.amplitude = 1.8;
-    network.nodes = {"source"};
-    network.capacitance = {0};
-    const int parents[] = {0, 1, 2, 3, 2, 5, 6, 1, 8, 9, 9, 4};
-    for (int k = 0; k < 12; ++k) {
-        network.nodes.push_back("n" + std::to_string(k + 1));
-        network.capacitance.push_back((1.0 + 0.37 * ((k * 5) % 7)) * 1e-15);
-        network.branches.push_back({"r" + std::to_string(k + 1), parents[k], (50.0 + 31.0 * ((k * 3) % 11)) * (k == 0 ? 20 : 1), 0});
-    }
-    network.reported = {7, 11, 12};
-    return network;
-}
-
-const RoutingLayer& kit_layer(const std::string& name) {
-    static const auto layers = read_technology_lef(technology_lef(Kit::open().cells(), "typ", "typ"));
-    return layers.at(name);
+    return numbered_tree(
+        "branching_tree", {0, 1, 2, 3, 2, 5, 6, 1, 8, 9, 9, 4}, [](int k) { return (1.0 + 0.37 * ((k * 5) % 7)) * 1e-15; },
+        [](int k) { return (50.0 + 31.0 * ((k * 3) % 11)) * (k == 0 ? 20 : 1); }, {7, 11, 12});
 }
 
 Wire met1_wire(double length_um, double driver_ohm, double load_farad) {

@@ -8,6 +8,7 @@
 #include "wire/order.hpp"
 #include "wire/pade.hpp"
 #include "wire/reduce.hpp"
+#include "wire_networks.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -23,32 +24,11 @@ using Catch::Approx;
 
 namespace {
 
-Network single_rc(double resistance, double capacitance) {
-    Network network;
-    network.name = "single_rc";
-    network.amplitude = 1.8;
-    network.nodes = {"source", "out"};
-    network.capacitance = {0, capacitance};
-    network.branches = {{"driver", 0, resistance, 0}};
-    network.reported = {1};
-    return network;
-}
-
 // ten nodes with two branch points, unequal values of 0.2 to 0.62 pF, and a 2 kohm driver
 Network ten_node_tree() {
-    Network network;
-    network.name = "ten_node_tree";
-    network.amplitude = 1.8;
-    network.nodes = {"source"};
-    network.capacitance = {0};
-    const int parents[] = {0, 1, 2, 3, 2, 5, 6, 1, 8, 9};
-    for (int k = 0; k < 10; ++k) {
-        network.nodes.push_back("n" + std::to_string(k + 1));
-        network.capacitance.push_back((200.0 + 70.0 * ((k * 5) % 7)) * 1e-15);
-        network.branches.push_back({"r" + std::to_string(k + 1), parents[k], k == 0 ? 2000.0 : 100.0 + 37.0 * ((k * 3) % 11), 0});
-    }
-    network.reported = {4, 7, 10};
-    return network;
+    return numbered_tree(
+        "ten_node_tree", {0, 1, 2, 3, 2, 5, 6, 1, 8, 9}, [](int k) { return (200.0 + 70.0 * ((k * 5) % 7)) * 1e-15; },
+        [](int k) { return k == 0 ? 2000.0 : 100.0 + 37.0 * ((k * 3) % 11); }, {4, 7, 10});
 }
 
 // a driver and a stem into three equal arms of two sections, so that the network's modes repeat
@@ -70,11 +50,6 @@ Network symmetric_tree() {
     }
     network.reported = {3, 5, 7};
     return network;
-}
-
-const RoutingLayer& kit_layer(const std::string& name) {
-    static const auto layers = read_technology_lef(technology_lef(Kit::open().cells(), "typ", "typ"));
-    return layers.at(name);
 }
 
 Network met1_5mm_10_ohm() {

@@ -47,20 +47,38 @@ done
 printf 'ngspice_start_up - - %.2f -\n' "$(echo "$start_up_us / 1000" | bc -l)"
 echo "node $node"
 
-# each resistor's energy against ngspice's integral of i*i*R on the same network, as the bench takes it
+# each resistor's energy against ngspice's integral of i*i*R on the same network, as the bench takes it,
+# then at ngspice's default reltol with a step a hundredth of the run
+energy_list() {
+    awk '$1 ~ /^energy[0-9]+$/ && $2 == "=" { print substr($1, 7), $3 }' "$work/out.txt"
+}
 energies_us=$(average_ms 5 ngspice -b "$work/energies.sp")
-awk '$1 ~ /^energy[0-9]+$/ && $2 == "=" { print substr($1, 7), $3 }' "$work/out.txt" > "$work/spice_energies.txt"
-awk '/^resistor energies/ { on = 1; next } /^node / { on = 0 } on { print NR, $2 }' "$work/model.txt" > "$work/model_energies.txt"
-[ "$(wc -l < "$work/spice_energies.txt")" -gt 0 ] && \
-  [ "$(wc -l < "$work/spice_energies.txt")" = "$(wc -l < "$work/model_energies.txt")" ] || \
-  { echo "tree500 benchmark: ngspice and icorra give unequal counts of resistor energies" >&2; exit 1; }
-worst=$(paste "$work/model_energies.txt" "$work/spice_energies.txt" | awk '
-  { model = $2 * 1e-12; spice = $4; floor = spice > 0.4e-12 ? spice : 0.4e-12
-    error = 100 * (model > spice ? model - spice : spice - model) / floor
-    if (error > worst) worst = error }
-  END { printf "%.3f", worst }')
+energy_list > "$work/spice_energies.txt"
+energy_stop=$(awk '$1 == "tran" { print $3 }' "$work/energies.sp")
+sed -e 's/reltol=1e-6/reltol=1e-3/' -e "s/^tran .*/tran $(awk -v stop="$energy_stop" 'BEGIN { print stop / 100 }') $energy_stop/" \
+    "$work/energies.sp" > "$work/loose_energies.sp"
+loose_energies_us=$(average_ms 5 ngspice -b "$work/loose_energies.sp")
+energy_list > "$work/loose_spice_energies.txt"
+awk '/^resistor energies/ { on = 1; next } /^node / { on = 0 } on { print NR, $2 * 1e-12 }' "$work/model.txt" > "$work/model_energies.txt"
+for list in model_energies loose_spice_energies; do
+    [ "$(wc -l < "$work/spice_energies.txt")" -gt 0 ] && \
+      [ "$(wc -l < "$work/spice_energies.txt")" = "$(wc -l < "$work/$list.txt")" ] || \
+      { echo "tree500 benchmark: $list.txt and spice_energies.txt hold unequal counts of resistors" >&2; exit 1; }
+done
+
+# the worst resistor against the reference, over 0.4 pJ as in the bench
+worst_error() {
+    paste "$work/$1.txt" "$work/spice_energies.txt" | awk '
+      { model = $2; spice = $4; floor = spice > 0.4e-12 ? spice : 0.4e-12
+        error = 100 * (model > spice ? model - spice : spice - model) / floor
+        if (error > worst) worst = error }
+      END { printf "%.3f", worst }'
+}
 printf 'energy run resistors worst_error_pct wall_ms ratio\n'
 printf 'icorra_q_%s %s %s %.2f 1\n' "$(sed -n 's/^energies at q \([0-9]*\) .*/\1/p' "$work/model.txt")" \
-    "$(wc -l < "$work/model_energies.txt")" "$worst" "$(echo "$model_us / 1000" | bc -l)"
-printf 'ngspice_energies %s - %.2f %.1f\n' "$(wc -l < "$work/spice_energies.txt")" "$(echo "$energies_us / 1000" | bc -l)" \
-    "$(echo "$energies_us / $model_us" | bc -l)"
+    "$(wc -l < "$work/model_energies.txt")" "$(worst_error model_energies)" "$(echo "$model_us / 1000" | bc -l)"
+printf 'ngspice_energies %s 0.000 %.2f %.1f\n' "$(wc -l < "$work/spice_energies.txt")" \
+    "$(echo "$energies_us / 1000" | bc -l)" "$(echo "$energies_us / $model_us" | bc -l)"
+printf 'ngspice_loose_energies %s %s %.2f %.1f\n' "$(wc -l < "$work/loose_spice_energies.txt")" \
+    "$(worst_error loose_spice_energies)" "$(echo "$loose_energies_us / 1000" | bc -l)" \
+    "$(echo "$loose_energies_us / $model_us" | bc -l)"
