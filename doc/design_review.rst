@@ -44,17 +44,23 @@ First review
      - An order is accepted when the next Hankel system is singular, so a single RC is accepted
        at *q* = 1. The bench judges a net with no stable order by its *q* = 1 figures, prints
        ``inf`` for a model that never crosses half the step, and exits non-zero only when a tool
-       or an input fails. Residues at p come with the energies and are not built yet.
+       or an input fails. Ĵ is evaluated as N(s) / D(s), so residues at p divide by the
+       denominator at its own roots, which is zero or within rounding of it. The bench prints the
+       energies that follow, far off where finite and ``inf`` where the division is by an exact
+       zero or the energies never settle, and ``wire_energy`` fails on them.
      - the unit test of a single RC; ``tests/faults/pade_denominator_negated.sh``, in which
-       ``icorra wire`` stops naming the net and the bench prints ``inf``; the ``[[fault]]`` of
-       ``signoff/wires.toml``, caught on ``wire_delay``
+       ``icorra wire`` stops naming the net and the bench prints ``inf``; the ``[[fault]]``
+       entries of ``signoff/wires.toml`` for the negated denominator and for residues at p, each
+       caught on ``wire_energy``
    * - 4
      - The order rule allows about 0.5% on the total energy of Fig. 3, against a 0.1% row.
      - high
      - *q* may reach the network's number of reactive elements, at most 20, and each model is
-       fitted at 32 + 8\ *q* digits. The rule on the total energy comes with the energies and is
-       not built yet.
-     - the unit test that repeats every driver's model of a twelve-node tree at twice the digits
+       fitted at 32 + 8\ *q* digits. The energies' order also needs the total within 0.01% of the
+       next usable order's.
+     - the unit test that repeats every driver's model of a twelve-node tree at twice the digits;
+       the unit test of the energy rule just past each of its limits. The Fig. 3 bench is not
+       built yet
    * - 5
      - Ring stages reach past the kit's grids, and OpenSTA's extrapolation there misses ngspice
        by 15% in delay and 36% in transition.
@@ -114,7 +120,8 @@ are in ``tests/cases/review/``.
        driver, until the modal delay and driver energy settle within 0.5%; the 10 Ω, 5 mm met1
        net takes seven, and the bench's reference line has 100 sections a segment, 700 on that
        net. Its delay is within 0.172% of ngspice at each RC corner (``doc/results/wires.rst``).
-       Not built yet: the split, which this case is about.
+       The bench's ``split_error_pct`` holds the wire's energy on each net to the finely divided
+       line (``doc/results/wires.rst``).
    * - 2
      - The new-corner library and the rings use plain netlists, which lack the layout's
        capacitance, so OpenSTA and ngspice can agree while both are wrong.
@@ -134,8 +141,10 @@ are in ``tests/cases/review/``.
        and the first wire resistor takes 0.352 pJ, reported as the driver's; with a 2 kΩ driver
        ahead of the pin that resistor takes 0.137 pJ, the driver 0.417 pJ, and the delay rises
        from 716 ps to 1330 ps.
-     - The case holds. Not built yet: each SPEF net needs a driver resistance inserted ahead of
-       its pin, and the wire bench one SPEF net.
+     - The case holds. ``icorra wire --spef`` places a driver resistance, a number or one from a
+       written library's delay table, between the source and the driver pin, and stops naming
+       the net without one. The wire bench holds one SPEF net, ``tests/cases/spef/bench_net.spef``
+       through 500 Ω.
    * - 4
      - max_capacitance can allow loads past the end of the delay tables, where OpenSTA
        extrapolates.
@@ -148,8 +157,8 @@ are in ``tests/cases/review/``.
 Review of the revised wire and ring design
 ------------------------------------------
 
-Findings 14 and 18 of this review are built as far as the wire delay reaches. Findings 15 to 17
-concern the ring flow and come with it.
+Findings 14 and 18 of this review are built. Findings 15 to 17 concern the ring flow and come with
+it.
 
 .. list-table::
    :header-rows: 1
@@ -165,10 +174,11 @@ concern the ring flow and come with it.
        in the right half plane at every order, and a search of *n* by Padé fits would take hours.
      - high
      - Only the driver's current and the reported nodes' voltages are fitted, *n* comes from the
-       double-precision modal solution, and *q* is at most 20. The shared poles of the other
-       branches come with the energies.
+       double-precision modal solution, and *q* is at most 20. Every other branch current takes
+       the driver's poles with a numerator that matches its own first *q* moments.
      - the unit test of the driver's model on that net at seven segments, stable at every order it
-       solves from 1 to 20, and the segmentation test, which settles it at seven
+       solves from 1 to 20, and the segmentation test, which settles it at seven; the unit test of
+       every resistor's energy on that net against the modal solution
    * - 18
      - The CI budget counted three libraries and four configurations.
      - medium

@@ -2,11 +2,12 @@ Wires
 =====
 
 icorra reduces an on-chip wire to a model of a few poles by moment matching, as Section 3 of
-"Power Analysis of VLSI Interconnect with RLC Tree Models and Model Reduction" describes, and
-gives the 50% delay of the wire's far end from that model. The wire bench holds each model's delay
-to an ngspice transient of a finely divided line. The energy of each resistor by residues
-(Theorem 2 of the paper), the split of a net's energy between driver and wire, SPEF nets and the
-paper's Fig. 3 are not built yet and stand in ``signoff/pending``.
+"Power Analysis of VLSI Interconnect with RLC Tree Models and Model Reduction" describes. From that
+model it gives the 50% delay of the wire's far end, the energy of each resistor by residues
+(Theorem 2 of the paper), and the split of the net's energy between driver and wire. A net comes
+from a layer of the kit's technology LEF, from a SPICE netlist, or from a SPEF file with a driver
+resistance. The wire bench holds each model's delay and energies to ngspice transients. The paper's
+Fig. 3 is not built yet and stands in ``signoff/pending``.
 
 Networks
 --------
@@ -111,8 +112,8 @@ poles by equations (13) to (15). Multiplying out equation (14) and matching s\ :
 :sub:`i`. Its solution is the denominator, the first *q* products of the denominator and the moments
 are the numerator, the poles are the roots of the denominator, and the residues are N(p) / D′(p).
 For an RC network the driver's current is a Stieltjes function of s, so these models are stable at
-every order, and every other branch current is to take the same poles, with residues of its own,
-when the energies are built. The voltage of each reported node gets its own model by the same
+every order. Every other branch current takes the same poles, with a numerator of its own that
+matches its first *q* moments (see Energy). The voltage of each reported node gets its own model by the same
 equations, so that *q* = 1 is Elmore's model, with one pole at −1 / T\ :sub:`D` and a 50% delay of
 ln 2 · T\ :sub:`D`. The branch moments of an order are computed once, and every model of that order
 is fitted from them.
@@ -137,6 +138,31 @@ inductive line can cross long after it. The unit test's ringing pair at −1e9 �
 crosses at 10.51 ps by its closed form, past fifty τ at 9.999 ps. A model that does not cross within
 the scan has an infinite delay.
 
+Energy
+------
+
+The energy of resistor *k* is R\ :sub:`k` ∫ j\ :sub:`k`\ (t)² dt. Branch *k*'s current is modelled
+as N\ :sub:`k`\ (s) / D(s) on the denominator D of the driver's model, where N\ :sub:`k` is the
+first *q* terms of D(s) times the branch's own moment series, so that the model matches its first
+*q* moments. This is the Vandermonde solve for the residues written as a product, and it needs no
+distinct poles. Fitting each branch on its own is not done, since internal branches of a long
+ladder then have poles in the right half plane at every order (design review, finding 14).
+
+By Theorem 2 of the paper, ∫ j² dt = Σ r\ :sub:`i` Ĵ(−p\ :sub:`i`) over the poles, with r\ :sub:`i`
+= N(p\ :sub:`i`) / D′(p\ :sub:`i`) and Ĵ(−p\ :sub:`i`) evaluated as the rational function N / D, in
+complex arithmetic. Poles closer than 1e-9 of the larger are taken as one repeated pole, whose term
+is the residue of Ĵ(s) Ĵ(−s) there by Theorem 1, read from the series of (s − c)\ :sup:`m` Ĵ(s)
+Ĵ(−s) about the cluster's centre c. N\ :sub:`k` is linear in the branch's moments, so icorra forms
+once an order the quadratic form whose entries are the cross integrals of the numerators of unit
+moment vectors, and each branch then costs *q*\ ² products at 32 + 8\ *q* digits.
+
+The driver's energy is that of the first branch and the wire's is the sum over every other
+resistor. For a step the resistors take ½ · ΣC · VDD² in all, and the report gives the model's total
+against it. The lumped-capacitance estimate puts all of ½ · C · VDD² in the driver and none in the
+wire. ``icorra wire`` reports the driver's, the wire's and the total energy, the wire's fraction of
+the total beside the lumped estimate's 0%, the lumped estimate's driver energy with its error
+against the model's, and each resistor's energy.
+
 Order selection
 ---------------
 
@@ -154,10 +180,18 @@ an order per node, every leaf settles between *q* = 1 and 5 and meets the bound.
 gives both runs.
 
 A node that meets neither condition by the limit has not converged. ``icorra wire`` then names it
-on standard error with its last usable order and exits 1; the report gives its Elmore delay but no
-50% delay. The driver's current takes the highest order of the reported nodes, or the nearest
-stable order below it, else above it, until the branch energies give it a rule of its own. When
-no order of the driver's current is stable, ``icorra wire`` stops with an error that names the net.
+on standard error with its last usable order and exits 1, and the report gives its Elmore delay but
+no 50% delay.
+
+The driver's current and the branch energies on its poles take an order of their own by the same
+search. An order is usable when the driver's model is stable and gives every energy as a finite
+number, and it is accepted when every
+resistor's energy lies within 0.5% or 0.002 pJ of the next usable order's and the total within
+0.01%, or when the next order's Hankel system is singular. The bounds are a tenth of the bench's
+limits, 5% over a floor of 0.4 pJ, and the 0.01% on the total keeps a sum of many resistors from
+drifting where each one alone would pass. Energies that never settle are reported with their last
+usable order, and ``icorra wire`` exits 1. When no order of the driver's current is stable, it
+stops with an error that names the net.
 
 Reference simulation
 --------------------
@@ -165,11 +199,53 @@ Reference simulation
 ``decks/wire_step.sp`` drives a network with the same step rising in 1 fs, at reltol 1e-6, and
 measures each 50% delay with ``meas trig/targ`` from the source's half swing. Each branch is an
 element ``r`` numbered after it, with an element ``l`` behind it through an inner node where it has
-inductance. The stop time is four times the largest time scale of the measured nodes and the maximum
-step a five-hundredth of it. A node's time scale is its Elmore time constant, since an RC tree's 50%
-delays lie below it, plus the root of L times the downstream capacitance of each inductive branch on
-its path. The wire bench runs it on the finely divided line, which has the model's segments with 100
-π sections each, so the delay error covers the segmentation and the reduction together.
+inductance. A node whose name is no plain SPICE name, such as a SPEF pin ``u1:Y``, is written as
+``nodeN_`` after its number. The maximum step is a five-hundredth of the largest time scale of the
+measured nodes, and without energies the stop time is four times that scale. A node's time scale is
+its Elmore time constant, since an RC tree's 50% delays lie below it, plus the root of L times the
+downstream capacitance of each inductive branch on its path.
+
+A resistor's energy is the integral of (v\ :sub:`a` − v\ :sub:`b`)² / R, a ``let`` vector of the
+node voltages across it, by ``meas tran integ``. The deck either integrates every resistor,
+``energy0`` for the driver and ``energyK`` for branch *K*, or the driver as ``driver_energy`` and the
+sum over every other resistor as ``wire_energy``. With energies the stop time is at least ten times
+Σ R · downstream C over the branches, which bounds the slowest mode's time constant, so that e\
+:sup:`−20` of the energy is left out.
+
+The wire bench runs two decks for a net of a layer. The model's own network, with every resistor
+integrated, tests the reduction alone. The finely divided line, which has the model's segments with
+100 π sections each, gives the far node's delay and the wire's energy, so those errors cover the
+segmentation and the reduction together. A SPEF net is its own reference for all three.
+
+SPEF nets
+---------
+
+``icorra wire --spef FILE --net NAME`` reads one ``*D_NET`` of a SPEF file (IEEE 1481). The reader
+honours every unit that the standard allows in the header, ``*T_UNIT`` in NS or PS, ``*C_UNIT`` in
+PF or FF, ``*R_UNIT`` in OHM or KOHM and ``*L_UNIT`` in HENRY, MH or UH, each with its multiplier,
+and resolves ``*NAME_MAP`` indices in nets, pins and nodes. It takes ``*PORTS``, and within a net
+``*CONN``, ``*CAP``, ``*RES``, ``*INDUC`` and ``*END``. Any other keyword, a reduced net
+(``*R_NET``, ``*D_PNET``), a line with fields missing or unreadable, or a net without ``*END`` stops
+the reader with the file and the line. A net that the file lacks stops it with the file and the net.
+
+A SPEF net holds the wire and not its driver (design review, finding 12). The driver pin, an ``*I``
+pin of direction O or a ``*P`` port of direction I, keeps its own capacitance, and icorra places a
+driver resistance between the source and that pin. The other pins of ``*CONN`` are the loads and are
+reported in their order. A coupling capacitor is grounded at its node on the net, and the report
+counts them. The driver resistance is a number, ``--driver OHM``, or comes from a written library's
+tables, ``--liberty FILE --driver-cell CELL --driver-pin PIN --driver-edge rise|fall --driver-slew
+PS``. The latter takes the cell's ``cell_rise`` or ``cell_fall`` table of its default timing group
+from the related pin, interpolates it linearly in slew at each load of its index, fits a
+least-squares line over the loads, and divides the slope by ln 2, since a step through a resistor
+reaches half its swing on a lumped load at ln 2 · R · C. A slew outside the table's index is an
+error. Without either, ``icorra wire`` stops with "net NAME of FILE holds no driver".
+
+``--spef-out FILE`` writes the network that was modelled, without its driver, as one ``*D_NET`` in
+``*C_UNIT 1 FF`` and ``*R_UNIT 1 OHM`` with ``*CONN``, ``*CAP``, ``*RES`` and, where a branch has
+inductance, ``*INDUC``. A layer wire's driver pin is ``driver:Y`` and its load pin ``load:A``
+unless ``--spef-driver-pin`` and ``--spef-load-pin`` name others, and internal nodes are named
+``NET:K``, the form that OpenSTA takes. Reading the written net back with the same driver resistance
+gives the same network.
 
 Wire bench
 ----------
@@ -177,23 +253,37 @@ Wire bench
 ``icorra wire bench`` is the ``[[bench]]`` named ``wire`` in ``signoff/wires.toml``. It reads the
 net list ``tests/cases/wires.toml``, takes the RC corner from ``SIGNOFF_RES`` and ``SIGNOFF_CAP``
 and the amplitude and temperature from ``SIGNOFF_VDD`` and ``SIGNOFF_TEMP``, models each net,
-runs the reference decks on the job pool, and prints one line per net:
+runs the reference decks on the job pool, and prints one line per value:
 
 .. list-table::
    :header-rows: 1
 
    * - printed name
      - value
+     - locked row
    * - ``delay_error_pct``
-     - 100 · \|model − ngspice\| / max(ngspice, 40 ps) for the far node
+     - 100 · \|model − ngspice\| / max(ngspice, 40 ps), for the far node of a layer wire against
+       the finely divided line, and for each load pin of a SPEF net against its own network
+     - ``wire_delay``
+   * - ``energy_error_pct``
+     - 100 · \|model − ngspice\| / max(ngspice, 0.4 pJ), for each resistor against the model's own
+       network
+     - ``wire_energy``
+   * - ``split_error_pct``
+     - the same for the wire's energy, per net, against the finely divided line, or a SPEF net's own
+       network
+     - ``wire_split``
 
-``signoff`` holds every value to the locked ``wire_delay`` row of 5%, which the floor makes 5% or 2
-ps. A far node that did not converge prints ``inf``, which ``signoff`` fails, except on a net whose
-driver's current is stable at no order, which prints its *q* = 1 figure so that a planted fault in
-the Padé solve fails on a value. A model that never crosses half the step prints ``inf`` too. The
-bench exits non-zero only when a tool or an input fails. Each net's segmentation, order, poles,
-residues and delays are written to ``build/wire/CORNER/models.txt``, and a table of the figures to
-``build/wire/CORNER/bench.txt``.
+``signoff`` holds every value to its locked row of 5%, which the floors make 5% or 2 ps and 5% or
+0.02 pJ. A node or a set of energies that did not converge prints ``inf``, which ``signoff`` fails,
+except on a net whose driver's current is stable at no order, which prints its *q* = 1 figures so
+that a planted fault in the Padé solve fails on a value. A model that never crosses half the step
+prints ``inf`` too. The bench exits non-zero only when a tool or an input fails. Each net's
+segmentation, orders, poles, residues, energies and delays are written to
+``build/wire/CORNER/models.txt``, a table of each net's figures to ``build/wire/CORNER/bench.txt``,
+and each resistor's energies to ``build/wire/CORNER/energies.txt``. The net table also gives the
+wire's fraction of the energy from the model and from ngspice, and the lumped estimate's error in
+the driver's energy against ngspice's.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +302,8 @@ residues and delays are written to ``build/wire/CORNER/models.txt``, and a table
      - driver resistance
    * - ``load_ff``
      - receiver capacitance at the far node, by default 0
+   * - ``spef``, ``net``
+     - a SPEF file and its net, in place of ``layer``, ``width_um``, ``length_um`` and ``load_ff``
 
 Commands
 --------
@@ -222,13 +314,19 @@ Commands
    * - command
      - result
    * - ``icorra wire --layer L --length UM --driver OHM [--width UM] [--load FF] [--res R --cap C] [--vdd V]``
-     - the segmentation, the driver's order, poles and residues, and the far node's *q*, 50% delay
-       and Elmore's ln 2 · T\ :sub:`D`; exit status 1 when a node did not converge
+     - the segmentation, the driver's order, poles and residues, the energies and their split, and
+       the far node's *q*, 50% delay and Elmore's ln 2 · T\ :sub:`D`; exit status 1 when a node or
+       the energies did not converge
    * - ``icorra wire --netlist FILE [--node N ...]``
      - the same for a netlist, at the leaf of the largest Elmore delay, at the named nodes, or at
        every leaf with ``--node leaves``
-   * - ``--deck FILE`` with either
-     - also writes the reference deck of the model's network
+   * - ``icorra wire --spef FILE --net NAME --driver OHM``
+     - the same for a SPEF net at each of its load pins; the driver may instead come from
+       ``--liberty`` with ``--driver-cell``, ``--driver-pin``, ``--driver-edge`` and
+       ``--driver-slew``, as it may for a layer wire
+   * - ``--deck FILE``, ``--energy-deck FILE`` or ``--spef-out FILE`` with any of these
+     - also writes the reference deck of the model's network, the same deck integrating each
+       resistor, or the network without its driver as SPEF
    * - ``icorra wire bench [--cases FILE] [-j N]``
      - the bench at the RC corner of the environment, ``typ`` when it is not set
    * - ``make wires``
@@ -239,13 +337,30 @@ Commands
 Faults and own checks
 ---------------------
 
-``tests/faults/pade_denominator_negated.patch`` is a deliberate test bug that negates the solved
-denominator coefficients. By Descartes' rule every order then has a pole in the right half plane.
-``signoff`` plants it through the ``[[fault]]`` of ``signoff/wires.toml`` and must see
-``wire_delay`` fail: the *q* = 1 model falls instead of rising, so every net prints ``inf``.
-``tests/faults/pade_denominator_negated.sh`` applies it to a copy and requires ``icorra wire`` to
-stop with "no stable order up to q = 20" on the 10 Ω, 5 mm met1 net and the bench to exit 0 and
-print ``inf``.
+Three deliberate test bugs are planted by ``signoff`` through the ``[[fault]]`` entries of
+``signoff/wires.toml``, each in a copy of the project, and each must fail its row on a value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - patch
+     - bug
+     - row that must fail
+   * - ``tests/faults/pade_denominator_negated.patch``
+     - the solved denominator coefficients are negated, so by Descartes' rule every order has a pole
+       in the right half plane, and the *q* = 1 model falls instead of rising
+     - ``wire_delay``
+   * - ``tests/faults/residues_at_p.patch``
+     - Theorem 2 evaluates the branch current at p instead of −p, so N(p) / D(p) divides by a
+       denominator that vanishes at its own root
+     - ``wire_energy``
+   * - ``tests/faults/split_drops_wire.patch``
+     - the split leaves out every wire resistor, so the wire's energy is zero
+     - ``wire_split``
+
+``tests/faults/pade_denominator_negated.sh`` applies the first to a copy and requires ``icorra
+wire`` to stop with "no stable order up to q = 20" on the 10 Ω, 5 mm met1 net and the bench to exit
+0 and print ``inf``.
 
 The unit tests compare a single RC with 0.693 · RC, its moments and ½ · C · V² in the resistor by
 hand; hold M\ :sub:`0` of every branch of a twelve-node tree to the amplitude times its downstream
@@ -261,3 +376,23 @@ ringing line of ``tests/cases/wire_netlist/ringing_line.sp``, whose stable model
 never agree and whose models from 8 to 20 are all unstable, makes ``icorra wire`` exit 1 naming its
 far node. The deck of a netlist with a resistor and an inductor in series reads back as the same
 network, and ngspice's delay on it lies within 0.5% of the model's.
+
+For the energies, a single RC of 1 Ω, 1 kΩ and 1 MΩ puts ½ · C · VDD² in its resistor to 1e-12.
+The square integral of simple, double, triple, nearly repeated (0.5e-9 and 2e-9 apart, on either
+side of the limit) and complex poles meets its closed form. Every resistor of a ten-node tree and of
+the 10 Ω, 5 mm met1 net in seven segments lies within 5% at *q* = 1 and 1% at the reported *q* of
+the modal solution, over the floor of 0.4 pJ, with the totals at ½ · ΣC · VDD². A tree of three
+equal arms, whose modes repeat, is exact at its three visible poles. The energy rule is held just
+past 0.5%, 0.002 pJ and 0.01% in both orders, the split and the bench's choice of figures by hand,
+and ngspice's integrals of each resistor, of the driver and of the wire on the ten-node tree meet
+the modal solution within 0.1%.
+
+The SPEF tests read one net written in pF and ns, in fF and µH, and in 10 fF, 0.5 kΩ and mH with a
+name map, and require the same network from each; a garbled line fails with its number, a missing
+net and a net with no driver pin fail by name, a coupling capacitor is grounded and counted, and the
+written SPEF of a layer wire holds r · ℓ and c · ℓ of the layer. A ctest case reads that SPEF into
+OpenSTA against ``tests/cases/spef/met1_chain.v``, two inv_1 of the project's library, and requires
+the net annotated with no warning. The driver resistance of a written library is checked by hand
+on ``tests/cases/driver/``, whose tables' corners all differ, off the grid in slew, in the last
+interval and on a row, in two unit systems, with each edge giving its own value and a slew just past
+either end failing.

@@ -1,13 +1,13 @@
-Wire delay results
-==================
+Wire results
+============
 
-Each figure of the bench comes from ``icorra wire bench`` at commit 3182415, run from the project's
-root once for each RC corner with ``SIGNOFF_RES`` and ``SIGNOFF_CAP`` both set to ``typ``, ``low``
-and ``high``, on the nets of ``tests/cases/wires.toml`` at 1.8 V, as ``signoff run
-signoff/wires.toml`` runs it. With an order per reported node, ``signoff run signoff/wires.toml``
-gave the same segments, orders, delays and errors at all three corners. The error is 100 · \|model −
-ngspice\| / max(ngspice, 40 ps) of the far node's 50% delay, against the finely divided line. *n* is
-the number of segments and *q* the reported order.
+The delay figures come from ``icorra wire bench`` at commit 3182415, run from the project's root
+once for each RC corner with ``SIGNOFF_RES`` and ``SIGNOFF_CAP`` both set to ``typ``, ``low`` and
+``high``, on the nets of ``tests/cases/wires.toml`` at 1.8 V, as ``signoff run signoff/wires.toml``
+runs it. The energy figures come from the same command at commit 79bfef1, whose bench also gave the
+delay figures below unchanged, and ``signoff run signoff/wires.toml`` at commit adc3e9b gave the
+same tables. The delay error is 100 · \|model − ngspice\| / max(ngspice, 40 ps) of the far node's 50%
+delay, against the finely divided line. *n* is the number of segments and *q* the reported order.
 
 Delay error per net
 -------------------
@@ -72,15 +72,160 @@ order. The largest errors are at *q* = 1 on nets faster than the 40 ps floor: li
 3.868 ps against 4.064 ps at rc_typical, 4.8% of its own delay and 0.49% of the floor. Seven
 segments are needed only by the 10 Ω driver on 5 mm of met1, the case of the second review.
 
+Energy and split error per net
+------------------------------
+
+The energy error of a resistor is 100 · \|model − ngspice\| / max(ngspice, 0.4 pJ) against the
+integral of i²R in ngspice on the model's own network, and the table gives the worst resistor of
+each net. The split error is the same measure of the wire's energy, all resistors but the driver's,
+against the finely divided line. *q* is the order of the driver's current and the energies at
+rc_typical, rc_low and rc_high, and each group of three columns gives the same corners in that order.
+The SPEF net, ``bench_tree`` of ``tests/cases/spef/bench_net.spef`` through 500 Ω, holds no layer
+data, so it is the same network at every corner and is its own reference for the split.
+
+=================== ======== ======== ======== ======== ======== ======== ========
+net                 q        energy %                   split %
+=================== ======== ======== ======== ======== ======== ======== ========
+li1_20um_1k         1/1/1    0.031    0.021    0.037    0.027    0.019    0.036
+li1_100um_100       1/1/1    0.128    0.152    0.108    0.125    0.150    0.105
+li1_500um_1k        2/2/1    0.345    0.333    0.761    0.326    0.316    0.749
+met1_20um_10k       1/1/1    0.000    0.000    0.000    0.000    0.000    0.000
+met1_100um_1k       1/1/1    0.001    0.001    0.001    0.000    0.000    0.000
+met1_500um_300      1/1/1    0.438    0.355    0.464    0.356    0.287    0.444
+met1_1mm_100        2/2/2    0.366    0.307    0.418    0.324    0.268    0.373
+met1_2mm_1k         2/2/2    0.081    0.064    0.098    0.021    0.031    0.006
+met1_2mm_wide_30    3/3/3    0.308    0.246    0.325    0.186    0.135    0.269
+met1_5mm_10         4/4/4    0.646    0.685    0.611    0.342    0.369    0.319
+met1_5mm_100        4/4/4    0.678    0.585    0.688    0.292    0.249    0.341
+met1_5mm_10k        1/1/2    0.404    0.294    0.055    0.361    0.243    0.286
+met2_200um_2k       1/1/1    0.002    0.001    0.002    0.000    0.000    0.000
+met2_1mm_500        2/2/2    0.038    0.051    0.046    0.009    0.122    0.002
+met2_3mm_30         3/3/3    0.797    0.788    0.797    0.739    0.733    0.735
+met3_1mm_100        2/2/2    0.034    0.043    0.043    0.015    0.120    0.009
+met3_5mm_10         4/4/4    0.784    0.710    0.833    0.410    0.373    0.432
+met3_5mm_1k         2/2/2    0.106    0.077    0.136    0.426    0.350    0.498
+met4_2mm_50         2/2/2    0.458    0.341    0.500    0.279    0.187    0.431
+met4_5mm_10         4/4/4    0.653    0.588    0.698    0.402    0.364    0.426
+met5_1mm_10         2/2/2    0.035    0.043    0.047    0.019    0.136    0.010
+met5_5mm_20         3/2/3    0.150    0.546    0.201    0.255    0.213    0.231
+met5_5mm_3k         1/1/1    0.002    0.001    0.003    0.013    0.011    0.015
+spef_bench_tree_500 1/1/1    0.111    0.111    0.111    0.111    0.111    0.111
+=================== ======== ======== ======== ======== ======== ======== ========
+
+.. list-table::
+   :header-rows: 1
+
+   * - RC corner
+     - resistors
+     - worst energy error
+     - worst split error
+   * - rc_typical
+     - 336
+     - 0.797%, the driver of met2_3mm_30
+     - 0.739%, met2_3mm_30
+   * - rc_low
+     - 321
+     - 0.788%, the driver of met2_3mm_30
+     - 0.733%, met2_3mm_30
+   * - rc_high
+     - 366
+     - 0.833%, the driver of met3_5mm_10
+     - 0.749%, li1_500um_1k
+
+Every resistor and every net meets the locked 5% rows of ``wire_energy`` and ``wire_split`` by a
+factor of six or more, and every net's energies converged. Only the 5 mm nets with drivers of 100 Ω
+or less hold more than 0.4 pJ, so most errors are taken over the floor. The worst resistor is a
+strong driver, whose energy lies in the fastest modes and is the last to settle: on the 10 Ω, 5 mm
+met1 net the driver's energy is 9.17 fJ at the reported *q* = 4 against 11.79 fJ in the modal
+solution, and rises order by order to 11.55 fJ at *q* = 14, while each step stays below the order
+rule's 0.002 pJ.
+
+The wire's share and the lumped estimate
+----------------------------------------
+
+At rc_typical, the wire's energy from icorra and from ngspice on the finely divided line, the wire's
+fraction of the net's energy from each, and the lumped estimate's error in the driver's energy, 100
+· (½ · ΣC · VDD² − driver) / driver with ngspice's driver energy on the finely divided line. The
+lumped estimate puts all of ½ · ΣC · VDD² in the driver and none in the wire.
+
+=================== ========= ========== ========= ========= =========
+net                 model pJ  ngspice pJ icorra %  ngspice % lumped %
+=================== ========= ========== ========= ========= =========
+li1_20um_1k         0.0019    0.0018     42.80     40.35     67.7
+li1_100um_100       0.0169    0.0164     96.83     93.93     1546.9
+li1_500um_1k        0.0717    0.0704     90.65     88.98     807.4
+met1_20um_10k       0.0000    0.0000     0.08      0.08      0.1
+met1_100um_1k       0.0006    0.0006     3.51      3.50      3.6
+met1_500um_300      0.0272    0.0258     35.48     33.62     50.7
+met1_1mm_100        0.1104    0.1091     71.96     71.11     246.2
+met1_2mm_1k         0.1150    0.1150     37.45     37.48     59.9
+met1_2mm_wide_30    0.2492    0.2484     79.67     79.44     386.3
+met1_5mm_10         0.6805    0.6782     98.67     98.31     5800.1
+met1_5mm_100        0.6951    0.6931     90.58     90.31     931.6
+met1_5mm_10k        0.0901    0.0887     12.98     12.77     14.6
+met2_200um_2k       0.0009    0.0009     3.22      3.22      3.3
+met2_1mm_500        0.0536    0.0536     37.64     37.67     60.4
+met2_3mm_30         0.3660    0.3630     94.65     93.87     1530.3
+met3_1mm_100        0.0537    0.0537     34.63     34.67     53.1
+met3_5mm_10         0.6810    0.6782     93.74     93.34     1402.6
+met3_5mm_1k         0.1396    0.1413     19.88     20.12     25.2
+met4_2mm_50         0.1679    0.1668     64.07     63.64     175.0
+met4_5mm_10         0.5762    0.5739     93.51     93.12     1353.9
+met5_1mm_10         0.0516    0.0517     35.49     35.55     55.2
+met5_5mm_20         0.4544    0.4555     57.35     57.50     135.3
+met5_5mm_3k         0.0072    0.0073     0.99      1.00      1.0
+spef_bench_tree_500 0.0202    0.0198     21.63     21.15     26.8
+=================== ========= ========== ========= ========= =========
+
+The wire takes the larger share where the driver is strong against the wire's own resistance. At
+its largest, on the 10 Ω driver and 5 mm of met1, the wire takes 98.31% of the energy in ngspice
+(98.67% in icorra) at rc_typical, 98.04% at rc_low and 98.50% at rc_high, and the lumped estimate
+overstates the driver's energy 59 times, 51 times and 67 times (+5800.1%, +5003.6% and +6580.2%).
+Behind 10 kΩ on 20 µm of met1 the wire takes 0.08%, and the lumped estimate is within 0.1%.
+
 Cost
 ----
 
-On two cores (``taskset -c 2,3``, ``-j 2``) with an empty cache, the bench took 2.29 s at
-rc_typical, 2.12 s at rc_low and 2.68 s at rc_high. With the Padé fault planted, where every order
-of every net is unstable and the search runs to *q* = 20, it took 4.71 s, 5.25 s and 7.13 s, and
-printed ``inf`` for all 23 nets at each corner. Planting the fault also rebuilds ``icorra`` in a
-copy of the project, which took most of the 88 s of ``tests/faults/pade_denominator_negated.sh``
-on the same two cores.
+Each figure is one run of ``icorra wire bench`` on two cores (``taskset -c 0,1``, ``-j 2``) with an
+empty cache at commit 79bfef1, the faults in copies of the project with their patch applied. Since
+the energies, the bench runs two decks a net, and the finely divided line's deck integrates the
+wire's energy over ten times Σ R · downstream C. The runs shared the machine with other work, and
+the clean bench and the split fault, which do the same work, differ by a third.
+
+.. list-table::
+   :header-rows: 1
+
+   * - build
+     - rc_typical
+     - rc_low
+     - rc_high
+   * - clean
+     - 9.62 s
+     - 8.51 s
+     - 10.79 s
+   * - ``pade_denominator_negated``
+     - 11.80 s
+     - 13.79 s
+     - 13.13 s
+   * - ``residues_at_p``
+     - 14.71 s
+     - 11.98 s
+     - 14.79 s
+   * - ``split_drops_wire``
+     - 6.83 s
+     - 6.33 s
+     - 7.92 s
+
+Under the Padé fault every order of every net is unstable and the search of each node and of the
+energies runs to *q* = 20; the bench prints ``inf`` for every delay and the finite *q* = 1 energies,
+of which 171 lie past 5% at rc_typical. Under residues at p the energies of most nets never settle
+and print ``inf``, and the 44 resistors of nets that did settle lie far past 5%. Under the split
+fault the delays and resistor energies are unchanged and 17 nets' split errors lie past 5% at
+rc_typical. ``signoff run signoff/wires.toml`` at commit adc3e9b plants each fault in a copy of the
+project and rebuilds ``icorra`` there, and on two cores (``taskset -c 4,5``) its fault check took
+576 s for the three, most of it the three rebuilds. It caught the Padé fault on ``wire_energy`` at
+199.9989% (rc_low), the split fault on ``wire_split`` at 100% (rc_typical), and residues at p on
+``wire_energy`` through runs that it reports as giving no value, since ``inf`` is no finite number.
 
 Every leaf of the 500-node tree
 -------------------------------
@@ -123,7 +268,10 @@ Speed against ngspice
 ``tests/cases/tree500/benchmark.sh`` times ``icorra wire`` on the 500-node RC tree of
 ``tests/cases/tree500/tree500.sp`` (written by ``generate.py`` beside it, with a 200 Ω driver and
 201 leaves) at its slowest leaf, n500, against ngspice on the same network, each run averaged over
-repeated runs on one core (``taskset -c 4``):
+repeated runs on one core (``taskset -c 3``) at commit 79bfef1. One run of ``icorra wire`` gives the
+leaf's delay and all 500 resistors' energies, so its time stands against both ngspice runs. The
+energy error is taken as in the bench, over 0.4 pJ, against the reference deck that ``--energy-deck``
+writes.
 
 .. list-table::
    :header-rows: 1
@@ -131,26 +279,43 @@ repeated runs on one core (``taskset -c 4``):
    * - run
      - 50% delay
      - from the reference
+     - worst energy error
      - time a run
      - ngspice over icorra
-   * - ``icorra wire``, *q* = 2
+   * - ``icorra wire``, *q* = 2 for the leaf and 3 for the energies
      - 410.443 ps
      - 0.356%
-     - 13.13 ms
+     - 0.175%
+     - 43.34 ms
      -
-   * - ngspice, the bench's reference deck, reltol 1e-6
+   * - ngspice, the bench's delay deck, reltol 1e-6
      - 408.987 ps
      -
-     - 200.65 ms
-     - 15.3
-   * - ngspice, reltol 1e-3 and a hundred steps
+     -
+     - 404.53 ms
+     - 9.3
+   * - ngspice, the delay deck at reltol 1e-3 and a hundred steps
      - 409.087 ps
      - 0.024%
-     - 29.76 ms
-     - 2.3
+     -
+     - 49.40 ms
+     - 1.1
+   * - ngspice, the energy deck, reltol 1e-6
+     -
+     -
+     -
+     - 3328.78 ms
+     - 76.8
+   * - ngspice, the energy deck at reltol 1e-3 and a hundred steps
+     -
+     -
+     - 0.752%
+     - 842.27 ms
+     - 19.4
 
-ngspice's start-up on a one-resistor deck took 9.82 ms of each of its runs. The goal of a hundred
-times ngspice at the same accuracy is not met, and the miss stands in ``signoff/pending``: ngspice
-at its default reltol is both more accurate than the *q* = 2 model and only 2.3 times slower. Of
-icorra's 13 ms, ``icorra --help`` alone takes 7.3 ms, and the reduction 5.4 ms, most of it the
-twelve sets of moments of orders 1 to 3 in MPFR.
+ngspice's start-up on a one-resistor deck took 14.44 ms of each of its runs. The goal of a hundred
+times ngspice at the same accuracy is not met, and the miss stands in ``signoff/pending``. For the
+delay, ngspice at its default reltol is more accurate than the *q* = 2 model and takes about as long
+as icorra. For the energies, icorra is more accurate than ngspice at its default reltol and 19 times
+faster. The energy deck integrates 500 ``let`` vectors over a stop time of ten times Σ R ·
+downstream C, which is what makes it slow.
