@@ -395,4 +395,5 @@ OpenSTA against ``tests/cases/spef/met1_chain.v``, two inv_1 of the project's li
 the net annotated with no warning. The driver resistance of a written library is checked by hand
 on ``tests/cases/driver/``, whose tables' corners all differ, off the grid in slew, in the last
 interval and on a row, in two unit systems, with each edge giving its own value and a slew just past
-either end failing.
+either end failing. Through the command line, inv_1 of the committed tt_025C_1v80 library at 100 ps
+drives the bench's SPEF net with 10699.3 Ω rising and 4780.02 Ω falling.

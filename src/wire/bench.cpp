@@ -354,10 +354,10 @@ double delay_error_pct(double model, double spice) {
     return 100 * std::abs(model - spice) / std::max(spice, delay_floor);
 }
 
-std::vector<double> bench_energies(const Reduction& reduction) {
-    if (reduction.energies_converged || reduction.order == 0)
+std::vector<double> bench_energies(const Reduction& reduction, std::size_t branches) {
+    if (reduction.energies.size() == branches && (reduction.energies_converged || reduction.order == 0))
         return reduction.energies;
-    return std::vector<double>(reduction.energies.size(), std::numeric_limits<double>::infinity());
+    return std::vector<double>(branches, std::numeric_limits<double>::infinity());
 }
 
 double energy_error_pct(double model, double spice) {
@@ -469,7 +469,7 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
         }
 
         // each resistor on the model's own network
-        std::vector<double> energies = bench_energies(reduction);
+        std::vector<double> energies = bench_energies(reduction, network.branches.size());
         double own_wire = 0;
         for (std::size_t k = 0; k < network.branches.size(); ++k) {
             BenchResistor resistor;
@@ -488,7 +488,8 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
         net.split_error_pct = energy_error_pct(net.model_wire, net.spice_wire);
 
         // the lumped estimate against ngspice's driver energy
-        Split split = split_energy(network, reduction.energies);
+        bool complete = reduction.energies.size() == network.branches.size();
+        Split split = split_energy(network, complete ? reduction.energies : energies);
         net.wire_fraction = split.wire_fraction();
         net.spice_driver = plan.fine >= 0 ? measured(plan.fine, "driver_energy") : net.resistors.front().spice;
         net.spice_wire_fraction = net.spice_wire / (net.spice_wire + net.spice_driver);

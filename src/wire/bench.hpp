@@ -115,8 +115,8 @@ double delay_error_pct(double model, double spice);
 double energy_error_pct(double model, double spice);
 
 // The energies that the bench judges: those of the driver's order when it converged, of q = 1
-// when no order was usable, and infinity where usable orders never agreed.
-std::vector<double> bench_energies(const Reduction& reduction);
+// when no order was usable, and infinity where usable orders never agreed or q = 1 gave none.
+std::vector<double> bench_energies(const Reduction& reduction, std::size_t branches);
 
 
 std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& log);

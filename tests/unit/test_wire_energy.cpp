@@ -236,12 +236,19 @@ TEST_CASE("the bench judges converged energies, infinity where orders never agre
     reduction.energies = {1e-13, 2e-13};
     reduction.order = 4;
     reduction.energies_converged = true;
-    REQUIRE(bench_energies(reduction) == reduction.energies);
+    REQUIRE(bench_energies(reduction, 2) == reduction.energies);
     reduction.energies_converged = false;
-    for (double energy : bench_energies(reduction))
+    for (double energy : bench_energies(reduction, 2))
         REQUIRE(std::isinf(energy));
     reduction.order = 0;
-    REQUIRE(bench_energies(reduction) == reduction.energies);
+    REQUIRE(bench_energies(reduction, 2) == reduction.energies);
+
+    // a q = 1 model without energies
+    reduction.energies.clear();
+    auto missing = bench_energies(reduction, 2);
+    REQUIRE(missing.size() == 2);
+    for (double energy : missing)
+        REQUIRE(std::isinf(energy));
 
     double inf = std::numeric_limits<double>::infinity();
     OrderFigures finite{true, false, {}};
