@@ -224,9 +224,14 @@ SPEF nets
 honours every unit that the standard allows in the header, ``*T_UNIT`` in NS or PS, ``*C_UNIT`` in
 PF or FF, ``*R_UNIT`` in OHM or KOHM and ``*L_UNIT`` in HENRY, MH or UH, each with its multiplier,
 and resolves ``*NAME_MAP`` indices in nets, pins and nodes. It takes ``*PORTS``, and within a net
-``*CONN``, ``*CAP``, ``*RES``, ``*INDUC`` and ``*END``. Any other keyword, a reduced net
-(``*R_NET``, ``*D_PNET``), a line with fields missing or unreadable, or a net without ``*END`` stops
-the reader with the file and the line. A net that the file lacks stops it with the file and the net.
+``*CONN``, ``*CAP``, ``*RES``, ``*INDUC`` and ``*END``. A pin of ``*CONN`` may carry ``*C``,
+``*L``, ``*S`` and ``*D``, ``*CONN`` may give internal nodes' coordinates in ``*N`` entries, and a
+``*D_NET`` line may end in a ``*V`` routing confidence. The reader records the load of ``*L`` and
+the cell of ``*D``, which the network does not use, and sets the rest aside. Any other keyword, a
+reduced net (``*R_NET``, ``*D_PNET``), a min:typ:max triplet, a line with fields missing or
+unreadable, or a net without ``*END`` stops the reader with the file and the line. A net that the
+file lacks stops it with the file and the net. A receiver's input capacitance is not part of a SPEF
+net, so a load pin holds only the wire's capacitance at it.
 
 A SPEF net holds the wire and not its driver (design review, finding 12). The driver pin, an ``*I``
 pin of direction O or a ``*P`` port of direction I, keeps its own capacitance, and icorra places a

@@ -133,8 +133,9 @@ spef_bench_tree_500 1/1/1    0.111    0.111    0.111    0.111    0.111    0.111
      - 0.749%, li1_500um_1k
 
 Every resistor and every net meets the locked 5% rows of ``wire_energy`` and ``wire_split`` by a
-factor of six or more, and every net's energies converged. Only the 5 mm nets with drivers of 100 Ω
-or less hold more than 0.4 pJ, so most errors are taken over the floor. The worst resistor is a
+factor of six or more, and every net's energies converged. Only the wires of the 5 mm nets with
+drivers of 100 Ω or less take more than 0.4 pJ, and of single resistors only the drivers of the
+other 5 mm nets, so most errors are taken over the floor. The worst resistor is a
 strong driver, whose energy lies in the fastest modes and is the last to settle: on the 10 Ω, 5 mm
 met1 net the driver's energy is 9.17 fJ at the reported *q* = 4 against 11.79 fJ in the modal
 solution, and rises order by order to 11.55 fJ at *q* = 14, while each step stays below the order
