@@ -1,5 +1,3 @@
-#include "format/techlef.hpp"
-#include "kit/kit.hpp"
 #include "spice/pool.hpp"
 #include "wire/bench.hpp"
 #include "wire/energy.hpp"
