@@ -22,9 +22,11 @@ library, one after the other, each commit ran
 
 and the figures below are its ``usage.txt``. Then ``tests/benchmark/analysis_share.sh
 build/decks-C-K`` ran the first switching sweep of each cell's grid stage again, one deck at a
-time, with ngspice's ``rusage time`` printed before each ``reset`` and at the end, since a reset
-clears ngspice's analysis time. The share is ngspice's analysis time over the process's CPU time,
-which is the ratio of the transients' own cost to the whole.
+time, with ngspice's ``rusage time tranpoints`` printed before each ``reset`` and at the end, since a
+reset clears ngspice's analysis time and its count of timepoints. The share is ngspice's analysis
+time over the process's CPU time, which is the ratio of the transients' own cost to the whole. The
+unit test of the summing compares the timepoints of the same two transients with and without
+resets, which must agree exactly, rather than their seconds, which follow the machine's load.
 
 Libraries
 ---------

@@ -10,11 +10,11 @@ mapfile -t decks < <(cd "$folder" && ls | grep -E '^[^.]+\.grid\..*\.sp$' | grep
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 cp "$folder/.spiceinit" "$scratch/"
-printf '%-52s %10s %8s %10s %7s\n' deck transients cpu_s analysis_s share
+printf '%-52s %10s %8s %10s %7s %11s\n' deck transients cpu_s analysis_s share timepoints
 TIMEFORMAT='%3U %3S'
 for deck in "${decks[@]}"; do
-  # a reset clears ngspice's analysis time, so it is printed before each reset and at the end
-  sed -e 's/^\(\s*\)reset\s*$/\1rusage time\n&/' -e 's/^echo icorra_done$/rusage time\n&/' "$folder/$deck" > "$scratch/deck.sp"
+  # a reset clears ngspice's analysis time and counts, so they are printed before each reset and at the end
+  sed -e 's/^\(\s*\)reset\s*$/\1rusage time tranpoints\n&/' -e 's/^echo icorra_done$/rusage time tranpoints\n&/' "$folder/$deck" > "$scratch/deck.sp"
   times=$( { time (cd "$scratch" && ngspice -b deck.sp > deck.log 2> deck.err); } 2>&1 ) || {
     echo "analysis_share: ngspice failed on $deck: $(head -c 300 "$scratch/deck.err")" >&2; exit 1; }
   grep -qx icorra_done "$scratch/deck.log" || { echo "analysis_share: $deck did not run to its end" >&2; exit 1; }
@@ -22,9 +22,10 @@ for deck in "${decks[@]}"; do
     echo "analysis_share: ngspice reports an error on $deck" >&2; exit 1; fi
   transients=$(grep -c '^No. of Data Rows' "$scratch/deck.log")
   analysis=$(awk -F'= ' '/^Total analysis time \(seconds\) =/ { sum += $2; n++ } END { if (n) printf "%.3f", sum }' "$scratch/deck.log")
-  [ "$transients" -gt 0 ] && [ -n "$analysis" ] || { echo "analysis_share: no transient or analysis time in $deck" >&2; exit 1; }
+  points=$(awk -F'= ' '/^Transient timepoints =/ { sum += $2; n++ } END { if (n) printf "%d", sum }' "$scratch/deck.log")
+  [ "$transients" -gt 0 ] && [ -n "$analysis" ] && [ -n "$points" ] || { echo "analysis_share: no transient or analysis time in $deck" >&2; exit 1; }
   read -r user system <<< "$times"
-  awk -v deck="$deck" -v n="$transients" -v user="$user" -v sys="$system" -v analysis="$analysis" 'BEGIN {
+  awk -v deck="$deck" -v n="$transients" -v user="$user" -v sys="$system" -v analysis="$analysis" -v points="$points" 'BEGIN {
     cpu = user + sys
-    printf "%-52s %10d %8.2f %10.2f %6.1f%%\n", deck, n, cpu, analysis, 100 * analysis / cpu }' || exit 1
+    printf "%-52s %10d %8.2f %10.2f %6.1f%% %11d\n", deck, n, cpu, analysis, 100 * analysis / cpu, points }' || exit 1
 done
