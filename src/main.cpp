@@ -20,6 +20,7 @@
 #include "spice/deck.hpp"
 #include "spice/pool.hpp"
 #include "wire/bench.hpp"
+#include "wire/fig3.hpp"
 #include "wire/netlist.hpp"
 #include "wire/spef_net.hpp"
 
@@ -599,6 +600,19 @@ int run_wire_bench(wire::BenchOptions options) {
     return 0;
 }
 
+int run_wire_fig3(const wire::Fig3Options& options) {
+    std::string log;
+    auto networks = wire::run_fig3_bench(options, log);
+    std::cout << wire::fig3_figures(networks) << std::flush;
+    fs::path folder = fs::path(options.build) / "wire" / "fig3";
+    fs::create_directories(folder);
+    write_text(folder / "models.txt", log);
+    write_text(folder / "energies.txt", wire::fig3_table(networks, options.orders));
+    std::cerr << "icorra wire fig3: models in " << (folder / "models.txt").string() << ", energies in "
+              << (folder / "energies.txt").string() << "\n";
+    return 0;
+}
+
 int run_check(const std::string& path) {
     auto problems = library_problems(read_liberty(path));
     for (const auto& problem : problems)
@@ -748,6 +762,16 @@ int main(int argc, char** argv) {
     wire_bench->add_option("--decks", bench_options.decks, "deck templates");
     wire_bench->add_option("--build", bench_options.build, "build folder");
     wire_bench->add_option("-j,--jobs", bench_options.jobs, "ngspice processes at once (default: all cores)");
+    wire::Fig3Options fig3_options;
+    auto* wire_fig3 = wire_command->add_subcommand(
+        "fig3", "energy balance of the RC and RLC trees of Fig. 3 of the paper, from icorra and from ngspice");
+    wire_fig3->add_option("--rc", fig3_options.rc, "RC netlist");
+    wire_fig3->add_option("--rlc", fig3_options.rlc, "RLC netlist");
+    wire_fig3->add_option("--elements", fig3_options.elements, "element values of the figure, which both netlists must hold");
+    wire_fig3->add_option("--orders", fig3_options.orders, "fixed orders whose energies the table also gives")->delimiter(',');
+    wire_fig3->add_option("--decks", fig3_options.decks, "deck templates");
+    wire_fig3->add_option("--build", fig3_options.build, "build folder");
+    wire_fig3->add_option("-j,--jobs", fig3_options.jobs, "ngspice processes at once (default: 2)");
 
     CLI11_PARSE(app, argc, argv);
     try {
@@ -772,6 +796,8 @@ int main(int argc, char** argv) {
         }
         if (*wire_bench)
             return run_wire_bench(bench_options);
+        if (*wire_fig3)
+            return run_wire_fig3(fig3_options);
         if (*wire_command)
             return run_wire(wire_options);
         if (*check)

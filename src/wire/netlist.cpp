@@ -104,6 +104,9 @@ int node_number(Netlist& netlist, const std::string& name) {
     return found->second;
 }
 
+
+}
+
 Parts read_parts(const std::string& text, const std::string& source) {
     Netlist netlist;
     std::map<std::string, int> first_lines;
@@ -183,8 +186,6 @@ Parts read_parts(const std::string& text, const std::string& source) {
     if (netlist.parts.driver.empty())
         fail(source, "no V source drives the tree");
     return std::move(netlist.parts);
-}
-
 }
 
 Network read_network(const std::filesystem::path& file) {

@@ -35,6 +35,10 @@ struct Parts {
 // cannot fold throw with source.
 Network build_network(const Parts& parts, const std::string& name, const std::string& source);
 
+// The elements of a netlist as written, one V source and R, L and C elements with positive values.
+// A repeated name, an unknown card or a malformed line throws with source and the line.
+Parts read_parts(const std::string& text, const std::string& source);
+
 Network read_network(const std::filesystem::path& file);
 
 // source names the text in every error, and its stem names the network
