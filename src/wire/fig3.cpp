@@ -145,7 +145,7 @@ std::vector<Fig3Network> run_fig3_bench(const Fig3Options& options, std::string&
             OrderMoments moments(network, order, pade_digits(order));
             Model driver = moments.driver();
             result.fixed[order] = driver.solved ? moments.energies() : std::vector<double>{};
-            result.fixed_stable[order] = driver.solved && driver.stable;
+            result.fixed_state[order] = !driver.solved ? "singular" : driver.stable ? "stable" : "unstable";
         }
         log += wire_report(network, result.reduction, nullptr, "net " + network.name + ": " + plan.file.string());
         jobs.push_back({"fig3-" + plan.kind,
@@ -209,9 +209,9 @@ std::string fig3_table(const std::vector<Fig3Network>& networks, const std::vect
         for (int order : orders)
             table += " " + std::to_string(order);
         table += " " + std::to_string(network.reduction.order) + "\n";
-        table += network.kind + " stable -";
+        table += network.kind + " model -";
         for (int order : orders)
-            table += network.fixed_stable.at(order) ? " yes" : " no";
+            table += " " + network.fixed_state.at(order);
         table += network.reduction.energies_converged ? " converged\n" : " unconverged\n";
     }
     return table;

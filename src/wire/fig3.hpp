@@ -38,14 +38,15 @@ struct Fig3Options {
 };
 
 // One network of the figure. model holds the energies that the bench judges (bench_energies),
-// each fixed order its own energies on the driver's poles, and half is ½·ΣC·VDD².
+// each fixed order its own energies on the driver's poles with the state of the driver's model
+// (stable, unstable or singular), and half is ½·ΣC·VDD².
 struct Fig3Network {
     std::string kind;
     Network network;
     Reduction reduction;
     std::vector<double> model;
     std::map<int, std::vector<double>> fixed;
-    std::map<int, bool> fixed_stable;
+    std::map<int, std::string> fixed_state;
     std::vector<double> spice;
     double half = 0;
     double model_error_pct = 0;

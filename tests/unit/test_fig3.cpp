@@ -175,6 +175,13 @@ TEST_CASE("the RLC tree of Fig. 3 stores the RC tree's total energy to 0.01% in 
     // Table 4 of the paper gives R1 2.53 pJ with RC and 2.09 pJ with RLC; a swapped network would show
     REQUIRE(networks[0].spice[0] * 1e12 == Approx(2.53).margin(0.01));
     REQUIRE(networks[1].spice[0] * 1e12 == Approx(2.09).margin(0.01));
+
+    // the table's rows of orders and model states
+    std::string table = fig3_table(networks, options.orders);
+    REQUIRE_THAT(table, ContainsSubstring("network resistor ngspice_pj q2_pj q6_pj q9_pj reported_pj\n"));
+    REQUIRE_THAT(table, ContainsSubstring("\nrc order - 2 6 9 5\nrc model - stable stable stable converged\n"));
+    REQUIRE_THAT(table, ContainsSubstring("\nrlc order - 2 6 9 11\nrlc model - stable stable stable converged\n"));
+    REQUIRE_THAT(table, ContainsSubstring("\nrlc r1 2.0838 1.6565 1.5505 2.0838 2.0794\n"));
     std::filesystem::remove_all(options.build);
 }
 
