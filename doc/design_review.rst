@@ -59,8 +59,9 @@ First review
        fitted at 32 + 8\ *q* digits. The energies' order also needs the total within 0.01% of the
        next usable order's.
      - the unit test that repeats every driver's model of a twelve-node tree at twice the digits;
-       the unit test of the energy rule just past each of its limits. The Fig. 3 bench is not
-       built yet
+       the unit test of the energy rule just past each of its limits; the ``fig3`` bench rows of
+       ``signoff/wires.toml``, where the RLC tree settles at *q* = 11 of 19 with its total 0.038%
+       from ½ · ΣC · VDD²
    * - 5
      - Ring stages reach past the kit's grids, and OpenSTA's extrapolation there misses ngspice
        by 15% in delay and 36% in transition.

@@ -6,8 +6,8 @@ icorra reduces an on-chip wire to a model of a few poles by moment matching, as 
 model it gives the 50% delay of the wire's far end, the energy of each resistor by residues
 (Theorem 2 of the paper), and the split of the net's energy between driver and wire. A net comes
 from a layer of the kit's technology LEF, from a SPICE netlist, or from a SPEF file with a driver
-resistance. The wire bench holds each model's delay and energies to ngspice transients. The paper's
-Fig. 3 is not built yet and stands in ``signoff/pending``.
+resistance. The wire bench holds each model's delay and energies to ngspice transients, and the
+``fig3`` bench holds the energy balance of the paper's RC and RLC trees of Fig. 3.
 
 Networks
 --------
@@ -193,6 +193,11 @@ drifting where each one alone would pass. Energies that never settle are reporte
 usable order, and ``icorra wire`` exits 1. When no order of the driver's current is stable, it
 stops with an error that names the net.
 
+With inductance the driver's current is no longer a Stieltjes function, and its Padé models can be
+unstable at some orders. Such an order is skipped, and the next usable order is the one compared.
+Fig. 3's RLC tree has unstable models at *q* = 7 and 8, and its energies settle at *q* = 11 of at
+most 19.
+
 Reference simulation
 --------------------
 
@@ -310,6 +315,48 @@ the driver's energy against ngspice's.
    * - ``spef``, ``net``
      - a SPEF file and its net, in place of ``layer``, ``width_um``, ``length_um`` and ``load_ff``
 
+Fig. 3
+------
+
+The paper's Section 4 takes the RC tree of Fig. 3, ten resistors and ten capacitors behind a 3.3 V
+step through R1, and puts an inductor in series with each resistor but R1 for its RLC tree. The
+element values are in ``tests/cases/fig3_elements.toml``, and ``tests/cases/fig3_rc.sp`` and
+``tests/cases/fig3_rlc.sp`` hold the two trees. Each capacitor C\ *k* sits at the far end of its
+resistor R\ *k*, and the RLC tree writes L\ *k* behind R\ *k* through a node of its own.
+
+The text of the figure names each element and its value but not the nodes it joins. icorra takes
+R1 to R8 as one line from the source and R9 and R10 as an arm of two branches from the node of C1,
+which is the tree that reproduces the paper's Table 4. The search behind it,
+``tests/benchmark/fig3_topology.cpp`` (the target ``fig3_topology``, built on request), keeps each
+capacitor at the far end of its resistor, computes the RC energies of every tree of the ten nodes
+rooted at the node of C1 with the modal solution, and compares each resistor with Table 4's RC
+column. Run at commit b9421ea, it found this tree alone within 0.0053 pJ of every printed value,
+inside the rounding of Table 4's two decimals, and the next best 0.049 pJ away. The RLC tree on
+the same topology gives Table 4's RLC column to its printed digits in ngspice, as the results page
+shows.
+
+``icorra wire fig3`` is the ``[[bench]]`` named ``fig3`` in ``signoff/wires.toml``. It reads both
+netlists and checks each against the element list: every resistor and capacitor, and in the RLC
+tree every inductor, must appear once with its value to 1e-9, the RC tree must hold no inductor, and
+the step must be 3.3 V. A missing, repeated, foreign or changed element stops the bench with the file
+and the element. It reduces each tree, runs the energy deck of each in ngspice, and prints
+
+.. list-table::
+   :header-rows: 1
+
+   * - printed name
+     - value
+   * - ``rc_balance_error_pct``
+     - 100 · \|ΣE − ½ · ΣC · VDD²\| / (½ · ΣC · VDD²) of the RC tree, from icorra at its reported
+       *q* and then from ngspice
+   * - ``rlc_balance_error_pct``
+     - the same for the RLC tree
+
+Energies that do not converge print ``inf``. The bench simulates no corner, since the trees carry
+fixed values. It writes each tree's model to ``build/wire/fig3/models.txt`` and a table of each
+resistor's energy from ngspice, from icorra at *q* = 2, 6 and 9 (``--orders``) and at the reported
+*q* to ``build/wire/fig3/energies.txt``, with the stability of each fixed order.
+
 Commands
 --------
 
@@ -334,6 +381,8 @@ Commands
        resistor, or the network without its driver as SPEF
    * - ``icorra wire bench [--cases FILE] [-j N]``
      - the bench at the RC corner of the environment, ``typ`` when it is not set
+   * - ``icorra wire fig3 [--orders 2,6,9]``
+     - the balance of the two trees of Fig. 3 against ngspice, and the table of their energies
    * - ``make wires``
      - ``signoff run signoff/wires.toml``
    * - ``make wire-fault``

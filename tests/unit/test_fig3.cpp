@@ -1,4 +1,5 @@
 #include "spice/deck.hpp"
+#include "wire/bench.hpp"
 #include "wire/fig3.hpp"
 #include "wire/netlist.hpp"
 #include "wire/pade.hpp"
@@ -117,6 +118,22 @@ TEST_CASE("both trees of Fig. 3 balance within 0.1% at q = 1 and at the reported
     REQUIRE(read_network("tests/cases/fig3_rlc.sp").reactive_elements() == 19);
 }
 
+TEST_CASE("the RLC tree of Fig. 3 skips its unstable orders and settles at q = 11", "[fig3]") {
+    Network network = read_network("tests/cases/fig3_rlc.sp");
+    for (int order : {7, 8}) {
+        INFO("q = " << order);
+        OrderMoments moments(network, order, pade_digits(order));
+        Model driver = moments.driver();
+        REQUIRE(driver.solved);
+        REQUIRE_FALSE(driver.stable);
+    }
+    Reduction reduction = reduce(network);
+    REQUIRE(reduction.limit == 19);
+    REQUIRE(reduction.order == 11);
+    REQUIRE(reduction.energies_converged);
+    REQUIRE(reduction.driver.stable);
+}
+
 TEST_CASE("a balance is infinite when an energy is infinite or there are none", "[fig3]") {
     double inf = std::numeric_limits<double>::infinity();
     REQUIRE(balance_error_pct({1.0, 2.0}, 3.0) == Approx(0).margin(1e-12));
@@ -175,6 +192,14 @@ TEST_CASE("the RLC tree of Fig. 3 stores the RC tree's total energy to 0.01% in 
     // Table 4 of the paper gives R1 2.53 pJ with RC and 2.09 pJ with RLC; a swapped network would show
     REQUIRE(networks[0].spice[0] * 1e12 == Approx(2.53).margin(0.01));
     REQUIRE(networks[1].spice[0] * 1e12 == Approx(2.09).margin(0.01));
+
+    // The balance would hold for an RLC tree modelled without its inductors, so each resistor is
+    // held to ngspice as the wire bench holds them, over the larger of its energy and 0.4 pJ.
+    for (const Fig3Network& network : networks)
+        for (std::size_t k = 0; k < network.spice.size(); ++k) {
+            INFO(network.kind << " " << network.network.branches[k].name);
+            CHECK(energy_error_pct(network.model[k], network.spice[k]) < 1);
+        }
 
     // the table's rows of orders and model states
     std::string table = fig3_table(networks, options.orders);
