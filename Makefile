@@ -24,7 +24,7 @@ SAMPLES := tt_025C_1v80-plain tt_025C_1v80-extracted tt_085C_1v60-plain tt_085C_
 EXAMPLE := tt_150C_1v80
 
 .PHONY: all packages binary netlists lib check library unit verify mapping faults signoff histogram contrast gates samples example \
-  wire-bench wire-fault wires
+  wire-bench wire-fault wires table3
 
 all: lib
 
@@ -102,6 +102,10 @@ wire-fault: binary
 
 wires: binary
 	signoff run signoff/wires.toml
+
+# the paper's Table 3 on this kit, by hand, in build/table3/table3.txt
+table3: binary
+	ICORRA=$(ICORRA) JOBS=$(JOBS) tests/benchmark/table3.sh $(BUILD)/table3
 
 example:
 	$(MAKE) lib CORNER=$(EXAMPLE) NETLIST=plain

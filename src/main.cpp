@@ -20,6 +20,7 @@
 #include "spice/deck.hpp"
 #include "spice/pool.hpp"
 #include "wire/bench.hpp"
+#include "wire/cell_share.hpp"
 #include "wire/fig3.hpp"
 #include "wire/netlist.hpp"
 #include "wire/spef_net.hpp"
@@ -337,6 +338,21 @@ int run_path(const CharOptions& options, const PathOptions& path) {
     else
         std::printf("ngspice %d transient, %.1f s CPU; icorra path %.1f s\n", usage.transients, usage.cpu_seconds, wall);
     return within ? 0 : 1;
+}
+
+// the wire's share of the energy behind the cells of a written library, each simulated from the
+// netlist of the corner and kind as icorra char simulates it
+int run_wire_share(const CharOptions& options, wire::ShareOptions share) {
+    Setup setup = open_setup(options);
+    ModelSet models = model_section(setup.kit.models(), setup.corner.process);
+    share.corner = setup.corner;
+    share.kit_cells = setup.kit.cells();
+    share.decks = options.decks;
+    share.build = options.build;
+    share.jobs = options.jobs > 0 ? options.jobs : available_cores();
+    auto bench_of = [&](const std::string& cell) { return cell_bench(setup, models, options, cell); };
+    std::cout << wire::share_table(wire::run_share(share, bench_of));
+    return 0;
 }
 
 int run_netlist(const CharOptions& options) {
@@ -773,6 +789,24 @@ int main(int argc, char** argv) {
     wire_fig3->add_option("--build", fig3_options.build, "build folder");
     wire_fig3->add_option("-j,--jobs", fig3_options.jobs, "ngspice processes at once (default: 2)");
 
+    wire::ShareOptions share_options;
+    auto* wire_share = wire_command->add_subcommand(
+        "share", "the wire's share of a net's energy behind cells of a written library, from the model and from ngspice "
+                 "behind the Liberty resistance and behind the cell's netlist");
+    library_options(wire_share);
+    wire_share->add_option("--liberty", share_options.liberty, "written library of the corner and kind")->required();
+    wire_share->add_option("--driver-cell", share_options.cells, "driving cells, each of one input")->required();
+    wire_share->add_option("--driver-pin", share_options.pin, "the driving cells' input")->required();
+    wire_share->add_option("--driver-slew", share_options.slew_ps, "input slew in ps, within index_1")->required();
+    wire_share->add_option("--layer", share_options.layers, "routing layers")->required();
+    wire_share->add_option("--length", share_options.lengths_um, "lengths in um")->required();
+    wire_share->add_option("--load-cell", share_options.load_cell, "cell whose input pin loads the far end")->required();
+    wire_share->add_option("--load-pin", share_options.load_pin, "that input pin")->required();
+    wire_share->add_option("--res", share_options.res, "RC corner's resistance: typ, low or high");
+    wire_share->add_option("--cap", share_options.cap, "RC corner's capacitance: typ, low or high");
+    wire_share->add_option("--decks", options.decks, "deck templates");
+    wire_share->add_option("-j,--jobs", options.jobs, "ngspice processes at once (default: all cores)");
+
     CLI11_PARSE(app, argc, argv);
     try {
         if (*characterise)
@@ -794,6 +828,8 @@ int main(int argc, char** argv) {
             write_text(written, text);
             return 0;
         }
+        if (*wire_share)
+            return run_wire_share(options, share_options);
         if (*wire_bench)
             return run_wire_bench(bench_options);
         if (*wire_fig3)
