@@ -357,6 +357,24 @@ fixed values. It writes each tree's model to ``build/wire/fig3/models.txt`` and 
 resistor's energy from ngspice, from icorra at *q* = 2, 6 and 9 (``--orders``) and at the reported
 *q* to ``build/wire/fig3/energies.txt``, with the stability of each fixed order.
 
+Wire share behind a cell
+------------------------
+
+``icorra wire share`` repeats the experiment of the paper's Table 3 on cells of a written library.
+For each driving cell, layer, length and output edge it gives the wire's share of the energy,
+E\ :sub:`wire` / (½ · ΣC · VDD²) with ΣC the wire's capacitance and the far-end load, three ways.
+The model takes the driver resistance from the library as ``--liberty`` does above and reduces the
+layer wire as ``icorra wire --layer`` does. ngspice then runs the finely divided line on the model's
+segments twice, once behind that resistance with ``decks/wire_step.sp`` and once behind the cell
+itself with ``decks/wire_cell.sp``. The second deck takes the cell's netlist of the corner and kind
+as ``icorra char`` simulates it, drives its one input with a ramp of the given slew under the
+library's thresholds, and integrates every wire resistor until twenty times Σ R · downstream C past
+the ramp and a nanosecond more. The run fails when the far end has not then come within 0.1% of
+VDD of its rail, and on any ngspice error or missing measurement, naming the deck. The far-end load
+is the ``capacitance`` of ``--load-pin`` in the library. A cell with more than one input, a library
+whose ``nom_voltage`` or ``nom_temperature`` is not the corner's, and a slew outside the table are
+refused.
+
 Commands
 --------
 
@@ -383,6 +401,10 @@ Commands
      - the bench at the RC corner of the environment, ``typ`` when it is not set
    * - ``icorra wire fig3 [--orders 2,6,9]``
      - the balance of the two trees of Fig. 3 against ngspice, and the table of their energies
+   * - ``icorra wire share --corner C --netlist K --liberty FILE --driver-cell CELL --driver-pin PIN --driver-slew PS --layer L --length UM --load-cell CELL --load-pin PIN``
+     - the wire's share from the model, from ngspice behind the Liberty resistance and from ngspice
+       behind the cell, with the lumped estimate's 0%, for every combination of the repeatable
+       options; ``make table3`` runs the page ``doc/results/table3.rst``
    * - ``make wires``
      - ``signoff run signoff/wires.toml``
    * - ``make wire-fault``
