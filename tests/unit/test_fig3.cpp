@@ -134,6 +134,35 @@ TEST_CASE("the RLC tree of Fig. 3 skips its unstable orders and settles at q = 1
     REQUIRE(reduction.driver.stable);
 }
 
+TEST_CASE("every driver's model and energies of the RLC tree of Fig. 3 hold at twice the digits", "[fig3]") {
+    Network network = read_network("tests/cases/fig3_rlc.sp");
+    for (int order = 1; order <= network.reactive_elements(); ++order) {
+        INFO("q = " << order);
+        OrderMoments normal(network, order, pade_digits(order));
+        OrderMoments doubled(network, order, 2 * pade_digits(order));
+        Model first = normal.driver(), second = doubled.driver();
+        REQUIRE(first.solved == second.solved);
+        if (!first.solved)
+            continue;
+        REQUIRE(first.stable == second.stable);
+
+        // each pole against the nearest of the other set, since a conjugate pair may come in either order
+        for (std::size_t i = 0; i < first.poles.size(); ++i) {
+            std::size_t nearest = 0;
+            for (std::size_t j = 1; j < second.poles.size(); ++j)
+                if (std::abs(first.poles[i] - second.poles[j]) < std::abs(first.poles[i] - second.poles[nearest]))
+                    nearest = j;
+            INFO("pole " << first.poles[i]);
+            REQUIRE(std::abs(first.poles[i] - second.poles[nearest]) <= 1e-12 * std::abs(second.poles[nearest]));
+            REQUIRE(std::abs(first.residues[i] - second.residues[nearest]) <= 1e-10 * std::abs(second.residues[nearest]));
+        }
+        auto energies = normal.energies(), again = doubled.energies();
+        REQUIRE(energies.size() == again.size());
+        for (std::size_t k = 0; k < energies.size(); ++k)
+            REQUIRE(energies[k] == Approx(again[k]).epsilon(1e-10));
+    }
+}
+
 TEST_CASE("a balance is infinite when an energy is infinite or there are none", "[fig3]") {
     double inf = std::numeric_limits<double>::infinity();
     REQUIRE(balance_error_pct({1.0, 2.0}, 3.0) == Approx(0).margin(1e-12));
