@@ -353,7 +353,8 @@ and the element. It reduces each tree, runs the energy deck of each in ngspice, 
      - the same for the RLC tree
 
 Energies that do not converge print ``inf``. The bench simulates no corner, since the trees carry
-fixed values. It writes each tree's model to ``build/wire/fig3/models.txt`` and a table of each
+fixed values, but ``signoff`` starts it once for each corner of the configuration at the same time,
+so a start with ``SIGNOFF_CORNER`` set runs its decks in ``build/run/wire-fig3-CORNER``. It writes each tree's model to ``build/wire/fig3/models.txt`` and a table of each
 resistor's energy from ngspice, from icorra at *q* = 2, 6 and 9 (``--orders``) and at the reported
 *q* to ``build/wire/fig3/energies.txt``, with the stability of each fixed order.
 

@@ -616,7 +616,11 @@ int run_wire_bench(wire::BenchOptions options) {
     return 0;
 }
 
-int run_wire_fig3(const wire::Fig3Options& options) {
+// signoff starts the bench once for each corner of its configuration, at the same time, so each
+// start takes a run folder of its own
+int run_wire_fig3(wire::Fig3Options options) {
+    if (const char* corner = std::getenv("SIGNOFF_CORNER"); corner && *corner)
+        options.run += "-" + std::string(corner);
     std::string log;
     auto networks = wire::run_fig3_bench(options, log);
     std::cout << wire::fig3_figures(networks) << std::flush;

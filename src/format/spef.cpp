@@ -448,16 +448,10 @@ class Reader {
     }
 };
 
-std::string format(const char* pattern, double value) {
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
 std::string attributes_of(const SpefPin& pin) {
     std::string text;
     if (pin.load > 0)
-        text += " *L " + format("%.15g", pin.load / 1e-15);
+        text += " *L " + formatted("%.15g", pin.load / 1e-15);
     if (!pin.cell.empty())
         text += " *D " + pin.cell;
     return text;
@@ -511,23 +505,23 @@ std::string write_spef(const Spef& spef) {
     }
 
     for (const SpefNet& net : spef.nets) {
-        text << "\n*D_NET " << net.name << " " << format("%.15g", net.total_capacitance / 1e-15) << "\n";
+        text << "\n*D_NET " << net.name << " " << formatted("%.15g", net.total_capacitance / 1e-15) << "\n";
         text << "*CONN\n";
         for (const SpefPin& pin : net.pins)
             text << (pin.port ? "*P " : "*I ") << pin.name << " " << pin.direction << attributes_of(pin) << "\n";
         text << "\n*CAP\n";
         for (const SpefCapacitor& capacitor : net.capacitors)
             text << capacitor.id << " " << capacitor.node << (capacitor.coupling() ? " " + capacitor.other : "") << " "
-                 << format("%.15g", capacitor.value / 1e-15) << "\n";
+                 << formatted("%.15g", capacitor.value / 1e-15) << "\n";
         text << "\n*RES\n";
         for (const SpefElement& resistor : net.resistors)
-            text << resistor.id << " " << resistor.from << " " << resistor.to << " " << format("%.15g", resistor.value)
+            text << resistor.id << " " << resistor.from << " " << resistor.to << " " << formatted("%.15g", resistor.value)
                  << "\n";
         if (!net.inductors.empty()) {
             text << "\n*INDUC\n";
             for (const SpefElement& inductor : net.inductors)
                 text << inductor.id << " " << inductor.from << " " << inductor.to << " "
-                     << format("%.15g", inductor.value) << "\n";
+                     << formatted("%.15g", inductor.value) << "\n";
         }
         text << "*END\n";
     }

@@ -127,4 +127,10 @@ std::string spice_number(double value) {
     return text;
 }
 
+std::string formatted(const char* pattern, double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
 }

@@ -26,4 +26,7 @@ ModelSet model_section(const fs::path& library, const std::string& section);
 
 std::string spice_number(double value);
 
+// one number as a printf pattern writes it
+std::string formatted(const char* pattern, double value);
+
 }

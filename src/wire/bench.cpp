@@ -23,15 +23,8 @@ namespace icorra::wire {
 
 namespace {
 
-constexpr int reference_sections = 100;
 constexpr double delay_floor = 40e-12;
 constexpr double energy_floor = 0.4e-12;
-
-std::string format(const char* pattern, double value) {
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
 
 double positive(const toml::table& net, const std::string& key, const std::string& where, bool optional = false) {
     auto value = net[key].value<double>();
@@ -236,10 +229,10 @@ Network spef_wire(const Wire& wire) {
 
 std::string wire_heading(const Wire& wire, const std::string& corner) {
     if (!wire.spef.empty())
-        return "net " + wire.name + ": " + wire.spef_net + " of " + wire.spef + ", driver " + format("%g", wire.driver_ohm) +
+        return "net " + wire.name + ": " + wire.spef_net + " of " + wire.spef + ", driver " + formatted("%g", wire.driver_ohm) +
                " ohm";
-    return "net " + wire.name + ": " + wire.layer + ", " + format("%g", wire.length_um) + " um, driver " +
-           format("%g", wire.driver_ohm) + " ohm, load " + format("%g", wire.load_farad * 1e15) + " fF, " + corner;
+    return "net " + wire.name + ": " + wire.layer + ", " + formatted("%g", wire.length_um) + " um, driver " +
+           formatted("%g", wire.driver_ohm) + " ohm, load " + formatted("%g", wire.load_farad * 1e15) + " fF, " + corner;
 }
 
 std::string wire_report(const Network& network, const Reduction& reduction, const Segmentation* segmentation,
@@ -257,12 +250,12 @@ std::string wire_report(const Network& network, const Reduction& reduction, cons
     for (std::size_t i = 0; i < reduction.driver.poles.size(); ++i) {
         auto pole = reduction.driver.poles[i];
         auto residue = reduction.driver.residues[i];
-        text << "  " << format("%.6e", pole.real());
+        text << "  " << formatted("%.6e", pole.real());
         if (pole.imag() != 0)
-            text << format("%+.6ej", pole.imag());
-        text << "  " << format("%.6e", residue.real());
+            text << formatted("%+.6ej", pole.imag());
+        text << "  " << formatted("%.6e", residue.real());
         if (residue.imag() != 0)
-            text << format("%+.6ej", residue.imag());
+            text << formatted("%+.6ej", residue.imag());
         text << "\n";
     }
     if (!reduction.energies.empty()) {
@@ -273,24 +266,24 @@ std::string wire_report(const Network& network, const Reduction& reduction, cons
             text << "energies not converged by q = " << reduction.limit << ", last usable q " << reduction.order << " (pJ)";
         else
             text << "energies at q " << reduction.order << " (pJ)";
-        text << ": driver " << format("%.6f", split.driver * 1e12) << ", wire " << format("%.6f", split.wire * 1e12)
-             << ", total " << format("%.6f", split.total * 1e12) << "\n";
-        text << "total against 1/2 C VDD^2 of " << format("%.6f", split.balance * 1e12) << " pJ: "
-             << format("%+.1e", split.balance_error_pct()) << "%\n";
-        text << "wire fraction " << format("%.2f", 100 * split.wire_fraction()) << "%, lumped estimate 0% with the driver at "
-             << format("%.6f", split.lumped_driver * 1e12) << " pJ (" << format("%+.1f", split.lumped_error_pct())
+        text << ": driver " << formatted("%.6f", split.driver * 1e12) << ", wire " << formatted("%.6f", split.wire * 1e12)
+             << ", total " << formatted("%.6f", split.total * 1e12) << "\n";
+        text << "total against 1/2 C VDD^2 of " << formatted("%.6f", split.balance * 1e12) << " pJ: "
+             << formatted("%+.1e", split.balance_error_pct()) << "%\n";
+        text << "wire fraction " << formatted("%.2f", 100 * split.wire_fraction()) << "%, lumped estimate 0% with the driver at "
+             << formatted("%.6f", split.lumped_driver * 1e12) << " pJ (" << formatted("%+.1f", split.lumped_error_pct())
              << "% of the driver's)\n";
         text << "resistor energies (pJ)\n";
         for (std::size_t k = 0; k < reduction.energies.size(); ++k)
-            text << "  " << network.branches[k].name << " " << format("%.6e", reduction.energies[k] * 1e12) << "\n";
+            text << "  " << network.branches[k].name << " " << formatted("%.6e", reduction.energies[k] * 1e12) << "\n";
     }
     for (const NodeReduction& node : reduction.nodes) {
         text << "node " << network.nodes[node.node] << ": ";
         if (node.converged)
-            text << "q " << node.order << ", 50% delay " << format("%.3f", node.delay * 1e12) << " ps";
+            text << "q " << node.order << ", 50% delay " << formatted("%.3f", node.delay * 1e12) << " ps";
         else
             text << "not converged by q = " << reduction.limit << ", last usable q " << last_usable(node);
-        text << ", Elmore " << format("%.3f", node.elmore * 1e12) << " ps\n";
+        text << ", Elmore " << formatted("%.3f", node.elmore * 1e12) << " ps\n";
     }
     return text.str();
 }
@@ -298,7 +291,7 @@ std::string wire_report(const Network& network, const Reduction& reduction, cons
 namespace {
 
 std::string figure(double value) {
-    return std::isfinite(value) ? format("%.6f", value) : std::string("inf");
+    return std::isfinite(value) ? formatted("%.6f", value) : std::string("inf");
 }
 
 }
@@ -324,7 +317,7 @@ std::string energy_table(const std::vector<BenchNet>& nets) {
     for (const BenchNet& net : nets)
         for (const BenchResistor& resistor : net.resistors)
             table += net.name + " " + resistor.name + " " + figure(resistor.model * 1e12) + " " +
-                     format("%.6f", resistor.spice * 1e12) + " " + figure(resistor.error_pct) + "\n";
+                     formatted("%.6f", resistor.spice * 1e12) + " " + figure(resistor.error_pct) + "\n";
     return table;
 }
 

@@ -18,6 +18,9 @@ namespace fs = std::filesystem;
 // name, spef, net and driver_ohm for a net read from a SPEF file
 std::vector<Wire> read_wire_cases(const fs::path& file, double amplitude);
 
+// π sections a segment of the finely divided line that the reference decks simulate
+inline constexpr int reference_sections = 100;
+
 // R, L and C lines of a network, each element numbered after its branch or node
 std::string spice_elements(const Network& network);
 

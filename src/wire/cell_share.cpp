@@ -24,12 +24,6 @@ constexpr double input_start = 2e-11;
 constexpr double cell_settle = 1e-9;
 constexpr double settled_fraction = 1e-3;
 
-std::string format(const char* pattern, double value) {
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
 const Group& cell_of(const ShareLibrary& library, const std::string& cell) {
     const Group* found = library.library.find("cell", cell);
     if (!found)
@@ -141,7 +135,7 @@ SharePlan plan_share(const ShareSetup& setup, const RoutingLayer& layer, const S
     plan.reduction = reduction;
     plan.segments = model.segmentation.segments;
     plan.model_share = wire_share(plan.model, split_energy(plan.model, reduction.energies).wire);
-    plan.fine = ladder(layer, wire, plan.segments, fine_sections);
+    plan.fine = ladder(layer, wire, plan.segments, reference_sections);
     return plan;
 }
 
@@ -149,7 +143,7 @@ Job resistor_job(const SharePlan& plan, const ShareSetup& setup) {
     std::string name = "share-" + plan.net.name() + "-resistor";
     return {name,
             step_deck(plan.fine, setup.decks / "wire_step.sp", setup.temp, name + " behind " +
-                      format("%.6g", plan.driver_ohm) + " ohm", EnergyMeasure::wire),
+                      formatted("%.6g", plan.driver_ohm) + " ohm", EnergyMeasure::wire),
             step_names(plan.fine, EnergyMeasure::wire), 1, 1};
 }
 
@@ -163,7 +157,7 @@ Job cell_job(const SharePlan& plan, const Bench& bench, const CellEdge& edge, co
     std::map<std::string, std::string> fields;
     bench_fields(bench, fields);
     fields["title"] = name + ": " + edge.input + " " + (edge.input_rises ? "rising" : "falling") + " in " +
-                      format("%.6g", edge.ramp * 1e12) + " ps";
+                      formatted("%.6g", edge.ramp * 1e12) + " ps";
     fields["input"] = bench.ports.at(edge.input);
 
     // the input ramp from the rail that leaves the output at the start of its edge
@@ -221,8 +215,8 @@ double cell_share(const SharePlan& plan, const CellEdge& edge, const Output& out
     double vdd = plan.fine.amplitude;
     double rail = edge.edge == "rise" ? vdd : 0.0;
     if (std::abs(final - rail) > settled_fraction * vdd)
-        throw std::runtime_error(where + ": the far end ends at " + format("%.6g", final) + " V, short of the " +
-                                 format("%g", rail) + " V of its " + edge.edge);
+        throw std::runtime_error(where + ": the far end ends at " + formatted("%.6g", final) + " V, short of the " +
+                                 formatted("%g", rail) + " V of its " + edge.edge);
     return wire_share(plan.fine, energy);
 }
 
@@ -233,7 +227,7 @@ std::vector<ShareRow> run_share(const ShareOptions& options, const std::function
                                       std::pair<const char*, double>{"nom_temperature", options.corner.temp}})
         if (std::abs(head.number(key) - wanted) > 1e-9 * std::max(1.0, std::abs(wanted)))
             throw std::runtime_error(options.liberty.string() + " gives " + key + " " + head.text(key) +
-                                     ", and corner " + options.corner.name + " " + format("%g", wanted));
+                                     ", and corner " + options.corner.name + " " + formatted("%g", wanted));
     ShareSetup setup;
     setup.liberty = options.liberty;
     setup.pin = options.pin;

@@ -69,9 +69,6 @@ struct SharePlan {
     double model_share = 0;
 };
 
-// sections a segment of the finely divided line, as in the wire bench
-inline constexpr int fine_sections = 100;
-
 // E_wire / (½·ΣC·VDD²), every branch but the first being the wire's
 double wire_share(const Network& network, double wire_energy);
 

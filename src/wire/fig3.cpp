@@ -29,18 +29,10 @@ bool same_value(double first, double second) {
     return std::abs(first - second) <= 1e-9 * std::max(std::abs(first), std::abs(second));
 }
 
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%g", value);
-    return text;
-}
+std::string number(double value) { return formatted("%g", value); }
 
 std::string figure(double value, const char* pattern = "%.6f") {
-    if (!std::isfinite(value))
-        return "inf";
-    char text[32];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
+    return std::isfinite(value) ? formatted(pattern, value) : std::string("inf");
 }
 
 }
@@ -155,7 +147,7 @@ std::vector<Fig3Network> run_fig3_bench(const Fig3Options& options, std::string&
         std::cerr << "icorra wire fig3: " << networks.size() << " of " << plans.size() << " networks modelled\n";
     }
 
-    Pool pool(options.build / "run" / "wire-fig3", options.build / "cache",
+    Pool pool(options.build / "run" / options.run, options.build / "cache",
               options.jobs > 0 ? options.jobs : std::min(2, available_cores()));
     auto outcomes = pool.run(jobs);
     for (std::size_t i = 0; i < networks.size(); ++i) {

@@ -34,6 +34,7 @@ struct Fig3Options {
     fs::path decks = "decks";
     fs::path build = "build";
     std::vector<int> orders = {2, 6, 9};
+    std::string run = "wire-fig3";
     int jobs = 0;
 };
 
