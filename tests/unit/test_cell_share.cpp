@@ -203,3 +203,29 @@ TEST_CASE("the share behind hand_inv is the two-resistor split of a lumped RC on
     REQUIRE(5e3 / (hand_driver(41, 75, 152) + 5e3) == Approx(0.2575).epsilon(1e-3));
     REQUIRE(5e3 / (hand_driver(29, 47, 93) + 5e3) == Approx(0.3739).epsilon(1e-3));
 }
+
+TEST_CASE("the cell deck behind a switch and the Liberty resistance gives the resistor deck's share", "[table3]") {
+    // In place of inv_1's transistors, a source that switches to VPWR as A falls through half the
+    // supply and a resistor of the driver's value: the cell deck's share must then be the resistor
+    // deck's on the same line.
+    Pool pool("build/test/table3_switch", "build/test/table3_cache", 1);
+    ShareSetup setup = hand_setup();
+    SharePlan plan = plan_share(setup, hand_layer(), {"hand_inv", "hand", "rise", 100});
+    CellEdge edge = cell_edge(read_share_library(hand_library), "hand_inv", "A", "rise", setup.slew);
+    REQUIRE(!edge.input_rises);
+
+    Kit kit = Kit::open();
+    Bench bench = tt_bench(kit, prepare_plain(kit, inverter));
+    Subcircuit& netlist = bench.netlist;
+    netlist.elements.clear();
+    netlist.elements.push_back({"bswitch", {"inner", "VGND"}, {{"v", "v(VPWR,VGND)/(1+exp((v(A,VGND)-0.9)/0.005))"}}});
+    netlist.elements.push_back({"rdriver", {"inner", "Y", spice_number(plan.driver_ohm)}, {}});
+
+    std::vector<Job> jobs = {resistor_job(plan, setup), cell_job(plan, bench, edge, setup)};
+    auto outcomes = pool.run(jobs);
+    double resistor = resistor_share(plan, outcomes[0].output, jobs[0].name);
+    double cell = cell_share(plan, edge, outcomes[1].output, jobs[1].name);
+    INFO("resistor " << resistor << ", cell " << cell);
+    REQUIRE(resistor == Approx(5e3 / (plan.driver_ohm + 5e3)).epsilon(2e-3));
+    REQUIRE(cell == Approx(resistor).epsilon(5e-3));
+}
