@@ -474,3 +474,22 @@ on ``tests/cases/driver/``, whose tables' corners all differ, off the grid in sl
 interval and on a row, in two unit systems, with each edge giving its own value and a slew just past
 either end failing. Through the command line, inv_1 of the committed tt_025C_1v80 library at 100 ps
 drives the bench's SPEF net with 10699.3 Ω rising and 4780.02 Ω falling.
+
+The Fig. 3 tests take a netlist that lacks C5, repeats R3, adds an element, changes R7's value, has
+another step, carries inductors as the RC tree or lacks them as the RLC tree, and require each to
+stop with the element named; a missing, garbled or repeating element list stops too. Both trees
+balance within 0.1% at *q* = 1 and at the reported *q*. Every driver's model of the RLC tree, from
+*q* = 1 to 19, keeps its poles, residues and energies at twice the digits, the orders 7 and 8 are
+unstable and the rule settles at 11. A series RLC of 10 Ω, 1 nH and 1 pF has the poles and residues
+of its closed form and puts ½ · C · VDD² in its resistor. One ngspice run of both trees finds the
+RLC total within 0.01% of the RC total, R1 at Table 4's 2.53 and 2.09 pJ, and every resistor of the
+reported models within 1% of ngspice over the 0.4 pJ floor, which the balance rows alone could not
+show. Three starts of the bench at once, each with its own ``SIGNOFF_CORNER``, all succeed.
+
+The wire share tests fill the cell deck of inv_1 on 100 µm of met1 and count its resistors and
+integrals, take a buffer's rising output from a rising input, fail a missing library, cell, pin or
+edge, a cell of two inputs, a slew past the index and a garbled, failed or unsettled ngspice output
+with the deck's name, and hold a hand-made inverter behind a 5 kΩ wire and 100 fF to the
+two-resistor split R\ :sub:`w` / (R\ :sub:`d` + R\ :sub:`w`) on each edge from the model and from
+ngspice. The cell deck, with inv_1's transistors replaced by a switch and the driver resistance,
+gives the resistor deck's share within 0.5%.
