@@ -103,7 +103,7 @@ wire-fault: binary
 wires: binary
 	signoff run signoff/wires.toml
 
-# the paper's Table 3 on this kit, by hand, in build/table3/table3.txt
+# the paper's Table 3 on this kit, on request, in build/table3/table3.txt
 table3: binary
 	ICORRA=$(ICORRA) JOBS=$(JOBS) tests/benchmark/table3.sh $(BUILD)/table3
 
