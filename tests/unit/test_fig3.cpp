@@ -76,6 +76,12 @@ TEST_CASE("a netlist missing, repeating, adding or changing an element of Fig. 3
     REQUIRE_THROWS_WITH(check(replaced(rc_text(), "vstep in 0 3.3", "vstep in 0 1.8"), false),
                         ContainsSubstring("the step of vstep is 1.8 V where the element list gives 3.3 V"));
 
+    // parts built elsewhere than the netlist reader, which refuses a repeated name itself
+    Parts parts = read_parts(rc_text(), "built.sp");
+    parts.parts.push_back(parts.parts.front());
+    REQUIRE_THROWS_WITH(check_elements(parts, read_element_list(elements_file), false, "built.sp"),
+                        ContainsSubstring("built.sp: r1 appears twice"));
+
     // the RC tree carries no inductor, and the RLC tree every one
     REQUIRE_THROWS_WITH(check(rlc_text(), false), ContainsSubstring("inductor l2 in a network without inductance"));
     REQUIRE_THROWS_WITH(check(rc_text(), true), ContainsSubstring("element l10 of the list is missing"));
