@@ -4,10 +4,10 @@ Design review
 The plan was reviewed twice before it was built. The first review found nine faults, which the
 architecture took up; the second found four cases, which reached the project with the cell work. Two
 later reviews, of the revised wire and ring design and of the per-state tables and the ring flow,
-numbered their findings 14 to 23, and draws of random trees at review gave finding 29. This page
-keeps the project's account of each finding as its part is built: the failing case, how bad it is,
-what was done or why nothing was, and the test or run that covers it. A part that is not built yet
-stands in ``signoff/pending`` with its reason.
+numbered their findings 14 to 23, and draws of random trees at review gave findings 29, 30 and 35.
+This page keeps the project's account of each finding as its part is built: the failing case, how
+bad it is, what was done or why nothing was, and the test or run that covers it. A part that is not
+built yet stands in ``signoff/pending`` with its reason.
 
 First review
 ------------
@@ -245,8 +245,35 @@ Found by the review draws
      - Each reported node takes its own order by the rule on its own delay, on moments shared by
        all nodes of an order. A node that does not converge by the order limit is named on
        standard error with its last usable order and ``icorra wire`` exits 1; its delay is never
-       printed, and the bench prints ``inf`` for it. A model that never crosses half the step no
-       longer counts as agreeing with the next order.
+       printed, and the bench counts it instead of judging it (finding 35). A model that never
+       crosses half the step no longer counts as agreeing with the next order.
      - the unit tests of the four leaves of ``tests/cases/tree500/tree500.sp`` and of all 201
        leaves against one ngspice run each; the two-node cases in both orders; the ringing line
        of ``tests/cases/wire_netlist/ringing_line.sp``, which must exit 1 naming its far node
+   * - 30
+     - Two successive usable orders of a node's model can agree on a wrong delay, since pole-zero
+       pairs make the delays of successive orders rise in steps. On 60 random trees at review, 19
+       leaves were 5 to 54% off and called converged, and on one RLC tree the energies counted as
+       converged with their total 1.01% off ½ · ΣC · VDD².
+     - high
+     - An order is accepted when it, the next usable order and the one after agree in pairs, and
+       the energies also need their total within 0.01% of ½ · ΣC · VDD². The wire bench holds 40
+       generated RC and RLC trees with every leaf and resistor judged. Five generated RLC trees
+       still had a converged leaf past 5% or 2 ps, so they left the bench and stand in
+       ``signoff/pending`` by name with their errors, and the tree leaves and energies that do not
+       converge stand there by tree and node.
+     - the rule on hand sequences (a step, a sequence that agrees at once, an unstable order
+       between agreeing ones, each pair just past its bound); the review's 135-node RC tree and
+       five-section RLC tree against one ngspice run, with the stepped leaf beside another in
+       both orders; the review's random RLC tree and the five trees left out, as listed misses
+   * - 35
+     - The ``residues_at_p`` fault was caught only because every bench run gave no value, an
+       ``inf`` voiding the run, while the energies of the nets that did settle lay far past 5%.
+     - medium
+     - The bench prints an error only for a node or net that converged, and the q = 1 figures of
+       a net whose driver's current is stable at no order, and prints ``unconverged_count``, held
+       to zero by the project's own row ``unconverged``. Under the fault no energies balance, so
+       none converge: ``wire_energy`` is given no value, and ``unconverged`` fails on one through a
+       second ``[[fault]]`` entry of the same patch.
+     - the ``[[fault]]`` entries of ``signoff/wires.toml``; the unit tests of the printed figures
+       and of the count

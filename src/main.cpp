@@ -559,8 +559,11 @@ int run_wire(const WireOptions& options) {
                   driver_line(driver_ohm, driver_source);
     }
 
-    if (reduction.order == 0)
+    if (!reduction.driver_stable)
         throw std::runtime_error("net " + network.name + " has no stable order up to q = " + std::to_string(reduction.limit));
+    if (reduction.order == 0)
+        throw std::runtime_error("net " + network.name + " has no stable order up to q = " + std::to_string(reduction.limit) +
+                                 " that gives every energy as a finite number");
     std::cout << wire::wire_report(network, reduction, segmentation ? &*segmentation : nullptr, heading) << std::flush;
     if (!options.deck.empty())
         write_text(options.deck, wire::step_deck(network, fs::path(options.decks) / "wire_step.sp", 25,
@@ -610,6 +613,7 @@ int run_wire_bench(wire::BenchOptions options) {
     fs::create_directories(folder);
     write_text(folder / "models.txt", log);
     write_text(folder / "bench.txt", wire::bench_table(nets));
+    write_text(folder / "nodes.txt", wire::node_table(nets));
     write_text(folder / "energies.txt", wire::energy_table(nets));
     std::cerr << "icorra wire bench: " << corner << ": models in " << (folder / "models.txt").string() << ", figures in "
               << (folder / "bench.txt").string() << "\n";

@@ -5,6 +5,7 @@
 #include "format/spef.hpp"
 #include "wire/delay.hpp"
 #include "wire/energy.hpp"
+#include "wire/netlist.hpp"
 #include "wire/spef_net.hpp"
 
 #include <toml++/toml.hpp>
@@ -61,12 +62,15 @@ std::vector<Wire> read_wire_cases(const fs::path& file, double amplitude) {
         wire.layer = (*net)["layer"].value_or(std::string());
         wire.spef = (*net)["spef"].value_or(std::string());
         wire.spef_net = (*net)["net"].value_or(std::string());
-        if (wire.name.empty() || wire.layer.empty() == wire.spef.empty())
-            throw std::runtime_error(where + " needs a name and either a layer or a spef file");
+        wire.netlist = (*net)["netlist"].value_or(std::string());
+        int sources = !wire.layer.empty() + !wire.spef.empty() + !wire.netlist.empty();
+        if (wire.name.empty() || sources != 1)
+            throw std::runtime_error(where + " needs a name and one of a layer, a spef file or a netlist");
         where = file.string() + ": net " + wire.name;
         static const std::vector<std::string> layer_keys = {"name", "layer", "width_um", "length_um", "driver_ohm", "load_ff"};
         static const std::vector<std::string> spef_keys = {"name", "spef", "net", "driver_ohm"};
-        const auto& known = wire.spef.empty() ? layer_keys : spef_keys;
+        static const std::vector<std::string> netlist_keys = {"name", "netlist"};
+        const auto& known = !wire.spef.empty() ? spef_keys : !wire.netlist.empty() ? netlist_keys : layer_keys;
         for (const auto& [key, value] : *net)
             if (std::find(known.begin(), known.end(), std::string(key.str())) == known.end())
                 throw std::runtime_error(where + " has an unknown key " + std::string(key.str()));
@@ -74,6 +78,10 @@ std::vector<Wire> read_wire_cases(const fs::path& file, double amplitude) {
             if (other.name == wire.name)
                 throw std::runtime_error(where + " is listed twice");
         wire.amplitude = amplitude;
+        if (!wire.netlist.empty()) {
+            wires.push_back(wire);
+            continue;
+        }
         if (!wire.spef.empty()) {
             if (wire.spef_net.empty())
                 throw std::runtime_error(where + " names no net of " + wire.spef);
@@ -228,6 +236,8 @@ Network spef_wire(const Wire& wire) {
 }
 
 std::string wire_heading(const Wire& wire, const std::string& corner) {
+    if (!wire.netlist.empty())
+        return "net " + wire.name + ": " + wire.netlist;
     if (!wire.spef.empty())
         return "net " + wire.name + ": " + wire.spef_net + " of " + wire.spef + ", driver " + formatted("%g", wire.driver_ohm) +
                " ohm";
@@ -242,8 +252,11 @@ std::string wire_report(const Network& network, const Reduction& reduction, cons
     if (segmentation)
         text << "segments " << segmentation->segments << " of at most " << segment_limit << ", "
              << (segmentation->converged ? "settled" : "not settled") << ", " << network.size() - 1 << " nodes\n";
-    if (reduction.order == 0)
+    if (!reduction.driver_stable)
         text << "driver current: no stable order up to q = " << reduction.limit << "; the poles below are of q = 1\n";
+    else if (reduction.order == 0)
+        text << "driver current: no stable order up to q = " << reduction.limit
+             << " gives every energy as a finite number; the poles below are of q = 1\n";
     else
         text << "driver current: q " << reduction.order << " of at most " << reduction.limit << "\n";
     text << "driver current poles (1/s) and residues (A)\n";
@@ -301,42 +314,98 @@ std::string bench_table(const std::vector<BenchNet>& nets) {
                         "model_wire_pj ngspice_wire_pj split_error_pct wire_fraction_pct ngspice_wire_fraction_pct "
                         "lumped_error_pct\n";
     for (const BenchNet& net : nets) {
+        const BenchNode& far = net.nodes.front();
         char line[400];
-        std::snprintf(line, sizeof line, "%s %d %d %s %.3f %.3f %.3f %d %s %s %.6f %s %.3f %.3f %.1f\n",
-                      net.name.c_str(), net.segments, net.order, net.converged ? "yes" : "no", net.model_delay * 1e12,
-                      net.spice_delay * 1e12, net.error_pct, net.energy_order, net.energies_converged ? "yes" : "no",
-                      figure(net.model_wire * 1e12).c_str(), net.spice_wire * 1e12, figure(net.split_error_pct).c_str(),
-                      100 * net.wire_fraction, 100 * net.spice_wire_fraction, net.lumped_error_pct);
+        std::snprintf(line, sizeof line, "%s %d %d %s %s %.3f %s %d %s %s %.6f %s %.3f %.3f %.1f\n", net.name.c_str(),
+                      net.segments, far.order, far.converged ? "yes" : "no", figure(far.model * 1e12).c_str(),
+                      far.spice * 1e12, figure(far.error_pct).c_str(), net.energy_order,
+                      net.energies_converged ? "yes" : "no", figure(net.model_wire * 1e12).c_str(),
+                      net.spice_wire * 1e12, figure(net.split_error_pct).c_str(), 100 * net.wire_fraction,
+                      100 * net.spice_wire_fraction, net.lumped_error_pct);
         table += line;
     }
     return table;
 }
 
+std::string node_table(const std::vector<BenchNet>& nets) {
+    std::string table = "net node q converged judged model_ps ngspice_ps delay_error_pct\n";
+    for (const BenchNet& net : nets)
+        for (const BenchNode& node : net.nodes) {
+            char line[300];
+            std::snprintf(line, sizeof line, "%s %s %d %s %s %s %.3f %s\n", net.name.c_str(), node.name.c_str(),
+                          node.order, node.converged ? "yes" : "no", node.judged ? "yes" : "no",
+                          figure(node.model * 1e12).c_str(), node.spice * 1e12, figure(node.error_pct).c_str());
+            table += line;
+        }
+    return table;
+}
+
 std::string energy_table(const std::vector<BenchNet>& nets) {
-    std::string table = "net resistor model_pj ngspice_pj energy_error_pct\n";
+    std::string table = "net resistor q converged model_pj ngspice_pj energy_error_pct\n";
     for (const BenchNet& net : nets)
         for (const BenchResistor& resistor : net.resistors)
-            table += net.name + " " + resistor.name + " " + figure(resistor.model * 1e12) + " " +
+            table += net.name + " " + resistor.name + " " + std::to_string(net.energy_order) + " " +
+                     (net.energies_converged ? "yes" : "no") + " " + figure(resistor.model * 1e12) + " " +
                      formatted("%.6f", resistor.spice * 1e12) + " " + figure(resistor.error_pct) + "\n";
     return table;
 }
 
+int unconverged_count(const std::vector<BenchNet>& nets) {
+    int count = 0;
+    for (const BenchNet& net : nets) {
+        count += !net.energies_converged;
+        for (const BenchNode& node : net.nodes)
+            count += !node.converged;
+    }
+    return count;
+}
+
+// An infinite figure would void the whole run in signoff, so a judged figure that is not finite is
+// left out, and the net or node behind it is already counted as unconverged.
 std::string bench_figures(const std::vector<BenchNet>& nets) {
     std::string lines;
+    auto line = [&](const char* name, double value) {
+        if (std::isfinite(value))
+            lines += std::string(name) + " = " + figure(value) + "\n";
+    };
     for (const BenchNet& net : nets) {
-        for (double error : net.delay_errors)
-            lines += "delay_error_pct = " + figure(error) + "\n";
+        for (const BenchNode& node : net.nodes)
+            if (node.judged)
+                line("delay_error_pct", node.error_pct);
+        if (!net.energies_judged)
+            continue;
         for (const BenchResistor& resistor : net.resistors)
-            lines += "energy_error_pct = " + figure(resistor.error_pct) + "\n";
-        lines += "split_error_pct = " + figure(net.split_error_pct) + "\n";
+            line("energy_error_pct", resistor.error_pct);
+        line("split_error_pct", net.split_error_pct);
     }
+    lines += "unconverged_count = " + std::to_string(unconverged_count(nets)) + "\n";
     return lines;
+}
+
+BenchNet judged_net(const std::string& name, const Network& network, const Reduction& reduction) {
+    BenchNet net;
+    net.name = name;
+    net.energy_order = reduction.order;
+    net.energies_converged = reduction.energies_converged;
+    net.energies_judged = reduction.energies_converged || !reduction.driver_stable;
+    for (const NodeReduction& node : reduction.nodes) {
+        BenchNode result;
+        result.name = network.nodes[node.node];
+        result.order = node.order;
+        result.converged = node.converged;
+        result.judged = node.converged || !reduction.driver_stable;
+        result.model = result.judged ? bench_delay(reduction, node)
+                       : node.order > 0 ? model_delay(node.voltage)
+                                        : std::numeric_limits<double>::infinity();
+        net.nodes.push_back(result);
+    }
+    return net;
 }
 
 double bench_delay(const Reduction& reduction, const NodeReduction& node) {
     if (node.converged)
         return node.delay;
-    if (reduction.order == 0)
+    if (!reduction.driver_stable)
         return model_delay(node.first);
     return std::numeric_limits<double>::infinity();
 }
@@ -348,7 +417,7 @@ double delay_error_pct(double model, double spice) {
 }
 
 std::vector<double> bench_energies(const Reduction& reduction, std::size_t branches) {
-    if (reduction.energies.size() == branches && (reduction.energies_converged || reduction.order == 0))
+    if (reduction.energies.size() == branches && (reduction.energies_converged || !reduction.driver_stable))
         return reduction.energies;
     return std::vector<double>(branches, std::numeric_limits<double>::infinity());
 }
@@ -366,7 +435,7 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
     auto layers = read_technology_lef(lef);
     auto wires = read_wire_cases(options.cases, options.vdd);
     for (const Wire& wire : wires)
-        if (wire.spef.empty() && !layers.count(wire.layer))
+        if (!wire.layer.empty() && !layers.count(wire.layer))
             throw std::runtime_error(options.cases.string() + ": net " + wire.name + " names layer " + wire.layer +
                                      ", which " + lef.string() + " does not have");
 
@@ -381,13 +450,22 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
     std::vector<Planned> planned;
     std::vector<Job> jobs;
     fs::path deck = options.decks / "wire_step.sp";
+    bool typical = options.res == "typ" && options.cap == "typ";
     for (std::size_t i = 0; i < wires.size(); ++i) {
         const Wire& wire = wires[i];
+
+        // A netlist brings its own step and ideal elements, so no RC corner bears on it, and it
+        // runs at the typical corner alone.
+        if (!wire.netlist.empty() && !typical) {
+            log += "net " + wire.name + ": a netlist is simulated at the typical RC corner only\n";
+            continue;
+        }
         BenchNet net;
         net.name = wire.name;
         Planned plan;
         std::string heading = wire_heading(wire, corner);
-        if (wire.spef.empty()) {
+
+        if (!wire.layer.empty()) {
             const RoutingLayer& layer = layers.at(wire.layer);
             WireModel model = model_wire(layer, wire);
             plan.network = model.network;
@@ -403,7 +481,8 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
                                       EnergyMeasure::wire),
                             step_names(fine, EnergyMeasure::wire), 1, 1});
         } else {
-            plan.network = spef_wire(wire);
+            plan.network = wire.spef.empty() ? read_network(wire.netlist) : spef_wire(wire);
+            plan.network.name = wire.name;
             plan.reduction = reduce(plan.network);
             log += wire_report(plan.network, plan.reduction, nullptr, heading);
         }
@@ -416,19 +495,16 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
                         step_names(plan.network, EnergyMeasure::each), 1, 1});
 
         const Reduction& reduction = plan.reduction;
-        const NodeReduction& far = reduction.nodes.front();
-        net.order = far.order;
-        net.converged = far.converged;
-        net.model_delay = bench_delay(reduction, far);
-        net.energy_order = reduction.order;
-        net.energies_converged = reduction.energies_converged;
-        if (reduction.order == 0)
-            log += "net " + wire.name + ": no usable order, so its q = 1 model is judged\n";
-        for (const NodeReduction& node : reduction.nodes)
-            if (!node.converged && reduction.order != 0)
-                log += "net " + wire.name + ": node " + plan.network.nodes[node.node] + " did not converge, so its figure is inf\n";
-        if (!reduction.energies_converged && reduction.order != 0)
-            log += "net " + wire.name + ": the energies did not converge, so their figures are inf\n";
+        int segments = net.segments;
+        net = judged_net(wire.name, plan.network, reduction);
+        net.segments = segments;
+        if (!reduction.driver_stable)
+            log += "net " + wire.name + ": the driver's current is stable at no order, so its q = 1 model is judged\n";
+        for (const BenchNode& node : net.nodes)
+            if (!node.judged)
+                log += "net " + wire.name + ": node " + node.name + " did not converge, so its delay is not judged\n";
+        if (!net.energies_judged)
+            log += "net " + wire.name + ": the energies did not converge, so they are not judged\n";
         nets.push_back(net);
         planned.push_back(std::move(plan));
         std::cerr << "icorra wire bench: " << corner << ": " << i + 1 << " of " << wires.size() << " nets modelled\n";
@@ -450,24 +526,23 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
             return output.points[0].at(name);
         };
 
-        // delays against the finely divided line, or a SPEF net's own network
-        for (std::size_t n = 0; n < reduction.nodes.size(); ++n) {
-            double spice = measured(plan.fine >= 0 ? plan.fine : plan.own, "delay" + std::to_string(n));
-            double error = delay_error_pct(bench_delay(reduction, reduction.nodes[n]), spice);
-            net.delay_errors.push_back(error);
-            if (n == 0) {
-                net.spice_delay = spice;
-                net.error_pct = error;
-            }
+        // delays against the finely divided line, or the net's own network
+        for (std::size_t n = 0; n < net.nodes.size(); ++n) {
+            BenchNode& node = net.nodes[n];
+            node.spice = measured(plan.fine >= 0 ? plan.fine : plan.own, "delay" + std::to_string(n));
+            node.error_pct = delay_error_pct(node.model, node.spice);
         }
 
-        // each resistor on the model's own network
+        // each resistor on the model's own network, judged or kept for the record
+        bool complete = reduction.energies.size() == network.branches.size();
         std::vector<double> energies = bench_energies(reduction, network.branches.size());
+        std::vector<double> kept = complete ? reduction.energies : energies;
+        std::vector<double> shown = net.energies_judged ? energies : kept;
         double own_wire = 0;
         for (std::size_t k = 0; k < network.branches.size(); ++k) {
             BenchResistor resistor;
             resistor.name = network.branches[k].name;
-            resistor.model = energies[k];
+            resistor.model = shown[k];
             resistor.spice = measured(plan.own, "energy" + std::to_string(k));
             resistor.error_pct = energy_error_pct(resistor.model, resistor.spice);
             if (k > 0)
@@ -476,13 +551,12 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
         }
 
         // the wire's energy against the finely divided line
-        net.model_wire = split_energy(network, energies).wire;
+        net.model_wire = split_energy(network, shown).wire;
         net.spice_wire = plan.fine >= 0 ? measured(plan.fine, "wire_energy") : own_wire;
         net.split_error_pct = energy_error_pct(net.model_wire, net.spice_wire);
 
         // the lumped estimate against ngspice's driver energy
-        bool complete = reduction.energies.size() == network.branches.size();
-        Split split = split_energy(network, complete ? reduction.energies : energies);
+        Split split = split_energy(network, kept);
         net.wire_fraction = split.wire_fraction();
         net.spice_driver = plan.fine >= 0 ? measured(plan.fine, "driver_energy") : net.resistors.front().spice;
         net.spice_wire_fraction = net.spice_wire / (net.spice_wire + net.spice_driver);

@@ -14,8 +14,9 @@ namespace icorra::wire {
 
 namespace fs = std::filesystem;
 
-// [[net]] tables with name, layer, length_um, driver_ohm, load_ff and an optional width_um, or with
-// name, spef, net and driver_ohm for a net read from a SPEF file
+// [[net]] tables with name, layer, length_um, driver_ohm, load_ff and an optional width_um, with
+// name, spef, net and driver_ohm for a net read from a SPEF file, or with name and netlist for a
+// network of R, L, C and its own step source, whose every leaf is reported
 std::vector<Wire> read_wire_cases(const fs::path& file, double amplitude);
 
 // π sections a segment of the finely divided line that the reference decks simulate
@@ -74,19 +75,27 @@ struct BenchResistor {
     double error_pct = 0;
 };
 
-// A SPEF net is its own reference, so its segments are 0 and its delay and split come from its
-// own network. Each delay is of a reported node, the far end of a layer wire.
+// A reported node. An unconverged one keeps the delay of its last usable order for the record, and
+// is judged only on a net whose driver's current has no usable order, at q = 1.
+struct BenchNode {
+    std::string name;
+    int order = 0;
+    bool converged = false;
+    bool judged = false;
+    double model = 0;
+    double spice = 0;
+    double error_pct = 0;
+};
+
+// A SPEF net or a netlist is its own reference, so its segments are 0 and its delays and split come
+// from its own network. The first node is the far end of a layer wire.
 struct BenchNet {
     std::string name;
     int segments = 0;
-    int order = 0;
-    bool converged = false;
-    double model_delay = 0;
-    double spice_delay = 0;
-    double error_pct = 0;
-    std::vector<double> delay_errors;
+    std::vector<BenchNode> nodes;
     int energy_order = 0;
     bool energies_converged = false;
+    bool energies_judged = false;
     std::vector<BenchResistor> resistors;
     double model_wire = 0;
     double spice_wire = 0;
@@ -100,11 +109,21 @@ struct BenchNet {
 // one line a net, as build/wire/CORNER/bench.txt holds it
 std::string bench_table(const std::vector<BenchNet>& nets);
 
+// one line a reported node, as build/wire/CORNER/nodes.txt holds it
+std::string node_table(const std::vector<BenchNet>& nets);
+
 // one line a resistor, as build/wire/CORNER/energies.txt holds it
 std::string energy_table(const std::vector<BenchNet>& nets);
 
-// the figures that signoff reads, one "name = value" line each
+// reported nodes and nets' energies that did not converge
+int unconverged_count(const std::vector<BenchNet>& nets);
+
+// The figures that signoff reads, one "name = value" line each: the errors of every judged node
+// and net that are finite, then unconverged_count.
 std::string bench_figures(const std::vector<BenchNet>& nets);
+
+// A net's reported nodes and energies as the bench judges them, before ngspice
+BenchNet judged_net(const std::string& name, const Network& network, const Reduction& reduction);
 
 // A node's converged delay. A node that did not converge gives infinity, except on a net whose
 // driver's current has no stable order, where the q = 1 figure stands so that a planted fault in
@@ -118,7 +137,8 @@ double delay_error_pct(double model, double spice);
 double energy_error_pct(double model, double spice);
 
 // The energies that the bench judges: those of the driver's order when it converged, of q = 1
-// when no order was usable, and infinity where usable orders never agreed or q = 1 gave none.
+// when the driver's current is stable at no order, and infinity where usable orders never agreed
+// or q = 1 gave none.
 std::vector<double> bench_energies(const Reduction& reduction, std::size_t branches);
 
 

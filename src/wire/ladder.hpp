@@ -8,7 +8,8 @@
 
 namespace icorra::wire {
 
-// A net of a layer, or one read from a SPEF file, which brings its own wire and loads.
+// A net of a layer, one read from a SPEF file, which brings its own wire and loads, or a netlist,
+// which also brings its source and driver.
 struct Wire {
     std::string name;
     std::string layer;
@@ -19,6 +20,7 @@ struct Wire {
     double amplitude = 0;
     std::string spef;
     std::string spef_net;
+    std::string netlist;
 };
 
 inline constexpr int sections_per_segment = 5;

@@ -227,8 +227,108 @@ Matrix cross_integrals(const std::vector<std::vector<Real>>& numerators, const s
     return integrals;
 }
 
-// the roots of a monic polynomial, from its companion matrix, polished by Newton's method
+// Every root of a monic polynomial at once by Aberth–Ehrlich steps in full precision, from the
+// eigenvalues of its companion matrix in double precision. Real starts are kept real and complex
+// ones in conjugate pairs. Steps are taken from the previous iterate for all roots together, and
+// the search gives up after aberth_steps, or when two roots meet, leaving roots to the slower
+// eigenvalue solve in full precision.
+constexpr int aberth_steps = 60;
+
+bool aberth_roots(const std::vector<Real>& polynomial, std::vector<Complex>& found) {
+    int degree = static_cast<int>(polynomial.size()) - 1;
+    Eigen::MatrixXd companion = Eigen::MatrixXd::Zero(degree, degree);
+    for (int j = 0; j < degree; ++j)
+        companion(0, j) = -static_cast<double>(polynomial[degree - 1 - j]);
+    for (int j = 1; j < degree; ++j)
+        companion(j, j - 1) = 1;
+    Eigen::EigenSolver<Eigen::MatrixXd> eigen(companion, false);
+    if (eigen.info() != Eigen::Success)
+        return false;
+
+    // each start's conjugate partner, or itself when it is real
+    std::vector<std::complex<double>> starts(degree);
+    for (int i = 0; i < degree; ++i) {
+        starts[i] = eigen.eigenvalues()(i);
+        if (!std::isfinite(starts[i].real()) || !std::isfinite(starts[i].imag()))
+            return false;
+    }
+    std::vector<int> partner(degree, -1);
+    for (int i = 0; i < degree; ++i) {
+        if (starts[i].imag() == 0) {
+            partner[i] = i;
+            continue;
+        }
+        for (int j = 0; j < degree && partner[i] < 0; ++j)
+            if (j != i && partner[j] < 0 && starts[j] == std::conj(starts[i]))
+                partner[i] = j;
+        if (partner[i] < 0)
+            return false;
+        partner[partner[i]] = i;
+    }
+
+    // the lower member of a conjugate pair is not stepped but mirrored
+    std::vector<Complex> roots(degree), steps(degree);
+    for (int i = 0; i < degree; ++i)
+        roots[i] = Complex(Real(starts[i].real()), Real(starts[i].imag()));
+    Real tolerance = pow(Real(10), -static_cast<int>(Real::thread_default_precision()) + 6);
+    Complex value, slope, ratio, repulsion, difference;
+    Real size, largest;
+    for (int step = 0; step < aberth_steps; ++step) {
+        largest = 0;
+        for (int i = 0; i < degree; ++i) {
+            steps[i] = Complex(0);
+            if (starts[i].imag() < 0)
+                continue;
+
+            // the polynomial and its slope by one Horner pass
+            value = Complex(polynomial[degree]);
+            slope = Complex(0);
+            for (int k = degree; k-- > 0;) {
+                slope = slope * roots[i] + value;
+                value = value * roots[i] + Complex(polynomial[k]);
+            }
+            if (value == Complex(0))
+                continue;
+            ratio = value / slope;
+            repulsion = Complex(0);
+            for (int j = 0; j < degree; ++j) {
+                if (j == i)
+                    continue;
+                difference = roots[i] - roots[j];
+                size = difference.real() * difference.real() + difference.imag() * difference.imag();
+                if (size == 0)
+                    return false;
+                repulsion += Complex(difference.real() / size, -difference.imag() / size);
+            }
+            steps[i] = ratio / (Complex(1) - ratio * repulsion);
+            if (!isfinite(steps[i].real()) || !isfinite(steps[i].imag()))
+                return false;
+            size = abs(roots[i]);
+            size = size > 0 ? Real(abs(steps[i]) / size) : Real(abs(steps[i]));
+            if (size > largest)
+                largest = size;
+        }
+        for (int i = 0; i < degree; ++i) {
+            roots[i] -= steps[i];
+            if (partner[i] == i)
+                roots[i] = Complex(roots[i].real(), Real(0));
+        }
+        for (int i = 0; i < degree; ++i)
+            if (starts[i].imag() < 0)
+                roots[i] = std::conj(roots[partner[i]]);
+        if (largest <= tolerance) {
+            found = roots;
+            return true;
+        }
+    }
+    return false;
+}
+
+// The roots of a monic polynomial by aberth_roots, or else as the eigenvalues of its companion
+// matrix in full precision, polished by Newton's method.
 bool roots(const std::vector<Real>& polynomial, std::vector<Complex>& found) {
+    if (aberth_roots(polynomial, found))
+        return true;
     int degree = static_cast<int>(polynomial.size()) - 1;
     Matrix companion = Matrix::Zero(degree, degree);
     for (int j = 0; j < degree; ++j)
@@ -265,8 +365,10 @@ struct Fit {
     std::vector<Complex> poles;
 };
 
-// Moments are scaled to F(τ s) / m0 with τ = −m1/m0 before the solve.
-Fit fit(const std::vector<Real>& raw, int order, int digits) {
+// Moments are scaled to F(τ s) / m0 with τ = −m1/m0 before the solve. A polynomial whose roots
+// all lie in the left half plane has every coefficient positive, so with screen set a denominator
+// that fails this gives an unstable model at once, without poles.
+Fit fit(const std::vector<Real>& raw, int order, int digits, bool screen = false) {
     Fit result;
     Model& model = result.model;
     model.order = order;
@@ -316,6 +418,10 @@ Fit fit(const std::vector<Real>& raw, int order, int digits) {
             numerator[k] += denominator[j] * m[k - j];
 
     result.denominator = denominator;
+    if (screen && std::any_of(denominator.begin(), denominator.end(), [](const Real& value) { return !(value > 0); })) {
+        model.solved = true;
+        return result;
+    }
 
     std::vector<Complex>& poles = result.poles;
     if (!roots(denominator, poles))
@@ -362,6 +468,7 @@ struct OrderMoments::Values {
     const Network* network = nullptr;
     int order = 0;
     int digits = 0;
+    bool screen = false;
     std::vector<std::vector<Real>> branch;
     std::optional<Fit> driver;
 
@@ -370,17 +477,19 @@ struct OrderMoments::Values {
             std::vector<Real> moments;
             for (const auto& moment : branch)
                 moments.push_back(moment[0]);
-            driver = fit(moments, order, digits);
+            driver = fit(moments, order, digits, screen);
         }
         return *driver;
     }
 };
 
-OrderMoments::OrderMoments(const Network& network, int order, int digits) : values_(std::make_unique<Values>()) {
+OrderMoments::OrderMoments(const Network& network, int order, int digits, bool screen)
+    : values_(std::make_unique<Values>()) {
     Precision precision(digits);
     values_->network = &network;
     values_->order = order;
     values_->digits = digits;
+    values_->screen = screen;
     values_->branch = moments_of_branches(network, 2 * order);
 }
 
@@ -399,7 +508,7 @@ Model OrderMoments::driver() const {
 std::vector<double> OrderMoments::energies() const {
     Precision precision(values_->digits);
     const Fit& driver = values_->driver_fit();
-    if (!driver.model.solved)
+    if (!driver.model.solved || driver.poles.empty())
         return {};
     const Network& network = *values_->network;
     int order = values_->order;
@@ -443,7 +552,9 @@ std::vector<double> OrderMoments::energies() const {
 Model OrderMoments::voltage(int node) const {
     Precision precision(values_->digits);
     int count = 2 * values_->order;
-    return fit(moments_of_node(*values_->network, values_->branch, node, count), values_->order, values_->digits).model;
+    return fit(moments_of_node(*values_->network, values_->branch, node, count), values_->order, values_->digits,
+               values_->screen)
+        .model;
 }
 
 Models fit_models(const Network& network, const std::vector<int>& nodes, int order, int digits) {

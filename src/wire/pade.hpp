@@ -38,10 +38,12 @@ std::vector<double> node_moments(const Network& network, int node, int count, in
 
 // The branch moments of one order, 2q of them at its digits, from which the driver's current and
 // any node's voltage are fitted by equations (13) to (15). A model whose Hankel system is
-// singular comes back unsolved.
+// singular comes back unsolved. With screen set, a model whose denominator has a coefficient that
+// is not positive comes back unstable without poles or residues, which saves finding roots that
+// the order rule would discard.
 class OrderMoments {
 public:
-    OrderMoments(const Network& network, int order, int digits);
+    OrderMoments(const Network& network, int order, int digits, bool screen = false);
     ~OrderMoments();
 
     Model driver() const;

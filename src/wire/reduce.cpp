@@ -31,6 +31,7 @@ Reduction reduce(const Network& network, int limit) {
     network.validate();
     Reduction reduction;
     reduction.limit = order_cap(network, limit);
+    double balance = 0.5 * network.total_capacitance() * network.amplitude * network.amplitude;
     OrderSearch driver_search(reduction.limit);
     std::vector<OrderSearch> searches(network.reported.size(), OrderSearch(reduction.limit));
     for (int node : network.reported) {
@@ -39,15 +40,18 @@ Reduction reduce(const Network& network, int limit) {
         reduction.nodes.push_back(result);
     }
 
-    // every open search offered the same order, on one set of moments
-    Model first_driver;
-    std::vector<double> first_energies;
+    // Every open search is offered the same order, on one set of moments. A search settles two
+    // usable orders after the one it takes, so each order's models are kept until the end.
+    std::vector<Model> drivers(reduction.limit + 3);
+    std::vector<std::vector<double>> energies(reduction.limit + 3);
+    std::vector<std::vector<Model>> voltages(searches.size(), std::vector<Model>(reduction.limit + 3));
+    std::vector<std::vector<double>> delays(searches.size(), std::vector<double>(reduction.limit + 3));
     for (int order = 1;; ++order) {
         bool open = driver_search.open() ||
                     std::any_of(searches.begin(), searches.end(), [](const OrderSearch& search) { return search.open(); });
         if (!open)
             break;
-        OrderMoments moments(network, order, pade_digits(order));
+        OrderMoments moments(network, order, pade_digits(order), order > 1);
 
         // the driver and the energies on its poles
         if (driver_search.open()) {
@@ -57,19 +61,16 @@ Reduction reduce(const Network& network, int limit) {
                 figures.energies = moments.energies();
             for (double energy : figures.energies)
                 figures.total += energy;
+            figures.balance = balance;
 
             // an order that cannot give every energy cannot be reported
             if (!std::isfinite(figures.total))
                 figures.usable = false;
             driver_search.offer(figures);
-            if (order == 1) {
-                first_driver = driver;
-                first_energies = figures.energies;
-            }
-            if (driver_search.choice().order == order) {
-                reduction.driver = driver;
-                reduction.energies = figures.energies;
-            }
+            if (usable(driver) && order <= reduction.limit)
+                reduction.driver_stable = true;
+            drivers[order] = driver;
+            energies[order] = figures.energies;
         }
 
         for (std::size_t i = 0; i < searches.size(); ++i) {
@@ -81,13 +82,10 @@ Reduction reduce(const Network& network, int limit) {
             searches[i].offer({usable(voltage), voltage.singular, {delay}});
             if (order == 1) {
                 result.first = voltage;
-                result.voltage = voltage;
                 result.elmore = std::log(2.0) * voltage.time_constant;
             }
-            if (searches[i].choice().order == order) {
-                result.voltage = voltage;
-                result.delay = delay;
-            }
+            voltages[i][order] = voltage;
+            delays[i][order] = delay;
         }
     }
     for (std::size_t i = 0; i < searches.size(); ++i) {
@@ -95,17 +93,16 @@ Reduction reduce(const Network& network, int limit) {
         OrderChoice choice = searches[i].choice();
         result.order = choice.order;
         result.converged = choice.converged;
-        if (!result.converged)
-            result.delay = std::numeric_limits<double>::infinity();
+        result.voltage = voltages[i][std::max(choice.order, 1)];
+        result.delay = choice.converged ? delays[i][choice.order] : std::numeric_limits<double>::infinity();
     }
 
+    // without a usable order the driver holds its q = 1 model and energies
     OrderChoice choice = driver_search.choice();
     reduction.order = choice.order;
     reduction.energies_converged = choice.converged;
-    if (choice.order == 0) {
-        reduction.driver = first_driver;
-        reduction.energies = first_energies;
-    }
+    reduction.driver = drivers[std::max(choice.order, 1)];
+    reduction.energies = energies[std::max(choice.order, 1)];
     return reduction;
 }
 

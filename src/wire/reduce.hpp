@@ -25,9 +25,11 @@ struct NodeReduction {
 // every energy and their total. An order is usable when the driver's model is stable and every
 // energy is finite. Order 0 means that no order up to the limit was usable, and the driver then
 // holds its q = 1 model and energies. Unconverged, order and energies are the last usable ones.
+// driver_stable says whether any order up to the limit gave a stable model of the driver's current.
 struct Reduction {
     int limit = 0;
     int order = 0;
+    bool driver_stable = false;
     bool energies_converged = false;
     Model driver;
     std::vector<double> energies;

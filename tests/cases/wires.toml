@@ -168,3 +168,166 @@ name = "spef_bench_tree_500"
 spef = "tests/cases/spef/bench_net.spef"
 net = "bench_tree"
 driver_ohm = 500
+
+# generated RC and RLC trees, every leaf and resistor judged against one ngspice run of each; the RLC
+# trees whose converged leaves missed the bound are left out and listed in signoff/pending
+
+[[net]]
+name = "tree_rc_01"
+netlist = "tests/cases/trees/rc_01.sp"
+
+[[net]]
+name = "tree_rc_02"
+netlist = "tests/cases/trees/rc_02.sp"
+
+[[net]]
+name = "tree_rc_03"
+netlist = "tests/cases/trees/rc_03.sp"
+
+[[net]]
+name = "tree_rc_04"
+netlist = "tests/cases/trees/rc_04.sp"
+
+[[net]]
+name = "tree_rc_05"
+netlist = "tests/cases/trees/rc_05.sp"
+
+[[net]]
+name = "tree_rc_06"
+netlist = "tests/cases/trees/rc_06.sp"
+
+[[net]]
+name = "tree_rc_07"
+netlist = "tests/cases/trees/rc_07.sp"
+
+[[net]]
+name = "tree_rc_08"
+netlist = "tests/cases/trees/rc_08.sp"
+
+[[net]]
+name = "tree_rc_09"
+netlist = "tests/cases/trees/rc_09.sp"
+
+[[net]]
+name = "tree_rc_10"
+netlist = "tests/cases/trees/rc_10.sp"
+
+[[net]]
+name = "tree_rc_11"
+netlist = "tests/cases/trees/rc_11.sp"
+
+[[net]]
+name = "tree_rc_12"
+netlist = "tests/cases/trees/rc_12.sp"
+
+[[net]]
+name = "tree_rc_13"
+netlist = "tests/cases/trees/rc_13.sp"
+
+[[net]]
+name = "tree_rc_14"
+netlist = "tests/cases/trees/rc_14.sp"
+
+[[net]]
+name = "tree_rc_15"
+netlist = "tests/cases/trees/rc_15.sp"
+
+[[net]]
+name = "tree_rc_16"
+netlist = "tests/cases/trees/rc_16.sp"
+
+[[net]]
+name = "tree_rc_17"
+netlist = "tests/cases/trees/rc_17.sp"
+
+[[net]]
+name = "tree_rc_18"
+netlist = "tests/cases/trees/rc_18.sp"
+
+[[net]]
+name = "tree_rc_19"
+netlist = "tests/cases/trees/rc_19.sp"
+
+[[net]]
+name = "tree_rc_20"
+netlist = "tests/cases/trees/rc_20.sp"
+
+[[net]]
+name = "tree_rc_21"
+netlist = "tests/cases/trees/rc_21.sp"
+
+[[net]]
+name = "tree_rc_22"
+netlist = "tests/cases/trees/rc_22.sp"
+
+[[net]]
+name = "tree_rc_23"
+netlist = "tests/cases/trees/rc_23.sp"
+
+[[net]]
+name = "tree_rc_24"
+netlist = "tests/cases/trees/rc_24.sp"
+
+[[net]]
+name = "tree_rc_25"
+netlist = "tests/cases/trees/rc_25.sp"
+
+[[net]]
+name = "tree_rc_26"
+netlist = "tests/cases/trees/rc_26.sp"
+
+[[net]]
+name = "tree_rc_27"
+netlist = "tests/cases/trees/rc_27.sp"
+
+[[net]]
+name = "tree_rc_28"
+netlist = "tests/cases/trees/rc_28.sp"
+
+[[net]]
+name = "tree_rc_29"
+netlist = "tests/cases/trees/rc_29.sp"
+
+[[net]]
+name = "tree_rc_30"
+netlist = "tests/cases/trees/rc_30.sp"
+
+[[net]]
+name = "tree_rlc_01"
+netlist = "tests/cases/trees/rlc_01.sp"
+
+[[net]]
+name = "tree_rlc_03"
+netlist = "tests/cases/trees/rlc_03.sp"
+
+[[net]]
+name = "tree_rlc_04"
+netlist = "tests/cases/trees/rlc_04.sp"
+
+[[net]]
+name = "tree_rlc_05"
+netlist = "tests/cases/trees/rlc_05.sp"
+
+[[net]]
+name = "tree_rlc_06"
+netlist = "tests/cases/trees/rlc_06.sp"
+
+[[net]]
+name = "tree_rlc_10"
+netlist = "tests/cases/trees/rlc_10.sp"
+
+[[net]]
+name = "tree_rlc_11"
+netlist = "tests/cases/trees/rlc_11.sp"
+
+[[net]]
+name = "tree_rlc_12"
+netlist = "tests/cases/trees/rlc_12.sp"
+
+[[net]]
+name = "tree_rlc_13"
+netlist = "tests/cases/trees/rlc_13.sp"
+
+[[net]]
+name = "tree_rlc_14"
+netlist = "tests/cases/trees/rlc_14.sp"

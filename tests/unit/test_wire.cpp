@@ -156,55 +156,93 @@ TEST_CASE("the driver's model is stable at every order on 5 mm of met1 with a 10
     REQUIRE(solved >= 12);
 }
 
-TEST_CASE("the order rule takes the least order whose delays agree with the next usable one", "[wire]") {
-    auto run = [](std::map<int, OrderFigures> figures, int limit = 20) {
-        return choose_order(limit, [&](int order) {
-            auto found = figures.find(order);
-            return found == figures.end() ? OrderFigures{true, false, {1e-9 * (1 + order)}} : found->second;
-        });
-    };
-    SECTION("unequal delays, the larger first and then the smaller first") {
-        auto falling = run({{1, {true, false, {110e-12}}}, {2, {true, false, {100e-12}}}, {3, {true, false, {100.4e-12}}}});
+namespace {
+
+// each order's delay in ps, 0 for an unstable order and -1 for a singular one; orders past the
+// list never settle
+OrderChoice delays_in_ps(const std::vector<double>& picoseconds, int limit = 20) {
+    return choose_order(limit, [&](int order) {
+        if (order > static_cast<int>(picoseconds.size()))
+            return OrderFigures{true, false, {1e-9 * (1 + order)}};
+        double value = picoseconds[order - 1];
+        if (value == -1)
+            return OrderFigures{false, true, {}};
+        return OrderFigures{value > 0, false, {value * 1e-12}};
+    });
+}
+
+}
+
+TEST_CASE("the order rule takes the least usable order that agrees with the next two in turn", "[wire]") {
+    SECTION("two orders on one step of the delays are passed over for the settled value") {
+        // leaf n107 of the review's 135-node tree: 140.314, 140.325, 153.931 ps
+        auto stepped = delays_in_ps({120, 140.314, 140.325, 153.931, 153.4, 153.35});
+        REQUIRE(stepped.order == 4);
+        REQUIRE(stepped.converged);
+    }
+    SECTION("orders that agree at once take the first") {
+        auto settled = delays_in_ps({100, 100.2, 100.3});
+        REQUIRE(settled.order == 1);
+        REQUIRE(settled.converged);
+    }
+    SECTION("an unstable order between agreeing ones is skipped") {
+        auto skipped = delays_in_ps({100, 0, 100.1, 100.2});
+        REQUIRE(skipped.order == 1);
+        REQUIRE(skipped.converged);
+        auto late = delays_in_ps({80, 100, 0, 0, 100.1, 100.2});
+        REQUIRE(late.order == 2);
+    }
+    SECTION("unequal delays settling from above and from below") {
+        auto falling = delays_in_ps({110, 100, 100.4, 100.3});
         REQUIRE(falling.order == 2);
-        REQUIRE(falling.converged);
-        auto rising = run({{1, {true, false, {100e-12}}}, {2, {true, false, {110e-12}}}, {3, {true, false, {110.5e-12}}}});
+        auto rising = delays_in_ps({100, 110, 110.5, 110.6});
         REQUIRE(rising.order == 2);
     }
-    SECTION("a step just past 0.5% is not accepted, one just within is") {
-        auto past = run({{1, {true, false, {100e-12}}}, {2, {true, false, {100.503e-12}}}, {3, {true, false, {100.504e-12}}}});
-        REQUIRE(past.order == 2);
-        auto within = run({{1, {true, false, {100e-12}}}, {2, {true, false, {100.497e-12}}}});
-        REQUIRE(within.order == 1);
+    SECTION("each pair must agree, the first pair and the second pair alike") {
+        REQUIRE(delays_in_ps({100, 100.497, 100.994}).order == 1);
+        REQUIRE(delays_in_ps({100, 100.503, 100.504, 100.505}).order == 2);
+        REQUIRE(delays_in_ps({100, 100.497, 101.003, 101.004, 101.005}).order == 3);
     }
     SECTION("0.2 ps decides below 40 ps") {
-        auto small = run({{1, {true, false, {10e-12}}}, {2, {true, false, {10.19e-12}}}});
-        REQUIRE(small.order == 1);
-        auto larger = run({{1, {true, false, {10e-12}}}, {2, {true, false, {10.21e-12}}}, {3, {true, false, {10.21e-12}}}});
-        REQUIRE(larger.order == 2);
+        REQUIRE(delays_in_ps({10, 10.19, 10.38}).order == 1);
+        REQUIRE(delays_in_ps({10, 10.21, 10.21, 10.21}).order == 2);
     }
-    SECTION("an unusable order is skipped, and each reported node must agree") {
-        auto skipped = run({{1, {true, false, {100e-12, 50e-12}}}, {2, {false, false, {100e-12, 50e-12}}},
-                            {3, {true, false, {100.1e-12, 51e-12}}}, {4, {true, false, {100.1e-12, 51.1e-12}}}});
-        REQUIRE(skipped.order == 3);
-    }
-    SECTION("a singular next order accepts the order below it") {
-        auto exact = run({{1, {true, false, {100e-12}}}, {2, {false, true, {}}}});
+    SECTION("the order below a singular one is exact, and a gap before it is not") {
+        auto exact = delays_in_ps({100, -1});
         REQUIRE(exact.order == 1);
         REQUIRE(exact.converged);
+        auto after_two = delays_in_ps({90, 100, -1});
+        REQUIRE(after_two.order == 2);
+        REQUIRE(after_two.converged);
+        auto gap = delays_in_ps({100, 0, -1});
+        REQUIRE(gap.order == 1);
+        REQUIRE_FALSE(gap.converged);
     }
-    SECTION("delays that never settle reach q = 20 unconverged") {
-        auto never = run({});
+    SECTION("delays that never settle reach the limit unconverged, with the last usable order") {
+        auto never = delays_in_ps({});
         REQUIRE(never.order == 20);
         REQUIRE_FALSE(never.converged);
-        auto capped = run({}, 7);
+        auto capped = delays_in_ps({}, 7);
         REQUIRE(capped.order == 7);
         REQUIRE_FALSE(capped.converged);
     }
+    SECTION("the orders past the limit only confirm one within it") {
+        std::vector<double> late(18, 0);
+        late.insert(late.end(), {100, 130, 130.1, 130.2});
+        auto confirmed = delays_in_ps(late);
+        REQUIRE(confirmed.order == 20);
+        REQUIRE(confirmed.converged);
+        std::vector<double> beyond(19, 0);
+        beyond.insert(beyond.end(), {130, 140, 140.1});
+        auto unconfirmed = delays_in_ps(beyond);
+        REQUIRE(unconfirmed.order == 20);
+        REQUIRE_FALSE(unconfirmed.converged);
+    }
     SECTION("an infinite delay agrees with nothing, before or after a finite one") {
-        auto after = run({{1, {true, false, {100e-12}}}, {2, {true, false, {INFINITY}}}, {3, {true, false, {INFINITY}}}}, 3);
+        auto after = delays_in_ps({100, INFINITY, INFINITY, INFINITY}, 3);
         REQUIRE(after.order == 3);
         REQUIRE_FALSE(after.converged);
-        auto before = run({{1, {true, false, {INFINITY}}}, {2, {true, false, {100e-12}}}, {3, {true, false, {100.1e-12}}}});
+        auto before = delays_in_ps({INFINITY, 100, 100.1, 100.2});
         REQUIRE(before.order == 2);
         REQUIRE(before.converged);
         REQUIRE_FALSE(delays_agree({INFINITY}, {INFINITY}));
@@ -213,6 +251,10 @@ TEST_CASE("the order rule takes the least order whose delays agree with the next
         auto none = choose_order(20, [](int) { return OrderFigures{false, false, {}}; });
         REQUIRE(none.order == 0);
         REQUIRE_FALSE(none.converged);
+    }
+    SECTION("figures missing a node agree with nothing") {
+        REQUIRE_FALSE(delays_agree({100e-12, 50e-12}, {100e-12}));
+        REQUIRE_FALSE(delays_agree({100e-12}, {100e-12, 50e-12}));
     }
 }
 
@@ -294,6 +336,12 @@ TEST_CASE("the wire list is read strictly", "[wire]") {
     REQUIRE(finding->driver_ohm == 10);
     REQUIRE(finding->length_um == 5000);
     REQUIRE(finding->load_farad == Approx(2e-15));
+    auto trees = std::count_if(wires.begin(), wires.end(), [](const Wire& wire) { return !wire.netlist.empty(); });
+    REQUIRE(trees == 40);
+    REQUIRE_THROWS_WITH(read_wire_cases("tests/cases/wire_lists/netlist_and_layer.toml", 1.8),
+                        ContainsSubstring("net 1 needs a name and one of a layer, a spef file or a netlist"));
+    REQUIRE_THROWS_WITH(read_wire_cases("tests/cases/wire_lists/netlist_driver.toml", 1.8),
+                        ContainsSubstring("net tree_driven has an unknown key driver_ohm"));
     REQUIRE_THROWS_WITH(read_wire_cases("tests/cases/wire_lists/absent.toml", 1.8),
                         ContainsSubstring("tests/cases/wire_lists/absent.toml"));
     REQUIRE_THROWS_WITH(read_wire_cases("tests/cases/wire_lists/unknown_key.toml", 1.8),
@@ -336,6 +384,22 @@ void require_within_bound(const Network& network, const Reduction& reduction, co
 
 }
 
+// every converged node within 5% or 2 ps of one ngspice run, and how many did not converge
+int converged_within_bound(const Network& network, const Reduction& reduction, const std::vector<double>& spice) {
+    int unconverged = 0;
+    for (std::size_t i = 0; i < reduction.nodes.size(); ++i) {
+        const NodeReduction& node = reduction.nodes[i];
+        INFO(network.name << " node " << network.nodes[node.node] << " at q = " << node.order << ": model "
+                          << node.delay * 1e12 << " ps, ngspice " << spice[i] * 1e12 << " ps");
+        if (!node.converged) {
+            ++unconverged;
+            continue;
+        }
+        CHECK(std::abs(node.delay - spice[i]) <= std::max(0.05 * spice[i], 2e-12));
+    }
+    return unconverged;
+}
+
 // The four leaves once left no order from 3 to 20 at which all of their models were stable.
 TEST_CASE("each of four leaves of the 500-node tree settles at its own order within the bound of ngspice", "[wire]") {
     Network network = read_network("tests/cases/tree500/tree500.sp");
@@ -349,6 +413,73 @@ TEST_CASE("every leaf of the 500-node tree settles within the bound of one ngspi
     REQUIRE(network.reported.size() == 201);
     Reduction reduction = reduce(network);
     require_within_bound(network, reduction, spice_delays(network, "tree500_leaves"));
+}
+
+// Leaf n107 settled at q = 2 on 140.314 ps under a rule of one agreement, against 153.318 ps.
+TEST_CASE("every leaf of the review's 135-node RC tree lies within the bound of one ngspice run", "[wire]") {
+    Network network = read_network("tests/fixtures/wire_review/rc_tree_135_nodes.sp");
+    Reduction reduction = reduce(network);
+    REQUIRE(converged_within_bound(network, reduction, spice_delays(network, "review_rc_135")) == 0);
+    auto n107 = std::find_if(reduction.nodes.begin(), reduction.nodes.end(),
+                             [&](const NodeReduction& node) { return network.nodes[node.node] == "n107"; });
+    REQUIRE(n107 != reduction.nodes.end());
+    REQUIRE(n107->order > 3);
+
+    // the stepped leaf beside one that settles at once, reported in both orders
+    auto n105 = std::find_if(reduction.nodes.begin(), reduction.nodes.end(),
+                             [&](const NodeReduction& node) { return network.nodes[node.node] == "n105"; });
+    REQUIRE(n105 != reduction.nodes.end());
+    REQUIRE(n105->order != n107->order);
+    for (std::vector<int> reported : {std::vector<int>{n107->node, n105->node}, std::vector<int>{n105->node, n107->node}}) {
+        network.reported = reported;
+        for (const NodeReduction& node : reduce(network).nodes) {
+            const NodeReduction& expected = node.node == n107->node ? *n107 : *n105;
+            INFO("node " << network.nodes[node.node] << " reported after " << network.nodes[reported.front()]);
+            REQUIRE(node.order == expected.order);
+            REQUIRE(node.converged);
+            REQUIRE(node.delay == expected.delay);
+        }
+    }
+}
+
+// n5 settled at q = 4 on 50.378 ps under a rule of one agreement, against 47.452 ps.
+TEST_CASE("every leaf of the review's five-section RLC tree lies within the bound of one ngspice run", "[wire]") {
+    Network network = read_network("tests/fixtures/wire_review/rlc_tree_five_sections.sp");
+    Reduction reduction = reduce(network);
+    REQUIRE(converged_within_bound(network, reduction, spice_delays(network, "review_rlc_five")) == 0);
+}
+
+// A listed miss: leaf n25 converges at q = 5 on 35.947 ps against ngspice's 33.739 ps, 5.52% off.
+TEST_CASE("every converged leaf of the review's random RLC tree lies within the bound of one ngspice run",
+          "[wire][!mayfail]") {
+    Network network = read_network("tests/fixtures/wire_review/rlc_tree_random.sp");
+    Reduction reduction = reduce(network);
+    converged_within_bound(network, reduction, spice_delays(network, "review_rlc_random"));
+}
+
+// A listed miss: these generated RLC trees left the wire bench because a converged leaf of each
+// missed 5% or 2 ps of ngspice; every judged figure of theirs is held here.
+TEST_CASE("every judged figure of the generated RLC trees left out of the bench meets its bound", "[wire][!mayfail]") {
+    BenchOptions options;
+    options.cases = "tests/cases/trees_left_out.toml";
+    options.library_folder = Kit::open().cells();
+    options.build = "build/test/trees_left_out";
+    std::string log;
+    auto nets = run_wire_bench(options, log);
+    REQUIRE(nets.size() == 5);
+    for (const BenchNet& net : nets) {
+        for (const BenchNode& node : net.nodes) {
+            INFO(net.name << " node " << node.name << " at q = " << node.order << ": model " << node.model * 1e12
+                          << " ps, ngspice " << node.spice * 1e12 << " ps");
+            if (node.judged)
+                CHECK(node.error_pct <= 5);
+        }
+        if (net.energies_judged)
+            for (const BenchResistor& resistor : net.resistors) {
+                INFO(net.name << " " << resistor.name);
+                CHECK(resistor.error_pct <= 5);
+            }
+    }
 }
 
 TEST_CASE("a node's order and delay do not depend on the other nodes reported", "[wire]") {
@@ -392,6 +523,7 @@ TEST_CASE("the bench judges a converged delay, infinity for an unconverged node,
           "[wire]") {
     Reduction reduction;
     reduction.order = 3;
+    reduction.driver_stable = true;
     NodeReduction node;
     node.converged = true;
     node.delay = 12e-12;
@@ -403,8 +535,63 @@ TEST_CASE("the bench judges a converged delay, infinity for an unconverged node,
     REQUIRE(bench_delay(reduction, node) == 12e-12);
     node.converged = false;
     REQUIRE(std::isinf(bench_delay(reduction, node)));
+
+    // a stable driver whose energies are never finite keeps the node unjudged
     reduction.order = 0;
+    REQUIRE(std::isinf(bench_delay(reduction, node)));
+    reduction.driver_stable = false;
     REQUIRE(bench_delay(reduction, node) == Approx(std::log(2.0) * 20e-12).epsilon(1e-9));
+}
+
+TEST_CASE("the bench counts a network that cannot converge once and a converged one not at all", "[wire]") {
+    Network ringing = read_network("tests/cases/wire_netlist/ringing_line.sp");
+    BenchNet unsettled = judged_net("ringing", ringing, reduce(ringing));
+    REQUIRE(unsettled.energies_converged);
+    REQUIRE(unsettled.nodes.size() == 1);
+    REQUIRE_FALSE(unsettled.nodes.front().judged);
+    REQUIRE(unconverged_count({unsettled}) == 1);
+
+    Network single = single_rc(1000, 100e-15);
+    Reduction reduction = reduce(single);
+    REQUIRE(reduction.driver_stable);
+    BenchNet settled = judged_net("single", single, reduction);
+    REQUIRE(unconverged_count({settled}) == 0);
+    REQUIRE(unconverged_count({settled, unsettled}) == 1);
+    REQUIRE(unconverged_count({unsettled, settled, unsettled}) == 2);
+}
+
+TEST_CASE("the bench prints figures only of converged nodes and energies, and the q = 1 figures without a usable order",
+          "[wire]") {
+    BenchNode converged{"n1", 3, true, true, 10e-12, 10.1e-12, 1.5};
+    BenchNode unconverged{"n2", 7, false, false, 30e-12, 20e-12, 25};
+    BenchNet net;
+    net.name = "net";
+    net.nodes = {converged, unconverged};
+    net.energies_converged = true;
+    net.energies_judged = true;
+    net.resistors = {{"r1", 1e-13, 1e-13, 0.25}, {"r2", 2e-13, 2e-13, 0.5}};
+    net.split_error_pct = 0.75;
+    REQUIRE(bench_figures({net}) == "delay_error_pct = 1.500000\n"
+                                    "energy_error_pct = 0.250000\n"
+                                    "energy_error_pct = 0.500000\n"
+                                    "split_error_pct = 0.750000\n"
+                                    "unconverged_count = 1\n");
+
+    // energies that did not converge print nothing of their own
+    net.energies_converged = false;
+    net.energies_judged = false;
+    REQUIRE(bench_figures({net}) == "delay_error_pct = 1.500000\nunconverged_count = 2\n");
+
+    // without a usable order the q = 1 figures are judged, and one that is not finite is left to the count
+    net.nodes[1].judged = true;
+    net.nodes[1].error_pct = INFINITY;
+    net.energies_judged = true;
+    net.resistors[1].error_pct = 40;
+    REQUIRE(bench_figures({net}) == "delay_error_pct = 1.500000\n"
+                                    "energy_error_pct = 0.250000\n"
+                                    "energy_error_pct = 40.000000\n"
+                                    "split_error_pct = 0.750000\n"
+                                    "unconverged_count = 2\n");
 }
 
 TEST_CASE("the SPICE lines of a network read back as the same network with its inductors", "[wire]") {

@@ -171,17 +171,16 @@ TEST_CASE("a symmetric tree whose modes repeat meets the modal solution", "[ener
 }
 
 TEST_CASE("the energy rule just past each of its limits", "[energy]") {
-    auto figures = [](std::vector<double> energies, double total = 0) {
+    double pj = 1e-12;
+    auto figures = [pj](std::vector<double> energies, double balance = 4e-12) {
         OrderFigures result{true, false, {}};
         result.energies = energies;
-        result.total = total;
-        if (total == 0)
-            for (double energy : energies)
-                result.total += energy;
+        for (double energy : energies)
+            result.total += energy;
+        result.balance = balance;
         return result;
     };
-    double pj = 1e-12;
-    SECTION("0.5% of an energy, the total held") {
+    SECTION("0.5% of an energy") {
         REQUIRE(energies_agree(figures({1.00497 * pj, 2.99503 * pj}), figures({1 * pj, 3 * pj})));
         REQUIRE_FALSE(energies_agree(figures({1.00503 * pj, 2.99497 * pj}), figures({1 * pj, 3 * pj})));
         REQUIRE_FALSE(energies_agree(figures({1 * pj, 3 * pj}), figures({1.00503 * pj, 2.99497 * pj})));
@@ -191,24 +190,43 @@ TEST_CASE("the energy rule just past each of its limits", "[energy]") {
         REQUIRE_FALSE(energies_agree(figures({0.1021 * pj, 3.9979 * pj}), figures({0.1 * pj, 4 * pj})));
         REQUIRE_FALSE(energies_agree(figures({0.1 * pj, 4 * pj}), figures({0.1021 * pj, 3.9979 * pj})));
     }
-    SECTION("0.01% of the total") {
-        REQUIRE(energies_agree(figures({1.0001 * pj, 3.00029 * pj}), figures({1 * pj, 3 * pj})));
-        REQUIRE_FALSE(energies_agree(figures({1.0001 * pj, 3.00031 * pj}), figures({1 * pj, 3 * pj})));
-        REQUIRE_FALSE(energies_agree(figures({1 * pj, 3 * pj}), figures({1.0001 * pj, 3.00031 * pj})));
+    SECTION("0.01% of one half of the summed capacitance times the step squared, above and below") {
+        REQUIRE(energies_balance(figures({1.0003 * pj, 3.00009 * pj})));
+        REQUIRE(energies_balance(figures({0.9997 * pj, 2.99991 * pj})));
+        REQUIRE_FALSE(energies_balance(figures({1.0003 * pj, 3.00011 * pj})));
+        REQUIRE_FALSE(energies_balance(figures({0.9997 * pj, 2.99989 * pj})));
     }
-    SECTION("an infinite energy agrees with nothing") {
+    SECTION("a balance that is missing or not finite fails, and figures without energies need none") {
+        REQUIRE_FALSE(energies_balance(figures({1 * pj, 3 * pj}, 0)));
+        REQUIRE_FALSE(energies_balance(figures({1 * pj, 3 * pj}, INFINITY)));
+        REQUIRE(energies_balance(OrderFigures{true, false, {100e-12}}));
+    }
+    SECTION("an infinite energy agrees with nothing and balances nothing") {
         double inf = std::numeric_limits<double>::infinity();
-        REQUIRE_FALSE(energies_agree(figures({inf, 3 * pj}, 4 * pj), figures({1 * pj, 3 * pj})));
-        REQUIRE_FALSE(energies_agree(figures({1 * pj, 3 * pj}), figures({1 * pj, 3 * pj}, inf)));
+        REQUIRE_FALSE(energies_agree(figures({inf, 3 * pj}), figures({1 * pj, 3 * pj})));
+        REQUIRE_FALSE(energies_agree(figures({1 * pj, 3 * pj}), figures({1 * pj, inf})));
+        REQUIRE_FALSE(energies_balance(figures({inf, 3 * pj})));
     }
-    SECTION("the search takes the least order whose energies agree with the next usable one") {
-        std::map<int, OrderFigures> offered = {{1, figures({1.2 * pj, 3 * pj})},
+    SECTION("the search takes the least order that agrees with the next two usable ones and balances") {
+        std::map<int, OrderFigures> offered = {{1, figures({1.2 * pj, 2.8 * pj})},
                                                {2, {false, false, {}}},
-                                               {3, figures({1.01 * pj, 3 * pj})},
-                                               {4, figures({1.0101 * pj, 3.0001 * pj})}};
+                                               {3, figures({1.01 * pj, 2.99 * pj})},
+                                               {4, figures({1.0101 * pj, 2.9899 * pj})},
+                                               {5, figures({1.0102 * pj, 2.9898 * pj})}};
         OrderChoice choice = choose_order(20, [&](int order) { return offered.at(order); });
         REQUIRE(choice.order == 3);
         REQUIRE(choice.converged);
+    }
+    SECTION("orders that agree on a total off the balance are passed over") {
+        auto offered = [&](int order) {
+            return order < 4 ? figures({1.002 * pj, 3.002 * pj}) : figures({1.0001 * pj, 3 * pj});
+        };
+        OrderChoice choice = choose_order(20, offered);
+        REQUIRE(choice.order == 4);
+        REQUIRE(choice.converged);
+        OrderChoice never = choose_order(20, [&](int) { return figures({1.002 * pj, 3.002 * pj}); });
+        REQUIRE(never.order == 20);
+        REQUIRE_FALSE(never.converged);
     }
 }
 
@@ -228,17 +246,21 @@ TEST_CASE("the split gives the first branch to the driver and every other to the
     REQUIRE_THROWS(split_energy(network, energies));
 }
 
-TEST_CASE("the bench judges converged energies, infinity where orders never agree, and q = 1 without a usable order",
+TEST_CASE("the bench judges converged energies, infinity where orders never agree, and q = 1 without a stable driver",
           "[energy]") {
     Reduction reduction;
     reduction.energies = {1e-13, 2e-13};
     reduction.order = 4;
+    reduction.driver_stable = true;
     reduction.energies_converged = true;
     REQUIRE(bench_energies(reduction, 2) == reduction.energies);
     reduction.energies_converged = false;
     for (double energy : bench_energies(reduction, 2))
         REQUIRE(std::isinf(energy));
     reduction.order = 0;
+    for (double energy : bench_energies(reduction, 2))
+        REQUIRE(std::isinf(energy));
+    reduction.driver_stable = false;
     REQUIRE(bench_energies(reduction, 2) == reduction.energies);
 
     // a q = 1 model without energies

@@ -2,7 +2,7 @@
 
 icorra characterises sky130_fd_sc_hd cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It renders SPICE decks from templates in `decks/`, runs whole sweeps inside single ngspice processes on a pool of workers, caches every result under the SHA-256 of its deck, and measures delays, transitions, internal energy, pin capacitance, leakage and max_capacitance on the kit's table grids, refined where bilinear interpolation falls short. An arc with more than one side state gets a conditional timing group for each state, with `when` and `sdf_cond`, before its default group. A library is named by its corner and netlist kind, `plain` for the kit's SPICE netlists or `extracted` for netlists that Magic extracts from the kit's layouts, such as `tt_025C_1v80-extracted`, at a corner that the kit ships or one that it does not, such as `tt_085C_1v60`, and holds inv_1, nand2_1, nor3_1, a21oi_2, xnor2_1, mux2i_1 and buf_8. The method is described in `doc/cells.rst`.
 
-For on-chip wires, icorra builds RC ladders from the kit's technology LEF, or reads a netlist or a SPEF net with its driver resistance, reduces the network to a few poles by moment matching in variable precision, and gives the 50% delay of each load, each resistor's energy by residues and the split of the net's energy between driver and wire. The wire bench holds delays, energies and split to ngspice at three RC corners, and the `fig3` bench holds the energy balance of the paper's RC and RLC trees of Fig. 3. The method is described in `doc/wire.rst`. Ring oscillators are not built yet (see `signoff/pending`).
+For on-chip wires, icorra builds RC ladders from the kit's technology LEF, or reads a netlist or a SPEF net with its driver resistance, reduces the network to a few poles by moment matching in variable precision, and gives the 50% delay of each load, each resistor's energy by residues and the split of the net's energy between driver and wire. The wire bench holds delays, energies and split to ngspice at three RC corners, with every leaf and resistor of 40 generated RC and RLC trees at the typical one, and counts the nodes and nets that do not converge, and the `fig3` bench holds the energy balance of the paper's RC and RLC trees of Fig. 3. The method is described in `doc/wire.rst`. Ring oscillators are not built yet (see `signoff/pending`).
 
 ## Set-up
 
@@ -59,7 +59,7 @@ Each writes `build/lib/CORNER-NETLIST/sky130_fd_sc_hd__CORNER.lib`, and `make si
 | `icorra compare BEFORE AFTER [--cell CELL]` | the shift of every timing table entry at shared grid points, each timing group matched by related pin, sense and `when` |
 | `icorra figures REPORT [REFERENCE]` | per cell kit median and worst arc error from a `signoff` run, then the worst item of each conditional timing group; without signoff's reference CSV, as for a corner that the kit does not ship, the worst arc error alone |
 | `icorra wire --layer L --length UM --driver OHM [--load FF]` | the ladder's segments, the driver's poles and residues, each resistor's energy, the driver's and the wire's energy against the lumped estimate, and the far node's own order *q*, 50% delay and Elmore's; `--netlist FILE` reads a network of R, L, C and one step source instead, reported at its slowest leaf, at each `--node`, or at every leaf with `--node leaves`; `--spef FILE --net NAME` reads a SPEF net, which needs `--driver OHM` or a driver cell of a written library (`--liberty`, `--driver-cell`, `--driver-pin`, `--driver-edge`, `--driver-slew`). `--deck FILE` and `--energy-deck FILE` also write its ngspice reference decks and `--spef-out FILE` its SPEF. Nodes and energies that do not converge by *q* = 20 are named on standard error and make the command exit 1 |
-| `icorra wire bench` | `delay_error_pct`, `energy_error_pct` and `split_error_pct` of each net of `tests/cases/wires.toml` against ngspice at the RC corner of `SIGNOFF_RES` and `SIGNOFF_CAP`, with each model in `build/wire/CORNER/models.txt`; `make wire-bench` runs it at rc_typical and `make wires` runs `signoff` on it |
+| `icorra wire bench` | `delay_error_pct`, `energy_error_pct` and `split_error_pct` of each converged node and net of `tests/cases/wires.toml` against ngspice at the RC corner of `SIGNOFF_RES` and `SIGNOFF_CAP`, the generated trees of `tests/cases/trees/` at the typical corner only, and `unconverged_count`, with each model in `build/wire/CORNER/models.txt`; `make wire-bench` runs it at rc_typical and `make wires` runs `signoff` on it |
 | `icorra wire fig3` | `rc_balance_error_pct` and `rlc_balance_error_pct` of the RC and RLC trees of Fig. 3, each from icorra at its reported *q* and from ngspice, after checking both netlists against `tests/cases/fig3_elements.toml`; each resistor's energy at *q* = 2, 6, 9 and the reported *q* beside ngspice's in `build/wire/fig3/energies.txt` |
 | `icorra wire share --corner C --netlist K --liberty FILE --driver-cell CELL --driver-pin PIN --driver-slew PS --layer L --length UM --load-cell CELL --load-pin PIN` | the wire's share of the energy, E_wire / (½·ΣC·VDD²), for each cell, layer, length and output edge, from the model behind the Liberty resistance, from ngspice behind that resistance on the finely divided line, and from ngspice behind the cell's own netlist; `make table3` runs it for inv_1 and buf_8 on met1 and met3 (`doc/results/table3.rst`) |
 | `icorra histogram REPORT --out DIR` | the arcs items of a `signoff` run by arc class, as `DIR/histogram.txt` and `DIR/histogram.png` |
