@@ -56,11 +56,11 @@ First review
      - The order rule allows about 0.5% on the total energy of Fig. 3, against a 0.1% row.
      - high
      - *q* may reach the network's number of reactive elements, at most 20, and each model is
-       fitted at 32 + 8\ *q* digits. The energies' order also needs the total within 0.01% of the
-       next usable order's.
+       fitted at 32 + 8\ *q* digits. The energies' order also needs the total within 0.01% of
+       ½ · ΣC · VDD² (finding 30).
      - the unit test that repeats every driver's model of a twelve-node tree at twice the digits;
        the unit test of the energy rule just past each of its limits; the ``fig3`` bench rows of
-       ``signoff/wires.toml``, where the RLC tree settles at *q* = 11 of 19 with its total 0.038%
+       ``signoff/wires.toml``, where the RLC tree settles at *q* = 13 of 19 with its total 0.0025%
        from ½ · ΣC · VDD²
    * - 5
      - Ring stages reach past the kit's grids, and OpenSTA's extrapolation there misses ngspice
@@ -273,7 +273,8 @@ Found by the review draws
      - The bench prints an error only for a node or net that converged, and the q = 1 figures of
        a net whose driver's current is stable at no order, and prints ``unconverged_count``, held
        to zero by the project's own row ``unconverged``. Under the fault no energies balance, so
-       none converge: ``wire_energy`` is given no value, and ``unconverged`` fails on one through a
-       second ``[[fault]]`` entry of the same patch.
-     - the ``[[fault]]`` entries of ``signoff/wires.toml``; the unit tests of the printed figures
-       and of the count
+       none converge, and ``wire_energy`` still fails for want of a value rather than on one; the
+       count rises from 27 to 85, but its row already fails on the unconverged tree leaves, so it
+       cannot be the fault's row. ``signoff/pending`` lists this.
+     - the ``[[fault]]`` entry of ``signoff/wires.toml``; the unit tests of the printed figures and
+       of the count

@@ -218,8 +218,8 @@ RLC trees are where the rule still fails. The early response of a lightly damped
 spike or a staircase that no usable order up to 20 resolves, and three or more low orders then
 agree on a later crossing. Leaf n9 of the generated tree ``rlc_08`` rises to 1.34 V within 10 ps,
 falls back below half the step and crosses again at 70 ps; orders 5 to 7 agree on 70.3 to 70.7 ps,
-and ngspice's first crossing is at 6.92 ps. Such trees are left out of the wire bench (see Wire
-bench).
+and ngspice's first crossing is at 6.92 ps. Such trees are left out of the wire bench (see
+Generated trees).
 
 Reference simulation
 --------------------
@@ -499,15 +499,17 @@ Three deliberate test bugs are planted by ``signoff`` through the ``[[fault]]`` 
    * - ``tests/faults/residues_at_p.patch``
      - Theorem 2 evaluates the branch current at p instead of −p, so N(p) / D(p) divides by a
        denominator that vanishes at its own root
-     - ``wire_energy``, which is given no value, and ``unconverged``, on a value
+     - ``wire_energy``, which is given no value
    * - ``tests/faults/split_drops_wire.patch``
      - the split leaves out every wire resistor, so the wire's energy is zero
      - ``wire_split``
 
 No energies under ``residues_at_p`` total within 0.01% of ½ · ΣC · VDD², so none converge and the
-bench prints no ``energy_error_pct``. ``signoff`` fails ``wire_energy`` for want of a value, and a
-second entry of the same patch holds the count of unconverged nets, which rises from 27 to 85 at
-the typical corner, to the project's own row.
+bench prints no ``energy_error_pct``. ``signoff`` fails ``wire_energy`` for want of a value, not on
+one, and ``unconverged_count`` rises from 27 to 85 at the typical corner and from 0 to 24 at the
+others (``signoff``'s fault run at commit d237c68). That count cannot catch the fault in a
+``[[fault]]`` entry of its own while the unconverged tree leaves make its row fail without the
+fault, and ``signoff/pending`` says so.
 
 ``tests/faults/pade_denominator_negated.sh`` applies the first to a copy and requires ``icorra
 wire`` to stop with "no stable order up to q = 20" on the 10 Ω, 5 mm met1 net, and the bench to

@@ -3,7 +3,10 @@ Fig. 3 results
 
 The figures come from ``icorra wire fig3`` at commit b9421ea, run from the project's root on
 ``tests/cases/fig3_rc.sp`` and ``tests/cases/fig3_rlc.sp`` with a 3.3 V step, and from the same
-command with ``--orders 1,2,3,4,5,6,7,8,9,10`` for the energies of every order. ngspice 45 ran each
+command with ``--orders 1,2,3,4,5,6,7,8,9,10`` for the energies of every order. The RLC tree's
+reported order and its column come from ``signoff run signoff/wires.toml`` at commit d237c68, under
+the rule of two agreements with the energies' total within 0.01% of the balance, which left every
+other figure here as it was. ngspice 45 ran each
 tree once at reltol 1e-6, integrating (v\ :sub:`a` − v\ :sub:`b`)² / R over every resistor. The
 paper's Tables 4 and 5 ("Power Analysis of VLSI Interconnect with RLC Tree Models and Model
 Reduction", Section 4) are quoted beside them for comparison and gate nothing. Energies are in pJ.
@@ -18,7 +21,7 @@ Both trees hold ΣC = 3.333 pF, so ½ · ΣC · VDD² is 18.1482 pJ. The balance
 tree     reported *q*  icorra balance %   ngspice total (pJ)    ngspice balance %
 ======== ============= ================== ===================== ==================
 RC       5             0.000000           18.1486               0.002420
-RLC      11            0.038392           18.1483               0.000418
+RLC      13            0.002540           18.1483               0.000418
 ======== ============= ================== ===================== ==================
 
 In ngspice the RLC tree's total lies 0.002% from the RC tree's, as the paper's Table 4 finds.
@@ -53,27 +56,27 @@ The paper's SPICE column of Table 5 is Table 4's RLC column. Each paper column s
 icorra's at the same number of poles.
 
 ========= ======== ======== ======== ======== ======== ======== ======== ======== ================
-resistor  paper    ngspice  paper 2  *q* = 2  paper 6  *q* = 6  paper 9  *q* = 9  *q* = 11 (rule)
+resistor  paper    ngspice  paper 2  *q* = 2  paper 6  *q* = 6  paper 9  *q* = 9  *q* = 13 (rule)
 ========= ======== ======== ======== ======== ======== ======== ======== ======== ================
-R1        2.09     2.0838   1.66     1.6565   1.55     1.5505   2.08     2.0838   2.0794
+R1        2.09     2.0838   1.66     1.6565   1.55     1.5505   2.08     2.0838   2.0837
 R2        8.28     8.2766   7.41     7.4534   8.28     8.2439   8.28     8.2766   8.2766
-R3        1.03     1.0343   1.08     2.4163   1.03     1.0330   1.03     1.0343   1.0344
-R4        2.88     2.8751   3.02     6.8889   2.88     2.8711   2.88     2.8751   2.8752
-R5        2.10     2.0992   2.21     5.1196   2.10     2.0962   2.10     2.0992   2.0995
-R6        0.29     0.2892   0.30     0.7065   0.29     0.2888   0.29     0.2892   0.2893
+R3        1.03     1.0343   1.08     2.4163   1.03     1.0330   1.03     1.0343   1.0343
+R4        2.88     2.8751   3.02     6.8889   2.88     2.8711   2.88     2.8751   2.8751
+R5        2.10     2.0992   2.21     5.1196   2.10     2.0962   2.10     2.0992   2.0992
+R6        0.29     0.2892   0.30     0.7065   0.29     0.2888   0.29     0.2892   0.2892
 R7        0.57     0.5709   0.59     1.9244   0.57     0.5712   0.57     0.5709   0.5709
 R8        0.01     0.0103   0.01     0.0352   0.01     0.0103   0.01     0.0103   0.0103
-R9        0.61     0.6139   0.44     0.3571   0.61     0.2945   0.61     0.6130   0.6129
-R10       0.30     0.2950   0.20     0.1666   0.30     0.1362   0.29     0.2928   0.2928
-total     18.16    18.1483  16.92    26.7244  17.62    17.0956  18.14    18.1452  18.1412
+R9        0.61     0.6139   0.44     0.3571   0.61     0.2945   0.61     0.6130   0.6137
+R10       0.30     0.2950   0.20     0.1666   0.30     0.1362   0.29     0.2928   0.2946
+total     18.16    18.1483  16.92    26.7244  17.62    17.0956  18.14    18.1452  18.1477
 ========= ======== ======== ======== ======== ======== ======== ======== ======== ================
 
-Table 4 prints its totals, and those of the paper's pole columns are sums of the printed values. The models of *q* = 7 and 8 are unstable,
-and every other order from 1 to 10 is stable. At *q* = 9 every resistor lies within 0.75% of
-ngspice (R10), as the paper's nine poles lie within 0.7%. The rule goes on to *q* = 11, since the
-totals of *q* = 9 and 10 differ by 0.051% and those of 10 and 11 by 0.029%, both more than the
-0.01% that the rule allows. At *q* = 11 the largest difference from ngspice is again R10's 0.75%,
-and R1 lies 0.21% below.
+Table 4 prints its totals, and those of the paper's pole columns are sums of the printed values.
+The models of *q* = 7 and 8 are unstable, and every other order from 1 to 10 is stable. At *q* = 9
+every resistor lies within 0.75% of ngspice (R10), as the paper's nine poles lie within 0.7%. The
+totals of *q* = 9 and 10 lie 0.016% and 0.067% below ½ · ΣC · VDD², more than the 0.01% that the
+rule allows, and the rule goes on to *q* = 13, whose total lies 0.0025% below. At *q* = 13 every
+resistor lies within 0.14% of ngspice (R10).
 
 Against the paper
 -----------------

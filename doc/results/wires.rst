@@ -6,7 +6,8 @@ once for each RC corner with ``SIGNOFF_RES`` and ``SIGNOFF_CAP`` both set to ``t
 ``high``, on the nets of ``tests/cases/wires.toml`` at 1.8 V, as ``signoff run signoff/wires.toml``
 runs it. The energy figures come from the same command at commit 79bfef1, whose bench also gave the
 delay figures below unchanged, and ``signoff run signoff/wires.toml`` at commit adc3e9b gave the
-same tables. The delay error is 100 · \|model − ngspice\| / max(ngspice, 40 ps) of the far node's 50%
+same tables, as did ``signoff run signoff/wires.toml`` at commit d237c68 under the rule of two
+agreements. The delay error is 100 · \|model − ngspice\| / max(ngspice, 40 ps) of the far node's 50%
 delay, against the finely divided line. *n* is the number of segments and *q* the reported order.
 
 Delay error per net
@@ -140,6 +141,72 @@ strong driver, whose energy lies in the fastest modes and is the last to settle:
 met1 net the driver's energy is 9.17 fJ at the reported *q* = 4 against 11.79 fJ in the modal
 solution, and rises order by order to 11.55 fJ at *q* = 14, while each step stays below the order
 rule's 0.002 pJ.
+
+Generated trees
+---------------
+
+The figures of the generated trees of ``tests/cases/trees/`` come from ``signoff run
+signoff/wires.toml`` at commit d237c68, whose wire bench runs them at rc_typical, each leaf and
+resistor against one ngspice run of its tree. The RLC trees are the ten that the bench judges; the
+five left out stand below them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trees
+     - leaves
+     - converged
+     - worst leaf delay error
+     - leaf *q*
+     - resistors judged
+     - worst resistor energy error
+     - energies converged, *q*
+   * - 30 RC
+     - 927
+     - 927
+     - 1.02%, n3 of rc_27 (1.254 ps against 0.844 ps)
+     - 1 to 10, 457 leaves at 2
+     - 3016
+     - 2.31%, the driver of rc_22 (0.0171 pJ against 0.0263 pJ)
+     - 30, 2 to 6
+   * - 10 RLC
+     - 289
+     - 268
+     - 2.36%, n58 of rlc_13 (138.840 ps against 135.644 ps)
+     - 1 to 18, 103 leaves at 2
+     - 451
+     - 0.15%, r10+l10 of rlc_14
+     - 4, 1 (three trees) and 13
+   * - 5 RLC left out
+     - 214
+     - 171
+     - 158%, n9 of rlc_08 (70.29 ps against 6.92 ps)
+     - 
+     - 
+     - 0.34%, r3+l3 of rlc_07
+     - 2
+
+Every RC leaf and resistor converged, and all meet the locked rows by a factor of two or more. The
+worst resistor is a driver of 17 fJ, whose error of 35% of its own value the 0.4 pJ floor makes
+2.31%. Of the ten RLC trees in the bench, 21 leaves and 6 sets of energies do not converge by *q* =
+20; their last usable errors stand in ``signoff/pending`` and range from 0.001% to 224%. The five
+trees left out each have a converged leaf past 5% or 2 ps, seven leaves in all from 5.45% to 158%,
+where a lightly damped node crosses half the step on an early spike or staircase that no usable
+order resolves (see the wire manual, Order selection).
+
+``icorra wire --node leaves`` at commit 22199b1, under the rule of one agreement, set against the
+same ngspice runs, called 3 RC leaves converged past 5% or 2 ps (n22, n25 and n28 of rc_24, 6.35 to
+6.83%) and 30 RLC leaves, 12 of them in the ten RLC trees of the bench and 18 in the five left out,
+up to 158%. The rule of two agreements leaves none of the first 15 and 7 of the 18. On the review's
+own trees the rule of two agreements puts leaf n107 of the 135-node RC tree
+at *q* = 4 on 153.931 ps against ngspice's 153.320 ps, and n5 of the five-section RLC tree at its
+exact *q* = 9 on 47.452 ps, while n25 of the random RLC tree converges at *q* = 5 on 35.947 ps
+against 33.739 ps, 5.52% off, a listed miss of its unit test.
+
+The trees add 35.6 s to the bench at rc_typical on two cores of this host with an empty cache
+(``taskset -c 0,1 icorra wire bench -j 2`` at commit d237c68: 46.0 s against 10.4 s for the list
+without them). The models of the 40 trees take about 20 s of that on one thread, and ngspice the
+rest on both.
 
 The wire's share and the lumped estimate
 ----------------------------------------

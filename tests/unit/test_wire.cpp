@@ -156,6 +156,29 @@ TEST_CASE("the driver's model is stable at every order on 5 mm of met1 with a 10
     REQUIRE(solved >= 12);
 }
 
+// The screen must drop only models that are unstable anyway, and leave every other one as it was.
+TEST_CASE("a screened model is unstable only where its full solve is, and otherwise the same", "[wire]") {
+    Network network = read_network("tests/cases/trees/rlc_13.sp");
+    int screened = 0;
+    for (int order = 1; order <= 12; ++order) {
+        OrderMoments full(network, order, pade_digits(order));
+        OrderMoments screen(network, order, pade_digits(order), true);
+        for (int node : network.reported) {
+            INFO("q = " << order << ", node " << network.nodes[node]);
+            Model whole = full.voltage(node), quick = screen.voltage(node);
+            REQUIRE(whole.solved == quick.solved);
+            REQUIRE(whole.stable == quick.stable);
+            if (quick.stable) {
+                REQUIRE(quick.poles == whole.poles);
+                REQUIRE(quick.residues == whole.residues);
+            } else if (quick.poles.empty() && quick.solved) {
+                ++screened;
+            }
+        }
+    }
+    REQUIRE(screened > 0);
+}
+
 namespace {
 
 // each order's delay in ps, 0 for an unstable order and -1 for a singular one; orders past the
@@ -384,6 +407,20 @@ void require_within_bound(const Network& network, const Reduction& reduction, co
 
 }
 
+// two nodes reported together, in both orders, keep the order and delay that each has alone
+void require_same_in_both_orders(Network network, const NodeReduction& first, const NodeReduction& second) {
+    for (std::vector<int> reported : {std::vector<int>{first.node, second.node}, std::vector<int>{second.node, first.node}}) {
+        network.reported = reported;
+        for (const NodeReduction& node : reduce(network).nodes) {
+            const NodeReduction& expected = node.node == first.node ? first : second;
+            INFO("node " << network.nodes[node.node] << " reported after " << network.nodes[reported.front()]);
+            REQUIRE(node.order == expected.order);
+            REQUIRE(node.converged);
+            REQUIRE(node.delay == expected.delay);
+        }
+    }
+}
+
 // every converged node within 5% or 2 ps of one ngspice run, and how many did not converge
 int converged_within_bound(const Network& network, const Reduction& reduction, const std::vector<double>& spice) {
     int unconverged = 0;
@@ -430,16 +467,7 @@ TEST_CASE("every leaf of the review's 135-node RC tree lies within the bound of 
                              [&](const NodeReduction& node) { return network.nodes[node.node] == "n105"; });
     REQUIRE(n105 != reduction.nodes.end());
     REQUIRE(n105->order != n107->order);
-    for (std::vector<int> reported : {std::vector<int>{n107->node, n105->node}, std::vector<int>{n105->node, n107->node}}) {
-        network.reported = reported;
-        for (const NodeReduction& node : reduce(network).nodes) {
-            const NodeReduction& expected = node.node == n107->node ? *n107 : *n105;
-            INFO("node " << network.nodes[node.node] << " reported after " << network.nodes[reported.front()]);
-            REQUIRE(node.order == expected.order);
-            REQUIRE(node.converged);
-            REQUIRE(node.delay == expected.delay);
-        }
-    }
+    require_same_in_both_orders(network, *n107, *n105);
 }
 
 // n5 settled at q = 4 on 50.378 ps under a rule of one agreement, against 47.452 ps.
@@ -491,16 +519,7 @@ TEST_CASE("a node's order and delay do not depend on the other nodes reported", 
     };
     NodeReduction first = alone(7), second = alone(12);
     REQUIRE(first.order != second.order);
-    for (std::vector<int> reported : {std::vector<int>{7, 12}, std::vector<int>{12, 7}}) {
-        network.reported = reported;
-        for (const NodeReduction& node : reduce(network).nodes) {
-            const NodeReduction& expected = node.node == 7 ? first : second;
-            INFO("node " << node.node << " reported after " << reported.front());
-            REQUIRE(node.order == expected.order);
-            REQUIRE(node.converged);
-            REQUIRE(node.delay == expected.delay);
-        }
-    }
+    require_same_in_both_orders(network, first, second);
 }
 
 // Twelve sections of 0.5 ohm, 1 nH and 10 fF behind 50 ohm ring: ngspice gives the far node
