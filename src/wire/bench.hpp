@@ -76,7 +76,7 @@ struct BenchResistor {
 };
 
 // A reported node. An unconverged one keeps the delay of its last usable order for the record, and
-// is judged only on a net whose driver's current has no usable order, at q = 1.
+// is judged only on a net whose driver's current is stable at no order, at q = 1.
 struct BenchNode {
     std::string name;
     int order = 0;
@@ -122,7 +122,7 @@ int unconverged_count(const std::vector<BenchNet>& nets);
 // and net that are finite, then unconverged_count.
 std::string bench_figures(const std::vector<BenchNet>& nets);
 
-// A net's reported nodes and energies as the bench judges them, before ngspice
+// a net's reported nodes and energies as the bench judges them, before ngspice
 BenchNet judged_net(const std::string& name, const Network& network, const Reduction& reduction);
 
 // A node's converged delay. A node that did not converge gives infinity, except on a net whose

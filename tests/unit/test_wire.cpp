@@ -32,7 +32,7 @@ Network branching_tree() {
 }
 
 Wire met1_wire(double length_um, double driver_ohm, double load_farad) {
-    return {"met1_wire", "met1", 0, length_um, driver_ohm, load_farad, 1.8, "", ""};
+    return {"met1_wire", "met1", 0, length_um, driver_ohm, load_farad, 1.8, "", "", ""};
 }
 
 }

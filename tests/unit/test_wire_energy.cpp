@@ -51,7 +51,7 @@ Network symmetric_tree() {
 }
 
 Network met1_5mm_10_ohm() {
-    Wire wire{"met1_5mm_10", "met1", 0, 5000, 10, 2e-15, 1.8, "", ""};
+    Wire wire{"met1_5mm_10", "met1", 0, 5000, 10, 2e-15, 1.8, "", "", ""};
     return ladder(kit_layer("met1"), wire, 7);
 }
 
