@@ -198,10 +198,10 @@ order resolves (see the wire manual, Order selection).
 same ngspice runs, called 3 RC leaves converged past 5% or 2 ps (n22, n25 and n28 of rc_24, 6.35 to
 6.83%) and 30 RLC leaves, 12 of them in the ten RLC trees of the bench and 18 in the five left out,
 up to 158%. The rule of two agreements leaves none of the first 15 and 7 of the 18. On the review's
-own trees the rule of two agreements puts leaf n107 of the 135-node RC tree
-at *q* = 4 on 153.931 ps against ngspice's 153.320 ps, and n5 of the five-section RLC tree at its
-exact *q* = 9 on 47.452 ps, while n25 of the random RLC tree converges at *q* = 5 on 35.947 ps
-against 33.739 ps, 5.52% off, a listed miss of its unit test.
+own trees the rule of two agreements puts leaf n107 of the 135-node RC tree at *q* = 4 on 153.931 ps
+against ngspice's 153.320 ps, and n5 of the five-section RLC tree at its exact *q* = 9 on 47.452 ps,
+while n25 of the random RLC tree converges at *q* = 5 on 35.947 ps against 33.739 ps, 5.52% off, a
+listed miss of its unit test.
 
 The trees add 35.6 s to the bench at rc_typical on two cores of this host with an empty cache
 (``taskset -c 0,1 icorra wire bench -j 2`` at commit d237c68: 46.0 s against 10.4 s for the list
@@ -303,32 +303,40 @@ one run of ``icorra wire --node leaves`` and measures them in one ngspice run of
 same command writes, at the bench's reltol of 1e-6. A leaf's error is taken as in the bench,
 against the larger of ngspice's delay and 40 ps. The shared order is the same command at commit
 875c8a3, whose rule needed one order at which every leaf's model was stable, set against the same
-ngspice output. Each icorra run took one core of this machine while other runs held other cores.
+ngspice output. The order per node under one agreement is the run that the page has given since
+commit 2623be3, and the order per node under two agreements, with the roots found by Aberth–Ehrlich steps,
+is the same script at commit 788e9f1. Each icorra run took one core of this machine while other runs
+held other cores.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - shared order, 875c8a3
-     - order per node
+     - order per node, one agreement
+     - order per node, two agreements
    * - orders
      - *q* = 2 for every leaf, not converged
      - *q* = 1 for 3 leaves, 2 for 84, 3 for 44, 4 for 54 and 5 for 16, all converged
+     - *q* = 2 for 70 leaves, 3 for 38, 4 for 68, 5 for 19 and 6 for 6, all converged
    * - leaves past 5% or 2 ps
      - 22
+     - 0
      - 0
    * - worst leaf
      - n316, 9.213% (81.913 ps against 75.003 ps)
      - n39, 2.885% (98.019 ps against 100.931 ps)
+     - n220, 0.493% (160.586 ps against 161.382 ps)
    * - time of ``icorra wire``
      - 116.0 s and 141.0 s in two runs
      - 0.91 s to 1.20 s in four runs
+     - 0.81 s to 0.90 s in four runs
 
 ngspice took 0.41 s to 0.51 s for all 201 leaves. The four leaves n14, n59, n73 and n181, with which
 no order above 2 was usable under the shared rule, now settle at *q* = 4, 5, 4 and 4 and lie within
-0.44% of ngspice. n39 settled at *q* = 2 with the worst error, which the rule allows, since it
-compares an order with the next usable one and not with the network. The bound is ten times the
-rule's step.
+0.44% of ngspice. Under one agreement n39 settled at *q* = 2 with the worst error, which that rule
+allowed, since it compares an order with the next usable one and not with the network. Under two
+agreements it settles at *q* = 4 on 101.277 ps, and the worst leaf is six times closer to ngspice.
 
 Speed against ngspice
 ---------------------
