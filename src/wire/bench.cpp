@@ -460,9 +460,8 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
             log += "net " + wire.name + ": a netlist is simulated at the typical RC corner only\n";
             continue;
         }
-        BenchNet net;
-        net.name = wire.name;
         Planned plan;
+        int segments = 0;
         std::string heading = wire_heading(wire, corner);
 
         if (!wire.layer.empty()) {
@@ -470,7 +469,7 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
             WireModel model = model_wire(layer, wire);
             plan.network = model.network;
             plan.reduction = model.reduction;
-            net.segments = model.segmentation.segments;
+            segments = model.segmentation.segments;
             log += wire_report(plan.network, plan.reduction, &model.segmentation, heading);
 
             // the finely divided line
@@ -495,8 +494,7 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
                         step_names(plan.network, EnergyMeasure::each), 1, 1});
 
         const Reduction& reduction = plan.reduction;
-        int segments = net.segments;
-        net = judged_net(wire.name, plan.network, reduction);
+        BenchNet net = judged_net(wire.name, plan.network, reduction);
         net.segments = segments;
         if (!reduction.driver_stable)
             log += "net " + wire.name + ": the driver's current is stable at no order, so its q = 1 model is judged\n";
@@ -533,16 +531,16 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
             node.error_pct = delay_error_pct(node.model, node.spice);
         }
 
-        // each resistor on the model's own network, judged or kept for the record
-        bool complete = reduction.energies.size() == network.branches.size();
-        std::vector<double> energies = bench_energies(reduction, network.branches.size());
-        std::vector<double> kept = complete ? reduction.energies : energies;
-        std::vector<double> shown = net.energies_judged ? energies : kept;
+        // Each resistor on the model's own network, judged or kept for the record. A q = 1 model
+        // without energies gives infinity.
+        std::vector<double> energies = reduction.energies;
+        if (energies.size() != network.branches.size())
+            energies.assign(network.branches.size(), std::numeric_limits<double>::infinity());
         double own_wire = 0;
         for (std::size_t k = 0; k < network.branches.size(); ++k) {
             BenchResistor resistor;
             resistor.name = network.branches[k].name;
-            resistor.model = shown[k];
+            resistor.model = energies[k];
             resistor.spice = measured(plan.own, "energy" + std::to_string(k));
             resistor.error_pct = energy_error_pct(resistor.model, resistor.spice);
             if (k > 0)
@@ -551,12 +549,12 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
         }
 
         // the wire's energy against the finely divided line
-        net.model_wire = split_energy(network, shown).wire;
+        net.model_wire = split_energy(network, energies).wire;
         net.spice_wire = plan.fine >= 0 ? measured(plan.fine, "wire_energy") : own_wire;
         net.split_error_pct = energy_error_pct(net.model_wire, net.spice_wire);
 
         // the lumped estimate against ngspice's driver energy
-        Split split = split_energy(network, kept);
+        Split split = split_energy(network, energies);
         net.wire_fraction = split.wire_fraction();
         net.spice_driver = plan.fine >= 0 ? measured(plan.fine, "driver_energy") : net.resistors.front().spice;
         net.spice_wire_fraction = net.spice_wire / (net.spice_wire + net.spice_driver);

@@ -275,6 +275,19 @@ TEST_CASE("the order rule takes the least usable order that agrees with the next
         REQUIRE(none.order == 0);
         REQUIRE_FALSE(none.converged);
     }
+    SECTION("an unusable order is skipped, and each delay of the figures must agree") {
+        std::map<int, OrderFigures> offered = {{1, {true, false, {100e-12, 50e-12}}},
+                                               {2, {false, false, {100e-12, 50e-12}}},
+                                               {3, {true, false, {100.1e-12, 51e-12}}},
+                                               {4, {true, false, {100.1e-12, 51.1e-12}}},
+                                               {5, {true, false, {100.15e-12, 51.15e-12}}}};
+        auto skipped = choose_order(20, [&](int order) {
+            auto found = offered.find(order);
+            return found == offered.end() ? OrderFigures{true, false, {1e-9 * order, 1e-9 * order}} : found->second;
+        });
+        REQUIRE(skipped.order == 3);
+        REQUIRE(skipped.converged);
+    }
     SECTION("figures missing a node agree with nothing") {
         REQUIRE_FALSE(delays_agree({100e-12, 50e-12}, {100e-12}));
         REQUIRE_FALSE(delays_agree({100e-12}, {100e-12, 50e-12}));
