@@ -6,9 +6,15 @@ ICORRA := $(BUILD)/cmake/icorra
 LIBRARY := $(CORNER)-$(NETLIST)
 LIBDIR := $(BUILD)/lib/$(LIBRARY)
 MERGED := $(LIBDIR)/sky130_fd_sc_hd__$(CORNER).lib
-PACKAGES := g++ cmake make patch libtomlplusplus-dev libcli11-dev libssl-dev nlohmann-json3-dev catch2 gnuplot-nox libeigen3-dev libboost-dev libmpfr-dev
+PACKAGES := g++ cmake make patch ccache libtomlplusplus-dev libcli11-dev libssl-dev nlohmann-json3-dev catch2 gnuplot-nox libeigen3-dev libboost-dev libmpfr-dev
 
 PENDING ?= signoff/pending
+
+# Fault tests and signoff's faults build patched copies of the project. ccache, with its base
+# folder in each copy and the cache of the first make that started, gives each copy the objects
+# of every file that its patch leaves alone.
+export CCACHE_DIR ?= $(CURDIR)/$(BUILD)/ccache
+export CCACHE_BASEDIR := $(CURDIR)
 
 # the sign-off configuration that judges each library
 CONFIGURATION_tt_025C_1v80-plain := hd_tt_plain
@@ -40,7 +46,7 @@ binary: packages
 	@if [ -f $(BUILD)/cmake/CMakeCache.txt ] && \
 	  ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(BUILD)/cmake/CMakeCache.txt; then \
 	  rm -rf $(BUILD)/cmake; fi
-	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache >/dev/null
 	cmake --build $(BUILD)/cmake -j $(JOBS) --target icorra
 
 netlists: binary
@@ -99,6 +105,7 @@ wire-bench: binary
 
 wire-fault: binary
 	tests/faults/pade_denominator_negated.sh
+	tests/faults/spef_driver_folded.sh
 
 wires: binary
 	signoff run signoff/wires.toml

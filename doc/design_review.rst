@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before it was built. The first review found nine faults, which the
 architecture took up; the second found four cases, which reached the project with the cell work. Two
 later reviews, of the revised wire and ring design and of the per-state tables and the ring flow,
-numbered their findings 14 to 23, and draws of random trees at review gave findings 29, 30 and 35.
+numbered their findings 14 to 23, and the review draws of random trees and of one reviewer's wire
+cases gave findings 29 to 35.
 This page keeps the project's account of each finding as its part is built: the failing case, how
 bad it is, what was done or why nothing was, and the test or run that covers it. A part that is not
 built yet stands in ``signoff/pending`` with its reason.
@@ -266,6 +267,51 @@ Found by the review draws
        between agreeing ones, each pair just past its bound); the review's 135-node RC tree and
        five-section RLC tree against one ngspice run, with the stepped leaf beside another in
        both orders; the review's random RLC tree and the five trees left out, as listed misses
+   * - 31
+     - The energy deck stopped at ten times a sum of R · C and √(L · C) terms, which does not bound
+       the decay 2L / R of a lightly damped branch. 5 Ω, 2 nH and 1 pF stopped at 497 ps with 1.155
+       pJ of the 1.62 pJ of ½ · C · VDD², and on such a SPEF net the bench failed a correct model
+       by 40%.
+     - high
+     - The stop time also covers ten times 2L / R of every inductive branch, 8 ns on this net, and
+       every energy is integrated to nine tenths of the run too; a deck in which one grows by more
+       than 0.01% over the last tenth fails, naming the net. The net is in the wire bench.
+     - the stop time by hand; the net's deck in ngspice within 0.01% of ½ · C · VDD², and cut to
+       497 ps failing; the settling check just past its limit on either of two energies
+   * - 32
+     - A SPEF driver pin without capacitance folded the first 1 kΩ resistor into the driver, which
+       took 0.0264 pJ where the hand calculation gives 0.0025 pJ (wire share 18.5% printed, 92.3%
+       true). The bench's reference was built from the same folded network and passed it, and
+       ``--spef-out`` dropped the resistor and named an internal node as the driver pin.
+     - high
+     - A folded branch keeps its elements, and each resistor takes its part R / ΣR of the branch's
+       energy, the driver's resistor first. The bench's reference of a SPEF net or netlist is built
+       from the file's elements and matched to the model by resistor name. ``--spef-out`` writes
+       every element behind the driver's resistor with the original pins. The net is in the wire
+       bench, where its driver takes 0.002485 pJ and the wire 92.33%.
+     - the net's three energies against the hand values and its SPEF read back to the same
+       delays; ``tests/faults/spef_driver_folded.sh``, whose copy folds the resistor again and must
+       fail the bench on an energy and on the split
+   * - 33
+     - The driver current's poles and residues were printed at the energies' order. A series RLC
+       of 10 Ω, 1 nH and 1 pF printed one real pole with 180 mA at t = 0, where the current starts
+       at zero and peaks near 45 mA.
+     - medium
+     - The driver's current takes its own order by the rule on the times at which it has carried
+       10%, 50% and 90% of its charge, and its poles and residues are printed only at that order,
+       or the report says that it did not converge.
+     - the series RLC against its closed-form pair and peak; a single RC's charge times; the
+       report of a current that did not converge
+   * - 34
+     - ``--load 50`` with ``--spef`` was accepted and ignored (26.9 ps either way, 52.2 ps with the
+       load placed), as were ``--load`` and ``--vdd`` with ``--netlist`` and ``--width -1`` with
+       ``--layer``, and an unsettled segmentation printed its figures and exited 0.
+     - medium
+     - The options of a layer wire are refused by name with a netlist or SPEF net, a value that is
+       zero, negative or no number is refused by name, and an unsettled segmentation exits 1 and
+       counts in the bench's ``unconverged_count``.
+     - command-line tests of each refused option, a zero, a negative and a garbled value and the
+       unsettled segmentation; the bench's count with an unsettled segmentation
    * - 35
      - The ``residues_at_p`` fault was caught only because every bench run gave no value, an
        ``inf`` voiding the run, while the energies of the nets that did settle lay far past 5%.

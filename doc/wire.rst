@@ -63,7 +63,9 @@ the driver alone, which gives a strong driver too much of the energy. *n* theref
 until the far node's 50% delay and the driver's energy change by less than 0.5% from *n* to
 *n* + 1, and is at most 8. Both figures come from the full-order modal solution of the ladder, so
 the choice of *n* does not depend on the Padé code. Where the figures never settle, the ladder has
-eight segments and the report says "not settled".
+eight segments, the report says "not settled", ``icorra wire`` names the net on standard error
+and exits 1 as it does for an order that does not converge, and the bench counts it in
+``unconverged_count`` (design review, finding 34).
 
 The modal solution writes the node equations as C v′ = −G v + g u, transforms them to the
 symmetric matrix C\ :sup:`−1/2` G C\ :sup:`−1/2`, and takes all its eigenvalues. Each node voltage
@@ -81,7 +83,10 @@ step of VALUE. The moments are those of a step, so a slower rise, a PWL of other
 other waveform are refused with a message that says so. The first line is the title. Capacitors run
 from a node to ground and add up on one node. A node without capacitance is merged into its
 neighbour through the series branch when it has exactly one child, which also joins a resistor and
-an inductor in series into one branch, and is rejected otherwise. A loop, a floating node, a second
+an inductor in series into one branch, and is rejected otherwise. The branch keeps the elements that
+it folds, in order, with the nodes between them. Every element carries the branch's current, so
+each resistor takes its own part R / ΣR of the branch's energy, and a driver pin without
+capacitance never moves the first wire resistor into the driver (design review, finding 32). A loop, a floating node, a second
 source, a non-positive value, a source that drives more than one branch, and a malformed line each
 stop the reader with a message that names the file and the element or node.
 
@@ -163,8 +168,8 @@ is the residue of Ĵ(s) Ĵ(−s) there by Theorem 1, read from the series of (s 
 once an order the quadratic form whose entries are the cross integrals of the numerators of unit
 moment vectors, and each branch then costs *q*\ ² products at 32 + 8\ *q* digits.
 
-The driver's energy is that of the first branch and the wire's is the sum over every other
-resistor. For a step the resistors take ½ · ΣC · VDD² in all, and the report gives the model's total
+The driver's energy is that of the first resistor of the first branch and the wire's is the sum
+over every other resistor. For a step the resistors take ½ · ΣC · VDD² in all, and the report gives the model's total
 against it. The lumped-capacitance estimate puts all of ½ · C · VDD² in the driver and none in the
 wire. ``icorra wire`` reports the driver's, the wire's and the total energy, the wire's fraction of
 the total beside the lumped estimate's 0%, the lumped estimate's driver energy with its error
@@ -209,6 +214,16 @@ pass. Energies that never settle are reported with their last usable order, and 
 exits 1. When no order of the driver's current is stable, it stops with an error that names the
 net, and when the stable orders never give every energy as a finite number it says so.
 
+The driver's current as a waveform takes an order of its own by the same rule on the times at
+which it has carried 10%, 50% and 90% of its final charge, each pair within 0.5% or 0.2 ps. The
+energies alone cannot choose it, since the total energy of an RLC tree does not depend on L. A
+series RLC of 10 Ω, 1 nH and 1 pF once printed its current at the energies' *q* = 1, one real
+pole at −1e11 s\ :sup:`−1` with 180 mA at t = 0, where the current starts at zero and peaks at
+45.4 mA (design review, finding 33). Its charge times now settle at *q* = 2, the pair −5e9 ±
+3.1225e10j s\ :sup:`−1` of the closed form. The report prints the current's poles and residues
+only at an order where the current converged, and otherwise says that it did not. This does not
+change the exit status.
+
 With inductance the driver's current is no longer a Stieltjes function, and its Padé models can be
 unstable at some orders. Such an order is skipped, and the next usable order is the one compared.
 Fig. 3's RLC tree has unstable models at *q* = 7 and 8, and its energies settle at *q* = 13 of at
@@ -225,25 +240,40 @@ Reference simulation
 --------------------
 
 ``decks/wire_step.sp`` drives a network with the same step rising in 1 fs, at reltol 1e-6, and
-measures each 50% delay with ``meas trig/targ`` from the source's half swing. Each branch is an
-element ``r`` numbered after it, with an element ``l`` behind it through an inner node where it has
-inductance. A node whose name is no plain SPICE name, such as a SPEF pin ``u1:Y``, is written as
-``nodeN_`` after its number. The maximum step is a five-hundredth of the largest time scale of the
+measures each 50% delay with ``meas trig/targ`` from the source's half swing. Every element of each
+branch is written in order, the resistors numbered ``r1``, ``r2`` and on and the inductors ``l1``
+and on, so a folded branch keeps its nodes without capacitance. A branch that holds no elements of
+its own, as in a ladder, is its resistor with its inductance behind it through an inner node. A
+node whose name is no plain SPICE name, such as a SPEF pin ``u1:Y``, is written as ``nodeN_``
+after its number. The maximum step is a five-hundredth of the largest time scale of the
 measured nodes, and without energies the stop time is four times that scale. A node's time scale is
 its Elmore time constant, since an RC tree's 50% delays lie below it, plus the root of L times the
 downstream capacitance of each inductive branch on its path.
 
 A resistor's energy is the integral of (v\ :sub:`a` − v\ :sub:`b`)² / R, a ``let`` vector of the
 node voltages across it, by ``meas tran integ``. The deck either integrates every resistor,
-``energy0`` for the driver and ``energyK`` for branch *K*, or the driver as ``driver_energy`` and the
-sum over every other resistor as ``wire_energy``. With energies the stop time is at least ten times
-Σ R · downstream C over the branches, which bounds the slowest mode's time constant, so that e\
-:sup:`−20` of the energy is left out.
+``energy0`` for the driver and ``energyK`` for the resistor after it, or the driver as
+``driver_energy`` and the sum over every other resistor as ``wire_energy``. With energies the stop
+time is at least ten times the larger of two bounds. Σ (R · downstream C + √(L · downstream C))
+over the branches bounds the slowest RC mode's time constant, and 2L / R of the least damped
+inductive branch is the time constant of a series RLC's ringing envelope, whose energy decays
+with L / R. Ten of either leave e\ :sup:`−20` of the energy out. The first bound alone stopped the
+review's 5 Ω, 2 nH and 1 pF at 497 ps with 1.155 pJ of the 1.62 pJ of ½ · C · VDD² (design review,
+finding 31), and the stop time is now 8 ns. Each energy is also integrated to nine tenths of the
+run as ``early_energyK``, and a deck in which any energy grows by more than 0.01% of its value over
+the last tenth fails, naming the net. That check stands behind the bound, since a mode of a tree
+can be less damped than any one of its branches.
 
 The wire bench runs two decks for a net of a layer. The model's own network, with every resistor
 integrated, tests the reduction alone. The finely divided line, which has the model's segments with
 100 π sections each, gives the far node's delay and the wire's energy, so those errors cover the
-segmentation and the reduction together. A SPEF net is its own reference for all three.
+segmentation and the reduction together. A SPEF net or a netlist is its own reference for all three,
+and its deck is built from the file's elements as read, each capacitor and resistor on its own
+behind the driver's resistor, not from the folded network that the model is fitted on. The bench
+matches each resistor of the file to the model's resistor of the same name; a resistor that the
+model lacks counts as no energy from the model, and a model resistor that the file lacks is judged
+against none. A fault that folds a resistor into the driver again therefore fails on values
+(finding 32).
 
 SPEF nets
 ---------
@@ -263,7 +293,13 @@ net, so a load pin holds only the wire's capacitance at it.
 
 A SPEF net holds the wire and not its driver (design review, finding 12). The driver pin, an ``*I``
 pin of direction O or a ``*P`` port of direction I, keeps its own capacitance, and icorra places a
-driver resistance between the source and that pin. The other pins of ``*CONN`` are the loads and are
+driver resistance, the element ``driver``, between the source and that pin. A driver pin without
+capacitance folds into the branch of the first wire resistor, which keeps both elements apart, so
+the review's net ``tests/fixtures/wire_review/driver_pin_without_capacitance.spef`` behind 100 Ω
+gives the driver 0.002485 pJ, R1 0.02485 pJ and R2 0.005063 pJ, a wire share of 92.33%, as the
+review's hand calculation does (0.00249, 0.0249 and 0.00506 pJ). The copy of
+``tests/faults/spef_driver_folded.patch``, which folds the two again, gives the driver 0.02734 pJ
+and the wire 15.62%. The other pins of ``*CONN`` are the loads and are
 reported in their order. A coupling capacitor is grounded at its node on the net, and the report
 counts them. The driver resistance is a number, ``--driver OHM``, or comes from a written library's
 tables, ``--liberty FILE --driver-cell CELL --driver-pin PIN --driver-edge rise|fall --driver-slew
@@ -277,8 +313,11 @@ error. Without either, ``icorra wire`` stops with "net NAME of FILE holds no dri
 ``*C_UNIT 1 FF`` and ``*R_UNIT 1 OHM`` with ``*CONN``, ``*CAP``, ``*RES`` and, where a branch has
 inductance, ``*INDUC``. A layer wire's driver pin is ``driver:Y`` and its load pin ``load:A``
 unless ``--spef-driver-pin`` and ``--spef-load-pin`` name others, and internal nodes are named
-``NET:K``, the form that OpenSTA takes. Reading the written net back with the same driver resistance
-gives the same network.
+``NET:K``, the form that OpenSTA takes. A net read from SPEF keeps its own pins and node names. Every
+element behind the driver's resistor is written, and the driver pin is the node behind that
+resistor, so a driver pin without capacitance is written with no ``*CAP`` entry and the first wire
+resistor after it. Reading the written net back with the same driver resistance gives the same
+network and the same delays.
 
 Wire bench
 ----------
@@ -308,7 +347,8 @@ runs the reference decks on the job pool, and prints one line per value:
        netlist's own network
      - ``wire_split``, locked
    * - ``unconverged_count``
-     - reported nodes and nets' energies that did not converge by the order limit, once a run
+     - reported nodes, nets' energies and segmentations that did not converge by their limits,
+       once a run
      - ``unconverged``, the project's own, at most 0
 
 ``signoff`` holds every error to its locked row of 5%, which the floors make 5% or 2 ps and 5% or
@@ -351,7 +391,9 @@ ngspice's.
 Generated trees
 ---------------
 
-Beside the layer wires and the SPEF net, the list holds trees that ``tests/cases/trees/generate.py``
+Beside the layer wires, the bench's SPEF net, and the review's SPEF net whose driver pin has no
+capacitance and lightly damped series RLC from ``tests/fixtures/wire_review/``, the list holds
+trees that ``tests/cases/trees/generate.py``
 wrote once with the fixed seed 35, by ``python3 tests/cases/trees/generate.py tests/cases/trees``:
 30 RC trees ``rc_01`` to ``rc_30`` and 15 RLC trees ``rlc_01`` to ``rlc_15`` of 10 to 200 nodes,
 each behind a 1.8 V step. Each tree takes a reach, and a node hangs from one of the last *reach*
@@ -453,9 +495,9 @@ Commands
    * - command
      - result
    * - ``icorra wire --layer L --length UM --driver OHM [--width UM] [--load FF] [--res R --cap C] [--vdd V]``
-     - the segmentation, the driver's order, poles and residues, the energies and their split, and
-       the far node's *q*, 50% delay and Elmore's ln 2 · T\ :sub:`D`; exit status 1 when a node or
-       the energies did not converge
+     - the segmentation, the driver current's order, poles and residues, the energies and their
+       split, and the far node's *q*, 50% delay and Elmore's ln 2 · T\ :sub:`D`; exit status 1 when
+       a node, the energies or the segmentation did not converge
    * - ``icorra wire --netlist FILE [--node N ...]``
      - the same for a netlist, at the leaf of the largest Elmore delay, at the named nodes, or at
        every leaf with ``--node leaves``
@@ -477,7 +519,13 @@ Commands
    * - ``make wires``
      - ``signoff run signoff/wires.toml``
    * - ``make wire-fault``
-     - the Padé fault test below
+     - the Padé and SPEF fold fault tests below
+
+``--width``, ``--length``, ``--load``, ``--vdd``, ``--res`` and ``--cap`` describe a layer wire, and
+with ``--netlist`` or ``--spef`` each is refused by name, since a netlist brings its own step and a
+SPEF net its own wire and loads. Before, ``--load 50`` on a SPEF net was accepted and ignored, 26.9
+ps either way where the load placed gives 52.2 ps (design review, finding 34). A length, width,
+load, driver resistance or supply that is zero, negative or no number is refused by name too.
 
 Faults and own checks
 ---------------------
@@ -511,6 +559,12 @@ others (``signoff``'s fault run at commit d237c68). That count cannot catch the 
 ``[[fault]]`` entry of its own while the unconverged tree leaves make its row fail without the
 fault, and ``signoff/pending`` says so.
 
+``tests/faults/spef_driver_folded.sh`` applies ``tests/faults/spef_driver_folded.patch``, with
+which a folded branch forgets its elements, to a copy. The bench of
+``tests/cases/wire_spef_fault.toml``, the review's net whose driver pin has no capacitance, must
+pass on the clean binary and print a resistor energy and the split past 5% on the copy. Both fault
+scripts build their copies through ccache, so only the patched file is compiled again.
+
 ``tests/faults/pade_denominator_negated.sh`` applies the first to a copy and requires ``icorra
 wire`` to stop with "no stable order up to q = 20" on the 10 Ω, 5 mm met1 net, and the bench to
 exit 0, print no ``inf``, judge an energy past 5% and count the far node and the energies as
@@ -539,6 +593,22 @@ ringing line of ``tests/cases/wire_netlist/ringing_line.sp``, whose stable model
 never agree and whose models from 8 to 20 are all unstable, makes ``icorra wire`` exit 1 naming its
 far node. The deck of a netlist with a resistor and an inductor in series reads back as the same
 network, and ngspice's delay on it lies within 0.5% of the model's.
+
+For the repairs of findings 31 to 34, the stop time of the lightly damped series RLC is 8 ns by
+hand and that of a two-node RC chain ten times its Σ R · downstream C; its energy deck integrates ½
+· C · VDD² within 0.01% in ngspice, and the same deck stopped at 497 ps integrates less than 80% of
+it and fails the settling check naming the net. The check is held just past 0.01% on either of two
+energies and just inside it, with a missing, negative or non-finite measure failing. The series RLC
+of 10 Ω, 1 nH and 1 pF settles its current at *q* = 2 on the pair of the closed form to 1e-9, its
+model peaks at the closed form's 45.40 mA and 45.2 ps on a 5 fs grid, and it starts at zero; a
+single RC's charge times are τ ln(10/9), τ ln 2 and τ ln 10; and the report prints no poles for a
+current that did not converge. A folded branch gives its resistors 1/11 and 10/11 of its energy,
+the driver's first, and a series list that does not add up fails. A deck built from a file puts the
+driver's resistor first and keeps each capacitor. The review's SPEF net behind 100 Ω gives each
+resistor's energy within 0.3% of the hand values and the wire share of 92.3%, and its written SPEF
+keeps both resistors and pin u1:Y and reads back to the same network and delays. On the command
+line, each refused option, a zero and a negative value, a value that is no number and the unsettled
+segmentation of 5 mm of met1 behind 1 Ω fail by name.
 
 For the energies, a single RC of 1 Ω, 1 kΩ and 1 MΩ puts ½ · C · VDD² in its resistor to 1e-12.
 The square integral of simple, double, triple, nearly repeated (0.5e-9 and 2e-9 apart, on either

@@ -481,7 +481,7 @@ void write_wire_spef(const WireOptions& options, const wire::Network& network, c
     bool from_spef = !options.spef.empty();
     std::string driver = options.spef_driver;
     if (driver.empty())
-        driver = from_spef ? network.nodes[1] : "driver:Y";
+        driver = from_spef ? network.branches[0].elements(network.nodes[1]).front().node : "driver:Y";
     std::vector<std::string> loads = options.spef_loads;
     if (loads.empty())
         for (std::size_t i = 0; i < network.reported.size(); ++i) {
@@ -581,7 +581,11 @@ int run_wire(const WireOptions& options) {
     if (!reduction.energies_converged)
         std::cerr << "icorra wire: net " << network.name << ": the energies do not converge by q = " << reduction.limit
                   << "; last usable order " << reduction.order << "\n";
-    return reduction.converged() ? 0 : 1;
+    bool settled = !segmentation || segmentation->converged;
+    if (!settled)
+        std::cerr << "icorra wire: net " << network.name << ": the segmentation does not settle by "
+                  << wire::segment_limit << " segments\n";
+    return reduction.converged() && settled ? 0 : 1;
 }
 
 // signoff sets the RC corner, supply and temperature of a bench in its environment
@@ -735,16 +739,16 @@ int main(int argc, char** argv) {
     auto* wire_command = app.add_subcommand("wire", "q-pole model, 50% delay and resistor energies of a wire, an RLC netlist or a SPEF net");
     auto* wire_netlist = wire_command->add_option("--netlist", wire_options.netlist, "netlist of R, L, C and one source");
     auto* wire_layer = wire_command->add_option("--layer", wire_options.layer, "routing layer, li1 or met1 to met5");
-    wire_command->add_option("--width", wire_options.width_um, "width in um (default: the layer's WIDTH)");
-    wire_command->add_option("--length", wire_options.length_um, "length in um");
+    auto* wire_width = wire_command->add_option("--width", wire_options.width_um, "width in um (default: the layer's WIDTH)");
+    auto* wire_length = wire_command->add_option("--length", wire_options.length_um, "length in um");
     auto* wire_spef = wire_command->add_option("--spef", wire_options.spef,
                                                "SPEF file of the net, which holds the wire without its driver");
     auto* wire_net = wire_command->add_option("--net", wire_options.net, "net of the SPEF file; its load pins are reported");
     auto* driver_ohm = wire_command->add_option("--driver", wire_options.driver_ohm, "driver resistance in ohm");
-    wire_command->add_option("--load", wire_options.load_ff, "far-end load in fF");
-    wire_command->add_option("--vdd", wire_options.vdd, "step amplitude in V");
-    wire_command->add_option("--res", wire_options.res, "RC corner's resistance: typ, low or high");
-    wire_command->add_option("--cap", wire_options.cap, "RC corner's capacitance: typ, low or high");
+    auto* wire_load = wire_command->add_option("--load", wire_options.load_ff, "far-end load in fF");
+    auto* wire_vdd = wire_command->add_option("--vdd", wire_options.vdd, "step amplitude in V of a layer wire");
+    auto* wire_res = wire_command->add_option("--res", wire_options.res, "RC corner's resistance: typ, low or high");
+    auto* wire_cap = wire_command->add_option("--cap", wire_options.cap, "RC corner's capacitance: typ, low or high");
     auto* wire_node = wire_command->add_option("--node", wire_options.nodes, "a netlist's node whose delay is reported, or leaves for every leaf (default: the leaf of the largest Elmore delay)");
     wire_command->add_option("--deck", wire_options.deck, "also write the ngspice step deck of the model's network");
     wire_command->add_option("--energy-deck", wire_options.energy_deck,
@@ -779,6 +783,20 @@ int main(int argc, char** argv) {
     wire_spef->excludes(wire_layer)->needs(wire_net);
     wire_net->needs(wire_spef);
     wire_node->excludes(wire_spef)->excludes(wire_layer);
+
+    // A netlist brings its own step and a SPEF net its own wire, so the options of a layer wire are
+    // refused with them rather than ignored (finding 34).
+    for (auto* option : {wire_width, wire_length, wire_load, wire_vdd, wire_res, wire_cap})
+        option->excludes(wire_netlist)->excludes(wire_spef);
+    CLI::Validator positive(
+        [](std::string& text) {
+            char* end = nullptr;
+            double value = std::strtod(text.c_str(), &end);
+            return end && !*end && value > 0 && std::isfinite(value) ? std::string() : "must be positive, not " + text;
+        },
+        "POSITIVE");
+    for (auto* option : {wire_width, wire_length, wire_load, driver_ohm, wire_vdd})
+        option->check(positive);
     wire_command->add_option("--decks", wire_options.decks, "deck templates");
     wire::BenchOptions bench_options;
     auto* wire_bench = wire_command->add_subcommand("bench", "delay, energy and split errors of each net of a list against ngspice");

@@ -16,6 +16,7 @@
 #include <iostream>
 #include <limits>
 #include <regex>
+#include <set>
 #include <utility>
 #include <sstream>
 #include <stdexcept>
@@ -103,72 +104,171 @@ std::vector<Wire> read_wire_cases(const fs::path& file, double amplitude) {
 
 namespace {
 
-// A SPEF node such as u1:Y is no safe SPICE name, so such a node takes its number.
-std::string spice_node(const Network& network, int node) {
+bool spice_safe(const std::string& name) {
     static const std::regex plain("[A-Za-z_][A-Za-z0-9_]*");
-    const std::string& name = network.nodes[node];
-    if (std::regex_match(name, plain) && name != "gnd" && name != "GND")
-        return name;
-    return "node" + std::to_string(node) + "_";
+    return std::regex_match(name, plain) && name != "gnd" && name != "GND";
 }
 
-// the nodes across branch k's resistor, the far one inside an inductance where there is one
-std::pair<std::string, std::string> resistor_nodes(const Network& network, std::size_t k) {
-    const Branch& branch = network.branches[k];
-    std::string far = spice_node(network, static_cast<int>(k) + 1);
-    if (branch.inductance > 0)
-        far = "branch" + std::to_string(k + 1) + "_inner";
-    return {spice_node(network, branch.parent), far};
+// A SPEF node such as u1:Y is no safe SPICE name, so such a node takes its number.
+std::string spice_node(const std::string& name, int number) {
+    return spice_safe(name) ? name : "node" + std::to_string(number) + "_";
+}
+
+std::string power(const DeckResistor& resistor) {
+    return "(v(" + resistor.near + ")-v(" + resistor.far + "))^2/" + spice_number(resistor.resistance);
 }
 
 }
 
-// A merged branch is named like R1+L1, which is no SPICE name, so each element takes its branch's
-// number. An inductance sits behind the resistance through a node of its own.
-std::string spice_elements(const Network& network) {
+// Elements are numbered by kind, since a folded branch is named like R1+L1. A node inside a
+// branch keeps its own name where that is a safe SPICE name not yet taken.
+DeckCircuit deck_circuit(const Network& network) {
+    DeckCircuit circuit;
+    std::set<std::string> used;
+    std::vector<std::string> nodes(network.size());
+    for (int node = 0; node < network.size(); ++node) {
+        nodes[node] = spice_node(network.nodes[node], node);
+        circuit.nodes[network.nodes[node]] = nodes[node];
+        used.insert(nodes[node]);
+    }
+    circuit.source = nodes[0];
+
     std::ostringstream lines;
+    int inductors = 0;
     for (std::size_t k = 0; k < network.branches.size(); ++k) {
         const Branch& branch = network.branches[k];
-        std::string number = std::to_string(k + 1);
-        std::string near = spice_node(network, branch.parent);
-        std::string far = spice_node(network, static_cast<int>(k) + 1);
-        if (branch.inductance > 0) {
-            std::string middle = "branch" + number + "_inner";
-            lines << "l" << number << " " << middle << " " << far << " " << spice_number(branch.inductance) << "\n";
-            far = middle;
+        std::vector<Element> elements = branch.elements(network.nodes[k + 1]);
+        std::string near = nodes[branch.parent];
+        for (std::size_t j = 0; j < elements.size(); ++j) {
+            const Element& element = elements[j];
+            std::string far = nodes[k + 1];
+            if (j + 1 < elements.size()) {
+                far = element.node;
+                if (!spice_safe(far) || used.count(far))
+                    far = "branch" + std::to_string(k + 1) + "_inner" + (j > 0 ? std::to_string(j) : std::string());
+                used.insert(far);
+            }
+            if (element.kind == 'r') {
+                circuit.resistors.push_back({element.name, near, far, element.value});
+                lines << "r" << circuit.resistors.size() << " " << near << " " << far << " " << spice_number(element.value)
+                      << "\n";
+            } else {
+                lines << "l" << ++inductors << " " << near << " " << far << " " << spice_number(element.value) << "\n";
+            }
+            near = far;
         }
-        lines << "r" << number << " " << near << " " << far << " " << spice_number(branch.resistance) << "\n";
     }
     for (int node = 1; node < network.size(); ++node)
-        lines << "c" << node << " " << spice_node(network, node) << " 0 " << spice_number(network.capacitance[node]) << "\n";
-    return lines.str();
+        lines << "c" << node << " " << nodes[node] << " 0 " << spice_number(network.capacitance[node]) << "\n";
+    circuit.elements = lines.str();
+    return circuit;
 }
 
-std::vector<std::string> step_names(const Network& network, EnergyMeasure energy) {
+DeckCircuit deck_circuit(const Parts& parts) {
+    DeckCircuit circuit;
+    std::vector<std::string> nodes;
+    for (std::size_t node = 0; node < parts.nodes.size(); ++node) {
+        nodes.push_back(spice_node(parts.nodes[node], static_cast<int>(node)));
+        circuit.nodes[parts.nodes[node]] = nodes.back();
+    }
+    circuit.source = nodes.at(parts.root);
+    std::ostringstream lines;
+    std::map<char, int> counts;
+    for (const Part& part : parts.parts) {
+        std::string far = part.to == ground_node ? std::string("0") : nodes.at(part.to);
+        lines << part.kind << ++counts[part.kind] << " " << nodes.at(part.from) << " " << far << " "
+              << spice_number(part.value) << "\n";
+        if (part.kind == 'r')
+            circuit.resistors.push_back({part.name, nodes.at(part.from), far, part.value});
+    }
+    circuit.elements = lines.str();
+
+    // the driver's resistor first
+    auto driver = std::find_if(circuit.resistors.begin(), circuit.resistors.end(), [&](const DeckResistor& resistor) {
+        return resistor.near == circuit.source || resistor.far == circuit.source;
+    });
+    if (driver == circuit.resistors.end())
+        throw std::runtime_error("the step at node " + parts.nodes.at(parts.root) + " drives no resistor");
+    std::rotate(circuit.resistors.begin(), driver, driver + 1);
+    return circuit;
+}
+
+std::string spice_elements(const Network& network) {
+    return deck_circuit(network).elements;
+}
+
+std::vector<std::string> energy_names(const DeckCircuit& circuit, EnergyMeasure energy) {
+    std::vector<std::string> names;
+    if (energy == EnergyMeasure::each)
+        for (std::size_t k = 0; k < circuit.resistors.size(); ++k)
+            names.push_back("energy" + std::to_string(k));
+    if (energy == EnergyMeasure::wire)
+        names = {"driver_energy", "wire_energy"};
+    return names;
+}
+
+std::vector<std::string> step_names(const Network& network, const DeckCircuit& circuit, EnergyMeasure energy) {
     std::vector<std::string> names;
     for (std::size_t i = 0; i < network.reported.size(); ++i)
         names.push_back("delay" + std::to_string(i));
-    if (energy == EnergyMeasure::each)
-        for (std::size_t k = 0; k < network.branches.size(); ++k)
-            names.push_back("energy" + std::to_string(k));
-    if (energy == EnergyMeasure::wire) {
-        names.push_back("driver_energy");
-        names.push_back("wire_energy");
+    for (const std::string& name : energy_names(circuit, energy)) {
+        names.push_back(name);
+        names.push_back("early_" + name);
     }
     return names;
 }
 
-std::string step_deck(const Network& network, const fs::path& deck, double temp, const std::string& title,
-                      EnergyMeasure energy) {
+std::vector<std::string> step_names(const Network& network, EnergyMeasure energy) {
+    return step_names(network, deck_circuit(network), energy);
+}
+
+double stop_time(const Network& network) {
+    auto below = network.downstream_capacitance();
+    double bound = 0;
+    double ringing = 0;
+    for (std::size_t k = 0; k < network.branches.size(); ++k) {
+        const Branch& branch = network.branches[k];
+        bound += branch.resistance * below[k] + std::sqrt(branch.inductance * below[k]);
+        ringing = std::max(ringing, 2 * branch.inductance / branch.resistance);
+    }
+    return 10 * std::max(bound, ringing);
+}
+
+void check_settled(const std::string& net, const std::vector<std::string>& names,
+                   const std::map<std::string, double>& measured) {
+    for (const std::string& name : names) {
+        auto last = measured.find(name);
+        auto early = measured.find("early_" + name);
+        if (last == measured.end() || early == measured.end())
+            throw std::runtime_error("net " + net + ": the energy deck gives no " +
+                                     (last == measured.end() ? name : "early_" + name));
+        if (!std::isfinite(last->second) || !std::isfinite(early->second) || last->second < 0 || early->second < 0)
+            throw std::runtime_error("net " + net + ": the energy deck gives " + name + " = " +
+                                     formatted("%g", last->second) + " and early_" + name + " = " +
+                                     formatted("%g", early->second));
+        if (last->second == early->second)
+            continue;
+        double growth = (last->second - early->second) / last->second;
+        if (growth > settle_growth)
+            throw std::runtime_error("net " + net + ": " + name + " still grows by " + formatted("%.3g", 100 * growth) +
+                                     "% over the last tenth of the run, which must add less than " +
+                                     formatted("%g", 100 * settle_growth) + "%");
+    }
+}
+
+std::string step_deck(const Network& network, const DeckCircuit& circuit, const fs::path& deck, double temp,
+                      const std::string& title, EnergyMeasure energy) {
     std::string measures;
     double half = 0.5 * network.amplitude;
     double slowest = 0;
     auto below = network.downstream_capacitance();
     for (std::size_t i = 0; i < network.reported.size(); ++i) {
         int node = network.reported[i];
-        measures += "meas tran delay" + std::to_string(i) + " trig v(" + spice_node(network, 0) + ") val=" +
-                    spice_number(half) + " rise=1 targ v(" + spice_node(network, node) + ") val=" + spice_number(half) +
-                    " rise=1\n";
+        auto target = circuit.nodes.find(network.nodes[node]);
+        if (target == circuit.nodes.end())
+            throw std::runtime_error("network " + network.name + ": its deck has no node " + network.nodes[node]);
+        measures += "meas tran delay" + std::to_string(i) + " trig v(" + circuit.source + ") val=" + spice_number(half) +
+                    " rise=1 targ v(" + target->second + ") val=" + spice_number(half) + " rise=1\n";
         double flight = 0;
         for (int k : network.path(node))
             flight += std::sqrt(network.branches[k].inductance * below[k]);
@@ -179,32 +279,29 @@ std::string step_deck(const Network& network, const fs::path& deck, double temp,
     // the root of L times the capacitance beyond it
     double step = slowest / 500;
     double stop = 4 * slowest;
+    if (energy != EnergyMeasure::none)
+        stop = std::max(stop, stop_time(network));
 
-    // The slowest mode's time constant is at most Σ R·downstream C, so ten of those leave e^−20 of
-    // the energy unintegrated.
-    if (energy != EnergyMeasure::none) {
-        double bound = 0;
-        for (std::size_t k = 0; k < network.branches.size(); ++k)
-            bound += network.branches[k].resistance * below[k] + std::sqrt(network.branches[k].inductance * below[k]);
-        stop = std::max(stop, 10 * bound);
-    }
-    auto power = [&](std::size_t k) {
-        auto [near, far] = resistor_nodes(network, k);
-        return "(v(" + near + ")-v(" + far + "))^2/" + spice_number(network.branches[k].resistance);
+    // each energy also to nine tenths of the run, which check_settled holds against the whole
+    auto integrate = [&](const std::string& name, const std::string& power) {
+        measures += "let " + power + "\n";
+        std::string variable = power.substr(0, power.find(' '));
+        measures += "meas tran " + name + " integ " + variable + " from=0 to=" + spice_number(stop) + "\n";
+        measures += "meas tran early_" + name + " integ " + variable + " from=0 to=" + spice_number(0.9 * stop) + "\n";
     };
     if (energy == EnergyMeasure::each)
-        for (std::size_t k = 0; k < network.branches.size(); ++k) {
-            std::string number = std::to_string(k);
-            measures += "let power" + number + " = " + power(k) + "\n";
-            measures += "meas tran energy" + number + " integ power" + number + " from=0 to=" + spice_number(stop) + "\n";
-        }
+        for (std::size_t k = 0; k < circuit.resistors.size(); ++k)
+            integrate("energy" + std::to_string(k),
+                      "power" + std::to_string(k) + " = " + power(circuit.resistors[k]));
     if (energy == EnergyMeasure::wire) {
-        measures += "let driver_power = " + power(0) + "\n";
-        measures += "meas tran driver_energy integ driver_power from=0 to=" + spice_number(stop) + "\n";
+        if (circuit.resistors.empty())
+            throw std::runtime_error("network " + network.name + ": its deck has no resistor");
+        integrate("driver_energy", "driver_power = " + power(circuit.resistors[0]));
         measures += "let wire_power = 0*time\n";
-        for (std::size_t k = 1; k < network.branches.size(); ++k)
-            measures += "let wire_power = wire_power + " + power(k) + "\n";
+        for (std::size_t k = 1; k < circuit.resistors.size(); ++k)
+            measures += "let wire_power = wire_power + " + power(circuit.resistors[k]) + "\n";
         measures += "meas tran wire_energy integ wire_power from=0 to=" + spice_number(stop) + "\n";
+        measures += "meas tran early_wire_energy integ wire_power from=0 to=" + spice_number(0.9 * stop) + "\n";
     }
     measures.pop_back();
 
@@ -212,12 +309,17 @@ std::string step_deck(const Network& network, const fs::path& deck, double temp,
         {"title", title},
         {"temp", spice_number(temp)},
         {"vdd", spice_number(network.amplitude)},
-        {"source", spice_node(network, 0)},
-        {"network", spice_elements(network)},
+        {"source", circuit.source},
+        {"network", circuit.elements},
         {"step", spice_number(step)},
         {"stop", spice_number(stop)},
         {"measures", measures}};
     return render(read_text(deck), fields, deck.string());
+}
+
+std::string step_deck(const Network& network, const fs::path& deck, double temp, const std::string& title,
+                      EnergyMeasure energy) {
+    return step_deck(network, deck_circuit(network), deck, temp, title, energy);
 }
 
 WireModel model_wire(const RoutingLayer& layer, const Wire& wire) {
@@ -233,6 +335,11 @@ Network spef_wire(const Wire& wire) {
     Network network = spef_network(spef.net(wire.spef_net), wire.driver_ohm, wire.amplitude, wire.spef);
     network.name = wire.name;
     return network;
+}
+
+Parts spef_wire_parts(const Wire& wire) {
+    Spef spef = read_spef(wire.spef);
+    return spef_parts(spef.net(wire.spef_net), wire.driver_ohm, wire.amplitude, wire.spef);
 }
 
 std::string wire_heading(const Wire& wire, const std::string& corner) {
@@ -252,24 +359,26 @@ std::string wire_report(const Network& network, const Reduction& reduction, cons
     if (segmentation)
         text << "segments " << segmentation->segments << " of at most " << segment_limit << ", "
              << (segmentation->converged ? "settled" : "not settled") << ", " << network.size() - 1 << " nodes\n";
-    if (!reduction.driver_stable)
-        text << "driver current: no stable order up to q = " << reduction.limit << "; the poles below are of q = 1\n";
-    else if (reduction.order == 0)
-        text << "driver current: no stable order up to q = " << reduction.limit
-             << " gives every energy as a finite number; the poles below are of q = 1\n";
-    else
-        text << "driver current: q " << reduction.order << " of at most " << reduction.limit << "\n";
-    text << "driver current poles (1/s) and residues (A)\n";
-    for (std::size_t i = 0; i < reduction.driver.poles.size(); ++i) {
-        auto pole = reduction.driver.poles[i];
-        auto residue = reduction.driver.residues[i];
-        text << "  " << formatted("%.6e", pole.real());
-        if (pole.imag() != 0)
-            text << formatted("%+.6ej", pole.imag());
-        text << "  " << formatted("%.6e", residue.real());
-        if (residue.imag() != 0)
-            text << formatted("%+.6ej", residue.imag());
-        text << "\n";
+    if (reduction.current_converged) {
+        text << "driver current: q " << reduction.current_order << " of at most " << reduction.limit << "\n";
+        text << "driver current poles (1/s) and residues (A)\n";
+        for (std::size_t i = 0; i < reduction.current.poles.size(); ++i) {
+            auto pole = reduction.current.poles[i];
+            auto residue = reduction.current.residues[i];
+            text << "  " << formatted("%.6e", pole.real());
+            if (pole.imag() != 0)
+                text << formatted("%+.6ej", pole.imag());
+            text << "  " << formatted("%.6e", residue.real());
+            if (residue.imag() != 0)
+                text << formatted("%+.6ej", residue.imag());
+            text << "\n";
+        }
+    } else if (!reduction.driver_stable) {
+        text << "driver current: no stable order up to q = " << reduction.limit << ", so no poles are printed\n";
+    } else {
+        text << "driver current: not converged by q = " << reduction.limit << ", last usable q "
+             << (reduction.current_order > 0 ? std::to_string(reduction.current_order) : std::string("none"))
+             << ", so no poles are printed\n";
     }
     if (!reduction.energies.empty()) {
         Split split = split_energy(network, reduction.energies);
@@ -287,8 +396,10 @@ std::string wire_report(const Network& network, const Reduction& reduction, cons
              << formatted("%.6f", split.lumped_driver * 1e12) << " pJ (" << formatted("%+.1f", split.lumped_error_pct())
              << "% of the driver's)\n";
         text << "resistor energies (pJ)\n";
-        for (std::size_t k = 0; k < reduction.energies.size(); ++k)
-            text << "  " << network.branches[k].name << " " << formatted("%.6e", reduction.energies[k] * 1e12) << "\n";
+        std::vector<Resistor> resistors = network.resistors();
+        std::vector<double> each = resistor_energies(network, reduction.energies);
+        for (std::size_t r = 0; r < resistors.size(); ++r)
+            text << "  " << resistors[r].name << " " << formatted("%.6e", each[r] * 1e12) << "\n";
     }
     for (const NodeReduction& node : reduction.nodes) {
         text << "node " << network.nodes[node.node] << ": ";
@@ -353,7 +464,7 @@ std::string energy_table(const std::vector<BenchNet>& nets) {
 int unconverged_count(const std::vector<BenchNet>& nets) {
     int count = 0;
     for (const BenchNet& net : nets) {
-        count += !net.energies_converged;
+        count += !net.energies_converged + !net.segments_settled;
         for (const BenchNode& node : net.nodes)
             count += !node.converged;
     }
@@ -442,6 +553,7 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
     // models, one net after another
     struct Planned {
         Network network;
+        DeckCircuit circuit;
         Reduction reduction;
         int own = -1;
         int fine = -1;
@@ -462,14 +574,17 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
         }
         Planned plan;
         int segments = 0;
+        bool settled = true;
         std::string heading = wire_heading(wire, corner);
 
         if (!wire.layer.empty()) {
             const RoutingLayer& layer = layers.at(wire.layer);
             WireModel model = model_wire(layer, wire);
             plan.network = model.network;
+            plan.circuit = deck_circuit(plan.network);
             plan.reduction = model.reduction;
             segments = model.segmentation.segments;
+            settled = model.segmentation.converged;
             log += wire_report(plan.network, plan.reduction, &model.segmentation, heading);
 
             // the finely divided line
@@ -480,8 +595,11 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
                                       EnergyMeasure::wire),
                             step_names(fine, EnergyMeasure::wire), 1, 1});
         } else {
+            // the reference is built from the file's own elements, not from the folded network
             plan.network = wire.spef.empty() ? read_network(wire.netlist) : spef_wire(wire);
             plan.network.name = wire.name;
+            plan.circuit = deck_circuit(wire.spef.empty() ? read_parts(read_text(wire.netlist), wire.netlist)
+                                                          : spef_wire_parts(wire));
             plan.reduction = reduce(plan.network);
             log += wire_report(plan.network, plan.reduction, nullptr, heading);
         }
@@ -489,13 +607,17 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
         // the model's own network
         plan.own = static_cast<int>(jobs.size());
         jobs.push_back({"wire-" + corner + "-" + wire.name,
-                        step_deck(plan.network, deck, options.temp, "wire energies " + wire.name + " " + corner,
-                                  EnergyMeasure::each),
-                        step_names(plan.network, EnergyMeasure::each), 1, 1});
+                        step_deck(plan.network, plan.circuit, deck, options.temp,
+                                  "wire energies " + wire.name + " " + corner, EnergyMeasure::each),
+                        step_names(plan.network, plan.circuit, EnergyMeasure::each), 1, 1});
 
         const Reduction& reduction = plan.reduction;
         BenchNet net = judged_net(wire.name, plan.network, reduction);
         net.segments = segments;
+        net.segments_settled = settled;
+        if (!settled)
+            log += "net " + wire.name + ": the segmentation does not settle by " + std::to_string(segment_limit) +
+                   " segments\n";
         if (!reduction.driver_stable)
             log += "net " + wire.name + ": the driver's current is stable at no order, so its q = 1 model is judged\n";
         for (const BenchNode& node : net.nodes)
@@ -531,30 +653,46 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
             node.error_pct = delay_error_pct(node.model, node.spice);
         }
 
-        // Each resistor on the model's own network, judged or kept for the record. A q = 1 model
-        // without energies gives infinity.
+        // energies that settled within the run
+        check_settled(net.name, energy_names(plan.circuit, EnergyMeasure::each), outcomes[plan.own].output.points[0]);
+        if (plan.fine >= 0)
+            check_settled(net.name, energy_names(plan.circuit, EnergyMeasure::wire), outcomes[plan.fine].output.points[0]);
+
+        // Each resistor of the reference by name, judged or kept for the record, and any that the
+        // model holds beyond them. A q = 1 model without energies gives infinity.
         std::vector<double> energies = reduction.energies;
         if (energies.size() != network.branches.size())
             energies.assign(network.branches.size(), std::numeric_limits<double>::infinity());
+        std::vector<Resistor> resistors = network.resistors();
+        std::vector<double> each = resistor_energies(network, energies);
+        std::map<std::string, double> model;
+        for (std::size_t r = 0; r < resistors.size(); ++r)
+            model[resistors[r].name] = each[r];
         double own_wire = 0;
-        for (std::size_t k = 0; k < network.branches.size(); ++k) {
+        for (std::size_t k = 0; k < plan.circuit.resistors.size(); ++k) {
             BenchResistor resistor;
-            resistor.name = network.branches[k].name;
-            resistor.model = energies[k];
+            resistor.name = plan.circuit.resistors[k].name;
+            auto found = model.find(resistor.name);
+            resistor.model = found == model.end() ? 0 : found->second;
+            if (found != model.end())
+                model.erase(found);
             resistor.spice = measured(plan.own, "energy" + std::to_string(k));
             resistor.error_pct = energy_error_pct(resistor.model, resistor.spice);
             if (k > 0)
                 own_wire += resistor.spice;
             net.resistors.push_back(resistor);
         }
+        for (std::size_t r = 0; r < resistors.size(); ++r)
+            if (model.count(resistors[r].name))
+                net.resistors.push_back({resistors[r].name, each[r], 0, energy_error_pct(each[r], 0)});
 
-        // the wire's energy against the finely divided line
-        net.model_wire = split_energy(network, energies).wire;
+        // the wire's energy against the finely divided line, or the file's own elements
+        Split split = split_energy(network, energies);
+        net.model_wire = split.wire;
         net.spice_wire = plan.fine >= 0 ? measured(plan.fine, "wire_energy") : own_wire;
         net.split_error_pct = energy_error_pct(net.model_wire, net.spice_wire);
 
         // the lumped estimate against ngspice's driver energy
-        Split split = split_energy(network, energies);
         net.wire_fraction = split.wire_fraction();
         net.spice_driver = plan.fine >= 0 ? measured(plan.fine, "driver_energy") : net.resistors.front().spice;
         net.spice_wire_fraction = net.spice_wire / (net.spice_wire + net.spice_driver);

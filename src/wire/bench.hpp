@@ -2,6 +2,7 @@
 
 #include "format/techlef.hpp"
 #include "wire/ladder.hpp"
+#include "wire/netlist.hpp"
 #include "wire/network.hpp"
 #include "wire/reduce.hpp"
 
@@ -22,21 +23,63 @@ std::vector<Wire> read_wire_cases(const fs::path& file, double amplitude);
 // π sections a segment of the finely divided line that the reference decks simulate
 inline constexpr int reference_sections = 100;
 
-// R, L and C lines of a network, each element numbered after its branch or node
+// A step deck's R, L and C elements, each numbered by its kind, the node that the step drives, the
+// SPICE name of each node of the network or file and each resistor with the nodes across it.
+struct DeckResistor {
+    std::string name;
+    std::string near;
+    std::string far;
+    double resistance = 0;
+};
+
+struct DeckCircuit {
+    std::string elements;
+    std::string source;
+    std::map<std::string, std::string> nodes;
+    std::vector<DeckResistor> resistors;
+};
+
+// every element of each branch of a network, the driver's resistor first
+DeckCircuit deck_circuit(const Network& network);
+
+// The elements of a netlist or SPEF net as the file gives them, each capacitor on its own. A SPEF
+// net's driver resistor comes first.
+DeckCircuit deck_circuit(const Parts& parts);
+
+// the R, L and C lines of deck_circuit
 std::string spice_elements(const Network& network);
 
 // What a step deck integrates besides the delays: nothing, each resistor's i²R as energy0,
-// energy1 and so on by branch, or the driver's as driver_energy and the sum over every other
-// branch as wire_energy.
+// energy1 and so on in the order of DeckCircuit::resistors, or the first resistor's as
+// driver_energy and the sum over every other as wire_energy. Each energy is also integrated to
+// nine tenths of the run as early_energy0 and so on.
 enum class EnergyMeasure { none, each, wire };
 
+// The stop time of an energy deck: ten times the larger of Σ R·downstream C + √(L·downstream C)
+// over the branches, which bounds an RC tree's slowest time constant, and of 2L/R of the least
+// damped inductive branch, the time constant of a series RLC's ringing envelope.
+double stop_time(const Network& network);
+
 // decks/wire_step.sp on a network: the step rising in 1 fs and the 50% delay of each reported
-// node, measured as delay0, delay1 and so on
+// node, measured as delay0, delay1 and so on, on the network's own elements or on a circuit of the
+// same network, such as the file that it was read from
 std::string step_deck(const Network& network, const fs::path& deck, double temp, const std::string& title,
                       EnergyMeasure energy = EnergyMeasure::none);
+std::string step_deck(const Network& network, const DeckCircuit& circuit, const fs::path& deck, double temp,
+                      const std::string& title, EnergyMeasure energy);
 
-// the names that a step deck measures
+// the names that a step deck measures, and its energies without their early twins
 std::vector<std::string> step_names(const Network& network, EnergyMeasure energy);
+std::vector<std::string> step_names(const Network& network, const DeckCircuit& circuit, EnergyMeasure energy);
+std::vector<std::string> energy_names(const DeckCircuit& circuit, EnergyMeasure energy);
+
+// the growth of an energy over the last tenth of the run that a settled deck stays within
+inline constexpr double settle_growth = 1e-4;
+
+// Throws naming the net when an energy of names grows by more than settle_growth of its value over
+// the last tenth of the run, or when it or its early twin is missing, negative or not finite.
+void check_settled(const std::string& net, const std::vector<std::string>& names,
+                   const std::map<std::string, double>& measured);
 
 struct WireModel {
     Network network;
@@ -48,6 +91,7 @@ WireModel model_wire(const RoutingLayer& layer, const Wire& wire);
 
 // a net of the bench read from its SPEF file, with its driver resistance ahead of the driver pin
 Network spef_wire(const Wire& wire);
+Parts spef_wire_parts(const Wire& wire);
 
 // the layer, length, driver, load and RC corner of a wire, on one line
 std::string wire_heading(const Wire& wire, const std::string& corner);
@@ -92,6 +136,7 @@ struct BenchNode {
 struct BenchNet {
     std::string name;
     int segments = 0;
+    bool segments_settled = true;
     std::vector<BenchNode> nodes;
     int energy_order = 0;
     bool energies_converged = false;
@@ -115,7 +160,7 @@ std::string node_table(const std::vector<BenchNet>& nets);
 // one line a resistor, as build/wire/CORNER/energies.txt holds it
 std::string energy_table(const std::vector<BenchNet>& nets);
 
-// reported nodes and nets' energies that did not converge
+// reported nodes, nets' energies and segmentations that did not converge
 int unconverged_count(const std::vector<BenchNet>& nets);
 
 // The figures that signoff reads, one "name = value" line each: the errors of every judged node

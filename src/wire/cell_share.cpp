@@ -148,7 +148,9 @@ Job resistor_job(const SharePlan& plan, const ShareSetup& setup) {
 }
 
 double resistor_share(const SharePlan& plan, const Output& output, const std::string& where) {
-    return wire_share(plan.fine, measured(output, "wire_energy", where));
+    double energy = measured(output, "wire_energy", where);
+    check_settled(plan.net.name(), {"driver_energy", "wire_energy"}, output.points[0]);
+    return wire_share(plan.fine, energy);
 }
 
 Job cell_job(const SharePlan& plan, const Bench& bench, const CellEdge& edge, const ShareSetup& setup) {

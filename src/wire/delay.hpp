@@ -2,6 +2,8 @@
 
 #include "wire/pade.hpp"
 
+#include <vector>
+
 namespace icorra::wire {
 
 // the node's share of the step at a time, from its voltage model
@@ -14,5 +16,9 @@ inline constexpr double scan_limit = 200000;
 // slowest pole, in steps of τ / 100 or a twentieth of the fastest pole's period, at most
 // scan_limit of them.
 double model_delay(const Model& voltage, double fraction = 0.5);
+
+// The times at which a branch current's model has carried 10%, 50% and 90% of its final charge,
+// which rise with the order like a node's delays; an unsolved model gives infinity.
+std::vector<double> charge_times(const Model& current);
 
 }

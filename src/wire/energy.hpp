@@ -22,7 +22,11 @@ struct Split {
     double lumped_error_pct() const { return 100 * (lumped_driver - driver) / driver; }
 };
 
-// the first branch is the driver's, every other is the wire's
+// each resistor's part of its branch's energy, in the order of Network::resistors
+std::vector<double> resistor_energies(const Network& network, const std::vector<double>& energies);
+
+// The first resistor of the first branch is the driver's and every other is the wire's, so a
+// driver pin without capacitance never moves the first wire resistor into the driver.
 Split split_energy(const Network& network, const std::vector<double>& energies);
 
 }

@@ -153,11 +153,17 @@ std::vector<Fig3Network> run_fig3_bench(const Fig3Options& options, std::string&
     for (std::size_t i = 0; i < networks.size(); ++i) {
         Fig3Network& result = networks[i];
         const Output& output = outcomes[i].output;
-        for (std::size_t k = 0; k < result.network.branches.size(); ++k) {
-            std::string name = "energy" + std::to_string(k);
+        DeckCircuit circuit = deck_circuit(result.network);
+        check_settled(result.network.name, energy_names(circuit, EnergyMeasure::each), output.points[0]);
+
+        // each resistor's energy, summed by branch
+        std::vector<Resistor> resistors = result.network.resistors();
+        result.spice.assign(result.network.branches.size(), 0);
+        for (std::size_t r = 0; r < resistors.size(); ++r) {
+            std::string name = "energy" + std::to_string(r);
             if (output.missing[0].count(name))
                 throw std::runtime_error(jobs[i].name + ": ngspice measured no " + name);
-            result.spice.push_back(output.points[0].at(name));
+            result.spice[resistors[r].branch] += output.points[0].at(name);
         }
         result.spice_error_pct = balance_error_pct(result.spice, result.half);
     }

@@ -264,6 +264,7 @@ Network build_network(const Parts& tree, const std::string& name, const std::str
             const Part& part = parts[link.part];
             step.branch.name += (step.branch.name.empty() ? "" : "+") + part.name;
             (part.kind == 'r' ? step.branch.resistance : step.branch.inductance) += part.value;
+            step.branch.series.push_back({part.name, part.kind, part.value, names[link.node]});
             step.node = link.node;
             if (capacitance[link.node] > 0)
                 break;

@@ -31,7 +31,7 @@ struct Parts {
 
 // The tree of the parts, oriented away from the root and numbered depth first, the first child of
 // each node first, with each node that holds no capacitance folded into the series branch through
-// it. Its leaves are reported. Loops, floating nodes, a load on the root and a bare node that
+// it, which keeps the elements that it folds. Its leaves are reported. Loops, floating nodes, a load on the root and a bare node that
 // cannot fold throw with source.
 Network build_network(const Parts& parts, const std::string& name, const std::string& source);
 

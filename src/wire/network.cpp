@@ -33,6 +33,24 @@ bool Network::has_inductance() const {
     return std::any_of(branches.begin(), branches.end(), [](const Branch& branch) { return branch.inductance > 0; });
 }
 
+std::vector<Element> Branch::elements(const std::string& child) const {
+    if (!series.empty())
+        return series;
+    if (inductance > 0)
+        return {{name, 'r', resistance, name + "_inner"}, {name, 'l', inductance, child}};
+    return {{name, 'r', resistance, child}};
+}
+
+std::vector<Resistor> Network::resistors() const {
+    std::vector<Resistor> result;
+    for (std::size_t k = 0; k < branches.size(); ++k)
+        for (const Element& element : branches[k].elements(nodes[k + 1]))
+            if (element.kind == 'r')
+                result.push_back({element.name, static_cast<int>(k), element.value,
+                                  element.value / branches[k].resistance});
+    return result;
+}
+
 std::vector<double> Network::downstream_capacitance() const {
     std::vector<double> below(capacitance.begin(), capacitance.end());
     for (int k = static_cast<int>(branches.size()) - 1; k >= 0; --k)
@@ -84,7 +102,23 @@ void Network::validate() const {
             fail("branch " + branch.name + " has a negative inductance");
         if (!(capacitance[k + 1] > 0) || !std::isfinite(capacitance[k + 1]))
             fail("node " + nodes[k + 1] + " has no positive capacitance");
+        if (branch.series.empty())
+            continue;
+        double resistance = 0;
+        double inductance = 0;
+        for (const Element& element : branch.series) {
+            if ((element.kind != 'r' && element.kind != 'l') || !(element.value > 0) || !std::isfinite(element.value))
+                fail("branch " + branch.name + " holds an element " + element.name + " that is no positive R or L");
+            (element.kind == 'r' ? resistance : inductance) += element.value;
+        }
+        if (std::abs(resistance - branch.resistance) > 1e-12 * branch.resistance ||
+            std::abs(inductance - branch.inductance) > 1e-12 * std::max(branch.inductance, 1e-30))
+            fail("the elements of branch " + branch.name + " do not add up to its resistance and inductance");
+        if (branch.series.back().node != nodes[k + 1])
+            fail("the elements of branch " + branch.name + " end at " + branch.series.back().node + ", not at node " +
+                 nodes[k + 1]);
     }
+
     if (from_source != 1)
         fail("the source drives " + std::to_string(from_source) + " branches, where the driver must be the only one");
     for (int node : reported)

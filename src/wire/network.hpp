@@ -9,11 +9,35 @@ namespace icorra::wire {
 // has a lower number than its child, so a reverse loop over the branches visits every subtree
 // before its root. Branch 0, from the source, is the driver. Values are in ohms, henries,
 // farads and volts.
+// One element of a branch, from the parent outward, with the node it leads to. A branch folded
+// through nodes that hold no capacitance keeps each of its elements, so that every resistor keeps
+// its own energy and a written SPEF keeps every pin. A branch without a list is one resistor, with
+// its inductance behind it.
+struct Element {
+    std::string name;
+    char kind = 'r';
+    double value = 0;
+    std::string node;
+};
+
 struct Branch {
     std::string name;
     int parent = 0;
     double resistance = 0;
     double inductance = 0;
+    std::vector<Element> series = {};
+
+    // the series list, or the one resistor and inductance that a branch without it stands for
+    std::vector<Element> elements(const std::string& child) const;
+};
+
+// A resistor of the network and its part of its branch's resistance. Every element of a branch
+// carries the branch's current, so a resistor takes that part of the branch's energy.
+struct Resistor {
+    std::string name;
+    int branch = 0;
+    double resistance = 0;
+    double share = 0;
 };
 
 struct Network {
@@ -30,6 +54,9 @@ struct Network {
     int reactive_elements() const;
     bool has_inductance() const;
 
+    // every resistor, branch by branch, the driver's first
+    std::vector<Resistor> resistors() const;
+
     // each branch's capacitance beyond its child node
     std::vector<double> downstream_capacitance() const;
 
@@ -39,7 +66,8 @@ struct Network {
     // Σ R · downstream C over the path, the first moment of the node's step response
     double elmore(int node) const;
 
-    // throws with the network's name on a broken numbering or a non-positive value
+    // throws with the network's name on a broken numbering, a non-positive value or a series list
+    // that does not add up to its branch
     void validate() const;
 };
 

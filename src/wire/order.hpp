@@ -5,8 +5,9 @@
 
 namespace icorra::wire {
 
-// What the order rule needs of one order q: a node's delay, or the driver's branch energies, their
-// total and the network's ½·ΣC·VDD², which the total of accepted energies must meet.
+// What the order rule needs of one order q: a node's delay, the times of the driver current's
+// charge, or the driver's branch energies with their total and the network's ½·ΣC·VDD², which the
+// total of accepted energies must meet.
 struct OrderFigures {
     bool usable = false;
     bool singular = false;

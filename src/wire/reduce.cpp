@@ -33,6 +33,7 @@ Reduction reduce(const Network& network, int limit) {
     reduction.limit = order_cap(network, limit);
     double balance = 0.5 * network.total_capacitance() * network.amplitude * network.amplitude;
     OrderSearch driver_search(reduction.limit);
+    OrderSearch current_search(reduction.limit);
     std::vector<OrderSearch> searches(network.reported.size(), OrderSearch(reduction.limit));
     for (int node : network.reported) {
         NodeReduction result;
@@ -47,15 +48,17 @@ Reduction reduce(const Network& network, int limit) {
     std::vector<std::vector<Model>> voltages(searches.size(), std::vector<Model>(reduction.limit + 3));
     std::vector<std::vector<double>> delays(searches.size(), std::vector<double>(reduction.limit + 3));
     for (int order = 1;; ++order) {
-        bool open = driver_search.open() ||
+        bool open = driver_search.open() || current_search.open() ||
                     std::any_of(searches.begin(), searches.end(), [](const OrderSearch& search) { return search.open(); });
         if (!open)
             break;
         OrderMoments moments(network, order, pade_digits(order), order > 1);
 
         // the driver and the energies on its poles
+        Model driver;
+        if (driver_search.open() || current_search.open())
+            driver = moments.driver();
         if (driver_search.open()) {
-            Model driver = moments.driver();
             OrderFigures figures{usable(driver), driver.singular, {}};
             if (driver.solved && (figures.usable || order == 1))
                 figures.energies = moments.energies();
@@ -69,8 +72,15 @@ Reduction reduce(const Network& network, int limit) {
             driver_search.offer(figures);
             if (usable(driver) && order <= reduction.limit)
                 reduction.driver_stable = true;
-            drivers[order] = driver;
             energies[order] = figures.energies;
+        }
+        drivers[order] = driver;
+
+        // the driver's current as a waveform
+        if (current_search.open()) {
+            std::vector<double> times = charge_times(driver);
+            bool finite = std::all_of(times.begin(), times.end(), [](double time) { return std::isfinite(time); });
+            current_search.offer({usable(driver) && finite, driver.singular, times});
         }
 
         for (std::size_t i = 0; i < searches.size(); ++i) {
@@ -103,6 +113,13 @@ Reduction reduce(const Network& network, int limit) {
     reduction.energies_converged = choice.converged;
     reduction.driver = drivers[std::max(choice.order, 1)];
     reduction.energies = energies[std::max(choice.order, 1)];
+
+    // the current only where it converged
+    OrderChoice current = current_search.choice();
+    reduction.current_order = current.order;
+    reduction.current_converged = current.converged;
+    if (current.converged)
+        reduction.current = drivers[current.order];
     return reduction;
 }
 

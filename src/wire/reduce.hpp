@@ -1,5 +1,6 @@
 #pragma once
 
+#include "wire/delay.hpp"
 #include "wire/network.hpp"
 #include "wire/order.hpp"
 #include "wire/pade.hpp"
@@ -26,6 +27,9 @@ struct NodeReduction {
 // energy is finite. Order 0 means that no order up to the limit was usable, and the driver then
 // holds its q = 1 model and energies. Unconverged, order and energies are the last usable ones.
 // driver_stable says whether any order up to the limit gave a stable model of the driver's current.
+// The driver's current takes an order of its own by the rule on the times at which it has carried
+// 10%, 50% and 90% of its charge, since a series RLC's energy is that of q = 1 while its current
+// rings (finding 33).
 struct Reduction {
     int limit = 0;
     int order = 0;
@@ -34,6 +38,9 @@ struct Reduction {
     Model driver;
     std::vector<double> energies;
     std::vector<NodeReduction> nodes;
+    int current_order = 0;
+    bool current_converged = false;
+    Model current;
     bool converged() const;
 };
 

@@ -20,6 +20,14 @@ std::string at_line(int line) {
     return " (line " + std::to_string(line) + ")";
 }
 
+std::vector<const SpefPin*> loads_of(const SpefNet& net) {
+    std::vector<const SpefPin*> loads;
+    for (const SpefPin& pin : net.pins)
+        if (!drives(pin))
+            loads.push_back(&pin);
+    return loads;
+}
+
 }
 
 Coupling grounded_coupling(const SpefNet& net) {
@@ -32,7 +40,7 @@ Coupling grounded_coupling(const SpefNet& net) {
     return coupling;
 }
 
-Network spef_network(const SpefNet& net, double driver_ohm, double amplitude, const std::string& source) {
+Parts spef_parts(const SpefNet& net, double driver_ohm, double amplitude, const std::string& source) {
     std::string where = "net " + net.name + " of " + source;
     auto fail = [&](const std::string& what) { throw std::runtime_error(where + " " + what); };
     if (!(driver_ohm > 0) || !std::isfinite(driver_ohm))
@@ -120,11 +128,17 @@ Network spef_network(const SpefNet& net, double driver_ohm, double amplitude, co
         tree.parts.push_back({"C" + capacitor.id, 'c', number(node), ground_node, capacitor.value});
     }
 
-    Network network = build_network(tree, net.name, source + ": net " + net.name);
+    return tree;
+}
+
+Network spef_network(const SpefNet& net, double driver_ohm, double amplitude, const std::string& source) {
+    std::string where = "net " + net.name + " of " + source;
+    auto fail = [&](const std::string& what) { throw std::runtime_error(where + " " + what); };
+    Network network = build_network(spef_parts(net, driver_ohm, amplitude, source), net.name, source + ": net " + net.name);
 
     // the load pins are reported
     network.reported.clear();
-    for (const SpefPin* load : loads) {
+    for (const SpefPin* load : loads_of(net)) {
         auto found = std::find(network.nodes.begin(), network.nodes.end(), load->name);
         if (found == network.nodes.end())
             fail("connects " + load->name + at_line(load->line) +
@@ -143,17 +157,29 @@ Spef network_spef(const Network& network, const std::string& design, const std::
         throw std::runtime_error(where + " reports " + std::to_string(network.reported.size()) + " nodes, where " +
                                  std::to_string(load_pins.size()) + " load pins are named");
 
+    // The driver's resistor stays out of the net, and its pin is the node behind it: node 1, or a
+    // node without capacitance inside the driver's branch.
+    std::vector<std::vector<Element>> elements;
+    for (std::size_t k = 0; k < network.branches.size(); ++k)
+        elements.push_back(network.branches[k].elements(network.nodes[k + 1]));
+    if (elements[0].front().kind != 'r')
+        throw std::runtime_error(where + ": the driver's branch begins with " + elements[0].front().name +
+                                 ", where the net must begin behind the driver's resistor");
+    bool pin_inside = elements[0].size() > 1;
+
     // pins, then the other nodes
     std::vector<std::string> names(network.size());
-    names[1] = driver_pin;
+    if (!pin_inside)
+        names[1] = driver_pin;
     for (std::size_t i = 0; i < load_pins.size(); ++i) {
         int node = network.reported[i];
-        if (node == 1)
+        if (node == 1 && !pin_inside)
             throw std::runtime_error(where + " reports node 1, where the driver pin " + driver_pin + " stands");
         if (!names[node].empty())
             throw std::runtime_error(where + " reports node " + network.nodes[node] + " twice");
         names[node] = load_pins[i];
     }
+
     // the network's own names where they all read NET:NUMBER, as a net read from SPEF has them
     std::string prefix = network.name + ":";
     auto internal = [&](const std::string& name) {
@@ -161,16 +187,23 @@ Spef network_spef(const Network& network, const std::string& design, const std::
                name.find_first_not_of("0123456789", prefix.size()) == std::string::npos;
     };
     bool own = true;
-    for (int node = 2; node < network.size(); ++node)
+    for (int node = 1; node < network.size(); ++node)
         own = own && (!names[node].empty() || internal(network.nodes[node]));
-    for (int node = 2; node < network.size(); ++node)
+    for (std::size_t k = 0; k < elements.size(); ++k)
+        for (std::size_t j = k == 0 ? 1 : 0; j + 1 < elements[k].size(); ++j)
+            own = own && internal(elements[k][j].node);
+    for (int node = 1; node < network.size(); ++node)
         if (names[node].empty())
             names[node] = own ? network.nodes[node] : prefix + std::to_string(node);
     std::set<std::string> used(names.begin() + 1, names.end());
-    if (used.size() + 1 != names.size())
+    if (pin_inside)
+        used.insert(driver_pin);
+    if (used.size() != names.size() - 1 + pin_inside)
         throw std::runtime_error(where + ": its pins and nodes need distinct names, such as u1:Y and u2:A");
     int spare = network.size();
-    auto inner_node = [&]() {
+    auto inner_node = [&](const Element& element) {
+        if (own)
+            return element.node;
         while (used.count(prefix + std::to_string(spare)))
             ++spare;
         used.insert(prefix + std::to_string(spare));
@@ -194,16 +227,17 @@ Spef network_spef(const Network& network, const std::string& design, const std::
         net.capacitors.push_back({std::to_string(node), names[node], "", network.capacitance[node], 0});
         net.total_capacitance += network.capacitance[node];
     }
-    for (std::size_t k = 1; k < network.branches.size(); ++k) {
-        const Branch& branch = network.branches[k];
-        std::string near = names[branch.parent];
-        std::string far = names[k + 1];
-        if (branch.inductance > 0) {
-            std::string inner = inner_node();
-            net.inductors.push_back({std::to_string(net.inductors.size() + 1), inner, far, branch.inductance, 0});
-            far = inner;
+
+    // every element behind the driver's resistor, each between its own nodes
+    for (std::size_t k = 0; k < elements.size(); ++k) {
+        std::string near = k == 0 ? driver_pin : names[network.branches[k].parent];
+        for (std::size_t j = k == 0 ? 1 : 0; j < elements[k].size(); ++j) {
+            const Element& element = elements[k][j];
+            std::string far = j + 1 < elements[k].size() ? inner_node(element) : names[k + 1];
+            auto& list = element.kind == 'r' ? net.resistors : net.inductors;
+            list.push_back({std::to_string(list.size() + 1), near, far, element.value, 0});
+            near = far;
         }
-        net.resistors.push_back({std::to_string(net.resistors.size() + 1), near, far, branch.resistance, 0});
     }
 
     Spef spef;

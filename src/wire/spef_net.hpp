@@ -1,6 +1,7 @@
 #pragma once
 
 #include "format/spef.hpp"
+#include "wire/netlist.hpp"
 #include "wire/network.hpp"
 
 #include <string>
@@ -15,6 +16,9 @@ namespace icorra::wire {
 // in every error.
 Network spef_network(const SpefNet& net, double driver_ohm, double amplitude, const std::string& source);
 
+// the net's elements as the file gives them, behind a resistor named driver from the source node
+Parts spef_parts(const SpefNet& net, double driver_ohm, double amplitude, const std::string& source);
+
 // the coupling capacitors that spef_network grounds, and their sum in farads
 struct Coupling {
     int count = 0;
@@ -23,13 +27,14 @@ struct Coupling {
 
 Coupling grounded_coupling(const SpefNet& net);
 
-// The wire of a network as the one net of a SPEF file: every branch but the driver's, the driver
-// pin at node 1 and a load pin at each reported node, in order. A pin named with the delimiter,
-// such as u1:Y, is an instance pin, and one without it a port of the design. The other nodes keep
-// their names when each reads NET:NUMBER, as in a net read from SPEF, and are otherwise named
-// NET:NUMBER after their own number. A branch with inductance passes through a node of its own
-// between its resistor and its inductor. spef_network of the net with the same driver resistance
-// gives the network back.
+// The wire of a network as the one net of a SPEF file: every element behind the driver's resistor,
+// the driver pin at the node behind that resistor (node 1, or a node without capacitance inside
+// the driver's branch) and a load pin at each reported node, in order. A pin named with the
+// delimiter, such as u1:Y, is an instance pin, and one without it a port of the design. The other
+// nodes keep their names when each reads NET:NUMBER, as in a net read from SPEF, and are otherwise
+// named NET:NUMBER after their own number. A branch with inductance and no elements of its own
+// passes through a node of its own between its resistor and its inductor. spef_network of the net
+// with the same driver resistance gives the network back.
 Spef network_spef(const Network& network, const std::string& design, const std::string& driver_pin,
                   const std::vector<std::string>& load_pins);
 

@@ -169,6 +169,19 @@ spef = "tests/cases/spef/bench_net.spef"
 net = "bench_tree"
 driver_ohm = 500
 
+# A SPEF net whose driver pin holds no capacitance, so the driver's resistor and the first wire
+# resistor share a branch (finding 32), and a lightly damped series RLC whose energy decays with
+# 2L/R (finding 31), both from the review's cases
+[[net]]
+name = "spef_driver_pin_bare_100"
+spef = "tests/fixtures/wire_review/driver_pin_without_capacitance.spef"
+net = "bare"
+driver_ohm = 100
+
+[[net]]
+name = "rlc_lightly_damped"
+netlist = "tests/fixtures/wire_review/rlc_lightly_damped.sp"
+
 # generated RC and RLC trees, every leaf and resistor judged against one ngspice run of each; the RLC
 # trees whose converged leaves missed the bound are left out and listed in signoff/pending
 

@@ -1,6 +1,7 @@
 #!/bin/sh
 set -eu
 cd "$(dirname "$0")/../.."
+export CCACHE_DIR="${CCACHE_DIR:-$PWD/build/ccache}" CCACHE_BASEDIR="${CCACHE_BASEDIR:-$PWD}"
 jobs=${JOBS:-$(nproc)}
 work=build/faults/pade_denominator_negated
 copy=$work/project
@@ -21,7 +22,8 @@ build/cmake/icorra wire $net > "$work/clean.txt" 2>&1 || fail "the clean binary 
 # patched copy
 tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C "$copy"
 patch -d "$copy" -p1 --quiet < tests/faults/pade_denominator_negated.patch
-cmake -S "$copy" -B "$copy/build/cmake" -DCMAKE_BUILD_TYPE=Release -DBUILD_TESTING=OFF >/dev/null
+cmake -S "$copy" -B "$copy/build/cmake" -DCMAKE_BUILD_TYPE=Release -DBUILD_TESTING=OFF \
+    -DCMAKE_CXX_COMPILER_LAUNCHER=ccache >/dev/null
 cmake --build "$copy/build/cmake" -j "$jobs" --target icorra >/dev/null
 
 # every order up to 20 is unstable

@@ -2,6 +2,8 @@
 #include "format/techlef.hpp"
 #include "kit/kit.hpp"
 #include "wire/ladder.hpp"
+#include "wire/energy.hpp"
+#include "wire/reduce.hpp"
 #include "wire/spef_net.hpp"
 
 #include <catch2/catch_approx.hpp>
@@ -10,6 +12,7 @@
 
 #include <cmath>
 #include <limits>
+#include <map>
 
 using namespace icorra;
 using Catch::Approx;
@@ -403,4 +406,37 @@ TEST_CASE("the wire bench's SPEF net holds met2 and met3 of the nominal technolo
     REQUIRE(network.nodes[1] == "u1:Y");
     REQUIRE(network.reported == std::vector<int>{network.node("u2:A"), network.node("u3:A"), network.node("u4:A")});
     REQUIRE(network.total_capacitance() == Approx(net.total_capacitance).epsilon(1e-5));
+}
+
+TEST_CASE("a driver pin without capacitance keeps the driver's resistor apart from the first wire resistor", "[spef]") {
+    // by hand in the review's notes: driver 0.00249 pJ, R1 0.0249 pJ, R2 0.00506 pJ, wire share 92.3%
+    const std::string file = "tests/fixtures/wire_review/driver_pin_without_capacitance.spef";
+    wire::Network network = network_of(file, 100, "bare");
+    wire::Reduction reduction = wire::reduce(network);
+    REQUIRE(reduction.energies_converged);
+    auto resistors = network.resistors();
+    auto energies = wire::resistor_energies(network, reduction.energies);
+    REQUIRE(resistors.size() == 3);
+    std::map<std::string, double> hand = {{"driver", 0.00249e-12}, {"R1", 0.0249e-12}, {"R2", 0.00506e-12}};
+    for (std::size_t r = 0; r < resistors.size(); ++r) {
+        INFO(resistors[r].name);
+        REQUIRE(energies[r] == Approx(hand.at(resistors[r].name)).epsilon(0.003));
+    }
+    wire::Split split = wire::split_energy(network, reduction.energies);
+    REQUIRE(resistors[0].name == "driver");
+    REQUIRE(100 * split.wire_fraction() == Approx(92.3).margin(0.05));
+
+    // written with its own pins and every resistor, and read back to the same delays
+    Spef written = wire::network_spef(network, "bare", "u1:Y", {"u2:A"});
+    const SpefNet& net = written.nets[0];
+    REQUIRE(net.pins[0].name == "u1:Y");
+    REQUIRE(net.resistors.size() == 2);
+    REQUIRE(total_resistance(net) == Approx(2000));
+    REQUIRE(total_capacitance(net) == Approx(20e-15));
+    wire::Network again = wire::spef_network(parse_spef(write_spef(written), "bare.spef").net("bare"), 100, 1.8, "bare.spef");
+    same_network(again, network, true);
+    wire::Reduction read_back = wire::reduce(again);
+    REQUIRE(read_back.nodes.size() == reduction.nodes.size());
+    for (std::size_t i = 0; i < reduction.nodes.size(); ++i)
+        REQUIRE(read_back.nodes[i].delay == Approx(reduction.nodes[i].delay).epsilon(1e-12));
 }

@@ -372,7 +372,9 @@ TEST_CASE("the wire list is read strictly", "[wire]") {
     REQUIRE(finding->driver_ohm == 10);
     REQUIRE(finding->length_um == 5000);
     REQUIRE(finding->load_farad == Approx(2e-15));
-    auto trees = std::count_if(wires.begin(), wires.end(), [](const Wire& wire) { return !wire.netlist.empty(); });
+    auto trees = std::count_if(wires.begin(), wires.end(), [](const Wire& wire) {
+        return !wire.netlist.empty() && wire.name.compare(0, 5, "tree_") == 0;
+    });
     REQUIRE(trees == 40);
     REQUIRE_THROWS_WITH(read_wire_cases("tests/cases/wire_lists/netlist_and_layer.toml", 1.8),
                         ContainsSubstring("net 1 needs a name and one of a layer, a spef file or a netlist"));
@@ -590,6 +592,12 @@ TEST_CASE("the bench counts a network that cannot converge once and a converged 
     REQUIRE(unconverged_count({settled}) == 0);
     REQUIRE(unconverged_count({settled, unsettled}) == 1);
     REQUIRE(unconverged_count({unsettled, settled, unsettled}) == 2);
+
+    // a segmentation that does not settle counts like an unconverged order
+    BenchNet coarse = settled;
+    coarse.segments_settled = false;
+    REQUIRE(unconverged_count({coarse}) == 1);
+    REQUIRE(unconverged_count({coarse, unsettled}) == 2);
 }
 
 TEST_CASE("the bench prints figures only of converged nodes and energies, and the q = 1 figures without a usable order",
@@ -645,7 +653,7 @@ TEST_CASE("the SPICE lines of a network read back as the same network with its i
         }
     }
     REQUIRE_THAT(spice_elements(read_network("tests/cases/wire_netlist/series_inductor.sp")),
-                 ContainsSubstring("l1 branch1_inner out 2e-09"));
+                 ContainsSubstring("r1 in joint 50\nl1 joint out 2e-09\n"));
 }
 
 TEST_CASE("the step deck of an RLC netlist gives ngspice's delay beside the model's", "[wire]") {

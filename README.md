@@ -11,7 +11,7 @@ On a fresh machine, from the project's root:
 | command | what it does |
 |---|---|
 | `make` | installs the Debian packages that are missing, builds `icorra`, extracts the cells with Magic, and writes the delivered library `build/lib/tt_085C_1v60-extracted/sky130_fd_sc_hd__tt_085C_1v60.lib` |
-| `make check` | also runs the unit tests under ctest, `signoff run signoff/wires.toml` and the Padé fault test, and for each of the four libraries below the second simulations of `icorra verify`, the mapping of `tests/cases/mapping/`, `signoff run` on its configuration and the error histogram of that run, then the comparison of the two libraries at tt_085C_1v60 and the nand2_1 fault test on the plain tt_025C_1v80 library |
+| `make check` | also runs the unit tests under ctest, `signoff run signoff/wires.toml`, the Padé and SPEF fold fault tests, and for each of the four libraries below the second simulations of `icorra verify`, the mapping of `tests/cases/mapping/`, `signoff run` on its configuration and the error histogram of that run, then the comparison of the two libraries at tt_085C_1v60 and the nand2_1 fault test on the plain tt_025C_1v80 library |
 
 Re-characterising at a corner that the kit does not ship is the project's main job, so `make` builds the library that the shuttle team uses, at tt_085C_1v60 from netlists that Magic extracts from the kit's layouts. These carry the layout capacitance that silicon has and the kit's SPICE lacks. `make` takes `CORNER`, `NETLIST` (`plain` or `extracted`) and `JOBS` (ngspice processes at once, by default all cores), and the other libraries are asked for by name.
 
@@ -33,6 +33,7 @@ Each writes `build/lib/CORNER-NETLIST/sky130_fd_sc_hd__CORNER.lib`, and `make si
 | tool | source | use |
 |---|---|---|
 | g++ 12, CMake, make, toml++, CLI11, OpenSSL, nlohmann-json, Catch2 | Debian packages, installed by `make` | build and unit tests |
+| ccache | Debian package, installed by `make` | the patched copies of the fault tests and of `signoff`'s faults, which compile again only what a patch changes |
 | Eigen 3.4, Boost.Multiprecision, MPFR | Debian packages `libeigen3-dev`, `libboost-dev`, `libmpfr-dev`, installed by `make` | the wire models' moments, Padé solves and eigenvalues |
 | gnuplot | Debian package `gnuplot-nox`, installed by `make` | histogram pictures |
 | ngspice 45 | the machine | every simulation; Debian serves only ngspice 44, so the machine's release is required and icorra stops when another one answers |
@@ -58,7 +59,7 @@ Each writes `build/lib/CORNER-NETLIST/sky130_fd_sc_hd__CORNER.lib`, and `make si
 | `icorra contrast FIRST SECOND [--out FILE]` | the entries of SECOND's default timing groups against FIRST's at shared grid points, median and largest difference per cell kind, delay or transition and output edge, and both libraries' input pin capacitances; a cell, pin or arc that one library lacks is named. `make contrast CORNER=C` sets the extracted library of a corner against the plain one and gates nothing |
 | `icorra compare BEFORE AFTER [--cell CELL]` | the shift of every timing table entry at shared grid points, each timing group matched by related pin, sense and `when` |
 | `icorra figures REPORT [REFERENCE]` | per cell kit median and worst arc error from a `signoff` run, then the worst item of each conditional timing group; without signoff's reference CSV, as for a corner that the kit does not ship, the worst arc error alone |
-| `icorra wire --layer L --length UM --driver OHM [--load FF]` | the ladder's segments, the driver's poles and residues, each resistor's energy, the driver's and the wire's energy against the lumped estimate, and the far node's own order *q*, 50% delay and Elmore's; `--netlist FILE` reads a network of R, L, C and one step source instead, reported at its slowest leaf, at each `--node`, or at every leaf with `--node leaves`; `--spef FILE --net NAME` reads a SPEF net, which needs `--driver OHM` or a driver cell of a written library (`--liberty`, `--driver-cell`, `--driver-pin`, `--driver-edge`, `--driver-slew`). `--deck FILE` and `--energy-deck FILE` also write its ngspice reference decks and `--spef-out FILE` its SPEF. Nodes and energies that do not converge by *q* = 20 are named on standard error and make the command exit 1 |
+| `icorra wire --layer L --length UM --driver OHM [--load FF]` | the ladder's segments, the driver's poles and residues, each resistor's energy, the driver's and the wire's energy against the lumped estimate, and the far node's own order *q*, 50% delay and Elmore's; `--netlist FILE` reads a network of R, L, C and one step source instead, reported at its slowest leaf, at each `--node`, or at every leaf with `--node leaves`; `--spef FILE --net NAME` reads a SPEF net, which needs `--driver OHM` or a driver cell of a written library (`--liberty`, `--driver-cell`, `--driver-pin`, `--driver-edge`, `--driver-slew`). `--deck FILE` and `--energy-deck FILE` also write its ngspice reference decks and `--spef-out FILE` its SPEF. The options of a layer wire are refused with a netlist or SPEF net, and a value that is not positive is refused. Nodes and energies that do not converge by *q* = 20, and a segmentation that does not settle, are named on standard error and make the command exit 1 |
 | `icorra wire bench` | `delay_error_pct`, `energy_error_pct` and `split_error_pct` of each converged node and net of `tests/cases/wires.toml` against ngspice at the RC corner of `SIGNOFF_RES` and `SIGNOFF_CAP`, the generated trees of `tests/cases/trees/` at the typical corner only, and `unconverged_count`, with each model in `build/wire/CORNER/models.txt`; `make wire-bench` runs it at rc_typical and `make wires` runs `signoff` on it |
 | `icorra wire fig3` | `rc_balance_error_pct` and `rlc_balance_error_pct` of the RC and RLC trees of Fig. 3, each from icorra at its reported *q* and from ngspice, after checking both netlists against `tests/cases/fig3_elements.toml`; each resistor's energy at *q* = 2, 6, 9 and the reported *q* beside ngspice's in `build/wire/fig3/energies.txt` |
 | `icorra wire share --corner C --netlist K --liberty FILE --driver-cell CELL --driver-pin PIN --driver-slew PS --layer L --length UM --load-cell CELL --load-pin PIN` | the wire's share of the energy, E_wire / (½·ΣC·VDD²), for each cell, layer, length and output edge, from the model behind the Liberty resistance, from ngspice behind that resistance on the finely divided line, and from ngspice behind the cell's own netlist; `make table3` runs it for inv_1 and buf_8 on met1 and met3 (`doc/results/table3.rst`) |
