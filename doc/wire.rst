@@ -562,8 +562,9 @@ fault, and ``signoff/pending`` says so.
 ``tests/faults/spef_driver_folded.sh`` applies ``tests/faults/spef_driver_folded.patch``, with
 which a folded branch forgets its elements, to a copy. The bench of
 ``tests/cases/wire_spef_fault.toml``, the review's net whose driver pin has no capacitance, must
-pass on the clean binary and print a resistor energy and the split past 5% on the copy. Both fault
-scripts build their copies through ccache, so only the patched file is compiled again.
+pass on the clean binary and print a resistor energy and the split past 5% on the copy. Each fault
+script builds its copy with ``tests/faults/patched_copy.sh`` through ccache, so only the patched
+file is compiled again.
 
 ``tests/faults/pade_denominator_negated.sh`` applies the first to a copy and requires ``icorra
 wire`` to stop with "no stable order up to q = 20" on the 10 Ω, 5 mm met1 net, and the bench to

@@ -19,10 +19,7 @@ fail() {
 # patched copy
 rm -rf "$work"
 mkdir -p "$copy"
-tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C "$copy"
-patch -d "$copy" -p1 --quiet < tests/faults/nand2_long_series_nmos.patch
-cmake -S "$copy" -B "$copy/build/cmake" -DCMAKE_BUILD_TYPE=Release -DBUILD_TESTING=OFF >/dev/null
-cmake --build "$copy/build/cmake" -j "$jobs" --target icorra >/dev/null
+JOBS=$jobs tests/faults/patched_copy.sh "$copy" tests/faults/nand2_long_series_nmos.patch
 
 # exactly one device changed
 build/cmake/icorra netlist --corner $corner --cell $cell --build "$work/clean"

@@ -1,7 +1,6 @@
 #!/bin/sh
 set -eu
 cd "$(dirname "$0")/../.."
-export CCACHE_DIR="${CCACHE_DIR:-$PWD/build/ccache}" CCACHE_BASEDIR="${CCACHE_BASEDIR:-$PWD}"
 jobs=${JOBS:-$(nproc)}
 work=build/faults/pade_denominator_negated
 copy=$work/project
@@ -20,11 +19,7 @@ mkdir -p "$copy"
 build/cmake/icorra wire $net > "$work/clean.txt" 2>&1 || fail "the clean binary found no stable order: $(cat "$work/clean.txt")"
 
 # patched copy
-tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C "$copy"
-patch -d "$copy" -p1 --quiet < tests/faults/pade_denominator_negated.patch
-cmake -S "$copy" -B "$copy/build/cmake" -DCMAKE_BUILD_TYPE=Release -DBUILD_TESTING=OFF \
-    -DCMAKE_CXX_COMPILER_LAUNCHER=ccache >/dev/null
-cmake --build "$copy/build/cmake" -j "$jobs" --target icorra >/dev/null
+JOBS=$jobs tests/faults/patched_copy.sh "$copy" tests/faults/pade_denominator_negated.patch
 
 # every order up to 20 is unstable
 status=0

@@ -1,7 +1,6 @@
 #!/bin/sh
 set -eu
 cd "$(dirname "$0")/../.."
-export CCACHE_DIR="${CCACHE_DIR:-$PWD/build/ccache}" CCACHE_BASEDIR="${CCACHE_BASEDIR:-$PWD}"
 jobs=${JOBS:-$(nproc)}
 work=build/faults/spef_driver_folded
 copy=$work/project
@@ -24,11 +23,7 @@ awk -F' = ' '/_error_pct/ && $2 > 5 { found = 1 } END { exit found }' "$work/cle
     fail "the clean binary misses 5% on the net: $(cat "$work/clean.txt")"
 
 # patched copy
-tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C "$copy"
-patch -d "$copy" -p1 --quiet < tests/faults/spef_driver_folded.patch
-cmake -S "$copy" -B "$copy/build/cmake" -DCMAKE_BUILD_TYPE=Release -DBUILD_TESTING=OFF \
-    -DCMAKE_CXX_COMPILER_LAUNCHER=ccache >/dev/null
-cmake --build "$copy/build/cmake" -j "$jobs" --target icorra >/dev/null
+JOBS=$jobs tests/faults/patched_copy.sh "$copy" tests/faults/spef_driver_folded.patch
 
 # the bench fails the folded net on its energies and its split, on values
 status=0
