@@ -16,6 +16,10 @@ PENDING ?= signoff/pending
 export CCACHE_DIR ?= $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 
+# ccache hashes the locale, and signoff's copies built under an empty environment missed almost
+# every object of the clean build until the locale was left out
+export CCACHE_SLOPPINESS := locale
+
 # the sign-off configuration that judges each library
 CONFIGURATION_tt_025C_1v80-plain := hd_tt_plain
 CONFIGURATION_tt_025C_1v80-extracted := hd_tt_extracted

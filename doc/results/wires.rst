@@ -208,6 +208,57 @@ The trees add 35.6 s to the bench at rc_typical on two cores of this host with a
 without them). The models of the 40 trees take about 20 s of that on one thread, and ngspice the
 rest on both.
 
+Review cases
+------------
+
+Two of the review's wire cases (``tests/fixtures/wire_review/``) are nets of the bench. The figures
+come from ``icorra wire bench`` at commit e84e93d at rc_typical, where each is its own reference,
+built from the file's elements.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - q
+     - model
+     - ngspice
+     - error
+   * - ``spef_driver_pin_bare_100``, u2:A
+     - 2
+     - 23.663 ps
+     - 23.663 ps
+     - 0.00001%
+   * - the same, resistors driver, R1 and R2
+     - 2
+     - 0.002485, 0.024852 and 0.005063 pJ
+     - the same to six digits
+     - at most 0.0001%
+   * - the same, wire
+     - 2
+     - 0.029915 pJ, 92.330%
+     - 0.029914 pJ, 92.330%
+     - 0.0001%
+   * - ``rlc_lightly_damped``, b
+     - 2
+     - 47.844 ps
+     - 47.844 ps
+     - 0.00003%
+   * - the same, R1
+     - 2
+     - 1.620000 pJ
+     - 1.620000 pJ
+     - 0.0000%
+
+The lightly damped net's deck now stops at 8 ns, ten times its 2L / R. Stopped at the former 497
+ps, ngspice integrates 1.15518 pJ, 71.3% of ½ · C · VDD², and the settling check fails it, since
+the last tenth of that run adds 8%. The SPEF net's driver takes 0.002485 pJ and the wire 92.33%,
+where the copy of ``tests/faults/spef_driver_folded.patch``, folding R1 into the driver again,
+gives the driver 0.02734 pJ and the wire 15.62%.
+
+With both nets and energy decks that run past 2L / R, the bench took 50.4 s at rc_typical on two
+cores with an empty cache (``taskset -c 2,3 icorra wire bench -j 2`` at commit e84e93d, beside a
+CI run on the other two cores), against 46.0 s at commit d237c68.
+
 The wire's share and the lumped estimate
 ----------------------------------------
 

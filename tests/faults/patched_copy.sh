@@ -6,7 +6,7 @@ patch=$2
 jobs=${JOBS:-$(nproc)}
 
 # ccache gives the copy the clean build's objects of every file that the patch leaves alone
-export CCACHE_DIR="${CCACHE_DIR:-$PWD/build/ccache}" CCACHE_BASEDIR="${CCACHE_BASEDIR:-$PWD}"
+export CCACHE_DIR="${CCACHE_DIR:-$PWD/build/ccache}" CCACHE_BASEDIR="${CCACHE_BASEDIR:-$PWD}" CCACHE_SLOPPINESS=locale
 
 tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C "$copy"
 patch -d "$copy" -p1 --quiet < "$patch"
