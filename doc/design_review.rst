@@ -5,7 +5,7 @@ The plan was reviewed twice before it was built. The first review found nine fau
 architecture took up; the second found four cases, which reached the project with the cell work. Two
 later reviews, of the revised wire and ring design and of the per-state tables and the ring flow,
 numbered their findings 14 to 23, and the review draws of random trees and of one reviewer's wire
-cases gave findings 29 to 35.
+cases and the SPEF that the flow writes gave findings 29 to 36.
 This page keeps the project's account of each finding as its part is built: the failing case, how
 bad it is, what was done or why nothing was, and the test or run that covers it. A part that is not
 built yet stands in ``signoff/pending`` with its reason.
@@ -324,3 +324,17 @@ Found by the review draws
        cannot be the fault's row. ``signoff/pending`` lists this.
      - the ``[[fault]]`` entry of ``signoff/wires.toml``; the unit tests of the printed figures and
        of the count
+   * - 36
+     - The SPEF that the flow's gcd writes through OpenRCX (504 nets, ``PIN_CAP NONE``, names mapped
+       and escaped, coupling capacitors) was refused on 114 nets, the clock net among them, because
+       a load pin without capacitance ended the tree. The same header means that the receivers'
+       pin capacitance is not in the file, and icorra left it out without a word.
+     - high
+     - A subtree without capacitance hangs from the node it leaves, with that node's voltage and
+       no energy, and a bare node is still refused with its line where two subtrees hold
+       capacitance or one hangs from inside a series branch. ``--liberty`` gives each receiver
+       whose cell ``*D`` names its pin capacitance, and the report says when it is left out. All
+       504 nets are read.
+     - every net of a trimmed copy of the flow's SPEF read; four of its nets, two also with their
+       receivers, in the wire bench; a hanging pin against its parent's delay; a receiver against
+       the library's value and a hand net; the forks that are still refused

@@ -81,9 +81,15 @@ source, ``Vname node 0 VALUE`` or ``Vname node 0 DC VALUE``, whose value is the 
 source written as a deck writes a step, ``pwl(0 0 T VALUE)`` with T of at most 1 ps, is read as a
 step of VALUE. The moments are those of a step, so a slower rise, a PWL of other points and any
 other waveform are refused with a message that says so. The first line is the title. Capacitors run
-from a node to ground and add up on one node. A node without capacitance is merged into its
-neighbour through the series branch when it has exactly one child, which also joins a resistor and
-an inductor in series into one branch, and is rejected otherwise. The branch keeps the elements that
+from a node to ground and add up on one node. A subtree that holds no capacitance carries no
+current, so each of its nodes takes the voltage and delay of the node it hangs from, and its
+resistors take no energy; a leaf without capacitance and a chain of such nodes are the usual cases
+(design review, finding 36). A node without capacitance is merged into its neighbour through the
+series branch when exactly one of its subtrees holds capacitance and none hangs from it without,
+which also joins a resistor and an inductor in series into one branch. Otherwise it is rejected
+with the line of the element into it: with two subtrees that hold capacitance it is a branch point
+with no node equation, and a subtree hanging from inside a series branch would need a voltage that
+the branch does not model. The branch keeps the elements that
 it folds, in order, with the nodes between them. Every element carries the branch's current, so
 each resistor takes its own part R / ΣR of the branch's energy, and a driver pin without
 capacitance never moves the first wire resistor into the driver (design review, finding 32). A loop, a floating node, a second
@@ -288,8 +294,17 @@ and resolves ``*NAME_MAP`` indices in nets, pins and nodes. It takes ``*PORTS``,
 the cell of ``*D``, which the network does not use, and sets the rest aside. Any other keyword, a
 reduced net (``*R_NET``, ``*D_PNET``), a min:typ:max triplet, a line with fields missing or
 unreadable, or a net without ``*END`` stops the reader with the file and the line. A net that the
-file lacks stops it with the file and the net. A receiver's input capacitance is not part of a SPEF
-net, so a load pin holds only the wire's capacitance at it.
+file lacks stops it with the file and the net.
+
+A receiver's input capacitance is not part of a SPEF net, and a file whose ``*DESIGN_FLOW`` says
+``PIN_CAP NONE``, as OpenRCX writes, gives its load pins no capacitance at all, so such a pin hangs
+from the node before it. With ``--liberty LIB``, each load pin of an instance whose cell ``*D``
+names takes the ``capacitance`` of its pin, the part of its name after the delimiter, from that
+cell of LIB, and a cell or pin that LIB lacks stops the command with its name. Ports and pins
+without ``*D`` take none. The report says how many load pins took a receiver and how much, or,
+without a library, that the receivers' pin capacitance is left out and how many load pins hold no
+capacitance in the file. ``--spef-out`` writes the net without the receivers, which OpenSTA adds
+from its own library.
 
 A SPEF net holds the wire and not its driver (design review, finding 12). The driver pin, an ``*I``
 pin of direction O or a ``*P`` port of direction I, keeps its own capacitance, and icorra places a
@@ -316,8 +331,9 @@ unless ``--spef-driver-pin`` and ``--spef-load-pin`` name others, and internal n
 ``NET:K``, the form that OpenSTA takes. A net read from SPEF keeps its own pins and node names. Every
 element behind the driver's resistor is written, and the driver pin is the node behind that
 resistor, so a driver pin without capacitance is written with no ``*CAP`` entry and the first wire
-resistor after it. Reading the written net back with the same driver resistance gives the same
-network and the same delays.
+resistor after it. The elements that hang without capacitance are written too, each reported pin
+among them under its own name. Reading the written net back with the same driver resistance gives
+the same network and the same delays.
 
 Wire bench
 ----------
@@ -385,15 +401,18 @@ ngspice's.
      - receiver capacitance at the far node, by default 0
    * - ``spef``, ``net``
      - a SPEF file and its net, in place of ``layer``, ``width_um``, ``length_um`` and ``load_ff``
+   * - ``liberty``
+     - with ``spef``, a written library whose pin capacitance the receivers take
    * - ``netlist``
      - a netlist of R, L, C and its own step source, alone beside ``name``; every leaf is reported
 
 Generated trees
 ---------------
 
-Beside the layer wires, the bench's SPEF net, and the review's SPEF net whose driver pin has no
-capacitance and lightly damped series RLC from ``tests/fixtures/wire_review/``, the list holds
-trees that ``tests/cases/trees/generate.py``
+Beside the layer wires, the bench's SPEF net, the review's SPEF net whose driver pin has no
+capacitance and lightly damped series RLC from ``tests/fixtures/wire_review/``, and four nets of the
+flow's gcd from ``tests/fixtures/flow_gcd/``, two of them also with their receivers from the
+written tt_025C_1v80 library, the list holds trees that ``tests/cases/trees/generate.py``
 wrote once with the fixed seed 35, by ``python3 tests/cases/trees/generate.py tests/cases/trees``:
 30 RC trees ``rc_01`` to ``rc_30`` and 15 RLC trees ``rlc_01`` to ``rlc_15`` of 10 to 200 nodes,
 each behind a 1.8 V step. Each tree takes a reach, and a node hangs from one of the last *reach*
@@ -501,10 +520,10 @@ Commands
    * - ``icorra wire --netlist FILE [--node N ...]``
      - the same for a netlist, at the leaf of the largest Elmore delay, at the named nodes, or at
        every leaf with ``--node leaves``
-   * - ``icorra wire --spef FILE --net NAME --driver OHM``
-     - the same for a SPEF net at each of its load pins; the driver may instead come from
-       ``--liberty`` with ``--driver-cell``, ``--driver-pin``, ``--driver-edge`` and
-       ``--driver-slew``, as it may for a layer wire
+   * - ``icorra wire --spef FILE --net NAME --driver OHM [--liberty LIB]``
+     - the same for a SPEF net at each of its load pins, with the receivers' pin capacitance of
+       LIB; the driver may instead come from ``--liberty`` with ``--driver-cell``,
+       ``--driver-pin``, ``--driver-edge`` and ``--driver-slew``, as it may for a layer wire
    * - ``--deck FILE``, ``--energy-deck FILE`` or ``--spef-out FILE`` with any of these
      - also writes the reference deck of the model's network, the same deck integrating each
        resistor, or the network without its driver as SPEF
@@ -610,6 +629,18 @@ resistor's energy within 0.3% of the hand values and the wire share of 92.3%, an
 keeps both resistors and pin u1:Y and reads back to the same network and delays. On the command
 line, each refused option, a zero and a negative value, a value that is no number and the unsettled
 segmentation of 5 mm of met1 behind 1 Ω fail by name.
+
+For finding 36, a stub and a chain without capacitance hang from the node they leave, whose node
+they locate, and their resistors come after the branches' with no energy; a fork with two
+branches that hold capacitance, the same fork with a stub beside them, and a subtree hanging from
+inside a series branch are refused with the line of the element into the node, in a netlist and in
+SPEF. A SPEF load pin without capacitance has the delay of its parent node to 1e-12, its resistor
+takes no energy, and its written SPEF reads back to the same delay. All 30 nets of the trimmed gcd
+SPEF are read, 18 of them with a pin that hangs. The four mux2i_1 receivers of its net160 take the
+S pin's capacitance that the library's text gives, the delays equal those of the file's net with
+that capacitance placed by hand, and the clock net's clkbuf receivers fail naming the cell. On the
+command line the report states the receivers' capacitance with and without a library, and a layer
+wire refuses a library without a driver cell.
 
 For the energies, a single RC of 1 Ω, 1 kΩ and 1 MΩ puts ½ · C · VDD² in its resistor to 1e-12.
 The square integral of simple, double, triple, nearly repeated (0.5e-9 and 2e-9 apart, on either

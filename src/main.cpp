@@ -475,6 +475,27 @@ std::string driver_line(double ohm, const std::string& source) {
     return text + source;
 }
 
+// the receivers' pin capacitance that a SPEF net takes, or why it takes none
+std::string receiver_line(const Spef& spef, const SpefNet& net, const std::map<std::string, double>& receivers,
+                          const std::string& liberty) {
+    int loads = 0;
+    for (const SpefPin& pin : net.pins)
+        loads += pin.port ? pin.direction == 'O' : pin.direction != 'O';
+    double total = 0;
+    for (const auto& [pin, capacitance] : receivers)
+        total += capacitance;
+    char text[400];
+    if (!liberty.empty()) {
+        std::snprintf(text, sizeof text, "receivers' pin capacitance from %s: %zu of %d load pins, %.4g fF in all",
+                      liberty.c_str(), receivers.size(), loads, total * 1e15);
+        return text;
+    }
+    bool none = std::find(spef.design_flow.begin(), spef.design_flow.end(), "PIN_CAP NONE") != spef.design_flow.end();
+    std::snprintf(text, sizeof text, "receivers' pin capacitance left out%s: %d of %d load pins hold no capacitance; "
+                  "--liberty adds it", none ? " (PIN_CAP NONE)" : "", wire::loads_without_capacitance(net), loads);
+    return text;
+}
+
 // The pins that --spef-out names: those given, else a SPEF net's own, else driver:Y and load:A,
 // or load1:A, load2:A and so on for several reported nodes.
 void write_wire_spef(const WireOptions& options, const wire::Network& network, const std::string& design) {
@@ -486,7 +507,7 @@ void write_wire_spef(const WireOptions& options, const wire::Network& network, c
     if (loads.empty())
         for (std::size_t i = 0; i < network.reported.size(); ++i) {
             if (from_spef)
-                loads.push_back(network.nodes[network.reported[i]]);
+                loads.push_back(network.reported_name(i));
             else if (network.reported.size() == 1)
                 loads.push_back("load:A");
             else
@@ -500,15 +521,23 @@ int run_wire(const WireOptions& options) {
     wire::Reduction reduction;
     std::optional<wire::Segmentation> segmentation;
     std::string heading, design = "icorra";
+
+    // a SPEF net is written without the receivers that a library adds
+    std::optional<wire::Network> written;
     if (!options.netlist.empty()) {
         network = wire::read_network(options.netlist);
         std::vector<int> leaves = network.reported;
         network.reported.clear();
         for (const auto& node : options.nodes) {
-            if (node != "leaves")
-                network.reported.push_back(network.node(node));
-            else
-                network.reported.insert(network.reported.end(), leaves.begin(), leaves.end());
+            if (node != "leaves") {
+                network.reported.push_back(network.locate(node));
+                network.reported_names.push_back(node);
+                continue;
+            }
+            for (int leaf : leaves) {
+                network.reported.push_back(leaf);
+                network.reported_names.push_back(network.nodes[leaf]);
+            }
         }
         if (options.nodes.empty())
             network.reported.push_back(*std::max_element(leaves.begin(), leaves.end(), [&](int first, int second) {
@@ -520,11 +549,23 @@ int run_wire(const WireOptions& options) {
         Spef spef = read_spef(options.spef);
         const SpefNet& net = spef.net(options.net);
         auto [driver_ohm, driver_source] = wire_driver(options);
-        network = wire::spef_network(net, driver_ohm, options.vdd, options.spef);
+
+        // the receivers' pin capacitance, which a PIN_CAP NONE file leaves to the Liberty
+        std::map<std::string, double> receivers;
+        if (!options.liberty.empty()) {
+            wire::ShareLibrary library = wire::read_share_library(options.liberty);
+            receivers = wire::receiver_capacitance(net, spef.delimiter, [&](const std::string& cell, const std::string& pin) {
+                return wire::load_capacitance(library, cell, pin);
+            });
+        }
+        network = wire::spef_network(net, driver_ohm, options.vdd, options.spef, receivers);
         reduction = wire::reduce(network);
         design = spef.design;
+        if (!receivers.empty())
+            written = wire::spef_network(net, driver_ohm, options.vdd, options.spef);
         heading = "net " + net.name + ": " + options.spef + ", " + std::to_string(network.reported.size()) +
-                  " load pins\n" + driver_line(driver_ohm, driver_source);
+                  " load pins\n" + driver_line(driver_ohm, driver_source) + "\n" +
+                  receiver_line(spef, net, receivers, options.liberty);
         wire::Coupling coupling = wire::grounded_coupling(net);
         if (coupling.count > 0) {
             char text[160];
@@ -535,6 +576,9 @@ int run_wire(const WireOptions& options) {
     } else {
         if (options.layer.empty() || !(options.length_um > 0))
             throw std::runtime_error("icorra wire needs --netlist, --spef with --net, or --layer, --length and a driver");
+        if (!options.liberty.empty() && options.driver_cell.empty())
+            throw std::runtime_error("icorra wire --layer takes --liberty for its driver only, with --driver-cell, "
+                                     "--driver-pin, --driver-edge and --driver-slew");
         auto [driver_ohm, driver_source] = wire_driver(options);
         if (!(driver_ohm > 0))
             throw std::runtime_error("icorra wire --layer needs a driver: --driver, or --liberty with --driver-cell, "
@@ -572,7 +616,7 @@ int run_wire(const WireOptions& options) {
         write_text(options.energy_deck, wire::step_deck(network, fs::path(options.decks) / "wire_step.sp", 25,
                                                         "wire energies " + network.name, wire::EnergyMeasure::each));
     if (!options.spef_out.empty())
-        write_wire_spef(options, network, design);
+        write_wire_spef(options, written ? *written : network, design);
     for (const auto& node : reduction.nodes)
         if (!node.converged)
             std::cerr << "icorra wire: node " << network.nodes[node.node] << " of net " << network.name
@@ -765,16 +809,19 @@ int main(int argc, char** argv) {
                              "load pin of --spef-out for each reported node, direction I, or a port of direction O when "
                              "written without ':' (default: load:A, load1:A and on for several, or the SPEF net's own)");
     auto* liberty = wire_command->add_option("--liberty", wire_options.liberty,
-                                             "written library whose delay table gives the driver resistance");
+                                             "written library whose delay table gives the driver resistance, and "
+                                             "whose pin capacitance a SPEF net's receivers take");
     auto* driver_cell = wire_command->add_option("--driver-cell", wire_options.driver_cell, "driver cell of --liberty");
     auto* driver_pin = wire_command->add_option("--driver-pin", wire_options.driver_pin,
                                                 "related input pin of the driver cell; the output is the cell's one output");
     auto* driver_edge = wire_command->add_option("--driver-edge", wire_options.driver_edge, "output edge, rise or fall")
                             ->check(CLI::IsMember({"rise", "fall"}));
     auto* driver_slew = wire_command->add_option("--driver-slew", wire_options.driver_slew_ps, "input slew in ps");
-    for (auto* option : {liberty, driver_cell, driver_pin, driver_edge, driver_slew}) {
-        option->excludes(driver_ohm);
-        for (auto* other : {liberty, driver_cell, driver_pin, driver_edge, driver_slew})
+    // a library alone gives a SPEF net's receivers their pin capacitance
+    liberty->excludes(wire_netlist);
+    for (auto* option : {driver_cell, driver_pin, driver_edge, driver_slew}) {
+        option->excludes(driver_ohm)->needs(liberty);
+        for (auto* other : {driver_cell, driver_pin, driver_edge, driver_slew})
             if (other != option)
                 option->needs(other);
         option->excludes(wire_netlist);

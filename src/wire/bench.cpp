@@ -3,6 +3,7 @@
 #include "spice/deck.hpp"
 #include "spice/pool.hpp"
 #include "format/spef.hpp"
+#include "wire/cell_share.hpp"
 #include "wire/delay.hpp"
 #include "wire/energy.hpp"
 #include "wire/netlist.hpp"
@@ -64,12 +65,13 @@ std::vector<Wire> read_wire_cases(const fs::path& file, double amplitude) {
         wire.spef = (*net)["spef"].value_or(std::string());
         wire.spef_net = (*net)["net"].value_or(std::string());
         wire.netlist = (*net)["netlist"].value_or(std::string());
+        wire.liberty = (*net)["liberty"].value_or(std::string());
         int sources = !wire.layer.empty() + !wire.spef.empty() + !wire.netlist.empty();
         if (wire.name.empty() || sources != 1)
             throw std::runtime_error(where + " needs a name and one of a layer, a spef file or a netlist");
         where = file.string() + ": net " + wire.name;
         static const std::vector<std::string> layer_keys = {"name", "layer", "width_um", "length_um", "driver_ohm", "load_ff"};
-        static const std::vector<std::string> spef_keys = {"name", "spef", "net", "driver_ohm"};
+        static const std::vector<std::string> spef_keys = {"name", "spef", "net", "driver_ohm", "liberty"};
         static const std::vector<std::string> netlist_keys = {"name", "netlist"};
         const auto& known = !wire.spef.empty() ? spef_keys : !wire.netlist.empty() ? netlist_keys : layer_keys;
         for (const auto& [key, value] : *net)
@@ -156,6 +158,28 @@ DeckCircuit deck_circuit(const Network& network) {
                 lines << "l" << ++inductors << " " << near << " " << far << " " << spice_number(element.value) << "\n";
             }
             near = far;
+        }
+    }
+
+    // elements that hang without capacitance, each node by its own name where it is safe
+    int hanging = 0;
+    auto hanging_node = [&](const std::string& name) {
+        auto found = circuit.nodes.find(name);
+        if (found != circuit.nodes.end())
+            return found->second;
+        std::string node = spice_safe(name) && !used.count(name) ? name : "hanging" + std::to_string(++hanging) + "_";
+        used.insert(node);
+        return circuit.nodes[name] = node;
+    };
+    for (const Hanging& hung : network.hanging) {
+        std::string near = hanging_node(hung.near);
+        std::string far = hanging_node(hung.element.node);
+        if (hung.element.kind == 'r') {
+            circuit.resistors.push_back({hung.element.name, near, far, hung.element.value});
+            lines << "r" << circuit.resistors.size() << " " << near << " " << far << " "
+                  << spice_number(hung.element.value) << "\n";
+        } else {
+            lines << "l" << ++inductors << " " << near << " " << far << " " << spice_number(hung.element.value) << "\n";
         }
     }
     for (int node = 1; node < network.size(); ++node)
@@ -264,9 +288,9 @@ std::string step_deck(const Network& network, const DeckCircuit& circuit, const 
     auto below = network.downstream_capacitance();
     for (std::size_t i = 0; i < network.reported.size(); ++i) {
         int node = network.reported[i];
-        auto target = circuit.nodes.find(network.nodes[node]);
+        auto target = circuit.nodes.find(network.reported_name(i));
         if (target == circuit.nodes.end())
-            throw std::runtime_error("network " + network.name + ": its deck has no node " + network.nodes[node]);
+            throw std::runtime_error("network " + network.name + ": its deck has no node " + network.reported_name(i));
         measures += "meas tran delay" + std::to_string(i) + " trig v(" + circuit.source + ") val=" + spice_number(half) +
                     " rise=1 targ v(" + target->second + ") val=" + spice_number(half) + " rise=1\n";
         double flight = 0;
@@ -330,16 +354,30 @@ WireModel model_wire(const RoutingLayer& layer, const Wire& wire) {
     return model;
 }
 
+namespace {
+
+std::map<std::string, double> wire_receivers(const Spef& spef, const Wire& wire) {
+    if (wire.liberty.empty())
+        return {};
+    ShareLibrary library = read_share_library(wire.liberty);
+    return receiver_capacitance(spef.net(wire.spef_net), spef.delimiter, [&](const std::string& cell, const std::string& pin) {
+        return load_capacitance(library, cell, pin);
+    });
+}
+
+}
+
 Network spef_wire(const Wire& wire) {
     Spef spef = read_spef(wire.spef);
-    Network network = spef_network(spef.net(wire.spef_net), wire.driver_ohm, wire.amplitude, wire.spef);
+    Network network = spef_network(spef.net(wire.spef_net), wire.driver_ohm, wire.amplitude, wire.spef,
+                                   wire_receivers(spef, wire));
     network.name = wire.name;
     return network;
 }
 
 Parts spef_wire_parts(const Wire& wire) {
     Spef spef = read_spef(wire.spef);
-    return spef_parts(spef.net(wire.spef_net), wire.driver_ohm, wire.amplitude, wire.spef);
+    return spef_parts(spef.net(wire.spef_net), wire.driver_ohm, wire.amplitude, wire.spef, wire_receivers(spef, wire));
 }
 
 std::string wire_heading(const Wire& wire, const std::string& corner) {
@@ -347,7 +385,7 @@ std::string wire_heading(const Wire& wire, const std::string& corner) {
         return "net " + wire.name + ": " + wire.netlist;
     if (!wire.spef.empty())
         return "net " + wire.name + ": " + wire.spef_net + " of " + wire.spef + ", driver " + formatted("%g", wire.driver_ohm) +
-               " ohm";
+               " ohm" + (wire.liberty.empty() ? "" : ", receivers of " + wire.liberty);
     return "net " + wire.name + ": " + wire.layer + ", " + formatted("%g", wire.length_um) + " um, driver " +
            formatted("%g", wire.driver_ohm) + " ohm, load " + formatted("%g", wire.load_farad * 1e15) + " fF, " + corner;
 }
@@ -401,8 +439,11 @@ std::string wire_report(const Network& network, const Reduction& reduction, cons
         for (std::size_t r = 0; r < resistors.size(); ++r)
             text << "  " << resistors[r].name << " " << formatted("%.6e", each[r] * 1e12) << "\n";
     }
-    for (const NodeReduction& node : reduction.nodes) {
-        text << "node " << network.nodes[node.node] << ": ";
+    for (std::size_t i = 0; i < reduction.nodes.size(); ++i) {
+        const NodeReduction& node = reduction.nodes[i];
+        text << "node " << network.reported_name(i) << ": ";
+        if (network.reported_name(i) != network.nodes[node.node])
+            text << "at " << network.nodes[node.node] << ", ";
         if (node.converged)
             text << "q " << node.order << ", 50% delay " << formatted("%.3f", node.delay * 1e12) << " ps";
         else
@@ -499,9 +540,10 @@ BenchNet judged_net(const std::string& name, const Network& network, const Reduc
     net.energy_order = reduction.order;
     net.energies_converged = reduction.energies_converged;
     net.energies_judged = reduction.energies_converged || !reduction.driver_stable;
-    for (const NodeReduction& node : reduction.nodes) {
+    for (std::size_t i = 0; i < reduction.nodes.size(); ++i) {
+        const NodeReduction& node = reduction.nodes[i];
         BenchNode result;
-        result.name = network.nodes[node.node];
+        result.name = network.reported_name(i);
         result.order = node.order;
         result.converged = node.converged;
         result.judged = node.converged || !reduction.driver_stable;

@@ -11,7 +11,7 @@ std::vector<double> resistor_energies(const Network& network, const std::vector<
                                  " energies for " + std::to_string(network.branches.size()) + " branches");
     std::vector<double> result;
     for (const Resistor& resistor : network.resistors())
-        result.push_back(resistor.share * energies[resistor.branch]);
+        result.push_back(resistor.branch < 0 ? 0.0 : resistor.share * energies[resistor.branch]);
     return result;
 }
 

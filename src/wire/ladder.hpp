@@ -21,6 +21,7 @@ struct Wire {
     std::string spef;
     std::string spef_net;
     std::string netlist;
+    std::string liberty = "";
 };
 
 inline constexpr int sections_per_segment = 5;

@@ -164,7 +164,7 @@ Parts read_parts(const std::string& text, const std::string& source) {
         }
 
         // topology
-        Part part{name, kind, node_number(netlist, words[1]), node_number(netlist, words[2]), *value};
+        Part part{name, kind, node_number(netlist, words[1]), node_number(netlist, words[2]), *value, number};
         if (kind == 'v' && (part.from == ground_node || part.to != ground_node))
             refuse(name + " must drive a node against ground, written " + name + " node 0");
         if (kind == 'c' && (part.from == ground_node) == (part.to == ground_node))
@@ -252,6 +252,21 @@ Network build_network(const Parts& tree, const std::string& name, const std::str
         fail(source, tree.driver + " drives " + std::to_string(children[root].size()) + " branches at node " +
                          names[root] + ", where the driver must be the only one");
 
+    // capacitance of each subtree, from the leaves up
+    std::vector<double> below(capacitance);
+    std::vector<int> order{root};
+    for (std::size_t i = 0; i < order.size(); ++i)
+        for (const Link& link : children[order[i]])
+            order.push_back(link.node);
+    for (auto node = order.rbegin(); node != order.rend(); ++node)
+        for (const Link& link : children[*node])
+            below[*node] += below[link.node];
+    if (!(below[root] > 0))
+        fail(source, "no node of the tree holds capacitance");
+    auto at_line = [&](const Part& part) {
+        return part.line > 0 ? "line " + std::to_string(part.line) + ": " : std::string();
+    };
+
     // fold bare nodes into the branch through them
     struct Pending {
         Branch branch;
@@ -268,13 +283,19 @@ Network build_network(const Parts& tree, const std::string& name, const std::str
             step.node = link.node;
             if (capacitance[link.node] > 0)
                 break;
-            const std::vector<Link>& next = children[link.node];
-            if (next.size() != 1)
-                fail(source, "node " + names[link.node] + " has no capacitance and " +
-                                 (next.empty() ? std::string("ends the tree")
-                                               : "leads to " + std::to_string(next.size()) + " branches") +
-                                 ", so it cannot fold into a series branch");
-            link = next[0];
+
+            // a bare node folds when one of its subtrees holds capacitance and none hangs without
+            std::vector<Link> live;
+            for (const Link& next : children[link.node])
+                if (below[next.node] > 0)
+                    live.push_back(next);
+            if (live.size() != 1)
+                fail(source, at_line(part) + "node " + names[link.node] + " has no capacitance and leads to " +
+                                 std::to_string(live.size()) + " branches that hold some, so it cannot fold into a series branch");
+            if (live.size() != children[link.node].size())
+                fail(source, at_line(part) + "node " + names[link.node] + " has no capacitance and lies inside a series " +
+                                 "branch, so a subtree without capacitance cannot hang from it");
+            link = live[0];
         }
         if (!(step.branch.resistance > 0))
             fail(source, "branch " + step.branch.name + " into node " + names[step.node] + " has no resistance");
@@ -287,6 +308,21 @@ Network build_network(const Parts& tree, const std::string& name, const std::str
     network.nodes.push_back(names[root]);
     network.capacitance.push_back(0);
 
+    // every element of a subtree without capacitance hangs from the node it leaves
+    auto hang = [&](int number, Link first) {
+        std::vector<Link> stack{first};
+        while (!stack.empty()) {
+            Link link = stack.back();
+            stack.pop_back();
+            const Part& part = parts[link.part];
+            int near = part.from == link.node ? part.to : part.from;
+            network.hanging.push_back({{part.name, part.kind, part.value, names[link.node]}, names[near], number});
+            const std::vector<Link>& next = children[link.node];
+            for (auto child = next.rbegin(); child != next.rend(); ++child)
+                stack.push_back(*child);
+        }
+    };
+
     // number depth first, the first child of each node first
     std::vector<Pending> pending{follow(0, children[root][0])};
     while (!pending.empty()) {
@@ -297,8 +333,12 @@ Network build_network(const Parts& tree, const std::string& name, const std::str
         network.capacitance.push_back(capacitance[step.node]);
         network.branches.push_back(step.branch);
         const std::vector<Link>& next = children[step.node];
+        for (const Link& link : next)
+            if (!(below[link.node] > 0))
+                hang(number, link);
         for (auto link = next.rbegin(); link != next.rend(); ++link)
-            pending.push_back(follow(number, *link));
+            if (below[link->node] > 0)
+                pending.push_back(follow(number, *link));
     }
 
     std::vector<bool> has_child(network.size());

@@ -11,13 +11,14 @@ namespace icorra::wire {
 inline constexpr int ground_node = -1;
 
 // A resistor ('r') or an inductor ('l') joins two nodes, and a capacitor ('c') runs from a node to
-// ground. Nodes are numbered into the names of Parts.
+// ground. Nodes are numbered into the names of Parts, and line is the element's line in its file.
 struct Part {
     std::string name;
     char kind = 0;
     int from = ground_node;
     int to = ground_node;
     double value = 0;
+    int line = 0;
 };
 
 // The elements of a tree and the step that drives it at the root node. Every value is positive.
@@ -31,8 +32,10 @@ struct Parts {
 
 // The tree of the parts, oriented away from the root and numbered depth first, the first child of
 // each node first, with each node that holds no capacitance folded into the series branch through
-// it, which keeps the elements that it folds. Its leaves are reported. Loops, floating nodes, a load on the root and a bare node that
-// cannot fold throw with source.
+// it, which keeps the elements that it folds. A subtree that holds no capacitance, such as a load
+// pin of a PIN_CAP NONE SPEF, hangs from the node it leaves. Its leaves are reported. Loops,
+// floating nodes, a load on the root and a bare node that cannot fold throw with source and the
+// line of the element into it.
 Network build_network(const Parts& parts, const std::string& name, const std::string& source);
 
 // The elements of a netlist as written, one V source and R, L and C elements with positive values.

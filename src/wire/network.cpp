@@ -13,6 +13,22 @@ int Network::node(const std::string& wanted) const {
     return static_cast<int>(found - nodes.begin());
 }
 
+int Network::locate(const std::string& wanted) const {
+    auto found = std::find(nodes.begin(), nodes.end(), wanted);
+    if (found != nodes.end())
+        return static_cast<int>(found - nodes.begin());
+    for (const Hanging& hung : hanging)
+        if (hung.element.node == wanted)
+            return hung.node;
+    throw std::runtime_error("network " + name + " has no node " + wanted);
+}
+
+std::string Network::reported_name(std::size_t i) const {
+    if (i < reported_names.size() && !reported_names[i].empty())
+        return reported_names[i];
+    return nodes.at(reported.at(i));
+}
+
 double Network::total_capacitance() const {
     double total = 0;
     for (double value : capacitance)
@@ -48,6 +64,9 @@ std::vector<Resistor> Network::resistors() const {
             if (element.kind == 'r')
                 result.push_back({element.name, static_cast<int>(k), element.value,
                                   element.value / branches[k].resistance});
+    for (const Hanging& hung : hanging)
+        if (hung.element.kind == 'r')
+            result.push_back({hung.element.name, -1, hung.element.value, 0});
     return result;
 }
 
@@ -124,6 +143,12 @@ void Network::validate() const {
     for (int node : reported)
         if (node <= 0 || node >= size())
             fail("a reported node is not in the network");
+    if (!reported_names.empty() && reported_names.size() != reported.size())
+        fail("it names " + std::to_string(reported_names.size()) + " of its " + std::to_string(reported.size()) +
+             " reported nodes");
+    for (const Hanging& hung : hanging)
+        if (hung.node <= 0 || hung.node >= size() || !(hung.element.value > 0) || !std::isfinite(hung.element.value))
+            fail("element " + hung.element.name + " hangs from no node of the network or has no positive value");
 }
 
 }

@@ -31,10 +31,20 @@ struct Branch {
     std::vector<Element> elements(const std::string& child) const;
 };
 
+// An element of a subtree that holds no capacitance, from its near node outward, and the node of
+// the network that the subtree hangs from. It carries no current, so each of its nodes has that
+// node's voltage and its resistors take no energy (finding 36).
+struct Hanging {
+    Element element;
+    std::string near;
+    int node = 0;
+};
+
 // A resistor of the network and its part of its branch's resistance. Every element of a branch
 // carries the branch's current, so a resistor takes that part of the branch's energy.
 struct Resistor {
     std::string name;
+    // -1 for a resistor that hangs without current
     int branch = 0;
     double resistance = 0;
     double share = 0;
@@ -46,15 +56,24 @@ struct Network {
     std::vector<std::string> nodes;
     std::vector<double> capacitance;
     std::vector<Branch> branches;
+    std::vector<Hanging> hanging;
     std::vector<int> reported;
+    // a name for each reported node where one hangs from it, or none at all
+    std::vector<std::string> reported_names = {};
 
     int size() const { return static_cast<int>(nodes.size()); }
     int node(const std::string& name) const;
+
+    // the node of that name, or the node that a hanging node of that name takes its voltage from
+    int locate(const std::string& name) const;
+
+    // the name under which the i-th reported node is reported
+    std::string reported_name(std::size_t i) const;
     double total_capacitance() const;
     int reactive_elements() const;
     bool has_inductance() const;
 
-    // every resistor, branch by branch, the driver's first
+    // every resistor, branch by branch, the driver's first, then the hanging ones
     std::vector<Resistor> resistors() const;
 
     // each branch's capacitance beyond its child node

@@ -40,7 +40,8 @@ Coupling grounded_coupling(const SpefNet& net) {
     return coupling;
 }
 
-Parts spef_parts(const SpefNet& net, double driver_ohm, double amplitude, const std::string& source) {
+Parts spef_parts(const SpefNet& net, double driver_ohm, double amplitude, const std::string& source,
+                 const std::map<std::string, double>& receivers) {
     std::string where = "net " + net.name + " of " + source;
     auto fail = [&](const std::string& what) { throw std::runtime_error(where + " " + what); };
     if (!(driver_ohm > 0) || !std::isfinite(driver_ohm))
@@ -104,12 +105,14 @@ Parts spef_parts(const SpefNet& net, double driver_ohm, double amplitude, const 
     for (const SpefElement& resistor : net.resistors) {
         if (!(resistor.value > 0))
             refuse(resistor.line, "resistor " + resistor.id, "must be positive");
-        tree.parts.push_back({"R" + resistor.id, 'r', number(resistor.from), number(resistor.to), resistor.value});
+        tree.parts.push_back(
+            {"R" + resistor.id, 'r', number(resistor.from), number(resistor.to), resistor.value, resistor.line});
     }
     for (const SpefElement& inductor : net.inductors) {
         if (!(inductor.value > 0))
             refuse(inductor.line, "inductor " + inductor.id, "must be positive");
-        tree.parts.push_back({"L" + inductor.id, 'l', number(inductor.from), number(inductor.to), inductor.value});
+        tree.parts.push_back(
+            {"L" + inductor.id, 'l', number(inductor.from), number(inductor.to), inductor.value, inductor.line});
     }
     for (const SpefCapacitor& capacitor : net.capacitors) {
         if (capacitor.value < 0)
@@ -125,28 +128,70 @@ Parts spef_parts(const SpefNet& net, double driver_ohm, double amplitude, const 
                 refuse(capacitor.line, "coupling capacitor " + capacitor.id, "touches no node of the net");
             node = near ? capacitor.node : capacitor.other;
         }
-        tree.parts.push_back({"C" + capacitor.id, 'c', number(node), ground_node, capacitor.value});
+        tree.parts.push_back({"C" + capacitor.id, 'c', number(node), ground_node, capacitor.value, capacitor.line});
+    }
+
+    // the receivers at their pins
+    for (const auto& [pin, capacitance] : receivers) {
+        auto found = std::find_if(loads.begin(), loads.end(), [&](const SpefPin* load) { return load->name == pin; });
+        if (found == loads.end())
+            fail("has no load pin " + pin + " for a receiver's capacitance");
+        if (!(capacitance > 0) || !std::isfinite(capacitance))
+            fail("gives receiver " + pin + " no positive capacitance");
+        tree.parts.push_back({"receiver " + pin, 'c', number(pin), ground_node, capacitance, (*found)->line});
     }
 
     return tree;
 }
 
-Network spef_network(const SpefNet& net, double driver_ohm, double amplitude, const std::string& source) {
+Network spef_network(const SpefNet& net, double driver_ohm, double amplitude, const std::string& source,
+                     const std::map<std::string, double>& receivers) {
     std::string where = "net " + net.name + " of " + source;
     auto fail = [&](const std::string& what) { throw std::runtime_error(where + " " + what); };
-    Network network = build_network(spef_parts(net, driver_ohm, amplitude, source), net.name, source + ": net " + net.name);
+    Network network = build_network(spef_parts(net, driver_ohm, amplitude, source, receivers), net.name,
+                                    source + ": net " + net.name);
 
-    // the load pins are reported
+    // The load pins are reported, a pin without capacitance at the node it hangs from.
     network.reported.clear();
+    bool named = false;
     for (const SpefPin* load : loads_of(net)) {
         auto found = std::find(network.nodes.begin(), network.nodes.end(), load->name);
-        if (found == network.nodes.end())
+        bool hangs = std::any_of(network.hanging.begin(), network.hanging.end(),
+                                 [&](const Hanging& hung) { return hung.element.node == load->name; });
+        if (found == network.nodes.end() && !hangs)
             fail("connects " + load->name + at_line(load->line) +
                  ", which holds no capacitance and folds into a series branch, so it cannot be reported");
-        network.reported.push_back(static_cast<int>(found - network.nodes.begin()));
+        network.reported.push_back(network.locate(load->name));
+        network.reported_names.push_back(hangs ? load->name : std::string());
+        named = named || hangs;
     }
+    if (!named)
+        network.reported_names.clear();
     network.validate();
     return network;
+}
+
+std::map<std::string, double> receiver_capacitance(const SpefNet& net, char delimiter, const PinCapacitance& capacitance) {
+    std::map<std::string, double> receivers;
+    for (const SpefPin* load : loads_of(net)) {
+        if (load->port || load->cell.empty())
+            continue;
+        auto split = load->name.rfind(delimiter);
+        if (split == std::string::npos || split + 1 == load->name.size())
+            throw std::runtime_error("net " + net.name + ": load pin " + load->name + at_line(load->line) +
+                                     " names no pin after " + std::string(1, delimiter));
+        receivers[load->name] = capacitance(load->cell, load->name.substr(split + 1));
+    }
+    return receivers;
+}
+
+int loads_without_capacitance(const SpefNet& net) {
+    int count = 0;
+    for (const SpefPin* load : loads_of(net))
+        count += std::none_of(net.capacitors.begin(), net.capacitors.end(), [&](const SpefCapacitor& capacitor) {
+            return capacitor.value > 0 && (capacitor.node == load->name || capacitor.other == load->name);
+        });
+    return count;
 }
 
 Spef network_spef(const Network& network, const std::string& design, const std::string& driver_pin,
@@ -171,8 +216,14 @@ Spef network_spef(const Network& network, const std::string& design, const std::
     std::vector<std::string> names(network.size());
     if (!pin_inside)
         names[1] = driver_pin;
+    std::map<std::string, std::string> hanging_pins;
     for (std::size_t i = 0; i < load_pins.size(); ++i) {
         int node = network.reported[i];
+        if (i < network.reported_names.size() && !network.reported_names[i].empty()) {
+            if (!hanging_pins.emplace(network.reported_names[i], load_pins[i]).second)
+                throw std::runtime_error(where + " reports node " + network.reported_names[i] + " twice");
+            continue;
+        }
         if (node == 1 && !pin_inside)
             throw std::runtime_error(where + " reports node 1, where the driver pin " + driver_pin + " stands");
         if (!names[node].empty())
@@ -192,22 +243,35 @@ Spef network_spef(const Network& network, const std::string& design, const std::
     for (std::size_t k = 0; k < elements.size(); ++k)
         for (std::size_t j = k == 0 ? 1 : 0; j + 1 < elements[k].size(); ++j)
             own = own && internal(elements[k][j].node);
+    for (const Hanging& hung : network.hanging)
+        own = own && (hanging_pins.count(hung.element.node) || internal(hung.element.node));
     for (int node = 1; node < network.size(); ++node)
         if (names[node].empty())
             names[node] = own ? network.nodes[node] : prefix + std::to_string(node);
     std::set<std::string> used(names.begin() + 1, names.end());
     if (pin_inside)
         used.insert(driver_pin);
-    if (used.size() != names.size() - 1 + pin_inside)
+    for (const auto& [node, pin_name] : hanging_pins)
+        used.insert(pin_name);
+    if (used.size() != names.size() - 1 + pin_inside + hanging_pins.size())
         throw std::runtime_error(where + ": its pins and nodes need distinct names, such as u1:Y and u2:A");
     int spare = network.size();
-    auto inner_node = [&](const Element& element) {
+    auto inner_node = [&](const std::string& node) {
         if (own)
-            return element.node;
+            return node;
         while (used.count(prefix + std::to_string(spare)))
             ++spare;
         used.insert(prefix + std::to_string(spare));
         return prefix + std::to_string(spare);
+    };
+
+    // a hanging node is written as its pin, by its own name, or by a new one, once
+    std::map<std::string, std::string> hanging_names = hanging_pins;
+    auto hanging_node = [&](const std::string& node) {
+        auto found = hanging_names.find(node);
+        if (found == hanging_names.end())
+            found = hanging_names.emplace(node, inner_node(node)).first;
+        return found->second;
     };
 
     SpefNet net;
@@ -233,11 +297,16 @@ Spef network_spef(const Network& network, const std::string& design, const std::
         std::string near = k == 0 ? driver_pin : names[network.branches[k].parent];
         for (std::size_t j = k == 0 ? 1 : 0; j < elements[k].size(); ++j) {
             const Element& element = elements[k][j];
-            std::string far = j + 1 < elements[k].size() ? inner_node(element) : names[k + 1];
+            std::string far = j + 1 < elements[k].size() ? inner_node(element.node) : names[k + 1];
             auto& list = element.kind == 'r' ? net.resistors : net.inductors;
             list.push_back({std::to_string(list.size() + 1), near, far, element.value, 0});
             near = far;
         }
+    }
+    for (const Hanging& hung : network.hanging) {
+        std::string near = hung.near == network.nodes[hung.node] ? names[hung.node] : hanging_node(hung.near);
+        auto& list = hung.element.kind == 'r' ? net.resistors : net.inductors;
+        list.push_back({std::to_string(list.size() + 1), near, hanging_node(hung.element.node), hung.element.value, 0});
     }
 
     Spef spef;

@@ -4,6 +4,8 @@
 #include "wire/netlist.hpp"
 #include "wire/network.hpp"
 
+#include <functional>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -14,10 +16,25 @@ namespace icorra::wire {
 // which keeps its own capacitance. The other pins of *CONN are the loads and are reported in
 // their order. Each coupling capacitor is grounded at its node on the net. source names the file
 // in every error.
-Network spef_network(const SpefNet& net, double driver_ohm, double amplitude, const std::string& source);
+// Receivers maps a load pin to the pin capacitance of its receiver, which is placed at the pin.
+Network spef_network(const SpefNet& net, double driver_ohm, double amplitude, const std::string& source,
+                     const std::map<std::string, double>& receivers = {});
 
-// the net's elements as the file gives them, behind a resistor named driver from the source node
-Parts spef_parts(const SpefNet& net, double driver_ohm, double amplitude, const std::string& source);
+// the net's elements as the file gives them, behind a resistor named driver from the source node,
+// with each receiver's capacitance at its pin
+Parts spef_parts(const SpefNet& net, double driver_ohm, double amplitude, const std::string& source,
+                 const std::map<std::string, double>& receivers = {});
+
+// A receiver's pin capacitance in farads, from a library by cell and pin, throwing with what the
+// library lacks.
+using PinCapacitance = std::function<double(const std::string& cell, const std::string& pin)>;
+
+// Each load pin of an instance whose cell *D names, by its name, with the capacitance of its pin,
+// the part of its name after the last delimiter. Ports and pins without a cell are left out.
+std::map<std::string, double> receiver_capacitance(const SpefNet& net, char delimiter, const PinCapacitance& capacitance);
+
+// the load pins that hold no capacitance in the file, grounded or coupling
+int loads_without_capacitance(const SpefNet& net);
 
 // the coupling capacitors that spef_network grounds, and their sum in farads
 struct Coupling {
@@ -33,7 +50,8 @@ Coupling grounded_coupling(const SpefNet& net);
 // delimiter, such as u1:Y, is an instance pin, and one without it a port of the design. The other
 // nodes keep their names when each reads NET:NUMBER, as in a net read from SPEF, and are otherwise
 // named NET:NUMBER after their own number. A branch with inductance and no elements of its own
-// passes through a node of its own between its resistor and its inductor. spef_network of the net
+// passes through a node of its own between its resistor and its inductor. The elements that hang
+// without capacitance are written too, with a reported pin among them under its own name. spef_network of the net
 // with the same driver resistance gives the network back.
 Spef network_spef(const Network& network, const std::string& design, const std::string& driver_pin,
                   const std::vector<std::string>& load_pins);

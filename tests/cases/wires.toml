@@ -182,6 +182,48 @@ driver_ohm = 100
 name = "rlc_lightly_damped"
 netlist = "tests/fixtures/wire_review/rlc_lightly_damped.sp"
 
+# Four nets of the flow's gcd on sky130hd, from the trimmed SPEF of OpenRCX in tests/fixtures/flow_gcd/,
+# whose load pins hold no capacitance (PIN_CAP NONE): the clock net, the largest net and two whose
+# receivers are cells of the written tt_025C_1v80 library, which also run with those receivers' pin
+# capacitance (finding 36)
+[[net]]
+name = "gcd_clknet_0_clk_300"
+spef = "tests/fixtures/flow_gcd/gcd_trimmed.spef"
+net = "clknet_0_clk"
+driver_ohm = 300
+
+[[net]]
+name = "gcd_net197_1k"
+spef = "tests/fixtures/flow_gcd/gcd_trimmed.spef"
+net = "net197"
+driver_ohm = 1000
+
+[[net]]
+name = "gcd_net160_1k"
+spef = "tests/fixtures/flow_gcd/gcd_trimmed.spef"
+net = "net160"
+driver_ohm = 1000
+
+[[net]]
+name = "gcd_119_063_1k"
+spef = "tests/fixtures/flow_gcd/gcd_trimmed.spef"
+net = "_119_/_063_"
+driver_ohm = 1000
+
+[[net]]
+name = "gcd_net160_1k_receivers"
+spef = "tests/fixtures/flow_gcd/gcd_trimmed.spef"
+net = "net160"
+driver_ohm = 1000
+liberty = "lib/tt_025C_1v80-plain/sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+[[net]]
+name = "gcd_119_063_1k_receivers"
+spef = "tests/fixtures/flow_gcd/gcd_trimmed.spef"
+net = "_119_/_063_"
+driver_ohm = 1000
+liberty = "lib/tt_025C_1v80-plain/sky130_fd_sc_hd__tt_025C_1v80.lib"
+
 # generated RC and RLC trees, every leaf and resistor judged against one ngspice run of each; the RLC
 # trees whose converged leaves missed the bound are left out and listed in signoff/pending
 

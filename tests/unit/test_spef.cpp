@@ -2,6 +2,7 @@
 #include "format/techlef.hpp"
 #include "kit/kit.hpp"
 #include "wire/ladder.hpp"
+#include "wire/cell_share.hpp"
 #include "wire/energy.hpp"
 #include "wire/reduce.hpp"
 #include "wire/spef_net.hpp"
@@ -10,7 +11,10 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <cmath>
+#include <fstream>
+#include <sstream>
 #include <limits>
 #include <map>
 
@@ -439,4 +443,123 @@ TEST_CASE("a driver pin without capacitance keeps the driver's resistor apart fr
     REQUIRE(read_back.nodes.size() == reduction.nodes.size());
     for (std::size_t i = 0; i < reduction.nodes.size(); ++i)
         REQUIRE(read_back.nodes[i].delay == Approx(reduction.nodes[i].delay).epsilon(1e-12));
+}
+
+TEST_CASE("a load pin without capacitance takes its parent's delay and its resistor no energy", "[spef]") {
+    // the pin u2:A hangs from chain:1 through 50 ohm, with no capacitance of its own (PIN_CAP NONE)
+    Spef spef = parsed("*D_NET chain 12\n*CONN\n*I u1:Y O\n*I u2:A I\n*I u3:A I\n"
+                       "*CAP\n1 chain:1 10\n2 u3:A 2\n"
+                       "*RES\n1 u1:Y chain:1 100\n2 chain:1 u2:A 50\n3 chain:1 u3:A 20\n*END\n");
+    wire::Network network = wire::spef_network(spef.net("chain"), 500, 1.8, "inline.spef");
+    REQUIRE(network.reported.size() == 2);
+    REQUIRE(network.reported_name(0) == "u2:A");
+    REQUIRE(network.nodes[network.reported[0]] == "chain:1");
+    REQUIRE(network.reported_name(1) == "u3:A");
+    wire::Reduction reduction = wire::reduce(network);
+    REQUIRE(reduction.converged());
+
+    // the same net without the pin's resistor, reported at chain:1
+    Spef bare = parsed("*D_NET chain 12\n*CONN\n*I u1:Y O\n*I u3:A I\n*I chain:1 I\n"
+                       "*CAP\n1 chain:1 10\n2 u3:A 2\n*RES\n1 u1:Y chain:1 100\n3 chain:1 u3:A 20\n*END\n");
+    wire::Network parent = wire::spef_network(bare.net("chain"), 500, 1.8, "inline.spef");
+    wire::Reduction expected = wire::reduce(parent);
+    REQUIRE(parent.nodes[parent.reported[1]] == "chain:1");
+    REQUIRE(reduction.nodes[0].delay == Approx(expected.nodes[1].delay).epsilon(1e-12));
+    REQUIRE(reduction.nodes[1].delay == Approx(expected.nodes[0].delay).epsilon(1e-12));
+
+    auto resistors = network.resistors();
+    auto energies = wire::resistor_energies(network, reduction.energies);
+    REQUIRE(resistors.back().name == "R2");
+    REQUIRE(energies.back() == 0);
+
+    // written with the hanging pin and read back to the same delays
+    Spef written = wire::network_spef(network, "inline", "u1:Y", {"u2:A", "u3:A"});
+    REQUIRE(written.nets[0].resistors.size() == 3);
+    wire::Network again = wire::spef_network(parse_spef(write_spef(written), "again.spef").net("chain"), 500, 1.8, "again.spef");
+    REQUIRE(again.hanging.size() == 1);
+    REQUIRE(again.reported_name(0) == "u2:A");
+    wire::Reduction read_back = wire::reduce(again);
+    REQUIRE(read_back.nodes[0].delay == Approx(reduction.nodes[0].delay).epsilon(1e-12));
+}
+
+TEST_CASE("a bare node of a SPEF net with two branches is refused naming the net and the line", "[spef]") {
+    Spef spef = parsed("*D_NET fork 2\n*CONN\n*I u1:Y O\n*I u2:A I\n*I u3:A I\n"
+                       "*CAP\n1 u2:A 1\n2 u3:A 1\n"
+                       "*RES\n1 u1:Y fork:1 10\n2 fork:1 u2:A 10\n3 fork:1 u3:A 10\n*END\n");
+    REQUIRE_THROWS_WITH(wire::spef_network(spef.net("fork"), 500, 1.8, "inline.spef"),
+                        ContainsSubstring("inline.spef: net fork: line 24: node fork:1 has no capacitance and leads to 2 branches"));
+}
+
+namespace {
+
+const std::string gcd = "tests/fixtures/flow_gcd/gcd_trimmed.spef";
+const std::string written_library = "lib/tt_025C_1v80-plain/sky130_fd_sc_hd__tt_025C_1v80.lib";
+
+// a pin's capacitance as the library's text gives it, in pF, read apart from the Liberty reader
+double library_capacitance(const std::string& cell, const std::string& pin) {
+    std::ifstream file(written_library);
+    std::stringstream text;
+    text << file.rdbuf();
+    std::string body = text.str();
+    auto at = body.find("cell (\"" + cell + "\")");
+    REQUIRE(at != std::string::npos);
+    at = body.find("pin (\"" + pin + "\")", at);
+    REQUIRE(at != std::string::npos);
+    at = body.find("capacitance :", at);
+    REQUIRE(at != std::string::npos);
+    return std::stod(body.substr(at + 13, 20));
+}
+
+}
+
+TEST_CASE("every net of the flow's trimmed gcd SPEF is read", "[spef]") {
+    Spef spef = read_spef(gcd);
+    REQUIRE(spef.nets.size() == 30);
+    REQUIRE(std::find(spef.design_flow.begin(), spef.design_flow.end(), "PIN_CAP NONE") != spef.design_flow.end());
+    int hanging = 0;
+    int without = 0;
+    for (const SpefNet& net : spef.nets) {
+        INFO(net.name);
+        wire::Network network = wire::spef_network(net, 1000, 1.8, gcd);
+        REQUIRE(network.reported.size() + 1 == net.pins.size());
+        hanging += !network.hanging.empty();
+        without += wire::loads_without_capacitance(net);
+    }
+    REQUIRE(hanging == 18);
+    REQUIRE(without >= hanging);
+}
+
+TEST_CASE("the receivers of a SPEF net take their pin capacitance from a written library", "[spef]") {
+    Spef spef = read_spef(gcd);
+    const SpefNet& net = spef.net("net160");
+    wire::ShareLibrary library = wire::read_share_library(written_library);
+    auto capacitance = [&](const std::string& cell, const std::string& pin) { return wire::load_capacitance(library, cell, pin); };
+    auto receivers = wire::receiver_capacitance(net, spef.delimiter, capacitance);
+    REQUIRE(receivers.size() == 4);
+    double expected = library_capacitance("sky130_fd_sc_hd__mux2i_1", "S") * 1e-12;
+    REQUIRE(expected > 1e-15);
+    for (const auto& [pin, value] : receivers) {
+        REQUIRE(pin.substr(pin.size() - 2) == ":S");
+        REQUIRE(value == Approx(expected).epsilon(1e-9));
+    }
+
+    // the delay against the file's net with that capacitance placed at one pin by hand
+    std::string pin = receivers.begin()->first;
+    wire::Network with = wire::spef_network(net, 1000, 1.8, gcd, {{pin, expected}});
+    wire::Parts parts = wire::spef_parts(net, 1000, 1.8, gcd);
+    int node = static_cast<int>(std::find(parts.nodes.begin(), parts.nodes.end(), pin) - parts.nodes.begin());
+    parts.parts.push_back({"by hand", 'c', node, wire::ground_node, expected, 0});
+    wire::Network hand = wire::build_network(parts, "net160", gcd);
+    hand.reported = with.reported;
+    hand.reported_names = with.reported_names;
+    wire::Reduction first = wire::reduce(with);
+    wire::Reduction second = wire::reduce(hand);
+    for (std::size_t i = 0; i < first.nodes.size(); ++i)
+        REQUIRE(first.nodes[i].delay == Approx(second.nodes[i].delay).epsilon(1e-12));
+    wire::Reduction without = wire::reduce(wire::spef_network(net, 1000, 1.8, gcd));
+    REQUIRE(first.nodes.front().delay > without.nodes.front().delay);
+
+    // a cell that the library lacks is named
+    REQUIRE_THROWS_WITH(wire::receiver_capacitance(spef.net("clknet_0_clk"), spef.delimiter, capacitance),
+                        ContainsSubstring("has no cell sky130_fd_sc_hd__clkbuf_"));
 }

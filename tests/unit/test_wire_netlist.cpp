@@ -90,8 +90,41 @@ TEST_CASE("a bare node with two children is refused by name", "[netlist]") {
                                "R3 fork b 10\n"
                                "C1 a 0 1f\n"
                                "C2 b 0 1f\n"),
-                        ContainsSubstring("node fork has no capacitance") && ContainsSubstring("inline.sp"));
-    REQUIRE_THROWS_WITH(parsed("V1 in 0 1\nR1 in a 10\nC1 a 0 1f\nR2 a stub 10\n"), ContainsSubstring("node stub"));
+                        ContainsSubstring("inline.sp: line 3: node fork has no capacitance and leads to 2 branches"));
+
+    // a stub without capacitance still leaves fork with two branches that hold some
+    REQUIRE_THROWS_WITH(parsed("V1 in 0 1\nR1 in fork 10\nR2 fork a 10\nR3 fork b 10\nR4 fork stub 10\n"
+                               "C1 a 0 1f\nC2 b 0 1f\n"),
+                        ContainsSubstring("line 3: node fork has no capacitance and leads to 2 branches"));
+
+    // a subtree without capacitance cannot hang inside a series branch, whose inner nodes have no voltage of their own
+    REQUIRE_THROWS_WITH(parsed("V1 in 0 1\nR1 in a 10\nC1 a 0 1f\nR2 a inner 10\nR3 inner b 10\nC2 b 0 1f\nR4 inner pin 5\n"),
+                        ContainsSubstring("line 5: node inner has no capacitance and lies inside a series branch"));
+}
+
+TEST_CASE("a leaf without capacitance, and a chain of them, hang from the node they leave", "[netlist]") {
+    Network network = parsed("V1 in 0 1\nR1 in a 10\nC1 a 0 1f\nR2 a stub 10\nR3 a x 5\nL3 x y 1n\nR4 y pin 7\n");
+    REQUIRE(network.nodes == std::vector<std::string>{"in", "a"});
+    REQUIRE(network.reported == std::vector<int>{1});
+    REQUIRE(network.hanging.size() == 4);
+    for (const Hanging& hung : network.hanging)
+        REQUIRE(hung.node == 1);
+    REQUIRE(network.hanging[0].element.name == "R2");
+    REQUIRE(network.hanging[0].near == "a");
+    REQUIRE(network.hanging[3].element.node == "pin");
+    REQUIRE(network.hanging[3].near == "y");
+    REQUIRE(network.locate("pin") == 1);
+    REQUIRE(network.locate("stub") == 1);
+    REQUIRE_THROWS_WITH(network.locate("absent"), ContainsSubstring("has no node absent"));
+
+    // the hanging resistors come after the branches' and take no energy
+    auto resistors = network.resistors();
+    REQUIRE(resistors.size() == 4);
+    REQUIRE(resistors[1].name == "R2");
+    REQUIRE(resistors[1].branch == -1);
+    REQUIRE(resistors[1].share == 0);
+
+    REQUIRE_THROWS_WITH(parsed("V1 in 0 1\nR1 in a 10\n"), ContainsSubstring("no node of the tree holds capacitance"));
 }
 
 TEST_CASE("nodes are numbered depth first from the source", "[netlist]") {

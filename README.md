@@ -59,7 +59,7 @@ Each writes `build/lib/CORNER-NETLIST/sky130_fd_sc_hd__CORNER.lib`, and `make si
 | `icorra contrast FIRST SECOND [--out FILE]` | the entries of SECOND's default timing groups against FIRST's at shared grid points, median and largest difference per cell kind, delay or transition and output edge, and both libraries' input pin capacitances; a cell, pin or arc that one library lacks is named. `make contrast CORNER=C` sets the extracted library of a corner against the plain one and gates nothing |
 | `icorra compare BEFORE AFTER [--cell CELL]` | the shift of every timing table entry at shared grid points, each timing group matched by related pin, sense and `when` |
 | `icorra figures REPORT [REFERENCE]` | per cell kit median and worst arc error from a `signoff` run, then the worst item of each conditional timing group; without signoff's reference CSV, as for a corner that the kit does not ship, the worst arc error alone |
-| `icorra wire --layer L --length UM --driver OHM [--load FF]` | the ladder's segments, the driver's poles and residues, each resistor's energy, the driver's and the wire's energy against the lumped estimate, and the far node's own order *q*, 50% delay and Elmore's; `--netlist FILE` reads a network of R, L, C and one step source instead, reported at its slowest leaf, at each `--node`, or at every leaf with `--node leaves`; `--spef FILE --net NAME` reads a SPEF net, which needs `--driver OHM` or a driver cell of a written library (`--liberty`, `--driver-cell`, `--driver-pin`, `--driver-edge`, `--driver-slew`). `--deck FILE` and `--energy-deck FILE` also write its ngspice reference decks and `--spef-out FILE` its SPEF. The options of a layer wire are refused with a netlist or SPEF net, and a value that is not positive is refused. Nodes and energies that do not converge by *q* = 20, and a segmentation that does not settle, are named on standard error and make the command exit 1 |
+| `icorra wire --layer L --length UM --driver OHM [--load FF]` | the ladder's segments, the driver's poles and residues, each resistor's energy, the driver's and the wire's energy against the lumped estimate, and the far node's own order *q*, 50% delay and Elmore's; `--netlist FILE` reads a network of R, L, C and one step source instead, reported at its slowest leaf, at each `--node`, or at every leaf with `--node leaves`; `--spef FILE --net NAME` reads a SPEF net, which needs `--driver OHM` or a driver cell of a written library (`--liberty`, `--driver-cell`, `--driver-pin`, `--driver-edge`, `--driver-slew`); with `--liberty` its receivers take their pin capacitance from that library, which a `PIN_CAP NONE` file such as the flow's leaves out, and a load pin without capacitance takes the delay of the node it hangs from. `--deck FILE` and `--energy-deck FILE` also write its ngspice reference decks and `--spef-out FILE` its SPEF. The options of a layer wire are refused with a netlist or SPEF net, and a value that is not positive is refused. Nodes and energies that do not converge by *q* = 20, and a segmentation that does not settle, are named on standard error and make the command exit 1 |
 | `icorra wire bench` | `delay_error_pct`, `energy_error_pct` and `split_error_pct` of each converged node and net of `tests/cases/wires.toml` against ngspice at the RC corner of `SIGNOFF_RES` and `SIGNOFF_CAP`, the generated trees of `tests/cases/trees/` at the typical corner only, and `unconverged_count`, with each model in `build/wire/CORNER/models.txt`; `make wire-bench` runs it at rc_typical and `make wires` runs `signoff` on it |
 | `icorra wire fig3` | `rc_balance_error_pct` and `rlc_balance_error_pct` of the RC and RLC trees of Fig. 3, each from icorra at its reported *q* and from ngspice, after checking both netlists against `tests/cases/fig3_elements.toml`; each resistor's energy at *q* = 2, 6, 9 and the reported *q* beside ngspice's in `build/wire/fig3/energies.txt` |
 | `icorra wire share --corner C --netlist K --liberty FILE --driver-cell CELL --driver-pin PIN --driver-slew PS --layer L --length UM --load-cell CELL --load-pin PIN` | the wire's share of the energy, E_wire / (½·ΣC·VDD²), for each cell, layer, length and output edge, from the model behind the Liberty resistance, from ngspice behind that resistance on the finely divided line, and from ngspice behind the cell's own netlist; `make table3` runs it for inv_1 and buf_8 on met1 and met3 (`doc/results/table3.rst`) |
