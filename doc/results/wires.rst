@@ -259,6 +259,67 @@ With both nets and energy decks that run past 2L / R, the bench took 50.4 s at r
 cores with an empty cache (``taskset -c 2,3 icorra wire bench -j 2`` at commit e84e93d, beside a
 CI run on the other two cores), against 46.0 s at commit d237c68.
 
+Nets of the flow's gcd
+----------------------
+
+The SPEF that the flow wrote for its gcd on sky130hd through OpenRCX holds 504 nets with ``PIN_CAP
+NONE``. ``icorra wire --spef`` at commit a220562 behind 1 kΩ reads all 504, and 114 of them report a
+load pin that hangs without capacitance from the node before it; at commit 8764cb8 it refused those
+114. Four nets of the trimmed copy in ``tests/fixtures/flow_gcd/`` are in the wire bench, two of
+them also with their receivers' pin capacitance from the written tt_025C_1v80 library, whose cells
+the other two nets' receivers are not. The figures come from ``icorra wire bench`` at commit
+a220562 at rc_typical, each net against its own file's elements in ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - driver
+     - load pins
+     - receivers
+     - worst delay error
+     - worst resistor energy error
+   * - clknet_0_clk
+     - 300 Ω
+     - 4
+     - left out
+     - 0.019% (2.489 ps against 2.497 ps)
+     - 0.0002%, the driver
+   * - net197
+     - 1 kΩ
+     - 16
+     - left out
+     - 0.47% (36.819 ps against 36.631 ps)
+     - 0.0041%, the driver
+   * - net160
+     - 1 kΩ
+     - 4
+     - left out
+     - 0.21% (10.250 ps against 10.333 ps)
+     - 0.0015%, the driver
+   * - net160
+     - 1 kΩ
+     - 4
+     - 4 mux2i_1 S, 16.15 fF
+     - 0.43% (22.562 ps against 22.735 ps)
+     - 0.0032%, the driver
+   * - _119_/_063_
+     - 1 kΩ
+     - 2
+     - left out
+     - 0.036% (3.253 ps against 3.238 ps)
+     - 0.0002%, R3
+   * - _119_/_063_
+     - 1 kΩ
+     - 2
+     - nand2_1 B and xnor2_1 B
+     - 0.050% (7.187 ps against 7.207 ps)
+     - 0.0003%, R3
+
+The errors are taken over the 40 ps and 0.4 pJ floors, so the worst delay is 0.19 ps off. Every
+resistor that hangs without capacitance takes no energy in the model and none in ngspice. The
+receivers more than double the delay of both nets that take them.
+
 The wire's share and the lumped estimate
 ----------------------------------------
 
