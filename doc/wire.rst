@@ -275,7 +275,8 @@ integrated, tests the reduction alone. The finely divided line, which has the mo
 100 π sections each, gives the far node's delay and the wire's energy, so those errors cover the
 segmentation and the reduction together. A SPEF net or a netlist is its own reference for all three,
 and its deck is built from the file's elements as read, each capacitor and resistor on its own
-behind the driver's resistor, not from the folded network that the model is fitted on. The bench
+behind the driver's resistor, with the receivers' capacitance where the net takes it, not from the
+folded network that the model is fitted on. The bench
 matches each resistor of the file to the model's resistor of the same name; a resistor that the
 model lacks counts as no energy from the model, and a model resistor that the file lacks is judged
 against none. A fault that folds a resistor into the driver again therefore fails on values
