@@ -25,7 +25,10 @@ CONFIGURATION_tt_025C_1v80-plain := hd_tt_plain
 CONFIGURATION_tt_025C_1v80-extracted := hd_tt_extracted
 CONFIGURATION_tt_085C_1v60-plain := hd_new
 CONFIGURATION_tt_085C_1v60-extracted := hd_new_extracted
-CONFIGURATION = $(or $(CONFIGURATION_$(LIBRARY)),$(error no sign-off configuration judges $(LIBRARY)))
+# A library that no committed configuration judges gets one written under build/signoff, with no
+# locked limits of its own.
+CONFIGURATION = $(or $(CONFIGURATION_$(LIBRARY)),$(LIBRARY))
+CONFIGURATION_FILE = $(if $(CONFIGURATION_$(LIBRARY)),signoff/$(CONFIGURATION).toml,$(BUILD)/signoff/$(LIBRARY).toml)
 
 # the libraries that lib/ holds, each judged by its configuration in CI
 SAMPLES := tt_025C_1v80-plain tt_025C_1v80-extracted tt_085C_1v60-plain tt_085C_1v60-extracted
@@ -77,7 +80,8 @@ faults: lib
 	tests/faults/nand2_long_series_nmos.sh
 
 signoff: lib
-	signoff run signoff/$(CONFIGURATION).toml
+	$(if $(CONFIGURATION_$(LIBRARY)),,$(ICORRA) signoff-config --corner $(CORNER) --netlist $(NETLIST) --out $(CONFIGURATION_FILE))
+	signoff run $(CONFIGURATION_FILE)
 
 histogram: signoff
 	$(ICORRA) histogram $(BUILD)/signoff/$(CONFIGURATION)/report.json --out $(BUILD)/histogram/$(CONFIGURATION)

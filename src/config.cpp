@@ -2,17 +2,39 @@
 
 #include <toml++/toml.hpp>
 
+#include <cstdio>
 #include <set>
 #include <stdexcept>
 
 namespace icorra {
 
-const LibraryEntry& Config::library(const std::string& corner, const std::string& netlist) const {
+LibraryEntry Config::library(const std::string& corner, const std::string& netlist) const {
+    if (netlist != "plain" && netlist != "extracted")
+        throw std::runtime_error("netlist is plain or extracted, not " + netlist);
     for (const auto& entry : libraries)
         if (entry.corner == corner && entry.netlist == netlist)
             return entry;
-    throw std::runtime_error("the configuration lists no library for corner " + corner + " with " + netlist +
-                             " netlists");
+    if (cells.empty())
+        throw std::runtime_error("the configuration lists no library for corner " + corner + " with " + netlist +
+                                 " netlists, and no default cells");
+    return {corner, netlist, cells};
+}
+
+std::string signoff_configuration(const Corner& corner, const LibraryEntry& entry, const std::filesystem::path& library) {
+    auto quoted = [](const std::string& text) { return "\"" + text + "\""; };
+    std::string cells;
+    for (const auto& cell : entry.cells)
+        cells += (cells.empty() ? "" : ", ") + quoted(cell);
+    char figures[120];
+    std::snprintf(figures, sizeof figures, "vdd = %g\ntemp = %g\n", corner.vdd, corner.temp);
+    std::string text = "# Written by icorra signoff-config for " + entry.folder() +
+                       ", which no committed configuration judges.\n# It names no limits of its own.\n"
+                       "kind = \"models\"\nkit = \"sky130hd\"\n\n[[corner]]\nname = " + quoted(corner.name) +
+                       "\nprocess = " + quoted(corner.process) + "\n" + figures + "lib = [" + quoted(library.string()) +
+                       "]\n\n[library]\ncells = [" + cells + "]\n";
+    if (entry.netlist == "extracted")
+        text += "parasitics = \"c\"\n";
+    return text;
 }
 
 Config read_config(const std::filesystem::path& path) {
@@ -26,7 +48,7 @@ Config read_config(const std::filesystem::path& path) {
     }
     std::string where = path.string() + ": ";
     for (const auto& [key, value] : root)
-        if (key != "grid" && key != "library")
+        if (key != "grid" && key != "library" && key != "cells")
             throw std::runtime_error(where + "unknown key " + std::string(key.str()));
 
     Config config;
@@ -60,6 +82,23 @@ Config read_config(const std::filesystem::path& path) {
         real("arc_error_pct", config.settings.arc_share, 0.01);
         real("arc_error_ps", config.settings.arc_floor, 1e-12);
     }
+    auto names = [&](const toml::array& list, const std::string& what) {
+        std::vector<std::string> result;
+        for (const auto& cell : list) {
+            auto name = cell.value<std::string>();
+            if (!name)
+                throw std::runtime_error(where + what + " are names");
+            result.push_back(*name);
+        }
+        return result;
+    };
+    if (root.contains("cells")) {
+        const auto* cells = root["cells"].as_array();
+        if (!cells || cells->empty())
+            throw std::runtime_error(where + "cells is a list of the default cells");
+        config.cells = names(*cells, "cells");
+    }
+
     const auto* libraries = root["library"].as_array();
     if (!libraries)
         throw std::runtime_error(where + "no [[library]]");
@@ -77,12 +116,7 @@ Config read_config(const std::filesystem::path& path) {
             throw std::runtime_error(where + "netlist is plain or extracted, not " + *netlist);
         entry.corner = *corner;
         entry.netlist = *netlist;
-        for (const auto& cell : *cells) {
-            auto name = cell.value<std::string>();
-            if (!name)
-                throw std::runtime_error(where + "cells are names");
-            entry.cells.push_back(*name);
-        }
+        entry.cells = names(*cells, "cells");
         for (const auto& other : config.libraries)
             if (other.folder() == entry.folder())
                 throw std::runtime_error(where + "library " + entry.folder() + " is listed twice");

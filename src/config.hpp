@@ -1,6 +1,7 @@
 #pragma once
 
 #include "cell/characterise.hpp"
+#include "kit/corner.hpp"
 
 #include <filesystem>
 #include <string>
@@ -15,12 +16,19 @@ struct LibraryEntry {
     std::string folder() const { return corner + "-" + netlist; }
 };
 
+// A corner and kind that no [[library]] entry lists takes the default cells.
 struct Config {
     Settings settings;
+    std::vector<std::string> cells;
     std::vector<LibraryEntry> libraries;
-    const LibraryEntry& library(const std::string& corner, const std::string& netlist) const;
+    LibraryEntry library(const std::string& corner, const std::string& netlist) const;
 };
 
 Config read_config(const std::filesystem::path& path);
+
+// A sign-off configuration of kind models on sky130hd for a library that no committed configuration
+// judges: the corner's figures, the entry's cells, parasitics = "c" for extracted netlists and the
+// written library. It names no limits of its own.
+std::string signoff_configuration(const Corner& corner, const LibraryEntry& entry, const std::filesystem::path& library);
 
 }

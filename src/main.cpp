@@ -44,7 +44,8 @@ using namespace icorra;
 namespace {
 
 struct CharOptions {
-    std::string corner, netlist = "plain", config = "config/sky130_fd_sc_hd.toml", build = "build";
+    std::string corner, process, netlist = "plain", config = "config/sky130_fd_sc_hd.toml", build = "build";
+    double vdd = 0, temp = 0;
     std::string decks = "decks", scripts = "tcl", header, out, keep_decks;
     std::vector<std::string> cells;
     int jobs = 0;
@@ -55,6 +56,13 @@ std::string usage_line(const std::string& cell, const Usage& usage, double secon
     std::snprintf(text, sizeof text, "%-28s %6d %10d %7d %9.1f %10.1f %9.1f", cell.c_str(), usage.processes, usage.transients,
                   usage.cached, usage.cpu_seconds, usage.max_rss_kb / 1024.0, seconds);
     return text;
+}
+
+// A line on standard error as each cell finishes, so that a run of minutes is never silent.
+void progress_line(const char* command, const std::string& cell, int transients, double cpu_seconds, size_t done,
+                   size_t all, bool failed) {
+    std::fprintf(stderr, "icorra %s: %s, %d transients, %.1f s CPU, %zu of %zu cells%s\n", command, cell.c_str(),
+                 transients, cpu_seconds, done, all, failed ? ", failed" : "");
 }
 
 std::string cell_report(const CellResult& cell) {
@@ -79,6 +87,16 @@ std::string cell_report(const CellResult& cell) {
     return text;
 }
 
+// the corner of --corner, or of --process, --vdd and --temp, checked against the kit
+Corner requested_corner(const CharOptions& options, const Kit& kit, const std::vector<ShippedCorner>& shipped) {
+    bool figures = !options.process.empty();
+    if (figures == !options.corner.empty())
+        throw std::runtime_error("give --corner, or --process with --vdd and --temp");
+    Corner corner = figures ? make_corner(options.process, options.vdd, options.temp) : resolve_corner(options.corner, shipped);
+    check_corner(kit, shipped, corner);
+    return corner;
+}
+
 // the corner, the library of that corner and kind, and the kit's views of its nearest shipped corner
 struct Setup {
     Config config;
@@ -94,7 +112,7 @@ struct Setup {
 Setup open_setup(const CharOptions& options) {
     Setup setup{read_config(options.config), Kit::open(), {}, {}, {}, {}, {}, {}};
     auto shipped = shipped_corners(setup.kit);
-    setup.corner = resolve_corner(options.corner, shipped);
+    setup.corner = requested_corner(options, setup.kit, shipped);
     setup.nearest = nearest_shipped(shipped, setup.corner);
     setup.header_file = options.header.empty() ? setup.nearest.file : fs::path(options.header);
     setup.header = read_header_file(setup.header_file);
@@ -182,8 +200,8 @@ int run_char(const CharOptions& options) {
             }
             seconds[k] = std::chrono::duration<double>(std::chrono::steady_clock::now() - begun).count();
             std::lock_guard<std::mutex> lock(progress);
-            std::fprintf(stderr, "icorra char: %zu of %zu cells done (%s, %.0f s%s)\n", ++done, cells.size(),
-                         cells[k].c_str(), seconds[k], failures[k].empty() ? "" : ", failed");
+            progress_line("char", cells[k], results[k].usage.transients, results[k].usage.cpu_seconds, ++done,
+                          cells.size(), !failures[k].empty());
         });
     for (auto& thread : threads)
         thread.join();
@@ -243,6 +261,8 @@ int run_verify(const CharOptions& options) {
     std::vector<std::string> failures(cells.size());
     std::vector<Usage> usages(cells.size());
     std::vector<std::thread> threads;
+    std::mutex progress;
+    size_t done = 0;
     for (size_t k = 0; k < cells.size(); ++k)
         threads.emplace_back([&, k] {
             try {
@@ -253,6 +273,9 @@ int run_verify(const CharOptions& options) {
             } catch (const std::exception& error) {
                 failures[k] = error.what();
             }
+            std::lock_guard<std::mutex> lock(progress);
+            progress_line("verify", cells[k]->name(), usages[k].transients, usages[k].cpu_seconds, ++done, cells.size(),
+                          !failures[k].empty());
         });
     for (auto& thread : threads)
         thread.join();
@@ -290,6 +313,19 @@ int run_verify(const CharOptions& options) {
     if (misses == 0)
         write_text(folder / "verify.txt", text);
     return misses == 0 ? 0 : 1;
+}
+
+// the configuration that make signoff runs for a library that no committed one judges
+int run_signoff_config(const CharOptions& options, const fs::path& out) {
+    Config config = read_config(options.config);
+    Kit kit = Kit::open();
+    Corner corner = requested_corner(options, kit, shipped_corners(kit));
+    LibraryEntry entry = config.library(corner.name, options.netlist);
+    fs::path library = fs::path(options.build) / "lib" / entry.folder() / ("sky130_fd_sc_hd__" + corner.name + ".lib");
+    write_text(out, signoff_configuration(corner, entry, library));
+    std::cerr << "icorra signoff-config: " << out.string() << " judges " << library.string()
+              << " with no limits of its own\n";
+    return 0;
 }
 
 struct PathOptions {
@@ -359,17 +395,19 @@ int run_netlist(const CharOptions& options) {
     Config config = read_config(options.config);
     Kit kit = Kit::open();
     auto shipped = shipped_corners(kit);
-    const LibraryEntry& entry = config.library(resolve_corner(options.corner, shipped).name, options.netlist);
+    LibraryEntry entry = config.library(requested_corner(options, kit, shipped).name, options.netlist);
     const auto& cells = options.cells.empty() ? entry.cells : options.cells;
     if (options.netlist == "plain") {
-        for (const auto& cell : cells)
-            write_text(netlist_path(options.build, options.netlist, cell), prepare_plain(kit, cell).text());
+        for (size_t k = 0; k < cells.size(); ++k) {
+            write_text(netlist_path(options.build, options.netlist, cells[k]), prepare_plain(kit, cells[k]).text());
+            progress_line("netlist", cells[k], 0, 0, k + 1, cells.size(), false);
+        }
         return 0;
     }
 
     // one Magic and Netgen run folder a worker
     std::mutex lock;
-    size_t next = 0;
+    size_t next = 0, done = 0;
     std::vector<std::string> failures;
     auto work = [&] {
         for (;;) {
@@ -389,9 +427,12 @@ int run_netlist(const CharOptions& options) {
                 std::lock_guard<std::mutex> guard(lock);
                 std::printf("%-28s %3zu elements, Netgen matches the %s\n", cell.c_str(),
                             extraction.netlist.elements.size(), extraction.schematic.c_str());
+                std::fflush(stdout);
+                progress_line("netlist", cell, 0, extraction.cpu_seconds, ++done, cells.size(), false);
             } catch (const std::exception& error) {
                 std::lock_guard<std::mutex> guard(lock);
                 failures.push_back(error.what());
+                progress_line("netlist", cell, 0, 0, ++done, cells.size(), true);
             }
         }
     };
@@ -443,6 +484,7 @@ int run_corners(const CornerRequest& request, bool by_figures) {
     std::cout << corner_listing(shipped);
     if (!corner)
         return 0;
+    check_corner(kit, shipped, *corner);
     std::cout << "requested " << status_line(corner_status(shipped, *corner)) << "\n";
     if (extrapolated(*corner))
         std::cerr << "icorra: warning: " << extrapolation_note(*corner) << "\n";
@@ -702,7 +744,13 @@ int main(int argc, char** argv) {
 
     CharOptions options;
     auto library_options = [&](CLI::App* command) {
-        command->add_option("--corner", options.corner, "corner, such as tt_025C_1v80")->required();
+        auto* corner = command->add_option("--corner", options.corner, "corner, such as tt_025C_1v80");
+        auto* process = command->add_option("--process", options.process, "process of a corner given by its figures")
+                            ->excludes(corner);
+        auto* vdd = command->add_option("--vdd", options.vdd, "supply in V of a corner given by its figures")->needs(process);
+        auto* temp = command->add_option("--temp", options.temp, "temperature in C of a corner given by its figures")
+                         ->needs(process);
+        process->needs(vdd)->needs(temp);
         command->add_option("--netlist", options.netlist, "netlist kind");
         command->add_option("--config", options.config, "cell lists and grid policy");
         command->add_option("--build", options.build, "build folder");
@@ -764,6 +812,12 @@ int main(int argc, char** argv) {
     process->excludes(named)->needs(vdd)->needs(temp);
     vdd->excludes(named)->needs(process);
     temp->excludes(named)->needs(process);
+
+    std::string configuration_out;
+    auto* configuration = app.add_subcommand(
+        "signoff-config", "a sign-off configuration, with no limits of its own, for a library that no committed one judges");
+    library_options(configuration);
+    configuration->add_option("--out", configuration_out, "configuration file to write")->required();
 
     std::string library;
     auto* check = app.add_subcommand("check", "own checks on a written library");
@@ -890,6 +944,8 @@ int main(int argc, char** argv) {
             return run_path(options, path_options);
         if (*verify)
             return run_verify(options);
+        if (*configuration)
+            return run_signoff_config(options, configuration_out);
         if (*compare)
             return run_compare(before, after, share / 100, floor * 1e-12, only);
         if (*contrast) {

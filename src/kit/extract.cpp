@@ -209,13 +209,15 @@ static std::string braced(const fs::path& path) {
 
 // one Netgen comparison of layout.spice with a schematic file of the run folder
 static bool compare(const Kit& kit, const std::string& cell, const fs::path& folder, const fs::path& scripts,
-                    const std::string& schematic, const std::string& report) {
+                    const std::string& schematic, const std::string& report, double* cpu) {
     write_text(folder / "setup.tcl", "set kit_setup " + braced(kit.netgen_setup()) + "\nsource " +
                                          braced(scripts / "compare.tcl") + "\n");
     std::string log = report.substr(0, report.rfind('.')) + ".log";
     Finished finished = run_program(folder, {"netgen", "-batch", "lvs", "layout.spice " + cell, schematic + " " + cell,
                                              "setup.tcl", report},
                                     folder / log);
+    if (cpu)
+        *cpu += cpu_seconds(finished);
     if (!exited_cleanly(finished))
         throw std::runtime_error(cell + ": netgen ended with " + exit_text(finished) + "; see " + (folder / log).string());
     if (!fs::exists(folder / report))
@@ -223,18 +225,24 @@ static bool compare(const Kit& kit, const std::string& cell, const fs::path& fol
     return netgen_matched(read_text(folder / report));
 }
 
-std::string compare_with_cdl(const Kit& kit, const Subcircuit& layout, const fs::path& folder, const fs::path& scripts) {
+double cpu_seconds(const Finished& finished) {
+    const struct rusage& usage = finished.usage;
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+std::string compare_with_cdl(const Kit& kit, const Subcircuit& layout, const fs::path& folder, const fs::path& scripts,
+                             double* cpu) {
     const std::string& cell = layout.name;
     fs::create_directories(folder);
     write_text(folder / "layout.spice", layout.text());
     Subcircuit schematic = schematic_from_cdl(read_subcircuit(kit.cdl(), cell));
     write_text(folder / "schematic.spice", schematic.text());
-    if (compare(kit, cell, folder, scripts, "schematic.spice", "comparison.out"))
+    if (compare(kit, cell, folder, scripts, "schematic.spice", "comparison.out", cpu))
         return "cdl";
     Subcircuit split = split_stacks(schematic);
     if (split.elements.size() != schematic.elements.size()) {
         write_text(folder / "schematic_split.spice", split.text());
-        if (compare(kit, cell, folder, scripts, "schematic_split.spice", "comparison_split.out"))
+        if (compare(kit, cell, folder, scripts, "schematic_split.spice", "comparison_split.out", cpu))
             return "cdl with split stacks";
     }
     throw std::runtime_error(cell + ": Netgen finds the extraction unlike the kit's CDL; see " +
@@ -261,9 +269,10 @@ Extraction extract_cell(const Kit& kit, const std::string& cell, const fs::path&
 
     // ports, node names and Netgen
     Extraction extraction;
+    extraction.cpu_seconds = cpu_seconds(finished);
     extraction.netlist = prepare_extracted(read_subcircuit(folder / "extracted.spice", cell),
                                            read_subcircuit(kit.spice(), cell).ports);
-    extraction.schematic = compare_with_cdl(kit, extraction.netlist, folder, scripts);
+    extraction.schematic = compare_with_cdl(kit, extraction.netlist, folder, scripts, &extraction.cpu_seconds);
     return extraction;
 }
 

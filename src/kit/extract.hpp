@@ -2,6 +2,7 @@
 
 #include "kit/kit.hpp"
 #include "kit/netlist.hpp"
+#include "spice/process.hpp"
 
 #include <filesystem>
 #include <string>
@@ -34,11 +35,17 @@ bool netgen_matched(const std::string& report);
 struct Extraction {
     Subcircuit netlist;
     std::string schematic;    // "cdl", or "cdl with split stacks"
+    double cpu_seconds = 0;   // Magic's and Netgen's
 };
 
 // Netgen's comparison of a prepared extraction with the kit's CDL, in a run folder, first as the
 // CDL is written and then with its stacks split. Returns which one matched; throws when neither.
-std::string compare_with_cdl(const Kit& kit, const Subcircuit& layout, const fs::path& folder, const fs::path& scripts);
+// cpu_seconds, where given, takes Netgen's CPU time.
+std::string compare_with_cdl(const Kit& kit, const Subcircuit& layout, const fs::path& folder, const fs::path& scripts,
+                             double* cpu_seconds = nullptr);
+
+// a finished program's user and system CPU time in seconds
+double cpu_seconds(const Finished& finished);
 
 // Magic extraction of the kit's layout of one cell in a run folder of its own, prepared, and
 // compared by Netgen with the kit's CDL. Throws when Magic or Netgen fails or the two differ.

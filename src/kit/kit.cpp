@@ -6,6 +6,8 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
+#include <sstream>
 #include <stdexcept>
 #include <utility>
 
@@ -81,6 +83,38 @@ Corner resolve_corner(const std::string& name, const std::vector<ShippedCorner>&
     if (!parsed)
         throw std::runtime_error("\"" + name + "\" is no corner name such as tt_025C_1v80");
     return *parsed;
+}
+
+std::vector<std::string> model_sections(const Kit& kit) {
+    std::ifstream file(kit.models());
+    if (!file)
+        throw std::runtime_error("the kit's model file " + kit.models().string() + " does not exist");
+    std::vector<std::string> sections;
+    for (std::string line; std::getline(file, line);) {
+        std::istringstream words(line);
+        std::string card, section;
+        if (words >> card >> section && (card == ".lib" || card == ".LIB") && !(words >> card))
+            sections.push_back(section);
+    }
+    return sections;
+}
+
+void check_corner(const Kit& kit, const std::vector<ShippedCorner>& shipped, const Corner& corner) {
+    auto sections = model_sections(kit);
+    if (std::find(sections.begin(), sections.end(), corner.process) == sections.end())
+        throw std::runtime_error("corner " + corner.name + ": the kit's model file " + kit.models().string() +
+                                 " has no section for process " + corner.process);
+    if (shipped.empty())
+        throw std::runtime_error("the kit ships no corner whose supplies bound a new one");
+    auto [low, high] = std::minmax_element(shipped.begin(), shipped.end(), [](const auto& first, const auto& second) {
+        return first.corner.vdd < second.corner.vdd;
+    });
+    if (corner.vdd < low->corner.vdd - 1e-9 || corner.vdd > high->corner.vdd + 1e-9) {
+        char text[200];
+        std::snprintf(text, sizeof text, ": the supply of %.2f V lies outside the %.2f to %.2f V of the kit's shipped corners",
+                      corner.vdd, low->corner.vdd, high->corner.vdd);
+        throw std::runtime_error("corner " + corner.name + text);
+    }
 }
 
 CornerStatus corner_status(const std::vector<ShippedCorner>& shipped, const Corner& corner) {

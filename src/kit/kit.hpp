@@ -43,6 +43,14 @@ ShippedCorner nearest_shipped(const std::vector<ShippedCorner>& shipped, const C
 // A corner given by name is the shipped one of that name, else the name's own figures.
 Corner resolve_corner(const std::string& name, const std::vector<ShippedCorner>& shipped);
 
+// the sections of the kit's model file, such as tt and ss, in the file's order
+std::vector<std::string> model_sections(const Kit& kit);
+
+// Throws naming the input when the kit's model file has no section for the corner's process, or
+// when its supply lies outside the supplies of the kit's shipped corners, the range in which the
+// kit itself uses its models.
+void check_corner(const Kit& kit, const std::vector<ShippedCorner>& shipped, const Corner& corner);
+
 struct CornerStatus {
     Corner corner;
     const ShippedCorner* shipped = nullptr;

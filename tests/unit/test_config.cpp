@@ -20,6 +20,20 @@ TEST_CASE("the configuration keys libraries by corner and netlist kind") {
     REQUIRE_THROWS_WITH(config.library("tt_025C_1v80", "extracted"), ContainsSubstring("extracted"));
 }
 
+TEST_CASE("a corner and kind that no entry lists take the default cells") {
+    Config config = read_config("tests/cases/config/default_cells.toml");
+    REQUIRE(config.library("tt_025C_1v80", "plain").cells == std::vector<std::string>{"sky130_fd_sc_hd__inv_1"});
+    LibraryEntry other = config.library("tt_070C_1v70", "extracted");
+    REQUIRE(other.folder() == "tt_070C_1v70-extracted");
+    REQUIRE(other.cells == std::vector<std::string>{"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"});
+    REQUIRE_THROWS_WITH(config.library("tt_070C_1v70", "layout"), ContainsSubstring("not layout"));
+
+    // the project's configuration gives the seven cells to any corner
+    Config project = read_config("config/sky130_fd_sc_hd.toml");
+    REQUIRE(project.library("ff_n40C_1v95", "plain").cells.size() == 7);
+    REQUIRE(project.library("ff_n40C_1v95", "plain").cells == project.library("tt_025C_1v80", "plain").cells);
+}
+
 TEST_CASE("a bad configuration fails") {
     REQUIRE_THROWS_WITH(read_config("tests/cases/config/unknown_key.toml"), ContainsSubstring("passes_per_row"));
     REQUIRE_THROWS_WITH(read_config("tests/cases/config/negative_count.toml"), ContainsSubstring("reruns"));

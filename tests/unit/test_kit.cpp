@@ -94,6 +94,32 @@ TEST_CASE("a requested corner name that does not parse fails by name") {
     REQUIRE_THROWS_WITH(resolve_corner("tt_85C_1v6", shipped), ContainsSubstring("\"tt_85C_1v6\" is no corner name"));
 }
 
+TEST_CASE("a corner needs a model section for its process and a supply within the kit's shipped corners") {
+    Kit kit = Kit::open();
+    auto shipped = shipped_corners(kit);
+    auto sections = model_sections(kit);
+    REQUIRE(std::find(sections.begin(), sections.end(), "tt") != sections.end());
+    REQUIRE(std::find(sections.begin(), sections.end(), "ss") != sections.end());
+    REQUIRE_NOTHROW(check_corner(kit, shipped, make_corner("tt", 1.7, 70)));
+
+    // just inside and just past each end of 1.28 to 1.95 V
+    REQUIRE_NOTHROW(check_corner(kit, shipped, make_corner("ss", 1.28, 25)));
+    REQUIRE_NOTHROW(check_corner(kit, shipped, make_corner("ff", 1.95, 25)));
+    REQUIRE_THROWS_WITH(check_corner(kit, shipped, make_corner("ss", 1.27, 25)),
+                        ContainsSubstring("corner ss_025C_1v27: the supply of 1.27 V lies outside the 1.28 to 1.95 V"));
+    REQUIRE_THROWS_WITH(check_corner(kit, shipped, make_corner("ff", 1.96, 25)),
+                        ContainsSubstring("corner ff_025C_1v96: the supply of 1.96 V lies outside"));
+
+    // a model file with a typical section alone
+    Kit nokit{"nokit", "tests/cases/kit/nokit"};
+    REQUIRE(model_sections(nokit) == std::vector<std::string>{"tt"});
+    REQUIRE_NOTHROW(check_corner(nokit, shipped, make_corner("tt", 1.8, 25)));
+    REQUIRE_THROWS_WITH(check_corner(nokit, shipped, make_corner("ss", 1.6, 25)),
+                        ContainsSubstring("has no section for process ss"));
+    Kit absent{"nokit", "tests/cases/kit/absent"};
+    REQUIRE_THROWS_WITH(model_sections(absent), ContainsSubstring("does not exist"));
+}
+
 TEST_CASE("a kit that is not on the machine fails by name") {
     REQUIRE_THROWS_WITH(Kit::open("nokit"), ContainsSubstring("nokit"));
 }
