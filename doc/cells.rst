@@ -23,8 +23,15 @@ step                              result
 
 A library is keyed by its corner and its netlist kind, because plain and extracted netlists
 differ by more than the arc bound. ``config/sky130_fd_sc_hd.toml`` lists the cells of each library
-under ``[[library]]`` with its ``corner`` and ``netlist``, and holds the counts of the method under
-``[grid]``. A cell that misses its bounds is removed from that one list.
+under ``[[library]]`` with its ``corner`` and ``netlist``, the default ``cells`` of any corner and
+kind that no entry lists, and the counts of the method under ``[grid]``. A cell that misses its
+bounds is removed from its library's list, which an entry then gives.
+
+``icorra char``, ``icorra netlist`` and ``icorra verify`` print a line on standard error as each
+cell ends, with the cell, its transients, its CPU seconds and the cells done of all, such as
+``icorra char: sky130_fd_sc_hd__inv_1, 604 transients, 9.5 s CPU, 3 of 7 cells``. A cell whose
+results came from the cache shows no transients; the netlist lines give Magic's and Netgen's CPU
+time.
 
 Corners
 -------
@@ -35,6 +42,12 @@ A corner is named as the kit names its Liberty corners, ``tt_085C_1v60`` for the
 temperature and file, each read from the file's ``operating_conditions``. Given ``--corner NAME``,
 or ``--process``, ``--vdd`` and ``--temp``, it also says whether the kit ships that corner and, if
 not, which shipped file gives its header. ``--kit`` names another kit under ``$PDK_ROOT``.
+
+Any such corner can be built, ``icorra char --corner tt_070C_1v70`` or ``icorra char --process tt
+--vdd 1.7 --temp 70``, with the default cells and the method's counts. A process for which the
+kit's model file has no ``.lib`` section, and a supply outside the 1.28 to 1.95 V of the kit's
+shipped corners, the range in which the kit itself uses its models, stop the command with the
+corner named. The Magic extractions do not depend on the corner and serve every one.
 
 A temperature below -40 °C or above 125 °C is flagged as extrapolated. ``icorra corners`` and ``icorra char`` print the flag on standard error,
 ``icorra char`` adds it to ``usage.txt``, and the written library's ``comment`` attribute ends with

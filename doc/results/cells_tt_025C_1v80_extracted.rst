@@ -108,7 +108,49 @@ a21oi_2, mux2i_1 and buf_8 much closer to the kit's tables. The rising outputs o
 and nor3_1 move further away. Their ``cell_rise`` medians are those above, against 20.17%, 10.35%
 and 8.55% in the plain library, and their rise transition medians also lie above the plain
 library's. Their ``cell_fall`` medians lie below the plain library's 14.49%, 8.07% and 16.10%.
-The runs behind this page do not show a cause.
+
+The rising gap comes from the pull-up's drive in the kit's combined models, not from the
+extraction. ``tests/benchmark/inv_1_drive.sh`` at commit ffba62e measured inv_1 in ngspice with
+``decks/drive_current.sp`` at tt, 25 °C and 1.8 V, its input at a rail and its output held at 0.9
+V, and set each current against the one that a table's slope implies. A load C that a current I
+takes through half the swing gives a delay slope of VDD / (2I) over load, so I = VDD / (2 ·
+slope), here over the two largest loads of the 10 ps row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - cell_rise at 181 fF
+     - pull-up current
+     - cell_fall at 181 fF
+     - pull-down current
+   * - ngspice, plain and extracted netlists
+     -
+     - 109.2 µA
+     -
+     - 263.0 µA
+   * - kit's table
+     - 1.0384 ns
+     - 160.3 µA
+     - 0.6168 ns
+     - 270.6 µA
+   * - plain library
+     - 1.3535 ns
+     - 121.9 µA
+     - 0.5926 ns
+     - 279.7 µA
+   * - extracted library
+     - 1.3595 ns
+     - 122.2 µA
+     - 0.5951 ns
+     - 280.5 µA
+
+Both netlist kinds give the same currents, since the extraction adds only capacitance. The pull-down
+of every source agrees within 7%, while the kit's rising table implies a pull-up 31% stronger than
+the project's tables and 47% stronger than the models' current at mid-swing. The estimate is a mean
+over the swing, which the mid-swing point does not equal, so the project's tables sit 12% above the
+pull-up's DC current and 6% above the pull-down's. The kit's pull-down estimate lies 3% above the
+models' current, and its pull-up estimate 47%.
 
 Conditional groups
 ------------------

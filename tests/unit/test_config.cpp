@@ -34,6 +34,22 @@ TEST_CASE("a corner and kind that no entry lists take the default cells") {
     REQUIRE(project.library("ff_n40C_1v95", "plain").cells == project.library("tt_025C_1v80", "plain").cells);
 }
 
+TEST_CASE("a sign-off configuration for a new corner names its figures, cells and library, and no limits") {
+    Config config = read_config("tests/cases/config/default_cells.toml");
+    Corner corner = make_corner("tt", 1.7, 70);
+    std::string extracted = signoff_configuration(corner, config.library(corner.name, "extracted"),
+                                                  "build/lib/tt_070C_1v70-extracted/sky130_fd_sc_hd__tt_070C_1v70.lib");
+    REQUIRE_THAT(extracted, ContainsSubstring("kind = \"models\"\nkit = \"sky130hd\"\n"));
+    REQUIRE_THAT(extracted, ContainsSubstring("name = \"tt_070C_1v70\"\nprocess = \"tt\"\nvdd = 1.7\ntemp = 70\n"
+                                              "lib = [\"build/lib/tt_070C_1v70-extracted/sky130_fd_sc_hd__tt_070C_1v70.lib\"]\n"));
+    REQUIRE_THAT(extracted, ContainsSubstring("cells = [\"sky130_fd_sc_hd__inv_1\", \"sky130_fd_sc_hd__nand2_1\"]\n"
+                                              "parasitics = \"c\"\n"));
+    REQUIRE(extracted.find("limits") == extracted.find("limits of its own"));
+    std::string plain = signoff_configuration(make_corner("ss", 1.44, -40), config.library("ss_n40C_1v44", "plain"), "x.lib");
+    REQUIRE_THAT(plain, ContainsSubstring("vdd = 1.44\ntemp = -40\n"));
+    REQUIRE(plain.find("parasitics") == std::string::npos);
+}
+
 TEST_CASE("a bad configuration fails") {
     REQUIRE_THROWS_WITH(read_config("tests/cases/config/unknown_key.toml"), ContainsSubstring("passes_per_row"));
     REQUIRE_THROWS_WITH(read_config("tests/cases/config/negative_count.toml"), ContainsSubstring("reruns"));

@@ -22,7 +22,7 @@ Re-characterising at a corner that the kit does not ship is the project's main j
 | `tt_025C_1v80-plain` | `make CORNER=tt_025C_1v80 NETLIST=plain` | `signoff/hd_tt_plain.toml` |
 | `tt_025C_1v80-extracted` | `make CORNER=tt_025C_1v80 NETLIST=extracted` | `signoff/hd_tt_extracted.toml` |
 
-Each writes `build/lib/CORNER-NETLIST/sky130_fd_sc_hd__CORNER.lib`, and `make signoff` with the same variables runs its configuration. A corner needs a `[[library]]` list in `config/sky130_fd_sc_hd.toml`, and `make signoff` needs a configuration for it. Installing packages needs root.
+Each writes `build/lib/CORNER-NETLIST/sky130_fd_sc_hd__CORNER.lib`, and `make signoff` with the same variables runs its configuration. Any other corner within the kit's models and the 1.28 to 1.95 V of its shipped corners is built the same way with the seven cells, such as `make CORNER=tt_070C_1v70 NETLIST=extracted`; a `[[library]]` entry in `config/sky130_fd_sc_hd.toml` changes the cell list of one library. For such a corner `make signoff` writes `build/signoff/CORNER-NETLIST.toml` with `icorra signoff-config` and runs `signoff` on it. That configuration carries no locked limits of its own, and the two `tool:` items of an extracted library in `signoff/pending` are listed only for the committed configurations, so an extracted library at another corner can end `SIGNOFF FAIL` on them. Installing packages needs root.
 
 `make example` writes `build/lib/tt_150C_1v80-plain/`, a worked example at 150 °C, outside -40 to 125 °C and therefore flagged as extrapolated. No locked configuration signs it off, and CI does not build it.
 
@@ -51,7 +51,8 @@ Each writes `build/lib/CORNER-NETLIST/sky130_fd_sc_hd__CORNER.lib`, and `make si
 | `icorra corners [--corner C \| --process P --vdd V --temp T]` | the kit's shipped corners, and whether it ships the requested one or which shipped file gives its header; a temperature outside -40 to 125 °C is flagged as extrapolated on standard error |
 | `icorra netlist --corner C --netlist plain` | `build/netlists/plain/CELL.spice` for the library's cells |
 | `icorra netlist --corner C --netlist extracted [-j N]` | `build/netlists/extracted/CELL.spice` from Magic, with ports in the kit's order and no `#` in node names, each compared by Netgen with the kit's CDL in `build/extract/CELL/`; fails on a mismatch |
-| `icorra char --corner C --netlist K [-j N]` | `build/lib/C-K/cells/CELL.lib`, `header.lib`, `usage.txt`; `--keep-decks DIR` also writes every deck of the run to `DIR/JOB.sp`, beside the workers' `.spiceinit` |
+| `icorra char --corner C --netlist K [-j N]` | `build/lib/C-K/cells/CELL.lib`, `header.lib`, `usage.txt`, with a line on standard error as each cell ends; `--process P --vdd V --temp T` gives the corner by its figures; `--keep-decks DIR` also writes every deck of the run to `DIR/JOB.sp`, beside the workers' `.spiceinit` |
+| `icorra signoff-config --corner C --netlist K --out FILE` | a sign-off configuration with no limits of its own for a library that no committed configuration judges, as `make signoff` writes it |
 | `icorra check LIB` | fails when an output's max_capacitance lies past the load axis of its tables |
 | `icorra verify --corner C --netlist K` | second simulations of every leakage state and max_capacitance of the written library, in `build/lib/C-K/verify.txt`; fails on a miss |
 | `make mapping` | maps `tests/cases/mapping/adder4.v` and `mux4.v` with `abc -liberty` onto the library, times them in OpenSTA and runs `icorra path` on each worst path; fails on any warning, error or foreign cell, or a path that misses ngspice |
