@@ -520,9 +520,7 @@ std::string driver_line(double ohm, const std::string& source) {
 // the receivers' pin capacitance that a SPEF net takes, or why it takes none
 std::string receiver_line(const Spef& spef, const SpefNet& net, const std::map<std::string, double>& receivers,
                           const std::string& liberty) {
-    int loads = 0;
-    for (const SpefPin& pin : net.pins)
-        loads += pin.port ? pin.direction == 'O' : pin.direction != 'O';
+    int loads = static_cast<int>(wire::spef_loads(net).size());
     double total = 0;
     for (const auto& [pin, capacitance] : receivers)
         total += capacitance;

@@ -367,17 +367,19 @@ std::map<std::string, double> wire_receivers(const Spef& spef, const Wire& wire)
 
 }
 
-Network spef_wire(const Wire& wire) {
+WireFile read_wire_file(const Wire& wire) {
+    WireFile file;
+    if (!wire.netlist.empty()) {
+        file.parts = read_parts(read_text(wire.netlist), wire.netlist);
+        file.network = build_network(file.parts, wire.name, wire.netlist);
+        return file;
+    }
     Spef spef = read_spef(wire.spef);
-    Network network = spef_network(spef.net(wire.spef_net), wire.driver_ohm, wire.amplitude, wire.spef,
-                                   wire_receivers(spef, wire));
-    network.name = wire.name;
-    return network;
-}
-
-Parts spef_wire_parts(const Wire& wire) {
-    Spef spef = read_spef(wire.spef);
-    return spef_parts(spef.net(wire.spef_net), wire.driver_ohm, wire.amplitude, wire.spef, wire_receivers(spef, wire));
+    const SpefNet& net = spef.net(wire.spef_net);
+    file.parts = spef_parts(net, wire.driver_ohm, wire.amplitude, wire.spef, wire_receivers(spef, wire));
+    file.network = spef_network(net, file.parts, wire.spef);
+    file.network.name = wire.name;
+    return file;
 }
 
 std::string wire_heading(const Wire& wire, const std::string& corner) {
@@ -638,10 +640,9 @@ std::vector<BenchNet> run_wire_bench(const BenchOptions& options, std::string& l
                             step_names(fine, EnergyMeasure::wire), 1, 1});
         } else {
             // the reference is built from the file's own elements, not from the folded network
-            plan.network = wire.spef.empty() ? read_network(wire.netlist) : spef_wire(wire);
-            plan.network.name = wire.name;
-            plan.circuit = deck_circuit(wire.spef.empty() ? read_parts(read_text(wire.netlist), wire.netlist)
-                                                          : spef_wire_parts(wire));
+            WireFile file = read_wire_file(wire);
+            plan.network = std::move(file.network);
+            plan.circuit = deck_circuit(file.parts);
             plan.reduction = reduce(plan.network);
             log += wire_report(plan.network, plan.reduction, nullptr, heading);
         }

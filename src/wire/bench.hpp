@@ -89,9 +89,14 @@ struct WireModel {
 
 WireModel model_wire(const RoutingLayer& layer, const Wire& wire);
 
-// a net of the bench read from its SPEF file, with its driver resistance ahead of the driver pin
-Network spef_wire(const Wire& wire);
-Parts spef_wire_parts(const Wire& wire);
+// A net of the bench read from its netlist or SPEF file: the file's elements, a SPEF net's behind its
+// driver resistance and with its receivers, and the network folded from them, named like the wire.
+struct WireFile {
+    Parts parts;
+    Network network;
+};
+
+WireFile read_wire_file(const Wire& wire);
 
 // the layer, length, driver, load and RC corner of a wire, on one line
 std::string wire_heading(const Wire& wire, const std::string& corner);

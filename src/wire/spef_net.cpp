@@ -20,14 +20,15 @@ std::string at_line(int line) {
     return " (line " + std::to_string(line) + ")";
 }
 
-std::vector<const SpefPin*> loads_of(const SpefNet& net) {
+
+}
+
+std::vector<const SpefPin*> spef_loads(const SpefNet& net) {
     std::vector<const SpefPin*> loads;
     for (const SpefPin& pin : net.pins)
         if (!drives(pin))
             loads.push_back(&pin);
     return loads;
-}
-
 }
 
 Coupling grounded_coupling(const SpefNet& net) {
@@ -146,15 +147,18 @@ Parts spef_parts(const SpefNet& net, double driver_ohm, double amplitude, const 
 
 Network spef_network(const SpefNet& net, double driver_ohm, double amplitude, const std::string& source,
                      const std::map<std::string, double>& receivers) {
+    return spef_network(net, spef_parts(net, driver_ohm, amplitude, source, receivers), source);
+}
+
+Network spef_network(const SpefNet& net, const Parts& parts, const std::string& source) {
     std::string where = "net " + net.name + " of " + source;
     auto fail = [&](const std::string& what) { throw std::runtime_error(where + " " + what); };
-    Network network = build_network(spef_parts(net, driver_ohm, amplitude, source, receivers), net.name,
-                                    source + ": net " + net.name);
+    Network network = build_network(parts, net.name, source + ": net " + net.name);
 
     // The load pins are reported, a pin without capacitance at the node it hangs from.
     network.reported.clear();
     bool named = false;
-    for (const SpefPin* load : loads_of(net)) {
+    for (const SpefPin* load : spef_loads(net)) {
         auto found = std::find(network.nodes.begin(), network.nodes.end(), load->name);
         bool hangs = std::any_of(network.hanging.begin(), network.hanging.end(),
                                  [&](const Hanging& hung) { return hung.element.node == load->name; });
@@ -173,7 +177,7 @@ Network spef_network(const SpefNet& net, double driver_ohm, double amplitude, co
 
 std::map<std::string, double> receiver_capacitance(const SpefNet& net, char delimiter, const PinCapacitance& capacitance) {
     std::map<std::string, double> receivers;
-    for (const SpefPin* load : loads_of(net)) {
+    for (const SpefPin* load : spef_loads(net)) {
         if (load->port || load->cell.empty())
             continue;
         auto split = load->name.rfind(delimiter);
@@ -187,7 +191,7 @@ std::map<std::string, double> receiver_capacitance(const SpefNet& net, char deli
 
 int loads_without_capacitance(const SpefNet& net) {
     int count = 0;
-    for (const SpefPin* load : loads_of(net))
+    for (const SpefPin* load : spef_loads(net))
         count += std::none_of(net.capacitors.begin(), net.capacitors.end(), [&](const SpefCapacitor& capacitor) {
             return capacitor.value > 0 && (capacitor.node == load->name || capacitor.other == load->name);
         });

@@ -20,6 +20,12 @@ namespace icorra::wire {
 Network spef_network(const SpefNet& net, double driver_ohm, double amplitude, const std::string& source,
                      const std::map<std::string, double>& receivers = {});
 
+// the network of the parts that spef_parts gave for the net, its load pins reported
+Network spef_network(const SpefNet& net, const Parts& parts, const std::string& source);
+
+// the load pins of *CONN: every pin but the driver pin, in order
+std::vector<const SpefPin*> spef_loads(const SpefNet& net);
+
 // the net's elements as the file gives them, behind a resistor named driver from the source node,
 // with each receiver's capacitance at its pin
 Parts spef_parts(const SpefNet& net, double driver_ohm, double amplitude, const std::string& source,
