@@ -176,8 +176,9 @@ is low (the unit test "extracted mux2i_1 A1-Y rise holds both A0 states in the w
 library"), so the default group alone is 24% short in transition for the second state. A
 conditional group holds its own state's samples on a grid of its own, which starts from the
 extended grid and is refined on that state's samples alone, so ``signoff`` judges each group at
-its own ``when`` and OpenSTA times a stage whose side inputs are tied by the group of that
-state.
+its own ``when``. OpenSTA takes a tied stage's delay from the group of that state, and its
+slew as well once the edges that the constants disable are switched off, as
+``tcl/time_chain.tcl`` does.
 
 The conditional groups come before the default group because of how OpenSTA writes and reads
 SDF. ``write_sdf`` writes a pin pair's ``IOPATH`` entries so that the unconditional one comes
