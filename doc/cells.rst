@@ -79,8 +79,10 @@ Inputs
 ==================================  ============================================================
 input                               use
 ==================================  ============================================================
-kit Liberty of the nearest shipped  header, pins, directions, functions, power pins, and the index
-corner of the same process          of each arc's timing tables (axis values only)
+kit Liberty of the nearest shipped  header, pins, directions, functions, power pins, footprints,
+corner of the same process          outputs' ``power_down_function``, inputs' ``clock`` and
+                                    ``max_transition``, and the index of each arc's timing tables
+                                    (axis values only)
 kit SPICE                           plain netlists, and the port order of extracted ones
 kit layout (``mag/CELL.mag``)       extracted netlists, through Magic and ``sky130A.magicrc``
 kit CDL                             Netgen's reference for each extraction, with the kit's
@@ -91,6 +93,13 @@ kit LEF                             area, from the macro's ``SIZE``
 
 The nearest shipped corner is the one of the same process closest in supply, then in
 temperature. The shipped corners are read from each file's ``operating_conditions``.
+
+Two kinds of the kit's attributes are not written. A cell names no ``driver_waveform_rise`` or
+``driver_waveform_fall``, since the library's one unnamed ``normalized_driver_waveform`` serves
+every cell. An output has no ``max_transition``, which in the kit is a figure of its own corner
+that icorra does not measure. The unit test "every written library carries the kit's footprints,
+power-down functions and input limits" holds each cell and pin of the four libraries of ``lib/``
+to the kit's.
 
 Netlists
 --------

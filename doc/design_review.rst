@@ -5,7 +5,8 @@ The plan was reviewed twice before it was built. The first review found nine fau
 architecture took up; the second found four cases, which reached the project with the cell work. Two
 later reviews, of the revised wire and ring design and of the per-state tables and the ring flow,
 numbered their findings 14 to 23, and the review draws of random trees and of one reviewer's wire
-cases and the SPEF that the flow writes gave findings 29 to 36.
+cases and the SPEF that the flow writes gave findings 29 to 36. Faults found in use are listed
+last, by the number of the issue that reported them.
 This page keeps the project's account of each finding as its part is built: the failing case, how
 bad it is, what was done or why nothing was, and the test or run that covers it. A part that is not
 built yet stands in ``signoff/pending`` with its reason.
@@ -338,3 +339,22 @@ Found by the review draws
      - every net of a trimmed copy of the flow's SPEF read; four of its nets, two also with their
        receivers, in the wire bench; a hanging pin against its parent's delay; a receiver against
        the library's value and a hand net; the forks that are still refused
+
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - issue
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 44
+     - No written cell carried the kit's footprint, power-down function or inputs' clock and
+       max_transition.
+     - low
+     - The writer takes them from the kit's Liberty.
+     - the unit test of the four libraries' attributes

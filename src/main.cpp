@@ -106,17 +106,19 @@ struct Setup {
     fs::path header_file;
     Header header;
     Group kit_library;
+    Units kit_units;
     LibraryEntry entry;
 };
 
 Setup open_setup(const CharOptions& options) {
-    Setup setup{read_config(options.config), Kit::open(), {}, {}, {}, {}, {}, {}};
+    Setup setup{read_config(options.config), Kit::open(), {}, {}, {}, {}, {}, {}, {}};
     auto shipped = shipped_corners(setup.kit);
     setup.corner = requested_corner(options, setup.kit, shipped);
     setup.nearest = nearest_shipped(shipped, setup.corner);
     setup.header_file = options.header.empty() ? setup.nearest.file : fs::path(options.header);
     setup.header = read_header_file(setup.header_file);
     setup.kit_library = read_liberty(setup.nearest.file);
+    setup.kit_units = read_header(setup.kit_library, setup.nearest.file).units;
     setup.entry = setup.config.library(setup.corner.name, options.netlist);
     return setup;
 }
@@ -132,7 +134,7 @@ Bench cell_bench(const Setup& setup, const ModelSet& models, const CharOptions& 
     fs::path netlist = netlist_path(options.build, options.netlist, cell);
     if (!fs::exists(netlist))
         throw std::runtime_error(netlist.string() + " does not exist; run icorra netlist first");
-    CellView view = read_cell_view(setup.kit_library, cell, macro_area(setup.kit.lef(), cell));
+    CellView view = read_cell_view(setup.kit_library, setup.kit_units, cell, macro_area(setup.kit.lef(), cell));
     return make_bench(setup.corner, setup.header, models, read_subcircuit(netlist, cell), view, options.decks);
 }
 

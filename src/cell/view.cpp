@@ -25,11 +25,13 @@ const Group& kit_cell(const Group& kit_library, const std::string& cell) {
     return *group;
 }
 
-CellView read_cell_view(const Group& kit_library, const std::string& cell, double area) {
+CellView read_cell_view(const Group& kit_library, const Units& kit_units, const std::string& cell, double area) {
     const Group& group = kit_cell(kit_library, cell);
     CellView view;
     view.name = cell;
     view.area = area;
+    if (const auto* footprint = group.attribute("cell_footprint"))
+        view.footprint = *footprint;
     for (const Group* pin : group.all("pg_pin")) {
         PowerPinView power{pin->name(), pin->text("pg_type"), pin->text("voltage_name"), "", ""};
         if (const auto* bias = pin->attribute("related_bias_pin"))
@@ -39,17 +41,23 @@ CellView read_cell_view(const Group& kit_library, const std::string& cell, doubl
         view.power_pins.push_back(power);
     }
     for (const Group* pin : group.all("pin")) {
-        PinView item{pin->name(), "", "", ""};
+        PinView item{pin->name(), "", "", "", "", "", 0};
         if (const auto* power = pin->attribute("related_power_pin"))
             item.related_power = *power;
         if (const auto* ground = pin->attribute("related_ground_pin"))
             item.related_ground = *ground;
         std::string direction = pin->text("direction");
         if (direction == "input") {
+            if (const auto* clock = pin->attribute("clock"))
+                item.clock = *clock;
+            if (pin->attribute("max_transition"))
+                item.max_transition = pin->number("max_transition") * kit_units.time.seconds_or_si;
             view.inputs.push_back(item);
         } else if (direction == "output") {
             item.function = pin->text("function");
             Function::parse(item.function);
+            if (const auto* off = pin->attribute("power_down_function"))
+                item.power_down_function = *off;
             view.outputs.push_back(item);
         } else {
             throw std::runtime_error(cell + " pin " + item.name + " is " + direction + ", which icorra does not characterise");

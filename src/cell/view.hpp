@@ -13,6 +13,9 @@ struct PinView {
     std::string name;
     std::string function;
     std::string related_power, related_ground;
+    std::string power_down_function, clock;
+    // seconds, or 0 where the kit gives none
+    double max_transition = 0;
 };
 
 struct PowerPinView {
@@ -25,6 +28,7 @@ struct Grid {
 
 struct CellView {
     std::string name;
+    std::string footprint;
     double area = 0;
     std::vector<PinView> inputs, outputs;
     std::vector<PowerPinView> power_pins;
@@ -32,8 +36,9 @@ struct CellView {
     const PinView& output(const std::string& name) const;
 };
 
-// Pins, directions, functions and power pins of a kit cell; no table value is taken.
-CellView read_cell_view(const Group& kit_library, const std::string& cell, double area);
+// Pins, directions, functions, power pins, footprint and the inputs' clock and max_transition
+// of a kit cell; no table value is taken.
+CellView read_cell_view(const Group& kit_library, const Units& kit_units, const std::string& cell, double area);
 
 // The kit's index of the timing tables of one arc, in seconds and farads.
 Grid kit_grid(const Group& kit_library, const Units& kit_units, const std::string& cell, const std::string& output,

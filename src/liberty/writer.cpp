@@ -181,6 +181,8 @@ std::string write_cell(const CellResult& cell, const Header& header) {
     Writer out(1);
     out.open("cell (\"" + cell.view.name + "\")");
     out.simple("area", format_number(cell.view.area));
+    if (!cell.view.footprint.empty())
+        out.quoted("cell_footprint", cell.view.footprint);
     double total = 0;
     for (double watts : cell.leakage.watts)
         total += watts;
@@ -211,7 +213,12 @@ std::string write_cell(const CellResult& cell, const Header& header) {
         const auto& input = cell.inputs[k];
         out.open("pin (\"" + input.pin + "\")");
         out.simple("direction", "input");
-        related(cell.view.inputs.at(k));
+        const auto& view = cell.view.inputs.at(k);
+        related(view);
+        if (!view.clock.empty())
+            out.quoted("clock", view.clock);
+        if (view.max_transition > 0)
+            out.simple("max_transition", format_number(view.max_transition / time));
         out.simple("capacitance", format_number(0.5 * (input.rise_capacitance + input.fall_capacitance) / load));
         out.simple("rise_capacitance", format_number(input.rise_capacitance / load));
         out.simple("fall_capacitance", format_number(input.fall_capacitance / load));
@@ -233,6 +240,8 @@ std::string write_cell(const CellResult& cell, const Header& header) {
         out.open("pin (\"" + output.pin + "\")");
         out.simple("direction", "output");
         out.quoted("function", view.function);
+        if (!view.power_down_function.empty())
+            out.quoted("power_down_function", view.power_down_function);
         related(view);
         out.simple("max_capacitance", format_number(output.max_capacitance / load));
         std::set<std::string> related_pins, both_senses;

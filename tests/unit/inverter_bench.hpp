@@ -19,7 +19,7 @@ inline Bench tt_bench(const Kit& kit, const Subcircuit& netlist) {
     static const Header header = read_header_file(kit.liberty(corner.name));
     static const Group library = read_liberty(kit.liberty(corner.name));
     return make_bench(corner, header, model_section(kit.models(), "tt"), netlist,
-                      read_cell_view(library, netlist.name, macro_area(kit.lef(), netlist.name)), "decks");
+                      read_cell_view(library, header.units, netlist.name, macro_area(kit.lef(), netlist.name)), "decks");
 }
 
 // inv_1 at tt_025C_1v80 from the kit's SPICE, characterised on the kit's grid without refinement

@@ -23,6 +23,11 @@ const Group& kit_library() {
     return library;
 }
 
+const Units& kit_units() {
+    static const Units units = read_header(kit_library(), Kit::open().liberty("tt_025C_1v80")).units;
+    return units;
+}
+
 }
 
 TEST_CASE("corner names parse as the kit writes them") {
@@ -168,16 +173,20 @@ TEST_CASE("units that do not parse fail") {
 
 TEST_CASE("an unknown cell name fails in every view") {
     const std::string cell = "sky130_fd_sc_hd__nocell_1";
-    REQUIRE_THROWS_WITH(read_cell_view(kit_library(), cell, 1.0), ContainsSubstring("no cell " + cell));
+    REQUIRE_THROWS_WITH(read_cell_view(kit_library(), kit_units(), cell, 1.0), ContainsSubstring("no cell " + cell));
     REQUIRE_THROWS_WITH(read_subcircuit(Kit::open().spice(), cell), ContainsSubstring("no subcircuit " + cell));
     REQUIRE_THROWS_WITH(macro_area(Kit::open().lef(), cell), ContainsSubstring(cell));
 }
 
 TEST_CASE("structure of inv_1 and nand2_1 from the kit") {
-    CellView view = read_cell_view(kit_library(), "sky130_fd_sc_hd__nand2_1", 3.7536);
+    CellView view = read_cell_view(kit_library(), kit_units(), "sky130_fd_sc_hd__nand2_1", 3.7536);
     REQUIRE(view.input_names() == std::vector<std::string>{"A", "B"});
     REQUIRE(view.outputs.size() == 1);
     REQUIRE(view.power_pins.size() == 4);
+    REQUIRE(view.footprint == "sky130_fd_sc_hd__nand2");
+    REQUIRE(view.inputs.front().clock == "false");
+    REQUIRE(view.inputs.front().max_transition == Approx(1.5e-9));
+    REQUIRE(view.outputs.front().power_down_function == "(!VPWR + VGND)");
     REQUIRE(macro_area(Kit::open().lef(), "sky130_fd_sc_hd__inv_1") == Approx(1.38 * 2.72));
     Header kit = read_header_file(Kit::open().liberty("tt_025C_1v80"));
     Grid grid = kit_grid(kit_library(), kit.units, "sky130_fd_sc_hd__nand2_1", "Y", "A");

@@ -228,8 +228,9 @@ const std::vector<StillCase> floating_nodes{
 Bench extracted_bench(const Kit& kit, const Corner& corner, const std::string& cell, const fs::path& folder) {
     fs::path source = nearest_shipped(shipped_corners(kit), corner).file;
     Extraction extraction = extract_cell(kit, cell, folder / cell, "tcl");
-    return make_bench(corner, read_header_file(source), model_section(kit.models(), "tt"), extraction.netlist,
-                      read_cell_view(read_liberty(source), cell, macro_area(kit.lef(), cell)), "decks");
+    Header header = read_header_file(source);
+    return make_bench(corner, header, model_section(kit.models(), "tt"), extraction.netlist,
+                      read_cell_view(read_liberty(source), header.units, cell, macro_area(kit.lef(), cell)), "decks");
 }
 
 // The written figure must be the toggling one: within 0.05 fJ of the third cycle with 10 ns
@@ -298,7 +299,7 @@ TEST_CASE("a21oi_2 A1-Y rise starts from the DC point, as after a long idle") {
     Group library = read_liberty(source);
     std::string cell = "sky130_fd_sc_hd__a21oi_2";
     Bench bench = make_bench(corner, header, model_section(kit.models(), "tt"), prepare_plain(kit, cell),
-                             read_cell_view(library, cell, macro_area(kit.lef(), cell)), "decks");
+                             read_cell_view(library, header.units, cell, macro_area(kit.lef(), cell)), "decks");
     Pool pool("build/test/edge_after_idle", "build/cache", available_cores());
     double slew = 23.05e-12, load = 1.271e-15, ramp = header.ramp_of(slew, false);
 

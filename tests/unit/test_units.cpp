@@ -21,8 +21,8 @@ CellResult inverter() {
     CellResult cell;
     cell.view.name = "sky130_fd_sc_hd__inv_1";
     cell.view.area = 3.7536;
-    cell.view.inputs = {{"A", "", "VPWR", "VGND"}};
-    cell.view.outputs = {{"Y", "(!A)", "VPWR", "VGND"}};
+    cell.view.inputs = {{"A", "", "VPWR", "VGND", "", "", 0}};
+    cell.view.outputs = {{"Y", "(!A)", "VPWR", "VGND", "", "", 0}};
     cell.view.power_pins = {{"VGND", "primary_ground", "VGND", "VNB", ""}, {"VPWR", "primary_power", "VPWR", "VPB", ""}};
     cell.leakage.states = {{{"A", false}}, {{"A", true}}};
     cell.leakage.watts = {2.25e-13, 2.728e-12};
@@ -146,8 +146,8 @@ TEST_CASE("an input with arcs of both senses gets one internal_power group a sen
     Header kit = read_header_file(Kit::open().liberty("tt_025C_1v80"));
     CellResult cell = inverter();
     cell.view.name = "sky130_fd_sc_hd__xnor2_1";
-    cell.view.inputs = {{"A", "", "VPWR", "VGND"}, {"B", "", "VPWR", "VGND"}};
-    cell.view.outputs = {{"Y", "(!A&!B) | (A&B)", "VPWR", "VGND"}};
+    cell.view.inputs = {{"A", "", "VPWR", "VGND", "", "", 0}, {"B", "", "VPWR", "VGND", "", "", 0}};
+    cell.view.outputs = {{"Y", "(!A&!B) | (A&B)", "VPWR", "VGND", "", "", 0}};
     cell.leakage.states = all_states({"A", "B"});
     cell.leakage.watts = {1e-12, 2e-12, 3e-12, 4e-12};
     InputResult second = cell.inputs.front();
@@ -185,8 +185,8 @@ TEST_CASE("conditional groups come before the default group, each with its own w
     Header kit = read_header_file(Kit::open().liberty("tt_025C_1v80"));
     CellResult cell = inverter();
     cell.view.name = "sky130_fd_sc_hd__mux2i_1";
-    cell.view.inputs = {{"A0", "", "VPWR", "VGND"}, {"A1", "", "VPWR", "VGND"}, {"S", "", "VPWR", "VGND"}};
-    cell.view.outputs = {{"Y", "(!A0&!S) | (!A1&S)", "VPWR", "VGND"}};
+    cell.view.inputs = {{"A0", "", "VPWR", "VGND", "", "", 0}, {"A1", "", "VPWR", "VGND", "", "", 0}, {"S", "", "VPWR", "VGND", "", "", 0}};
+    cell.view.outputs = {{"Y", "(!A0&!S) | (!A1&S)", "VPWR", "VGND", "", "", 0}};
     cell.leakage.states = all_states({"A0", "A1", "S"});
     cell.leakage.watts.assign(8, 1e-12);
     for (const char* name : {"A1", "S"}) {
