@@ -217,6 +217,8 @@ variable                       meaning
 ``PATH_OUT``                   the file of arrivals and slews at the input, each stage's output and
                                the output port, for a rising and a falling input, in the format that
                                ``icorra path`` reads
+``TIED``                       optional: input ports held at a level, as ``PORT LEVEL`` pairs,
+                               which OpenSTA takes as case analysis
 ``READ_SDF``, ``WRITE_SDF``    optional: an SDF to read before timing, which must give no warning,
                                and one to write with six digits after timing
 =============================  ===================================================================
@@ -466,6 +468,22 @@ startpoint has no section fails. It measures every path pin's crossing of the
 library's thresholds after the start, and fails where a pin does not switch (the vector does not
 sensitise the path) or where the endpoint arrival lies more than 10% from ngspice, which catches
 a factor of two or a swapped edge.
+
+Loaded chain
+------------
+
+``tests/benchmark/loaded_chain.sh LIBRARY CORNER KIND OUT [SUBCIRCUITS]`` times the chain of
+``tests/cases/chain/nand2_fanout47.v`` in OpenSTA and in ngspice. The chain has nine nand2_1
+stages, each switching A with B on the port ``high``, and each drives the next stage's A and the
+A inputs of 46 more nand2_1 loads whose B is high too. The load of a stage, 116.6 fF in the
+extracted libraries, lies under nand2_1's ``max_capacitance``. ``tests/cases/chain/write_chain.sh``
+generates the netlist. OpenSTA reads it with ``tcl/time_chain.tcl``, ``high`` held at 1 by case
+analysis, a 50 ps input and 2 fF on the output. ``icorra path`` simulates the same chain, with
+``high`` at VPWR, and ``--from stage1/Y`` takes the time from stage 2's input to the output, so that
+every timed stage is driven by a gate. The script prints ``delay_error_pct`` for a rising and for a
+falling input, 100·|STA − ngspice| / ngspice. Each sign-off configuration runs it as its bench
+``chain``, with ``signoff``'s netlist of nand2_1 as SUBCIRCUITS, and its row ``loaded_chain`` holds
+both figures to the path bound of 10%.
 
 Error histograms
 ----------------

@@ -331,7 +331,7 @@ int run_signoff_config(const CharOptions& options, const fs::path& out) {
 }
 
 struct PathOptions {
-    std::string verilog, paths, vector;
+    std::string verilog, paths, vector, from, subcircuits;
     double bound = 10;
 };
 
@@ -357,9 +357,18 @@ int run_path(const CharOptions& options, const PathOptions& path) {
     // one bench a cell of the netlist
     ModelSet models = model_section(setup.kit.models(), setup.corner.process);
     std::map<std::string, Bench> benches;
-    for (const auto& instance : netlist.instances)
-        if (!benches.count(instance.cell))
+    for (const auto& instance : netlist.instances) {
+        if (benches.count(instance.cell))
+            continue;
+        if (path.subcircuits.empty()) {
             benches.emplace(instance.cell, cell_bench(setup, models, options, instance.cell));
+            continue;
+        }
+        CellView view = read_cell_view(setup.kit_library, setup.kit_units, instance.cell,
+                                       macro_area(setup.kit.lef(), instance.cell));
+        benches.emplace(instance.cell, make_bench(setup.corner, setup.header, models,
+                                                  read_subcircuit(path.subcircuits, instance.cell), view, options.decks));
+    }
 
     Pool pool(build / "run" / (entry.folder() + "-path-" + netlist.module), build / "cache", 1);
     Usage usage;
@@ -367,8 +376,8 @@ int run_path(const CharOptions& options, const PathOptions& path) {
     auto checks = check_paths(run, pool, usage, netlist.module + ".path");
     bool within = true;
     for (const auto& check : checks) {
-        std::cout << path_table(check, path.bound);
-        within = within && within_bound(check, path.bound);
+        std::cout << path_table(check, path.bound, path.from);
+        within = within && within_bound(check, path.bound, path.from);
     }
     double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     if (usage.cached)
@@ -785,6 +794,10 @@ int main(int argc, char** argv) {
     path->add_option("--library", options.out, "written library, by default the merged one of the corner and kind");
     path->add_option("--pct", path_options.bound, "bound on the endpoint arrival error in percent")
         ->check(CLI::PositiveNumber);
+    path->add_option("--from", path_options.from, "path pin from whose arrival the error is taken");
+    path->add_option("--subcircuits", path_options.subcircuits,
+                     "SPICE file that holds every cell's subcircuit, in place of icorra's netlists")
+        ->check(CLI::ExistingFile);
 
     std::string before, after;
     double share = 5, floor = 2;

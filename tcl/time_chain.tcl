@@ -14,6 +14,16 @@ set output [port_of $::env(OUTPUT) output]
 set_input_transition $::env(INPUT_TRANSITION) [all_inputs]
 set_load $::env(LOAD) $output
 
+# side inputs tied at ports rather than by constants in the netlist, as "PORT LEVEL ..."
+if {[info exists ::env(TIED)]} {
+    foreach {name level} $::env(TIED) {
+        if {$level ni {0 1}} {
+            error "time_chain.tcl: TIED gives $name the level \"$level\", not 0 or 1"
+        }
+        set_case_analysis $level [port_of $name input]
+    }
+}
+
 # OpenSTA 3.1.0 merges into an output's slew the slew of every timing group from a switching
 # input, also of those that the tied inputs disable, so a tied stage would pass on the slew of
 # another side state. Disabling those edges keeps them out of the delay calculation as well.

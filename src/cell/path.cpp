@@ -833,20 +833,30 @@ std::vector<PathCheck> check_paths(const PathRun& run, Pool& pool, Usage& usage,
     return read_path_run(run, outcome.output, name);
 }
 
-double endpoint_error(const PathCheck& check) {
+double endpoint_error(const PathCheck& check, const std::string& from) {
     if (check.pins.empty())
         throw std::runtime_error("the path from " + check.start + " has no endpoint");
     const PinArrival& end = check.pins.back();
-    if (!(end.spice > 0) || !std::isfinite(end.sta))
-        throw std::runtime_error("endpoint " + end.name + " has no positive ngspice arrival after " + check.start);
-    return 100 * std::fabs(end.sta - end.spice) / end.spice;
+    double sta = end.sta, spice = end.spice;
+    if (!from.empty()) {
+        auto pin = std::find_if(check.pins.begin(), check.pins.end() - 1,
+                                [&](const PinArrival& one) { return one.name == from; });
+        if (pin == check.pins.end() - 1)
+            throw std::runtime_error("the path from " + check.start + " passes no pin " + from + " before its endpoint");
+        sta -= pin->sta;
+        spice -= pin->spice;
+    }
+    if (!(spice > 0) || !std::isfinite(sta))
+        throw std::runtime_error("endpoint " + end.name + " has no positive ngspice arrival after " +
+                                 (from.empty() ? check.start : from));
+    return 100 * std::fabs(sta - spice) / spice;
 }
 
-bool within_bound(const PathCheck& check, double bound) {
-    return endpoint_error(check) <= bound;
+bool within_bound(const PathCheck& check, double bound, const std::string& from) {
+    return endpoint_error(check, from) <= bound;
 }
 
-std::string path_table(const PathCheck& check, double bound) {
+std::string path_table(const PathCheck& check, double bound, const std::string& from) {
     char line[300];
     std::snprintf(line, sizeof line, "path from %s %s\n%-24s %-5s %10s %12s %14s\n", check.start.c_str(),
                   edge_word(check.rise).c_str(), "pin", "edge", "sta_ns", "ngspice_ns", "sta-ngspice_ns");
@@ -857,10 +867,18 @@ std::string path_table(const PathCheck& check, double bound) {
         text += line;
     }
     const PinArrival& end = check.pins.back();
-    double error = endpoint_error(check);
+    double error = endpoint_error(check, from);
     std::snprintf(line, sizeof line, "endpoint %s %s from %s %s: STA %.4f ns, ngspice %.4f ns, error %.2f%% %s %g%%\n",
                   end.name.c_str(), edge_word(end.rise).c_str(), check.start.c_str(), edge_word(check.rise).c_str(),
-                  end.sta * 1e9, end.spice * 1e9, error, within_bound(check, bound) ? "within" : "past", bound);
+                  end.sta * 1e9, end.spice * 1e9, error, within_bound(check, bound, from) ? "within" : "past", bound);
+    text += line;
+    if (from.empty())
+        return text;
+    const PinArrival& first = *std::find_if(check.pins.begin(), check.pins.end(),
+                                            [&](const PinArrival& one) { return one.name == from; });
+    std::snprintf(line, sizeof line, "from %s %s to %s %s: STA %.4f ns, ngspice %.4f ns, error %.2f%%\n", from.c_str(),
+                  edge_word(first.rise).c_str(), end.name.c_str(), edge_word(end.rise).c_str(),
+                  (end.sta - first.sta) * 1e9, (end.spice - first.spice) * 1e9, error);
     return text + line;
 }
 

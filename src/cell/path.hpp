@@ -88,9 +88,10 @@ Job path_job(const PathRun& run, const std::string& name);
 std::vector<PathCheck> read_path_run(const PathRun& run, const Output& output, const std::string& name);
 std::vector<PathCheck> check_paths(const PathRun& run, Pool& pool, Usage& usage, const std::string& name);
 
-// 100 |STA - ngspice| / ngspice at the endpoint.
-double endpoint_error(const PathCheck& check);
-bool within_bound(const PathCheck& check, double bound);
-std::string path_table(const PathCheck& check, double bound);
+// 100 |STA - ngspice| / ngspice of the time from a path pin's arrival to the endpoint's, from the
+// startpoint where no pin is named.
+double endpoint_error(const PathCheck& check, const std::string& from = "");
+bool within_bound(const PathCheck& check, double bound, const std::string& from = "");
+std::string path_table(const PathCheck& check, double bound, const std::string& from = "");
 
 }

@@ -221,6 +221,20 @@ TEST_CASE("the endpoint error passes up to its bound and fails just past it") {
     REQUIRE_THROWS(endpoint_error(PathCheck{"a", true, {}}));
 }
 
+// stage 1 ends at 1.0 ns in OpenSTA and 0.9 ns in ngspice, the endpoint at 10.0 and 11.0 ns, so the
+// time from stage 1's output is 9.0 ns against 10.1 ns, 10.89% short
+TEST_CASE("the error from a path pin takes both arrivals from that pin's") {
+    PathCheck check{"a", true, {{"stage1/Y", false, 1.0e-9, 0.9e-9}, {"y", true, 10.0e-9, 11.0e-9}}};
+    REQUIRE(endpoint_error(check, "stage1/Y") == Approx(100 * 1.1 / 10.1));
+    REQUIRE(endpoint_error(check) == Approx(100 / 11.0));
+    REQUIRE_FALSE(within_bound(check, 10.89, "stage1/Y"));
+    REQUIRE(within_bound(check, 10.90, "stage1/Y"));
+    REQUIRE_THAT(path_table(check, 10, "stage1/Y"),
+                 ContainsSubstring("from stage1/Y fall to y rise: STA 9.0000 ns, ngspice 10.1000 ns, error 10.89%"));
+    REQUIRE_THROWS_WITH(endpoint_error(check, "stage2/Y"), ContainsSubstring("passes no pin stage2/Y"));
+    REQUIRE_THROWS_WITH(endpoint_error(check, "y"), ContainsSubstring("passes no pin y before its endpoint"));
+}
+
 // The arrivals of chain.path are bilinear interpolations in the inv_1 and nor3_1 tables of
 // build/lib/tt_025C_1v80-plain at 0.02 ns and 0.005 pF. OpenSTA 3.1.0 gives the same arrivals
 // to 1 fs on that library.

@@ -11,7 +11,7 @@ On a fresh machine, from the project's root:
 | command | what it does |
 |---|---|
 | `make` | installs the Debian packages that are missing, builds `icorra`, extracts the cells with Magic, and writes the delivered library `build/lib/tt_085C_1v60-extracted/sky130_fd_sc_hd__tt_085C_1v60.lib` |
-| `make check` | also runs the unit tests under ctest, `signoff run signoff/wires.toml`, the Padé and SPEF fold fault tests, and for each of the four libraries below the second simulations of `icorra verify`, the mapping of `tests/cases/mapping/`, `signoff run` on its configuration and the error histogram of that run, then the comparison of the two libraries at tt_085C_1v60 and the nand2_1 fault test on the plain tt_025C_1v80 library |
+| `make check` | also runs the unit tests under ctest, `signoff run signoff/wires.toml`, the Padé and SPEF fold fault tests, and for each of the four libraries below the second simulations of `icorra verify`, the mapping of `tests/cases/mapping/`, `signoff run` on its configuration, whose bench `chain` times a heavily loaded nand2_1 chain in OpenSTA against ngspice (`tests/benchmark/loaded_chain.sh`), and the error histogram of that run, then the comparison of the two libraries at tt_085C_1v60 and the nand2_1 fault test on the plain tt_025C_1v80 library |
 
 Re-characterising at a corner that the kit does not ship is the project's main job, so `make` builds the library that the shuttle team uses, at tt_085C_1v60 from netlists that Magic extracts from the kit's layouts. These carry the layout capacitance that silicon has and the kit's SPICE lacks. `make` takes `CORNER`, `NETLIST` (`plain` or `extracted`) and `JOBS` (ngspice processes at once, by default all cores), and the other libraries are asked for by name.
 
@@ -56,7 +56,7 @@ Each writes `build/lib/CORNER-NETLIST/sky130_fd_sc_hd__CORNER.lib`, and `make si
 | `icorra check LIB` | fails when an output's max_capacitance lies past the load axis of its tables |
 | `icorra verify --corner C --netlist K` | second simulations of every leakage state and max_capacitance of the written library, in `build/lib/C-K/verify.txt`; fails on a miss |
 | `make mapping` | maps `tests/cases/mapping/adder4.v` and `mux4.v` with `abc -liberty` onto the library, times them in OpenSTA and runs `icorra path` on each worst path; fails on any warning, error or foreign cell, or a path that misses ngspice |
-| `icorra path NETLIST PATH VECTOR --corner C` | the arrival at every pin of an OpenSTA path of a mapped netlist against one ngspice run of the netlist with the path sensitised by the vector; fails past `--pct` (10%) at the endpoint |
+| `icorra path NETLIST PATH VECTOR --corner C` | the arrival at every pin of an OpenSTA path of a mapped netlist against one ngspice run of the netlist with the path sensitised by the vector; fails past `--pct` (10%) at the endpoint; `--from PIN` takes both arrivals from that path pin's, and `--subcircuits FILE` simulates every cell's subcircuit from that file |
 | `icorra contrast FIRST SECOND [--out FILE]` | the entries of SECOND's default timing groups against FIRST's at shared grid points, median and largest difference per cell kind, delay or transition and output edge, and both libraries' input pin capacitances; a cell, pin or arc that one library lacks is named. `make contrast CORNER=C` sets the extracted library of a corner against the plain one and gates nothing |
 | `icorra compare BEFORE AFTER [--cell CELL]` | the shift of every timing table entry at shared grid points, each timing group matched by related pin, sense and `when` |
 | `icorra figures REPORT [REFERENCE]` | per cell kit median and worst arc error from a `signoff` run, then the worst item of each conditional timing group; without signoff's reference CSV, as for a corner that the kit does not ship, the worst arc error alone |
