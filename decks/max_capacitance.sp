@@ -6,7 +6,7 @@
 {netlist}
 vsupply supply 0 {vdd}
 {inputs}
-vin {input} 0 pwl(0 0 {start} 0 '{start}+{ramp_rise}' {vdd} {middle} {vdd} '{middle}+{ramp_fall}' 0)
+vin {input} 0 pwl({wave})
 xdut {ports} {cell}
 cload {output} 0 {load}
 .control
@@ -16,7 +16,7 @@ let point = 0
 while point < {count}
   echo icorra_point $&point
 {alters}
-  tran {step} {stop} 0 {step}
+  tran {step} {finish} 0 {step}
   meas tran first trig v({output}) val={from_first} {edge_first}=1 td={start} targ v({output}) val={to_first} {edge_first}=1 td={start}
   meas tran second trig v({output}) val={from_second} {edge_second}=1 td={middle} targ v({output}) val={to_second} {edge_second}=1 td={middle}
   meas tran final_first find v({output}) at={middle}

@@ -11,7 +11,7 @@ xdut {ports} {cell}
 vload {output} load 0
 cload load 0 1e-15
 .control
-set width=1000
+set width=10000
 {vectors}
 let point = 0
 while point < {count}
@@ -20,8 +20,8 @@ while point < {count}
   let held_load = @cload[capacitance]
   let t1 = starts[point]
   let step = steps[point]
-  let first = point * 6
-  let last = first + 5
+  let first = point * {wave_size}
+  let last = first + {wave_last}
 
   alter @vin[pwl] = waves_first[first,last]
   let held_wave_first = @vin[pwl]

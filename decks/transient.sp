@@ -11,15 +11,15 @@ xdut {ports} {cell}
 vload {output} load 0
 cload load 0 1e-15
 .control
-set width=1000
+set width=10000
 {vectors}
 let point = 0
 while point < {count}
   echo icorra_point $&point
   alter cload = loads[point]
   let held_load = @cload[capacitance]
-  let first = point * 18
-  let last = first + 17
+  let first = point * {wave_size}
+  let last = first + {wave_last}
   alter @vin[pwl] = waves[first,last]
   let held_wave = @vin[pwl]
   print line held_load held_wave

@@ -143,11 +143,27 @@ tables are not written. Values are held in SI units inside icorra and converted 
 units when written; internal energy is written in the voltage unit squared times the capacitance
 unit.
 
-The input edge is a linear ramp. A table slew ``s`` has a 0 to 100% time of
-``s * slew_derate_from_library / (upper - lower)``, with the slew thresholds as shares of the
-swing, and the header's ``normalized_driver_waveform`` states this ramp for every slew of the
-library's tables. A measured transition between the slew thresholds is divided by the derate
-before it is written.
+The input edge of every deck is the library's driver waveform, one shape that each table slew
+scales. Its points are the ``[driver_waveform]`` of ``config/sky130_fd_sc_hd.toml``, each a time in
+units of the edge's time between the slew thresholds and a share of the swing, so that a table
+slew ``s`` gives an edge whose 20 to 80% time is ``s * slew_derate_from_library``. A falling edge
+is the rising one turned over. The header's ``normalized_driver_waveform`` states the edge at every
+slew of the library's tables, and each sign-off configuration gives the same points as its
+``[models]`` waveform, so that ``signoff`` drives the same edge. A measured transition between the
+slew thresholds is divided by the derate before it is written. A configuration without
+``[driver_waveform]`` keeps the linear ramp of the kit's header.
+
+The shape is a gate's output edge. A stage driven by a gate sees a long tail after the edge's 80%
+point, and switches later than a linear ramp of the same slew would make it. Tables built on a
+ramp therefore time a chain of gates fast, and the more so the heavier the load (see Loaded
+chain below). ``tests/benchmark/driver_waveform.sh`` generates the points from the extracted
+nand2_1, B high, at tt_025C_1v80 into 116 fF. Starting from a 50 ps ramp, four passes each drive
+the cell with the mean shape of its last falling and rising output edges at their own 20 to 80%
+time, so that the edge is the one that a stage gives when a like stage drives it. The last two
+passes agree within 0.1 ps on a 20 to 80% time of 1169.3 ps. The edge passes 20% at 0.67 units,
+50% at 1.15 and 80% at 1.67, and reaches the rail at 3.61 units, 1.94 units after its 80% point,
+where a ramp takes 0.33. The unit test "the configuration, the sign-off configurations and the
+written libraries hold one driver waveform" holds the three to one another.
 
 Arcs and side states
 --------------------
@@ -287,10 +303,10 @@ under ``build/run/CORNER-KIND/``, each ngspice process runs one thread, and ever
 deck, of every file that it includes, followed to the end, and of the ngspice version line. Only
 complete results are cached.
 
-Each window after an input edge lasts the ramp and a settling time. The settling time comes from
+Each window after an input edge lasts the edge and a settling time. The settling time comes from
 a probe run of each arc at the smallest slew and at the smallest and largest loads, as four
-times the sum of delay and transition, taken linearly in the load, plus a quarter of the ramp.
-The largest time step is a fiftieth of the window; breakpoints at the ramp's corners and the
+times the sum of delay and transition, taken linearly in the load, plus a quarter of the edge.
+The largest time step is a fiftieth of the window; breakpoints at the edge's corners and the
 truncation error keep the steps short through the edges. A point whose output misses a crossing,
 or stands more than 1% of the supply from its rail at the end of a window, is run again with a
 settling time four times longer, at most twice. A missing or non-finite measurement after that,
@@ -459,8 +475,8 @@ The worst path of each design is then simulated. ``read_mapped.tcl`` writes the 
 their edges and arrivals, for the reported start edge and for the opposite one through the same
 pins. ``icorra path`` reads the mapped netlist strictly as ``write_verilog -noattr`` writes it,
 builds one ngspice deck of the library's netlists of every cell, holds the other inputs at the
-levels of ``tests/cases/mapping/TOP.vector``, drives the startpoint with the same ramp, rising and
-then falling, and loads the outputs as OpenSTA did. The vector file holds one section for each
+levels of ``tests/cases/mapping/TOP.vector``, drives the startpoint with the library's driver
+waveform at the same slew, rising and then falling, and loads the outputs as OpenSTA did. The vector file holds one section for each
 startpoint, under a line ``from STARTPOINT``, since the worst path of a design starts elsewhere
 in another library: in ``tt_025C_1v80-plain`` mux4's starts at ``s[0]`` and in
 ``tt_025C_1v80-extracted`` at ``s[1]``. Each section sets every other input, and a path whose

@@ -352,6 +352,12 @@ Found in use
      - severity
      - fix
      - covered by
+   * - 43
+     - OpenSTA timed a nine-stage nand2_1 chain, each stage loaded by 47 inputs, 10.5 to 11.6% fast
+       in all four libraries, since tables built on a ramp miss a gate's tail.
+     - high
+     - Decks drive a gate's output edge.
+     - row ``loaded_chain``
    * - 44
      - No written cell carried the kit's footprint, power-down function or inputs' clock and
        max_transition.

@@ -664,7 +664,7 @@ the net annotated with no warning. The driver resistance of a written library is
 on ``tests/cases/driver/``, whose tables' corners all differ, off the grid in slew, in the last
 interval and on a row, in two unit systems, with each edge giving its own value and a slew just past
 either end failing. Through the command line, inv_1 of the committed tt_025C_1v80 library at 100 ps
-drives the bench's SPEF net with 10699.3 Ω rising and 4780.02 Ω falling.
+drives the bench's SPEF net with 10797.4 Ω rising and 4883.25 Ω falling.
 
 The Fig. 3 tests take a netlist that lacks C5, repeats R3, adds an element, changes R7's value, has
 another step, carries inductors as the RC tree or lacks them as the RLC tree, and require each to

@@ -20,7 +20,18 @@ LibraryEntry Config::library(const std::string& corner, const std::string& netli
     return {corner, netlist, cells};
 }
 
-std::string signoff_configuration(const Corner& corner, const LibraryEntry& entry, const std::filesystem::path& library) {
+std::string waveform_points(const DriverWaveform& waveform) {
+    std::string text;
+    char point[80];
+    for (size_t k = 0; k < waveform.times.size(); ++k) {
+        std::snprintf(point, sizeof point, "[%.9g, %.9g]", waveform.times[k], waveform.shares[k]);
+        text += (text.empty() ? "" : ", ") + std::string(point);
+    }
+    return "[" + text + "]";
+}
+
+std::string signoff_configuration(const Corner& corner, const LibraryEntry& entry, const std::filesystem::path& library,
+                                  const DriverWaveform& waveform) {
     auto quoted = [](const std::string& text) { return "\"" + text + "\""; };
     std::string cells;
     for (const auto& cell : entry.cells)
@@ -34,6 +45,7 @@ std::string signoff_configuration(const Corner& corner, const LibraryEntry& entr
                        "]\n\n[library]\ncells = [" + cells + "]\n";
     if (entry.netlist == "extracted")
         text += "parasitics = \"c\"\n";
+    text += "\n[models]\nwaveform = " + waveform_points(waveform) + "\n";
     return text;
 }
 
@@ -48,7 +60,7 @@ Config read_config(const std::filesystem::path& path) {
     }
     std::string where = path.string() + ": ";
     for (const auto& [key, value] : root)
-        if (key != "grid" && key != "library" && key != "cells")
+        if (key != "grid" && key != "library" && key != "cells" && key != "driver_waveform")
             throw std::runtime_error(where + "unknown key " + std::string(key.str()));
 
     Config config;
@@ -97,6 +109,22 @@ Config read_config(const std::filesystem::path& path) {
         if (!cells || cells->empty())
             throw std::runtime_error(where + "cells is a list of the default cells");
         config.cells = names(*cells, "cells");
+    }
+
+    if (root.contains("driver_waveform")) {
+        const auto* table = root["driver_waveform"].as_table();
+        const auto* points = table ? (*table)["points"].as_array() : nullptr;
+        if (!points || table->size() != 1)
+            throw std::runtime_error(where + "driver_waveform holds points alone, a list of [time, share] pairs");
+        for (const auto& node : *points) {
+            const auto* pair = node.as_array();
+            auto time = pair && pair->size() == 2 ? (*pair)[0].value<double>() : std::nullopt;
+            auto share = pair && pair->size() == 2 ? (*pair)[1].value<double>() : std::nullopt;
+            if (!time || !share)
+                throw std::runtime_error(where + "each point of driver_waveform is a [time, share] pair of numbers");
+            config.waveform.times.push_back(*time);
+            config.waveform.shares.push_back(*share);
+        }
     }
 
     const auto* libraries = root["library"].as_array();

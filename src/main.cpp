@@ -117,6 +117,10 @@ Setup open_setup(const CharOptions& options) {
     setup.nearest = nearest_shipped(shipped, setup.corner);
     setup.header_file = options.header.empty() ? setup.nearest.file : fs::path(options.header);
     setup.header = read_header_file(setup.header_file);
+    if (!setup.config.waveform.times.empty()) {
+        check_waveform(setup.config.waveform, setup.header.thresholds, options.config + ": driver_waveform");
+        setup.header.waveform = setup.config.waveform;
+    }
     setup.kit_library = read_liberty(setup.nearest.file);
     setup.kit_units = read_header(setup.kit_library, setup.nearest.file).units;
     setup.entry = setup.config.library(setup.corner.name, options.netlist);
@@ -324,7 +328,7 @@ int run_signoff_config(const CharOptions& options, const fs::path& out) {
     Corner corner = requested_corner(options, kit, shipped_corners(kit));
     LibraryEntry entry = config.library(corner.name, options.netlist);
     fs::path library = fs::path(options.build) / "lib" / entry.folder() / ("sky130_fd_sc_hd__" + corner.name + ".lib");
-    write_text(out, signoff_configuration(corner, entry, library));
+    write_text(out, signoff_configuration(corner, entry, library, read_header_file(library).waveform));
     std::cerr << "icorra signoff-config: " << out.string() << " judges " << library.string()
               << " with no limits of its own\n";
     return 0;

@@ -17,8 +17,8 @@ using Store = std::map<Key, Sample>;
 
 struct Settle {
     double low_load = 0, low = 0, slope = 0;
-    double at(double load, double ramp) const {
-        return std::max(3e-11, std::max(low, low + slope * (load - low_load))) + 0.25 * ramp;
+    double at(double load, double edge) const {
+        return std::max(3e-11, std::max(low, low + slope * (load - low_load))) + 0.25 * edge;
     }
 };
 
@@ -160,7 +160,7 @@ std::vector<Point> Characterisation::missing(const ArcWork& work, size_t state, 
     for (double slew : slews)
         for (double load : loads)
             if (!work.stores[state].count({slew, load}))
-                points.push_back({slew, load, work.settle.at(load, bench_.header.ramp_of(slew, true))});
+                points.push_back({slew, load, work.settle.at(load, bench_.header.edge_time(slew))});
     return points;
 }
 
@@ -235,7 +235,7 @@ void Characterisation::grid() {
                 std::vector<Point> points;
                 double load = source->grid.loads.front();
                 for (double slew : source->grid.slews)
-                    points.push_back({slew, load, source->settle.at(load, bench_.header.ramp_of(slew, true))});
+                    points.push_back({slew, load, source->settle.at(load, bench_.header.edge_time(slew))});
                 still.push_back({readable(pin.name + ".still." + when_of(state.levels, names)), pin.name, output.name,
                                  state.levels, false, false, points});
                 keys.emplace_back(pin.name, when_of(state.levels, names));

@@ -98,8 +98,11 @@ Job sweep_job(const Bench& bench, const Sweep& sweep, const std::string& name) {
     // one entry a point in each control vector, and each point's input wave in a flat one
     std::vector<double> rises, falls, settles, loads, steps, starts, stops, waves, waves_first, waves_second;
     std::vector<Held> held;
+    auto append = [](std::vector<double>& wave, const std::vector<double>& edge) {
+        wave.insert(wave.end(), edge.begin(), edge.end());
+    };
     for (const auto& point : sweep.points) {
-        double rise = bench.header.ramp_of(point.slew, true), fall = bench.header.ramp_of(point.slew, false);
+        double rise = bench.header.edge_time(point.slew), fall = rise;
         double cycle = rise + fall + 2 * point.settle;
         double start = 2e-11 + (sweep.switching ? 0 : cycle);
         rises.push_back(rise);
@@ -111,22 +114,30 @@ Job sweep_job(const Bench& bench, const Sweep& sweep, const std::string& name) {
         stops.push_back(start + cycle);
         Held planned{{"held_load", {point.load}}};
         if (sweep.switching) {
-            std::vector<double> first{0, 0, start, 0, start + rise, vdd}, second{0, vdd, start, vdd, start + fall, 0};
+            std::vector<double> first{0, 0}, second{0, vdd};
+            append(first, bench.header.edge(point.slew, true, start, vdd));
+            append(second, bench.header.edge(point.slew, false, start, vdd));
             waves_first.insert(waves_first.end(), first.begin(), first.end());
             waves_second.insert(waves_second.end(), second.begin(), second.end());
             planned["held_wave_first"] = first;
             planned["held_wave_second"] = second;
         } else {
             double end = start + rise + point.settle;
-            std::vector<double> wave{0, 0, 2e-11, 0, 2e-11 + rise, vdd, 2e-11 + rise + point.settle, vdd,
-                                     2e-11 + rise + point.settle + fall, 0, start, 0, start + rise, vdd, end, vdd,
-                                     end + fall, 0};
+            std::vector<double> wave{0, 0};
+            append(wave, bench.header.edge(point.slew, true, 2e-11, vdd));
+            append(wave, bench.header.edge(point.slew, false, 2e-11 + rise + point.settle, vdd));
+            append(wave, bench.header.edge(point.slew, true, start, vdd));
+            append(wave, bench.header.edge(point.slew, false, end, vdd));
             waves.insert(waves.end(), wave.begin(), wave.end());
             planned["held_wave"] = wave;
         }
         held.push_back(planned);
     }
     fields["count"] = std::to_string(sweep.points.size());
+    size_t edge_size = 2 * bench.header.waveform.times.size();
+    size_t wave_size = 2 + (sweep.switching ? 1 : 4) * edge_size;
+    fields["wave_size"] = std::to_string(wave_size);
+    fields["wave_last"] = std::to_string(wave_size - 1);
     // a switching deck ends each of its two transients by the edge's own ramp and settling time
     fields["vectors"] = vector_lines("rises", rises) + vector_lines("falls", falls) + vector_lines("settles", settles) +
                         vector_lines("loads", loads) + vector_lines("steps", steps) + vector_lines("starts", starts) +
@@ -200,8 +211,7 @@ std::vector<Sample> read_sweep(const Bench& bench, const Sweep& sweep, const Out
             missed.push_back(k);
             continue;
         }
-        double rise = bench.header.ramp_of(sweep.points[k].slew, true);
-        double fall = bench.header.ramp_of(sweep.points[k].slew, false);
+        double rise = bench.header.edge_time(sweep.points[k].slew), fall = rise;
         double settle = sweep.points[k].settle;
         bool settled = std::fabs(values.at("final_first") - (level_after ? vdd : 0.0)) <= 0.01 * vdd &&
                        std::fabs(values.at("final_second") - (level_before ? vdd : 0.0)) <= 0.01 * vdd;

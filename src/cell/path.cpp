@@ -545,21 +545,20 @@ std::map<std::string, std::string> spice_names(const std::vector<std::string>& n
 }
 
 struct Timing {
-    double start = 1e-10, ramp_rise = 0, ramp_fall = 0, window = 0, second = 0, end = 0, step = 0;
+    double start = 1e-10, edge = 0, window = 0, second = 0, end = 0, step = 0;
 };
 
-// Each window lasts 1 ns and five times the longest STA arrival past its ramp. The transient
+// Each window lasts 1 ns and five times the longest STA arrival past its input edge. The transient
 // runs a step past the second window, since a measurement at its very last point can fail.
 Timing timing_of(const PathRun& run) {
     Timing timing;
     double latest = 0;
     for (const auto& path : run.paths.paths)
         latest = std::max(latest, path.pins.back().arrival - path.pins.front().arrival);
-    timing.ramp_rise = run.written.ramp_of(run.paths.input_transition, true);
-    timing.ramp_fall = run.written.ramp_of(run.paths.input_transition, false);
+    timing.edge = run.written.edge_time(run.paths.input_transition);
     timing.window = 1e-9 + 5 * latest;
-    timing.second = timing.start + timing.ramp_rise + timing.window;
-    timing.end = timing.second + timing.ramp_fall + timing.window;
+    timing.second = timing.start + timing.edge + timing.window;
+    timing.end = timing.second + timing.edge + timing.window;
     timing.step = timing.window / 100;
     return timing;
 }
@@ -726,9 +725,14 @@ Job path_job(const PathRun& run, const std::string& name) {
             throw std::runtime_error(name + ": the vector gives no level for " + input);
         inputs += "v" + nodes.at(input) + " " + nodes.at(input) + " 0 " + (level->second ? v : "0") + "\n";
     }
-    inputs += "vstart " + nodes.at(path.pins.front().name) + " 0 pwl(0 0 " + spice_number(timing.start) + " 0 " +
-              spice_number(timing.start + timing.ramp_rise) + " " + v + " " + spice_number(timing.second) + " " + v + " " +
-              spice_number(timing.second + timing.ramp_fall) + " 0)";
+    std::vector<double> wave{0, 0}, rising = run.written.edge(run.paths.input_transition, true, timing.start, vdd),
+                              falling = run.written.edge(run.paths.input_transition, false, timing.second, vdd);
+    wave.insert(wave.end(), rising.begin(), rising.end());
+    wave.insert(wave.end(), falling.begin(), falling.end());
+    std::string points;
+    for (double value : wave)
+        points += (points.empty() ? "" : " ") + spice_number(value);
+    inputs += "vstart " + nodes.at(path.pins.front().name) + " 0 pwl(" + points + ")";
     for (const auto& output : netlist.outputs)
         loads += (loads.empty() ? "" : "\n") + ("c" + nodes.at(output) + " " + nodes.at(output) + " 0 " +
                                                 spice_number(run.paths.load));

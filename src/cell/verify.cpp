@@ -100,8 +100,15 @@ DirectCapacitance direct_capacitance(const Bench& bench, const Group& cell, cons
         throw std::runtime_error(cell.name() + " " + output + " has no timing table");
 
     double vdd = bench.corner.vdd, window = 10 * check.limit;
-    double ramp_rise = written.ramp_of(check.slew, true), ramp_fall = written.ramp_of(check.slew, false);
-    double start = 1e-9, middle = start + ramp_rise + window, stop = middle + ramp_fall + window;
+    double edge = written.edge_time(check.slew);
+    double start = 1e-9, middle = start + edge + window, stop = middle + edge + window;
+    std::vector<double> points{0, 0}, rising = written.edge(check.slew, true, start, vdd),
+                              falling = written.edge(check.slew, false, middle, vdd);
+    points.insert(points.end(), rising.begin(), rising.end());
+    points.insert(points.end(), falling.begin(), falling.end());
+    std::string wave;
+    for (double value : points)
+        wave += (wave.empty() ? "" : " ") + spice_number(value);
     const auto& limits = written.thresholds;
     auto inputs = bench.view.input_names();
     for (const auto& arc : timing_arcs(Function::parse(bench.view.output(output).function), inputs, output)) {
@@ -113,12 +120,14 @@ DirectCapacitance direct_capacitance(const Bench& bench, const Group& cell, cons
         fields["input"] = bench.ports.at(arc.related);
         fields["output"] = bench.ports.at(output);
         fields["load"] = spice_number(check.max_capacitance);
-        fields["ramp_rise"] = spice_number(ramp_rise);
-        fields["ramp_fall"] = spice_number(ramp_fall);
+        fields["wave"] = wave;
         fields["start"] = spice_number(start);
         fields["middle"] = spice_number(middle);
         fields["stop"] = spice_number(stop);
         fields["step"] = spice_number(check.limit / 200);
+
+        // the transient runs a step past the last measurement, which can fail at its very last point
+        fields["finish"] = spice_number(stop + check.limit / 200);
         auto edge = [&](bool rising, const std::string& suffix) {
             fields["edge_" + suffix] = rising ? "rise" : "fall";
             fields["from_" + suffix] = spice_number(vdd * (rising ? limits.lower_rise : limits.upper_fall));

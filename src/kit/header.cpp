@@ -1,6 +1,7 @@
 #include "kit/header.hpp"
 
 #include <cctype>
+#include <cmath>
 #include <map>
 #include <stdexcept>
 
@@ -28,6 +29,82 @@ Unit parse_unit(const std::string& text, const std::string& kind) {
 double Header::ramp_of(double slew, bool rising) const {
     double span = rising ? thresholds.upper_rise - thresholds.lower_rise : thresholds.upper_fall - thresholds.lower_fall;
     return slew * slew_derate / span;
+}
+
+double Header::edge_time(double slew) const {
+    if (waveform.times.empty())
+        throw std::runtime_error("the header holds no driver waveform");
+    return slew * slew_derate * waveform.times.back();
+}
+
+std::vector<double> Header::edge(double slew, bool rising, double start, double vdd) const {
+    if (waveform.times.empty())
+        throw std::runtime_error("the header holds no driver waveform");
+    std::vector<double> pairs;
+    for (size_t k = 0; k < waveform.times.size(); ++k) {
+        pairs.push_back(start + slew * slew_derate * waveform.times[k]);
+        pairs.push_back(vdd * (rising ? waveform.shares[k] : 1 - waveform.shares[k]));
+    }
+    return pairs;
+}
+
+DriverWaveform linear_waveform(const Thresholds& thresholds) {
+    return {{0, 1 / (thresholds.upper_rise - thresholds.lower_rise)}, {0, 1}};
+}
+
+// time at which the edge reaches a share of the swing
+static double time_at(const DriverWaveform& waveform, double share) {
+    for (size_t k = 1; k < waveform.shares.size(); ++k)
+        if (share <= waveform.shares[k]) {
+            double part = (share - waveform.shares[k - 1]) / (waveform.shares[k] - waveform.shares[k - 1]);
+            return waveform.times[k - 1] + part * (waveform.times[k] - waveform.times[k - 1]);
+        }
+    return waveform.times.back();
+}
+
+void check_waveform(const DriverWaveform& waveform, const Thresholds& thresholds, const std::string& where) {
+    const auto& times = waveform.times;
+    const auto& shares = waveform.shares;
+    if (times.size() < 2 || times.size() != shares.size())
+        throw std::runtime_error(where + ": a driver waveform needs as many times as shares, at least two");
+    if (times.front() != 0 || shares.front() != 0 || shares.back() != 1)
+        throw std::runtime_error(where + ": a driver waveform starts at time 0 and share 0 and ends at share 1");
+    for (size_t k = 1; k < times.size(); ++k)
+        if (!(times[k] > times[k - 1]) || !(shares[k] > shares[k - 1]))
+            throw std::runtime_error(where + ": the driver waveform's times and shares must rise at every point");
+    for (auto [lower, upper] : {std::pair{thresholds.lower_rise, thresholds.upper_rise},
+                                std::pair{1 - thresholds.upper_fall, 1 - thresholds.lower_fall}}) {
+        double span = time_at(waveform, upper) - time_at(waveform, lower);
+        if (std::fabs(span - 1) > 1e-3)
+            throw std::runtime_error(where + ": the driver waveform takes " + std::to_string(span) +
+                                     " units between the slew thresholds, not 1");
+    }
+}
+
+// The normalized_driver_waveform of a library, one shape scaled by each slew.
+static DriverWaveform library_waveform(const Group& group, const Header& header) {
+    const auto* slews = group.complex_attribute("index_1");
+    const auto* shares = group.complex_attribute("index_2");
+    const auto* values = group.complex_attribute("values");
+    if (!slews || !shares || !values)
+        throw std::runtime_error("normalized_driver_waveform needs index_1, index_2 and values");
+    auto slew = numbers_of(*slews, "normalized_driver_waveform index_1");
+    auto share = numbers_of(*shares, "normalized_driver_waveform index_2");
+    auto time = numbers_of(*values, "normalized_driver_waveform values");
+    if (slew.empty() || time.size() != slew.size() * share.size())
+        throw std::runtime_error("normalized_driver_waveform holds " + std::to_string(time.size()) +
+                                 " values, not one for each of its slews and voltages");
+    DriverWaveform waveform{{}, share};
+    for (size_t i = 0; i < slew.size(); ++i)
+        for (size_t j = 0; j < share.size(); ++j) {
+            double scaled = (time[i * share.size() + j] - time[i * share.size()]) / (slew[i] * header.slew_derate);
+            if (i == 0)
+                waveform.times.push_back(scaled);
+            else if (std::fabs(scaled - waveform.times[j]) > 1e-3 * waveform.times.back())
+                throw std::runtime_error("normalized_driver_waveform gives the slews of index_1 different shapes");
+        }
+    check_waveform(waveform, header.thresholds, "normalized_driver_waveform");
+    return waveform;
 }
 
 std::vector<std::string> Header::supply_names() const {
@@ -105,6 +182,11 @@ Header read_header(const Group& library, const fs::path& source) {
         }
         if (header.supply_names().empty() || header.ground_names().empty())
             throw std::runtime_error("voltage_map names no supply or no ground");
+
+        auto waveforms = library.all("normalized_driver_waveform");
+        if (waveforms.size() > 1)
+            throw std::runtime_error("the library holds more than one normalized_driver_waveform");
+        header.waveform = waveforms.empty() ? linear_waveform(limits) : library_waveform(*waveforms.front(), header);
     } catch (const std::exception& error) {
         throw std::runtime_error(where + error.what());
     }

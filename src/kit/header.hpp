@@ -30,6 +30,12 @@ struct Thresholds {
     double lower_rise = 0.2, upper_rise = 0.8, lower_fall = 0.2, upper_fall = 0.8;
 };
 
+// An input edge's shape: times in units of its time between the slew thresholds, from 0, against
+// shares of the swing from 0 to 1. A falling edge is the rising one turned over.
+struct DriverWaveform {
+    std::vector<double> times, shares;
+};
+
 struct Header {
     fs::path source;
     Units units;
@@ -39,11 +45,23 @@ struct Header {
     std::vector<std::pair<std::string, bool>> voltages;
     std::vector<std::string> library_features;
 
-    // 0 to 100% time of an input edge whose table slew is the given one
+    DriverWaveform waveform;
+
+    // 0 to 100% time of a linear ramp whose table slew is the given one
     double ramp_of(double slew, bool rising) const;
+    // 0 to 100% time of the driver waveform's edge whose table slew is the given one
+    double edge_time(double slew) const;
+    // that edge from start as PWL pairs of time and voltage
+    std::vector<double> edge(double slew, bool rising, double start, double vdd) const;
     std::vector<std::string> supply_names() const;
     std::vector<std::string> ground_names() const;
 };
+
+// The linear ramp of the thresholds, the edge of a library without normalized_driver_waveform.
+DriverWaveform linear_waveform(const Thresholds& thresholds);
+// Times from 0 and shares from 0 to 1, both rising, and a unit time between each edge's slew
+// thresholds; anything else throws naming where.
+void check_waveform(const DriverWaveform& waveform, const Thresholds& thresholds, const std::string& where);
 
 Header read_header(const Group& library, const fs::path& source);
 Header read_header_file(const fs::path& path);

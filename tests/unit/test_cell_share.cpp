@@ -49,7 +49,7 @@ ShareSetup tt_setup() {
     setup.liberty = extracted;
     setup.pin = "A";
     setup.slew = 10e-12;
-    setup.load = 2.422683e-15;
+    setup.load = 2.422203e-15;
     setup.vdd = 1.8;
     setup.temp = 25;
     return setup;
@@ -127,7 +127,7 @@ TEST_CASE("a buffer's rising output takes a rising input", "[table3]") {
     REQUIRE(rise.input_rises);
     REQUIRE(!fall.input_rises);
     REQUIRE(rise.output == "X");
-    REQUIRE(load_capacitance(library, inverter, "A") == Approx(2.422683e-15).epsilon(1e-12));
+    REQUIRE(load_capacitance(library, inverter, "A") == Approx(2.422203e-15).epsilon(1e-12));
     require_failure([&] { cell_edge(library, "sky130_fd_sc_hd__nand2_1", "A", "rise", 10e-12); },
                     "sky130_fd_sc_hd__nand2_1 has 2 inputs, where one is driven");
 }

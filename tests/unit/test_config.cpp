@@ -37,15 +37,18 @@ TEST_CASE("a corner and kind that no entry lists take the default cells") {
 TEST_CASE("a sign-off configuration for a new corner names its figures, cells and library, and no limits") {
     Config config = read_config("tests/cases/config/default_cells.toml");
     Corner corner = make_corner("tt", 1.7, 70);
+    DriverWaveform edge{{0, 0.25, 1.25, 2}, {0, 0.2, 0.8, 1}};
     std::string extracted = signoff_configuration(corner, config.library(corner.name, "extracted"),
-                                                  "build/lib/tt_070C_1v70-extracted/sky130_fd_sc_hd__tt_070C_1v70.lib");
+                                                  "build/lib/tt_070C_1v70-extracted/sky130_fd_sc_hd__tt_070C_1v70.lib", edge);
     REQUIRE_THAT(extracted, ContainsSubstring("kind = \"models\"\nkit = \"sky130hd\"\n"));
     REQUIRE_THAT(extracted, ContainsSubstring("name = \"tt_070C_1v70\"\nprocess = \"tt\"\nvdd = 1.7\ntemp = 70\n"
                                               "lib = [\"build/lib/tt_070C_1v70-extracted/sky130_fd_sc_hd__tt_070C_1v70.lib\"]\n"));
     REQUIRE_THAT(extracted, ContainsSubstring("cells = [\"sky130_fd_sc_hd__inv_1\", \"sky130_fd_sc_hd__nand2_1\"]\n"
                                               "parasitics = \"c\"\n"));
+    REQUIRE_THAT(extracted, ContainsSubstring("[models]\nwaveform = [[0, 0], [0.25, 0.2], [1.25, 0.8], [2, 1]]\n"));
     REQUIRE(extracted.find("limits") == extracted.find("limits of its own"));
-    std::string plain = signoff_configuration(make_corner("ss", 1.44, -40), config.library("ss_n40C_1v44", "plain"), "x.lib");
+    std::string plain =
+        signoff_configuration(make_corner("ss", 1.44, -40), config.library("ss_n40C_1v44", "plain"), "x.lib", edge);
     REQUIRE_THAT(plain, ContainsSubstring("vdd = 1.44\ntemp = -40\n"));
     REQUIRE(plain.find("parasitics") == std::string::npos);
 }

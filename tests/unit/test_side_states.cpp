@@ -20,6 +20,7 @@ TEST_CASE("extracted mux2i_1 A1-Y rise holds both A0 states in the written libra
     fs::path written = "lib/tt_025C_1v80-extracted/sky130_fd_sc_hd__tt_025C_1v80.lib";
     Group library = read_liberty(written);
     Header header = read_header(library, written);
+    bench.header.waveform = header.waveform;
     const Group* pin = library.find("cell", cell) ? library.find("cell", cell)->find("pin", "Y") : nullptr;
     REQUIRE(pin);
     double slew = 13.4e-12, load = 1.07e-15;

@@ -18,6 +18,14 @@ std::vector<Point> points() {
     return {{3e-11, 2e-15, 2e-9}, {3e-10, 2e-14, 4e-9}, {6e-10, 1e-14, 4e-9}};
 }
 
+// The old form's decks drive a two-point ramp, which the kit header's three-point
+// normalized_driver_waveform would split with a breakpoint at 50%.
+Bench ramp_bench(const Kit& kit) {
+    Bench bench = tt_bench(kit, prepare_plain(kit, cell));
+    bench.header.waveform = linear_waveform(bench.header.thresholds);
+    return bench;
+}
+
 Sweep switching_sweep() {
     return {"A-Y.negative", "A", "Y", {{"B", true}}, true, false, points()};
 }
@@ -41,7 +49,7 @@ void require_same(const Output& altered, const Output& reset) {
 
 void compare_forms(const Sweep& sweep, const std::string& label) {
     Kit kit = Kit::open();
-    Bench bench = tt_bench(kit, prepare_plain(kit, cell));
+    Bench bench = ramp_bench(kit);
     Bench reset = bench;
     reset.decks = "tests/cases/decks/reset";
     Pool pool("build/test/" + label, "build/test/sweep_form_cache", available_cores());
@@ -68,7 +76,7 @@ TEST_CASE("a still sweep set by alter measures what alterparam and reset measure
 
 TEST_CASE("a garbled alter vector fails its sweep and names deck and point", "[alter]") {
     Kit kit = Kit::open();
-    Bench bench = tt_bench(kit, prepare_plain(kit, cell));
+    Bench bench = ramp_bench(kit);
     Pool pool("build/test/sweep_garbled", "build/test/sweep_form_cache", available_cores());
     Job job = sweep_job(bench, switching_sweep(), cell + ".garbled");
 
