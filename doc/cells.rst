@@ -196,7 +196,7 @@ Each side state is simulated on its own. At every grid point of the default grou
 ``rise_transition`` and the output's ``rise_power`` are that same state's; falling outputs are
 treated alike. This is what ``signoff`` holds a table without ``when`` to. The slowest state's
 transition is not the longest one: with S high, extracted mux2i_1's rising output at 13.4 ps and
-1.07 fF takes 94.0 ps with a 87.2 ps transition when A0 is high and 64.7 ps with 114.4 ps when A0
+1.07 fF takes 95.4 ps with a 87.2 ps transition when A0 is high and 66.1 ps with 114.4 ps when A0
 is low (the unit test "extracted mux2i_1 A1-Y rise holds both A0 states in the written
 library"), so the default group alone is 24% short in transition for the second state. A
 conditional group holds its own state's samples on a grid of its own, which starts from the
@@ -429,7 +429,7 @@ that point moves the node's whole charge once, which a steadily toggling input n
 extracted library at tt_025C_1v80 this puts two items past ``signoff``'s rough comparison:
 a21oi_2's B1 with A1 and A2 high and nor3_1's C with A high and B low. Their unit test gives 4.67
 and 2.71 fJ in a first cycle from the high DC point, against 0.0008 and 0.0005 fJ in the third
-cycle, with the tables at 0.0017 and 0.0009 fJ. At the DC point with the input high the floating
+cycle, with the tables at -0.0049 and -0.0003 fJ. At the DC point with the input high the floating
 node (``a_27_297`` of a21oi_2, ``a_109_297`` of nor3_1) sits at 1.799 V. Toggling with 1 µs
 half-periods the sixteenth cycle still draws only 0.012 fJ for a21oi_2 and 0.008 fJ for nor3_1,
 since the node has no time to fill. ``signoff``'s figure is thus that of the first fall after a
@@ -439,7 +439,7 @@ inputs have no ``when`` and give 0.38 and 0.87 fJ rise plus fall, between the tw
 The same holds at tt_085C_1v60, where the DC point leaves a21oi_2's node at 1.575 V and nor3_1's
 at 1.566 V of 1.6 V. The unit test gives 3.90 and 2.22 fJ in a first cycle from the high DC
 point, against 0.0005 and 0.0003 fJ in the third cycle. There ``signoff`` puts a21oi_2's B1 past
-its comparison with 3.325 fJ and passes nor3_1's C, which it judges with A and B high.
+its comparison with 3.329 fJ and passes nor3_1's C, which it judges with A and B high.
 
 These items stand in ``signoff/pending`` as tool rows, and icorra's tables stay as they are,
 because a Liberty ``internal_power`` table gives the energy that an input's edges draw in a
