@@ -134,8 +134,10 @@ fs::path written_library(const Setup& setup, const CharOptions& options) {
     return fs::path(options.build) / "lib" / setup.entry.folder() / ("sky130_fd_sc_hd__" + setup.corner.name + ".lib");
 }
 
-Bench cell_bench(const Setup& setup, const ModelSet& models, const CharOptions& options, const std::string& cell) {
-    fs::path netlist = netlist_path(options.build, options.netlist, cell);
+// a cell's bench on its netlist from the file given, or else on icorra's netlist of the corner's kind
+Bench cell_bench(const Setup& setup, const ModelSet& models, const CharOptions& options, const std::string& cell,
+                 const fs::path& subcircuits = "") {
+    fs::path netlist = subcircuits.empty() ? netlist_path(options.build, options.netlist, cell) : subcircuits;
     if (!fs::exists(netlist))
         throw std::runtime_error(netlist.string() + " does not exist; run icorra netlist first");
     CellView view = read_cell_view(setup.kit_library, setup.kit_units, cell, macro_area(setup.kit.lef(), cell));
@@ -361,18 +363,9 @@ int run_path(const CharOptions& options, const PathOptions& path) {
     // one bench a cell of the netlist
     ModelSet models = model_section(setup.kit.models(), setup.corner.process);
     std::map<std::string, Bench> benches;
-    for (const auto& instance : netlist.instances) {
-        if (benches.count(instance.cell))
-            continue;
-        if (path.subcircuits.empty()) {
-            benches.emplace(instance.cell, cell_bench(setup, models, options, instance.cell));
-            continue;
-        }
-        CellView view = read_cell_view(setup.kit_library, setup.kit_units, instance.cell,
-                                       macro_area(setup.kit.lef(), instance.cell));
-        benches.emplace(instance.cell, make_bench(setup.corner, setup.header, models,
-                                                  read_subcircuit(path.subcircuits, instance.cell), view, options.decks));
-    }
+    for (const auto& instance : netlist.instances)
+        if (!benches.count(instance.cell))
+            benches.emplace(instance.cell, cell_bench(setup, models, options, instance.cell, path.subcircuits));
 
     Pool pool(build / "run" / (entry.folder() + "-path-" + netlist.module), build / "cache", 1);
     Usage usage;

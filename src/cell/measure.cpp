@@ -138,7 +138,7 @@ Job sweep_job(const Bench& bench, const Sweep& sweep, const std::string& name) {
     size_t wave_size = 2 + (sweep.switching ? 1 : 4) * edge_size;
     fields["wave_size"] = std::to_string(wave_size);
     fields["wave_last"] = std::to_string(wave_size - 1);
-    // a switching deck ends each of its two transients by the edge's own ramp and settling time
+    // a switching deck ends each of its two transients by the edge's own length and settling time
     fields["vectors"] = vector_lines("rises", rises) + vector_lines("falls", falls) + vector_lines("settles", settles) +
                         vector_lines("loads", loads) + vector_lines("steps", steps) + vector_lines("starts", starts) +
                         (sweep.switching ? vector_lines("waves_first", waves_first) + vector_lines("waves_second", waves_second)

@@ -108,9 +108,9 @@ std::vector<std::string> kit_attribute_problems(const Group& written, const Unit
                     problems.push_back(where + " is missing");
                     continue;
                 }
-                std::string direction = pin->text(kind == std::string("pin") ? "direction" : "pg_type");
-                const Kinds& kinds =
-                    kind == std::string("pg_pin") ? power_pin_kinds : direction == "input" ? input_kinds : output_kinds;
+                const Kinds& kinds = kind == std::string("pg_pin")             ? power_pin_kinds
+                                     : pin->text("direction") == "input" ? input_kinds
+                                                                         : output_kinds;
                 compare(*mine, written_units, *pin, kit_units, kinds, where, problems);
             }
     }
