@@ -143,15 +143,16 @@ tables are not written. Values are held in SI units inside icorra and converted 
 units when written; internal energy is written in the voltage unit squared times the capacitance
 unit.
 
-The input edge of every deck is the library's driver waveform, one shape that each table slew
-scales. Its points are the ``[driver_waveform]`` of ``config/sky130_fd_sc_hd.toml``, each a time in
-units of the edge's time between the slew thresholds and a share of the swing, so that a table
-slew ``s`` gives an edge whose 20 to 80% time is ``s * slew_derate_from_library``. A falling edge
-is the rising one turned over. The header's ``normalized_driver_waveform`` states the edge at every
-slew of the library's tables, and each sign-off configuration gives the same points as its
-``[models]`` waveform, so that ``signoff`` drives the same edge. A measured transition between the
-slew thresholds is divided by the derate before it is written. A configuration without
-``[driver_waveform]`` keeps the linear ramp of the kit's header.
+The input edge of every deck of ``icorra char``, ``verify`` and ``path`` is the library's driver
+waveform, one shape that each table slew scales. Its points are the ``[driver_waveform]`` of
+``config/sky130_fd_sc_hd.toml``, each a time in units of the edge's time between the slew
+thresholds and a share of the swing, so that a table slew ``s`` gives an edge whose 20 to 80% time
+is ``s * slew_derate_from_library``. A falling edge is the rising one turned over. The header's
+``normalized_driver_waveform`` states the edge at every slew of the library's tables, and each
+sign-off configuration gives the same points as its ``[models]`` waveform, so that ``signoff``
+drives the same edge. A measured transition between the slew thresholds is divided by the derate
+before it is written. A configuration without ``[driver_waveform]`` keeps the linear ramp of the
+kit's header.
 
 The shape is a gate's output edge. A stage driven by a gate sees a long tail after the edge's 80%
 point, and switches later than a linear ramp of the same slew would make it. Tables built on a

@@ -1,6 +1,6 @@
 # icorra
 
-icorra characterises sky130_fd_sc_hd cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It renders SPICE decks from templates in `decks/`, runs whole sweeps inside single ngspice processes on a pool of workers, caches every result under the SHA-256 of its deck, and measures delays, transitions, internal energy, pin capacitance, leakage and max_capacitance on the kit's table grids, refined where bilinear interpolation falls short. Every deck drives its input with the library's driver waveform, a gate's output edge scaled to each table slew, which the header's `normalized_driver_waveform` states and each sign-off configuration gives `signoff`. An arc with more than one side state gets a conditional timing group for each state, with `when` and `sdf_cond`, before its default group. To time tied side inputs in OpenSTA, switch off the edges that the constants disable with `set_disable_timing`, as `tcl/time_chain.tcl` does. Otherwise OpenSTA passes on the slew of another side state, and chains of tied a21oi_2 or xnor2_1 stages come out slower than the path bound allows. A library is named by its corner and netlist kind, `plain` for the kit's SPICE netlists or `extracted` for netlists that Magic extracts from the kit's layouts, such as `tt_025C_1v80-extracted`, at a corner that the kit ships or one that it does not, such as `tt_085C_1v60`, and holds inv_1, nand2_1, nor3_1, a21oi_2, xnor2_1, mux2i_1 and buf_8. The method is described in `doc/cells.rst`.
+icorra characterises sky130_fd_sc_hd cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It renders SPICE decks from templates in `decks/`, runs whole sweeps inside single ngspice processes on a pool of workers, caches every result under the SHA-256 of its deck, and measures delays, transitions, internal energy, pin capacitance, leakage and max_capacitance on the kit's table grids, refined where bilinear interpolation falls short. Every deck of `icorra char`, `verify` and `path` drives its input with the library's driver waveform, a gate's output edge scaled to each table slew, which the header's `normalized_driver_waveform` states and each sign-off configuration gives `signoff`. An arc with more than one side state gets a conditional timing group for each state, with `when` and `sdf_cond`, before its default group. To time tied side inputs in OpenSTA, switch off the edges that the constants disable with `set_disable_timing`, as `tcl/time_chain.tcl` does. Otherwise OpenSTA passes on the slew of another side state, and chains of tied a21oi_2 or xnor2_1 stages come out slower than the path bound allows. A library is named by its corner and netlist kind, `plain` for the kit's SPICE netlists or `extracted` for netlists that Magic extracts from the kit's layouts, such as `tt_025C_1v80-extracted`, at a corner that the kit ships or one that it does not, such as `tt_085C_1v60`, and holds inv_1, nand2_1, nor3_1, a21oi_2, xnor2_1, mux2i_1 and buf_8. The method is described in `doc/cells.rst`.
 
 For on-chip wires, icorra builds RC ladders from the kit's technology LEF, or reads a netlist or a SPEF net with its driver resistance, reduces the network to a few poles by moment matching in variable precision, and gives the 50% delay of each load, each resistor's energy by residues and the split of the net's energy between driver and wire. The wire bench holds delays, energies and split to ngspice at three RC corners, with every leaf and resistor of 40 generated RC and RLC trees at the typical one, and counts the nodes and nets that do not converge, and the `fig3` bench holds the energy balance of the paper's RC and RLC trees of Fig. 3. The method is described in `doc/wire.rst`. Ring oscillators are not built yet (see `signoff/pending`).
 
