@@ -725,14 +725,8 @@ Job path_job(const PathRun& run, const std::string& name) {
             throw std::runtime_error(name + ": the vector gives no level for " + input);
         inputs += "v" + nodes.at(input) + " " + nodes.at(input) + " 0 " + (level->second ? v : "0") + "\n";
     }
-    std::vector<double> wave{0, 0}, rising = run.written.edge(run.paths.input_transition, true, timing.start, vdd),
-                              falling = run.written.edge(run.paths.input_transition, false, timing.second, vdd);
-    wave.insert(wave.end(), rising.begin(), rising.end());
-    wave.insert(wave.end(), falling.begin(), falling.end());
-    std::string points;
-    for (double value : wave)
-        points += (points.empty() ? "" : " ") + spice_number(value);
-    inputs += "vstart " + nodes.at(path.pins.front().name) + " 0 pwl(" + points + ")";
+    inputs += "vstart " + nodes.at(path.pins.front().name) + " 0 pwl(" +
+              spice_list(run.written.pulse(run.paths.input_transition, timing.start, timing.second, vdd)) + ")";
     for (const auto& output : netlist.outputs)
         loads += (loads.empty() ? "" : "\n") + ("c" + nodes.at(output) + " " + nodes.at(output) + " 0 " +
                                                 spice_number(run.paths.load));

@@ -102,13 +102,7 @@ DirectCapacitance direct_capacitance(const Bench& bench, const Group& cell, cons
     double vdd = bench.corner.vdd, window = 10 * check.limit;
     double edge = written.edge_time(check.slew);
     double start = 1e-9, middle = start + edge + window, stop = middle + edge + window;
-    std::vector<double> points{0, 0}, rising = written.edge(check.slew, true, start, vdd),
-                              falling = written.edge(check.slew, false, middle, vdd);
-    points.insert(points.end(), rising.begin(), rising.end());
-    points.insert(points.end(), falling.begin(), falling.end());
-    std::string wave;
-    for (double value : points)
-        wave += (wave.empty() ? "" : " ") + spice_number(value);
+    std::string wave = spice_list(written.pulse(check.slew, start, middle, vdd));
     const auto& limits = written.thresholds;
     auto inputs = bench.view.input_names();
     for (const auto& arc : timing_arcs(Function::parse(bench.view.output(output).function), inputs, output)) {

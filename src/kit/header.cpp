@@ -48,6 +48,13 @@ std::vector<double> Header::edge(double slew, bool rising, double start, double 
     return pairs;
 }
 
+std::vector<double> Header::pulse(double slew, double rise_at, double fall_at, double vdd) const {
+    std::vector<double> pairs{0, 0}, rising = edge(slew, true, rise_at, vdd), falling = edge(slew, false, fall_at, vdd);
+    pairs.insert(pairs.end(), rising.begin(), rising.end());
+    pairs.insert(pairs.end(), falling.begin(), falling.end());
+    return pairs;
+}
+
 DriverWaveform linear_waveform(const Thresholds& thresholds) {
     return {{0, 1 / (thresholds.upper_rise - thresholds.lower_rise)}, {0, 1}};
 }

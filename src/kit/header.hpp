@@ -53,6 +53,8 @@ struct Header {
     double edge_time(double slew) const;
     // that edge from start as PWL pairs of time and voltage
     std::vector<double> edge(double slew, bool rising, double start, double vdd) const;
+    // PWL pairs of an input at 0 V from time 0 that rises at rise_at and falls at fall_at
+    std::vector<double> pulse(double slew, double rise_at, double fall_at, double vdd) const;
     std::vector<std::string> supply_names() const;
     std::vector<std::string> ground_names() const;
 };

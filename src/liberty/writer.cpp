@@ -145,9 +145,6 @@ std::string write_header(const Header& header, const Corner& corner, const std::
     const auto& shape = header.waveform;
     check_waveform(shape, limits, "the header");
     Table edges(std::vector<double>(sorted.begin(), sorted.end()), shape.shares);
-    for (size_t i = 0; i < edges.index_1.size(); ++i)
-        for (size_t j = 0; j < shape.times.size(); ++j)
-            edges.at(i, j) = shape.times[j] * edges.index_1[i] * header.slew_derate;
     std::string edge_template = sized("driver_waveform_template", edges);
     templates.insert({edge_template, {"lu_table_template", "input_net_transition", "normalized_voltage", edges.index_1,
                                       edges.index_2}});
@@ -169,9 +166,10 @@ std::string write_header(const Header& header, const Corner& corner, const std::
     out.line("index_1 (" + list(edges.index_1, time) + ");");
     out.line("index_2 (" + list(edges.index_2, 1) + ");");
     std::string rows;
-    for (size_t i = 0; i < edges.index_1.size(); ++i) {
-        std::vector<double> row(edges.values.begin() + i * shape.times.size(),
-                                edges.values.begin() + (i + 1) * shape.times.size());
+    for (double slew : edges.index_1) {
+        std::vector<double> pairs = header.edge(slew, true, 0, 1), row;
+        for (size_t k = 0; k < pairs.size(); k += 2)
+            row.push_back(pairs[k]);
         rows += (rows.empty() ? "" : ", \\\n" + std::string(12, ' ')) + list(row, time);
     }
     out.line("values (" + rows + ");");

@@ -127,6 +127,13 @@ std::string spice_number(double value) {
     return text;
 }
 
+std::string spice_list(const std::vector<double>& values) {
+    std::string text;
+    for (double value : values)
+        text += (text.empty() ? "" : " ") + spice_number(value);
+    return text;
+}
+
 std::string formatted(const char* pattern, double value) {
     char text[64];
     std::snprintf(text, sizeof text, pattern, value);

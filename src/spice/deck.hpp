@@ -25,6 +25,8 @@ struct ModelSet {
 ModelSet model_section(const fs::path& library, const std::string& section);
 
 std::string spice_number(double value);
+// values separated by blanks, as a PWL source takes them
+std::string spice_list(const std::vector<double>& values);
 
 // one number as a printf pattern writes it
 std::string formatted(const char* pattern, double value);

@@ -80,6 +80,17 @@ TEST_CASE("an edge is the waveform scaled by the slew and the derate, a falling 
     CHECK(falling[3] == Approx(1.44));
     CHECK(falling[7] == Approx(0).margin(1e-12));
     CHECK(header_with(tailed, 0.5).edge_time(1e-10) == Approx(1e-10));
+
+    // a pulse holds 0 V from time 0, then the rising edge, then the falling one
+    auto pulse = header.pulse(1e-10, 1e-9, 3e-9, 1.8);
+    REQUIRE(pulse.size() == 2 + 2 * expected.size());
+    CHECK(pulse[0] == 0);
+    CHECK(pulse[2] == Approx(1e-9));
+    CHECK(pulse[9] == Approx(1.8));
+    CHECK(pulse[10] == Approx(3e-9));
+    CHECK(pulse[11] == Approx(1.8));
+    CHECK(pulse[16] == Approx(3.2e-9));
+    CHECK(pulse[17] == Approx(0).margin(1e-12));
 }
 
 TEST_CASE("a waveform must rise from 0 to 1 and span one unit between the slew thresholds") {
